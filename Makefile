@@ -1,0 +1,46 @@
+# ============================================================================
+# Makefile                    builds, benches and tests of galdutylock
+# ============================================================================
+
+CONFIG  := signoff/dcc.toml
+CORNER  ?= tt
+RTL     := $(wildcard rtl/*.sv)
+LOGIC   := build/logic/dcc_logic.vvp
+PYTHON  ?= python3
+
+.PHONY: all logic netlists lock bbpd tdc div4 driver-resistance test check clean
+
+all: logic netlists
+
+# logic for d_cosim
+logic: $(LOGIC)
+
+$(LOGIC): benches/dcc_logic_cosim.sv $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+# generated netlists
+netlists:
+	$(PYTHON) tools/make_netlists.py
+
+# closed loop at one corner
+lock: logic
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# block benches at one corner
+bbpd tdc div4:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+driver-resistance:
+	signoff sim $(CONFIG) driver_resistance --corner $(CORNER)
+
+# project tests
+test: logic
+	$(PYTHON) -m pytest -q tests
+
+# whole sign-off
+check: logic
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

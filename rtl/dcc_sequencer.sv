@@ -1,0 +1,428 @@
+// ============================================================================
+// dcc_sequencer.sv            calibration, lock, standby and bypass control
+// ============================================================================
+
+`timescale 1ps/1ps
+
+module dcc_sequencer #(
+  parameter int CODE_MAX            = 758,
+  parameter int STEPS_PER_HALF_UNIT = 4,
+  parameter int HOLD_WINDOW         = 33,
+  parameter int CLEAR_CYCLES        = 2,
+  parameter int ARM_CYCLES          = 4
+) (
+  input  logic       clk,
+  input  logic       rst,
+
+  // configuration
+  input  logic       preset_enable,
+  input  logic       standby_request,
+  input  logic [9:0] preset_fall,
+  input  logic [9:0] preset_rise,
+  input  logic [7:0] start_step,
+  input  logic [9:0] insertion,
+
+  // loop inputs
+  input  logic       pd_early,
+  input  logic       byp_ack,
+  input  logic [8:0] period_half,
+  input  logic       period_valid,
+
+  // codes
+  output logic [9:0] fall_code,
+  output logic [9:0] rise_code,
+  output logic [9:0] fall_next,
+  output logic [9:0] rise_next,
+  output logic       turns_off_next,
+
+  // mode bits
+  output logic       duty_mode,
+  output logic       launch_en,
+  output logic       tdc_mode,
+  output logic       tdc_arm,
+  output logic       byp_req,
+  output logic       lock,
+  output logic       out_of_range
+);
+
+  typedef enum logic [3:0] {
+    WAIT_BYPASS,
+    TDC_CLEAR,
+    TDC_ARM,
+    TDC_EVALUATE,
+    DUTY_SEARCH,
+    PHASE_SEARCH,
+    TRACK,
+    STANDBY_WAIT,
+    STANDBY,
+    FAULT
+  } state_t;
+
+  state_t state;
+  state_t state_next;
+
+  logic [2:0]  timer;
+  logic [2:0]  timer_next;
+  logic        recheck;
+  logic        recheck_next;
+  logic        held_rise;
+  logic        held_rise_next;
+  logic        launch_level;
+  logic        launch_level_next;
+  logic        pausing;
+  logic        out_of_range_next;
+  logic [8:0]  period_captured;
+  logic        period_captured_valid;
+
+  // byp_ack synchroniser
+  // byp_ack is made in the ck_ref domain, so two flops retime it.
+  logic [1:0] ack_sync;
+  logic       ack;
+  assign ack = ack_sync[1];
+
+  // ---------------------------------------------------------------------------
+  // Seed from the TDC
+  // ---------------------------------------------------------------------------
+  logic signed [13:0] seed_wide;
+  logic signed [13:0] seed_distance;
+  logic [9:0]         seed;
+  logic               seed_in_range;
+  logic               seed_matches;
+
+  always_comb begin
+    seed_wide     = 14'(period_captured) * 14'(STEPS_PER_HALF_UNIT) - 14'(insertion);
+    seed_in_range = period_captured_valid && (seed_wide >= 0) && (seed_wide <= 14'(CODE_MAX));
+    seed          = 10'(seed_wide);
+    seed_distance = seed_wide - 14'(fall_code);
+    seed_matches  = (seed_distance <= 14'(HOLD_WINDOW)) && (seed_distance >= -14'(HOLD_WINDOW));
+  end
+
+  // ---------------------------------------------------------------------------
+  // Search, tracking and lock
+  // ---------------------------------------------------------------------------
+  logic       search_load;
+  logic       search_run;
+  logic [9:0] search_start;
+  logic [9:0] search_code;
+  logic [9:0] search_next;
+  logic       search_done;
+  logic       search_out_of_range;
+
+  logic       track_load;
+  logic       track_run;
+  logic [9:0] track_fall_next;
+  logic [9:0] track_rise_next;
+
+  logic       lock_acquire;
+  logic       lock_release;
+  logic       lock_loss;
+
+  dcc_search #(.CODE_MAX(CODE_MAX)) search (
+    .clk          (clk),
+    .rst          (rst),
+    .load         (search_load),
+    .run          (search_run),
+    .start_code   (search_start),
+    .start_step   (start_step),
+    .pd_early     (pd_early),
+    .code         (search_code),
+    .code_next    (search_next),
+    .done         (search_done),
+    .out_of_range (search_out_of_range)
+  );
+
+  dcc_track #(.CODE_MAX(CODE_MAX)) track (
+    .clk        (clk),
+    .rst        (rst),
+    .load       (track_load),
+    .run        (track_run),
+    .pd_early   (pd_early),
+    .fall_start (fall_code),
+    .rise_start (rise_code),
+    .fall_next  (track_fall_next),
+    .rise_next  (track_rise_next)
+  );
+
+  dcc_lock_detect lock_detect (
+    .clk          (clk),
+    .rst          (rst),
+    .acquire      (lock_acquire),
+    .release_lock (lock_release),
+    .decide       (state == TRACK),
+    .pd_early     (pd_early),
+    .lock         (lock),
+    .loss         (lock_loss)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Next state
+  // ---------------------------------------------------------------------------
+  // The control block never reads search_next or the tracking codes, and the
+  // code block below drives nothing that the searches read. Icarus would
+  // otherwise loop on the zero-time toggles of default assignments.
+  typedef enum logic [1:0] {
+    SOURCE_HOLD,
+    SOURCE_LOAD,
+    SOURCE_SEARCH,
+    SOURCE_TRACK
+  } source_t;
+
+  source_t    fall_source;
+  source_t    rise_source;
+  logic [9:0] fall_load;
+  logic [9:0] rise_load;
+
+  always_comb begin
+    state_next        = state;
+    timer_next        = timer;
+    recheck_next      = recheck;
+    held_rise_next    = held_rise;
+    launch_level_next = launch_level;
+    out_of_range_next = out_of_range;
+    fall_source       = SOURCE_HOLD;
+    rise_source       = SOURCE_HOLD;
+    fall_load         = fall_code;
+    rise_load         = rise_code;
+    search_load       = 1'b0;
+    search_run        = 1'b0;
+    search_start      = fall_code;
+    track_load        = 1'b0;
+    track_run         = 1'b0;
+    lock_acquire      = 1'b0;
+    lock_release      = 1'b0;
+
+    case (state)
+      WAIT_BYPASS: begin
+        if (ack) begin
+          if (preset_enable && !recheck) begin
+            fall_source       = SOURCE_LOAD;
+            rise_source       = SOURCE_LOAD;
+            fall_load         = preset_fall;
+            rise_load         = preset_rise;
+            held_rise_next    = 1'b1;
+            search_load       = 1'b1;
+            search_start      = preset_fall;
+            launch_level_next = 1'b1;
+            state_next        = DUTY_SEARCH;
+          end else begin
+            launch_level_next = 1'b0;
+            timer_next        = '0;
+            state_next        = TDC_CLEAR;
+          end
+        end
+      end
+
+      TDC_CLEAR: begin
+        timer_next = timer + 3'd1;
+        if (timer == 3'(CLEAR_CYCLES - 1)) begin
+          timer_next = '0;
+          state_next = TDC_ARM;
+        end
+      end
+
+      TDC_ARM: begin
+        timer_next = timer + 3'd1;
+        if (timer == 3'(ARM_CYCLES - 1))
+          state_next = TDC_EVALUATE;
+      end
+
+      TDC_EVALUATE: begin
+        if (!seed_in_range) begin
+          out_of_range_next = 1'b1;
+          state_next        = FAULT;
+        end else begin
+          // Held codes are kept only within one unit of the new period, which
+          // stops a relock at half the input rate after a frequency change.
+          if (recheck && seed_matches) begin
+            held_rise_next = 1'b1;
+            search_start   = fall_code;
+          end else begin
+            fall_source    = SOURCE_LOAD;
+            rise_source    = SOURCE_LOAD;
+            fall_load      = seed;
+            rise_load      = seed;
+            held_rise_next = 1'b0;
+            search_start   = seed;
+          end
+          search_load       = 1'b1;
+          launch_level_next = 1'b1;
+          state_next        = DUTY_SEARCH;
+        end
+      end
+
+      DUTY_SEARCH: begin
+        if (search_out_of_range) begin
+          out_of_range_next = 1'b1;
+          launch_level_next = 1'b0;
+          state_next        = FAULT;
+        end else if (search_done) begin
+          search_load  = 1'b1;
+          search_start = held_rise ? rise_code : fall_code;
+          rise_source  = SOURCE_LOAD;
+          rise_load    = search_start;
+          state_next   = PHASE_SEARCH;
+        end else begin
+          search_run  = 1'b1;
+          fall_source = SOURCE_SEARCH;
+        end
+      end
+
+      PHASE_SEARCH: begin
+        if (search_out_of_range) begin
+          out_of_range_next = 1'b1;
+          launch_level_next = 1'b0;
+          state_next        = FAULT;
+        end else if (search_done) begin
+          track_load   = 1'b1;
+          lock_acquire = 1'b1;
+          state_next   = TRACK;
+        end else begin
+          search_run  = 1'b1;
+          rise_source = SOURCE_SEARCH;
+        end
+      end
+
+      TRACK: begin
+        if (lock_loss) begin
+          // launches run on until the port is back on bypass
+          lock_release = 1'b1;
+          recheck_next = 1'b1;
+          state_next   = WAIT_BYPASS;
+        end else begin
+          track_run   = 1'b1;
+          fall_source = SOURCE_TRACK;
+          rise_source = SOURCE_TRACK;
+        end
+      end
+
+      STANDBY_WAIT: begin
+        if (ack) begin
+          launch_level_next = 1'b0;
+          state_next        = STANDBY;
+        end
+      end
+
+      STANDBY: begin
+        if (!standby_request) begin
+          recheck_next      = 1'b1;
+          out_of_range_next = 1'b0;
+          timer_next        = '0;
+          state_next        = TDC_CLEAR;
+        end
+      end
+
+      FAULT: begin
+        launch_level_next = 1'b0;
+      end
+
+      default: state_next = WAIT_BYPASS;
+    endcase
+
+    // standby entry from any state, bypass first
+    if (standby_request && state != STANDBY_WAIT && state != STANDBY) begin
+      state_next        = STANDBY_WAIT;
+      lock_release      = 1'b1;
+      search_load       = 1'b0;
+      search_run        = 1'b0;
+      track_load        = 1'b0;
+      track_run         = 1'b0;
+      lock_acquire      = 1'b0;
+      fall_source       = SOURCE_HOLD;
+      rise_source       = SOURCE_HOLD;
+      launch_level_next = launch_level;
+      timer_next        = '0;
+    end
+  end
+
+  // code selection
+  always_comb begin
+    case (fall_source)
+      SOURCE_LOAD:   fall_next = fall_load;
+      SOURCE_SEARCH: fall_next = search_next;
+      SOURCE_TRACK:  fall_next = track_fall_next;
+      default:       fall_next = fall_code;
+    endcase
+    case (rise_source)
+      SOURCE_LOAD:   rise_next = rise_load;
+      SOURCE_SEARCH: rise_next = search_next;
+      SOURCE_TRACK:  rise_next = track_rise_next;
+      default:       rise_next = rise_code;
+    endcase
+  end
+
+  assign turns_off_next = (state_next == TDC_CLEAR) || (state_next == TDC_ARM) ||
+                          (state_next == TDC_EVALUATE);
+
+  // ---------------------------------------------------------------------------
+  // Registers
+  // ---------------------------------------------------------------------------
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst) begin
+      state                 <= WAIT_BYPASS;
+      timer                 <= '0;
+      recheck               <= 1'b0;
+      held_rise             <= 1'b0;
+      launch_level          <= 1'b0;
+      pausing               <= 1'b0;
+      fall_code             <= '0;
+      rise_code             <= '0;
+      duty_mode             <= 1'b0;
+      tdc_mode              <= 1'b0;
+      tdc_arm               <= 1'b0;
+      byp_req               <= 1'b1;
+      out_of_range          <= 1'b0;
+      ack_sync              <= '0;
+      period_captured       <= '0;
+      period_captured_valid <= 1'b0;
+    end else begin
+      state        <= state_next;
+      timer        <= timer_next;
+      recheck      <= recheck_next;
+      held_rise    <= held_rise_next;
+      launch_level <= launch_level_next;
+      pausing      <= (state_next == DUTY_SEARCH) || (state_next == PHASE_SEARCH);
+      fall_code    <= fall_next;
+      rise_code    <= rise_next;
+      duty_mode    <= (state_next == DUTY_SEARCH);
+      tdc_mode     <= turns_off_next;
+      tdc_arm      <= (state_next == TDC_ARM);
+      byp_req      <= (state_next != TRACK);
+      out_of_range <= out_of_range_next;
+      ack_sync     <= {ack_sync[0], byp_ack};
+
+      // read the TDC on the edge that drops tdc_arm
+      if (state == TDC_ARM && state_next != TDC_ARM) begin
+        period_captured       <= period_half;
+        period_captured_valid <= period_valid;
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Launch enable
+  // ---------------------------------------------------------------------------
+  // Timing exception. During a search launch_en drops at the falling edge of
+  // clk and returns at the rising edge, where the next code is written, so
+  // every search write lands with the line empty. The only negedge flop is
+  // launch_fall below. launch_en is the XOR of one rising-edge and one
+  // falling-edge flop, so each edge toggles one input and it cannot glitch.
+  logic launch_rise;
+  logic launch_fall;
+
+  assign launch_en = launch_rise ^ launch_fall;
+
+  always_ff @(posedge clk or posedge rst) begin
+    if (rst)
+      launch_rise <= 1'b0;
+    else
+      launch_rise <= launch_fall ^ launch_level_next;
+  end
+
+  always_ff @(negedge clk or posedge rst) begin
+    if (rst)
+      launch_fall <= 1'b0;
+    else
+      launch_fall <= launch_rise ^ (launch_en & ~pausing);
+  end
+
+endmodule

@@ -1,0 +1,367 @@
+// ============================================================================
+// sequencer_tb.sv             start-up, loss of lock, standby and faults
+// ============================================================================
+
+`timescale 1ps/1ps
+
+module sequencer_tb;
+  import dcc_bench::*;
+
+  localparam int  PERIOD    = 1600;
+  localparam real TDC_UNIT  = 9.8;
+  localparam real STEP_PS   = TDC_UNIT * 2.0 / 32.0;
+  localparam real INSERTION = 85.0;
+  localparam int  INSERTION_STEPS = 139;
+
+  logic        clk = 1'b0;
+  logic        rst = 1'b1;
+  logic        pd_early = 1'b0;
+  logic        byp_ack = 1'b1;
+  logic [25:0] tq = '1;
+  logic [1:0]  pass_far = '0;
+  logic [1:0]  pass_mid = '0;
+  logic [2:0]  reg_address = '0;
+  logic [9:0]  reg_data = '0;
+  logic        reg_write = 1'b0;
+  logic [11:0] fall_ta, fall_tb, rise_ta, rise_tb;
+  logic [31:0] fall_w, rise_w;
+  logic        duty_mode, launch_en, tdc_mode, tdc_arm, byp_req, lock, out_of_range;
+
+  dcc_logic dut (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  int failures = 0;
+
+  // ---------------------------------------------------------------------------
+  // Bypass multiplexer
+  // ---------------------------------------------------------------------------
+  int   ack_delay = 3;
+  logic ack_hold = 1'b1;
+  logic [15:0] request_history = '1;
+
+  always @(posedge clk) begin
+    request_history <= {request_history[14:0], byp_req};
+    byp_ack         <= request_history[ack_delay - 1] & !ack_hold;
+  end
+
+  // ---------------------------------------------------------------------------
+  // TDC line
+  // ---------------------------------------------------------------------------
+  // Counters clear while tdc_arm is low, and the samples read all ones then,
+  // so a read at the wrong time is invalid. The strobe comes one cycle after
+  // arming.
+  real  period_ps = 625.0;
+  logic no_pulse = 1'b0;
+  logic armed = 1'b0;
+  logic ambiguous;
+  logic recirculating;
+  int   tdc_runs = 0;
+
+  always @(posedge clk) begin
+    armed <= tdc_arm;
+    if (!tdc_arm) begin
+      tq       <= '1;
+      pass_far <= '0;
+      pass_mid <= '0;
+    end else if (armed && !$isunknown(tdc_arm)) begin
+      if (no_pulse) begin
+        tq       <= '0;
+        pass_far <= '0;
+        pass_mid <= '0;
+      end else begin
+        line_sample(period_ps, TDC_UNIT, 35.0, 15.0, 3, 2'b00, tq, pass_far, pass_mid,
+                    ambiguous, recirculating);
+      end
+    end
+  end
+
+  always @(posedge tdc_arm) tdc_runs++;
+
+  // ---------------------------------------------------------------------------
+  // Delay model
+  // ---------------------------------------------------------------------------
+  // Pass delay is INSERTION plus code times STEP_PS, and the output is early
+  // while the two passes sum to less than one period.
+  real  target_sum;
+  logic phase_step = 1'b0;
+  real  fall_position;
+  real  rise_position;
+  real  sum;
+
+  always @(negedge clk) begin
+    target_sum    = (period_ps - 2.0 * INSERTION) / STEP_PS;
+    fall_position = decode(fall_ta, fall_tb, fall_w);
+    rise_position = decode(rise_ta, rise_tb, rise_w);
+    sum = duty_mode ? 2.0 * fall_position : fall_position + rise_position;
+    pd_early <= phase_step ? 1'b1 : (sum < target_sum);
+  end
+
+  // ---------------------------------------------------------------------------
+  // Monitors
+  // ---------------------------------------------------------------------------
+  // TDC control
+  always @(posedge clk) begin
+    #2;
+    if (!rst && tdc_arm && (!tdc_mode || launch_en)) begin
+      $display("FAIL %0t: tdc_arm without tdc_mode or with launches", $time);
+      failures++;
+    end
+    if (!rst && tdc_mode && (fall_ta | fall_tb | rise_ta | rise_tb) != '0) begin
+      $display("FAIL %0t: turn bits set in TDC mode", $time);
+      failures++;
+    end
+    if (!rst && !byp_req && (out_of_range || !lock)) begin
+      $display("FAIL %0t: bypass released without lock", $time);
+      failures++;
+    end
+  end
+
+  // loss of lock at exactly eight equal decisions
+  int   equal_run = 0;
+  logic last_decision;
+  logic lock_before;
+  logic decision;
+  int   losses = 0;
+
+  always @(posedge clk) begin
+    lock_before = lock;
+    decision    = pd_early;
+    #1;
+    if (lock_before) begin
+      equal_run     = (equal_run > 0 && decision == last_decision) ? equal_run + 1 : 1;
+      last_decision = decision;
+      if (!lock && !dut.standby_request) begin
+        losses++;
+        if (equal_run != 8) begin
+          $display("FAIL %0t: lock lost after %0d equal decisions", $time, equal_run);
+          failures++;
+        end
+      end else if (equal_run >= 8) begin
+        $display("FAIL %0t: lock kept after %0d equal decisions", $time, equal_run);
+        failures++;
+      end
+    end else begin
+      equal_run = 0;
+    end
+  end
+
+  // launches stop only on bypass
+  always @(negedge launch_en) begin
+    if (!rst && (dut.sequencer.state == dut.sequencer.STANDBY ||
+                 dut.sequencer.state == dut.sequencer.STANDBY_WAIT ||
+                 dut.sequencer.state == dut.sequencer.TDC_CLEAR) && !byp_ack) begin
+      $display("FAIL %0t: launches stopped before byp_ack", $time);
+      failures++;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Tasks
+  // ---------------------------------------------------------------------------
+  task automatic write_register(input logic [2:0] address, input logic [9:0] data);
+    @(negedge clk);
+    reg_address = address;
+    reg_data    = data;
+    reg_write   = 1'b1;
+    @(negedge clk);
+    reg_write   = 1'b0;
+  endtask
+
+  task automatic restart(input logic preset, input int fall_preset, input int rise_preset,
+                         input int insertion_steps);
+    rst      = 1'b1;
+    ack_hold = 1'b1;
+    repeat (2) @(negedge clk);
+    rst = 1'b0;
+    write_register(3'd4, 10'(insertion_steps));
+    write_register(3'd1, 10'(fall_preset));
+    write_register(3'd2, 10'(rise_preset));
+    write_register(3'd0, {9'd0, preset});
+    ack_hold = 1'b0;
+  endtask
+
+  task automatic wait_lock(input string label, output int cycles);
+    cycles = 0;
+    while (!lock && !out_of_range && cycles < 600) begin
+      @(posedge clk);
+      #1;
+      cycles++;
+    end
+    if (!lock) begin
+      $display("FAIL %s: no lock after %0d cycles, out_of_range %b", label, cycles, out_of_range);
+      failures++;
+    end
+  endtask
+
+  task automatic check_codes(input string label);
+    real duty_target;
+    target_sum    = (period_ps - 2.0 * INSERTION) / STEP_PS;
+    duty_target   = target_sum / 2.0;
+    fall_position = decode(fall_ta, fall_tb, fall_w);
+    rise_position = decode(rise_ta, rise_tb, rise_w);
+    if (fall_position - duty_target > 1.0 || duty_target - fall_position > 1.0 ||
+        fall_position + rise_position - target_sum > 2.0 ||
+        target_sum - fall_position - rise_position > 2.0) begin
+      $display("FAIL %s: fall %0.0f rise %0.0f, targets %0.2f and sum %0.2f", label,
+               fall_position, rise_position, duty_target, target_sum);
+      failures++;
+    end
+    $display("%s: fall %0.0f rise %0.0f, duty target %0.2f", label, fall_position,
+             rise_position, duty_target);
+  endtask
+
+  task automatic check_fault(input string label);
+    int cycles;
+    cycles = 0;
+    while (!out_of_range && cycles < 600) begin
+      @(posedge clk);
+      cycles++;
+    end
+    if (!out_of_range) begin
+      $display("FAIL %s: no out_of_range", label);
+      failures++;
+    end
+    repeat (200) begin
+      @(posedge clk);
+      #2;
+      if (!out_of_range || !byp_req || lock) begin
+        $display("FAIL %s: fault not held, out_of_range %b byp_req %b lock %b", label,
+                 out_of_range, byp_req, lock);
+        failures++;
+        break;
+      end
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Cases
+  // ---------------------------------------------------------------------------
+  int   cycles;
+  int   runs_before;
+  real  held_fall;
+  real  held_rise;
+  real  seeded_fall;
+
+  initial begin
+    // start-up at 1.6 GHz from the TDC
+    period_ps = 625.0;
+    restart(1'b0, 0, 0, INSERTION_STEPS);
+    wait_lock("start 1.6 GHz", cycles);
+    $display("cycles to lock at 1.6 GHz = %0d", cycles);
+    if (tdc_runs != 1) begin
+      $display("FAIL start: %0d TDC runs", tdc_runs);
+      failures++;
+    end
+    check_codes("start 1.6 GHz");
+    repeat (50) @(posedge clk);
+
+    // loss of lock, held codes kept
+    ack_delay  = 6;
+    runs_before = tdc_runs;
+    @(negedge clk);
+    phase_step = 1'b1;
+    @(negedge lock);
+    #2;
+    held_fall = decode(fall_ta, fall_tb, fall_w);
+    held_rise = decode(rise_ta, rise_tb, rise_w);
+    if (!byp_req || !launch_en) begin
+      $display("FAIL loss: byp_req %b launch_en %b on loss of lock", byp_req, launch_en);
+      failures++;
+    end
+    phase_step = 1'b0;
+    @(posedge tdc_mode);
+    #2;
+    if (!byp_ack) begin
+      $display("FAIL loss: TDC started before byp_ack");
+      failures++;
+    end
+    @(negedge tdc_mode);
+    #2;
+    if (decode(fall_ta, fall_tb, fall_w) != held_fall ||
+        decode(rise_ta, rise_tb, rise_w) != held_rise) begin
+      $display("FAIL loss: codes %0.0f %0.0f after the TDC, held %0.0f %0.0f",
+               decode(fall_ta, fall_tb, fall_w), decode(rise_ta, rise_tb, rise_w), held_fall,
+               held_rise);
+      failures++;
+    end
+    wait_lock("relock", cycles);
+    $display("cycles to relock = %0d", cycles);
+    if (tdc_runs != runs_before + 1) begin
+      $display("FAIL loss: TDC not rerun");
+      failures++;
+    end
+    check_codes("relock 1.6 GHz");
+    repeat (20) @(posedge clk);
+
+    // standby waits for byp_ack, then a change to 3.2 GHz
+    ack_delay = 8;
+    write_register(3'd0, 10'b10);
+    @(posedge byp_req);
+    #2;
+    if (!launch_en) begin
+      $display("FAIL standby: launches stopped with the bypass request");
+      failures++;
+    end
+    @(negedge launch_en);
+    if (!byp_ack) begin
+      $display("FAIL standby: launches stopped before byp_ack");
+      failures++;
+    end
+    held_fall = decode(fall_ta, fall_tb, fall_w);
+    held_rise = decode(rise_ta, rise_tb, rise_w);
+    period_ps = 312.5;
+    repeat (30) @(posedge clk);
+    #2;
+    if (launch_en || !byp_req || lock || decode(fall_ta, fall_tb, fall_w) != held_fall ||
+        decode(rise_ta, rise_tb, rise_w) != held_rise) begin
+      $display("FAIL standby: launches or codes not held");
+      failures++;
+    end
+    runs_before = tdc_runs;
+    write_register(3'd0, 10'b00);
+    @(negedge tdc_mode);
+    #2;
+    seeded_fall = decode(fall_ta, fall_tb, fall_w);
+    $display("standby exit: held fall %0.0f, seeded fall %0.0f", held_fall, seeded_fall);
+    if (seeded_fall - (held_fall / 2.0) > 100.0 || seeded_fall > held_fall - 100.0) begin
+      $display("FAIL standby exit: fall %0.0f not reseeded", seeded_fall);
+      failures++;
+    end
+    wait_lock("standby exit 3.2 GHz", cycles);
+    if (tdc_runs != runs_before + 1) begin
+      $display("FAIL standby exit: TDC not rerun");
+      failures++;
+    end
+    check_codes("standby exit 3.2 GHz");
+
+    // faults
+    $display("losses of lock = %0d", losses);
+    no_pulse = 1'b1;
+    restart(1'b0, 0, 0, INSERTION_STEPS);
+    check_fault("TDC sees no pulse");
+    no_pulse = 1'b0;
+
+    restart(1'b0, 0, 0, 1000);
+    check_fault("seed below code 0");
+
+    period_ps = 1400.0;
+    restart(1'b1, 700, 700, INSERTION_STEPS);
+    check_fault("search leaves the range");
+
+    if (losses != 1) begin
+      $display("FAIL %0d losses of lock", losses);
+      failures++;
+    end
+    if (failures == 0) $display("PASS");
+    else               $display("FAIL %0d failures", failures);
+    $finish;
+  end
+
+  initial begin
+    #50000000;
+    $display("FAIL timeout");
+    $finish;
+  end
+
+endmodule

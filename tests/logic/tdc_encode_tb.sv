@@ -1,0 +1,98 @@
+// ============================================================================
+// tdc_encode_tb.sv            TDC encoder against an ideal line
+// ============================================================================
+
+`timescale 1ps/1ps
+
+module tdc_encode_tb;
+  import dcc_bench::*;
+
+  localparam int RECIRC = 3;
+
+  logic [25:0] tq;
+  logic [1:0]  pass_far;
+  logic [1:0]  pass_mid;
+  logic [8:0]  period_half;
+  logic        valid;
+
+  dcc_tdc_encode #(.RECIRC_HALF_UNITS(RECIRC)) dut (
+    .tq(tq), .pass_far(pass_far), .pass_mid(pass_mid),
+    .period_half(period_half), .valid(valid)
+  );
+
+  real units[3] = '{8.3, 9.8, 12.1};
+  int  failures = 0;
+  int  cases = 0;
+  int  recirculation_cases = 0;
+  int  ambiguous_cases = 0;
+  real worst = 0.0;
+  real period_ps;
+  real expected;
+  real error;
+  logic ambiguous;
+  logic recirculating;
+
+  initial begin
+    foreach (units[u]) begin
+      for (int f = 0; f <= 1600; f++) begin
+        period_ps = 1.0e6 / (1600.0 + f);
+        for (int pick = 0; pick < 4; pick++) begin
+          line_sample(period_ps, units[u], 35.0, 15.0, RECIRC, 2'(pick),
+                      tq, pass_far, pass_mid, ambiguous, recirculating);
+          if (pick > 0 && !ambiguous) continue;
+          #1;
+          cases++;
+          if (ambiguous) ambiguous_cases++;
+          if (recirculating) recirculation_cases++;
+          expected = period_ps / (units[u] / 2.0);
+          error    = period_half - expected;
+          if (error < 0.0) error = -error;
+          if (error > worst) worst = error;
+          if (!valid || error > 1.0) begin
+            $display("FAIL unit %0.1f ps period %0.2f ps pick %0d: tq %b far %0d mid %0d gives %0d valid %b, expected %0.2f",
+                     units[u], period_ps, pick, tq, pass_far, pass_mid, period_half, valid, expected);
+            failures++;
+          end
+        end
+      end
+    end
+
+    // no pulse
+    tq = '0; pass_far = 2'd1; pass_mid = 2'd1;
+    #1;
+    if (valid) begin $display("FAIL no pulse reads valid"); failures++; end
+
+    // pulse everywhere
+    tq = '1;
+    #1;
+    if (valid) begin $display("FAIL full line reads valid"); failures++; end
+
+    // two pulses
+    tq = 26'b0 | (26'b111 << 2) | (26'b111 << 15);
+    #1;
+    if (valid) begin $display("FAIL two pulses read valid"); failures++; end
+
+    // counters two apart
+    tq = 26'b111 << 6; pass_far = 2'd0; pass_mid = 2'd2;
+    #1;
+    if (valid) begin $display("FAIL counters two apart read valid"); failures++; end
+
+    // mid behind far after unit 12
+    tq = 26'b111 << 16; pass_far = 2'd1; pass_mid = 2'd1;
+    #1;
+    if (valid) begin $display("FAIL mid equal to far at unit 17 reads valid"); failures++; end
+
+    $display("cases = %0d", cases);
+    $display("recirculation cases = %0d", recirculation_cases);
+    $display("ambiguous counter cases = %0d", ambiguous_cases);
+    $display("worst error half units = %0.3f", worst);
+    if (recirculation_cases == 0 || ambiguous_cases == 0) begin
+      $display("FAIL wrap cases not reached");
+      failures++;
+    end
+    if (failures == 0) $display("PASS");
+    else               $display("FAIL %0d failures", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,137 @@
+# ============================================================================
+# test_logic.py               Icarus testbenches of the control logic
+# ============================================================================
+
+import pathlib
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+BENCHES = ROOT / "tests" / "logic"
+PACKAGE = BENCHES / "dcc_bench.sv"
+WRAPPER = ROOT / "benches" / "dcc_logic_cosim.sv"
+IVERILOG = shutil.which("iverilog")
+VVP = shutil.which("vvp")
+
+# bench, extra sources ahead of the RTL
+CASES = {
+    "code_encode": [PACKAGE],
+    "tdc_encode": [PACKAGE],
+    "track": [],
+    "search": [PACKAGE],
+    "reset": [WRAPPER],
+    "sequencer": [PACKAGE],
+}
+
+
+def compile_sources(sources, output):
+    command = [IVERILOG, "-g2012", "-Wall", "-o", str(output)] + [str(s) for s in sources]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    messages = (result.stdout + result.stderr).strip()
+    assert result.returncode == 0, f"compile failed:\n{messages}"
+    assert not messages, f"compiler warnings:\n{messages}"
+
+
+@pytest.mark.parametrize("bench", sorted(CASES))
+def test_bench(bench, tmp_path):
+    bench_file = BENCHES / f"{bench}_tb.sv"
+    output = tmp_path / f"{bench}.vvp"
+    compile_sources(CASES[bench] + [bench_file] + RTL, output)
+
+    result = subprocess.run([VVP, "-n", str(output)], capture_output=True, text=True,
+                            timeout=300)
+    log = result.stdout + result.stderr
+    lines = [line.strip() for line in result.stdout.splitlines() if line.strip()]
+    report = [line for line in lines if not line.endswith("(1ps)")]
+    assert result.returncode == 0, f"vvp exit {result.returncode}:\n{log}"
+    assert not any(line.startswith("FAIL") for line in lines), log
+    assert report and report[-1] == "PASS", f"no final PASS line:\n{log}"
+
+
+# ---------------------------------------------------------------------------
+# Cosimulation wrapper
+# ---------------------------------------------------------------------------
+INPUT_NODES = (["clk", "rst", "pd_early", "byp_ack"] + [f"tq{i}" for i in range(26)]
+               + ["pass_far0", "pass_far1", "pass_mid0", "pass_mid1"])
+OUTPUT_NODES = ([f"fall_ta{i}" for i in range(12)] + [f"fall_tb{i}" for i in range(12)]
+                + [f"fall_w{i}" for i in range(32)] + [f"rise_ta{i}" for i in range(12)]
+                + [f"rise_tb{i}" for i in range(12)] + [f"rise_w{i}" for i in range(32)]
+                + ["duty_mode", "launch_en", "tdc_mode", "tdc_arm", "byp_req", "lock",
+                   "out_of_range"])
+
+
+
+def encode(code):
+    """Reflected code to turn and weight levels, by node name suffix."""
+    unit, fine = divmod(code, 33)
+    levels = {f"ta{j}": 0 for j in range(12)}
+    levels.update({f"tb{j}": 0 for j in range(12)})
+    if unit % 2 == 0:
+        levels[f"ta{unit // 2}"] = 1
+        levels[f"tb{unit // 2}"] = 1
+    else:
+        levels[f"tb{unit // 2}"] = 1
+        if unit < 23:
+            levels[f"ta{(unit + 1) // 2}"] = 1
+    for i in range(32):
+        below = i < fine
+        levels[f"w{i}"] = int(below if unit % 2 == 0 else not below)
+    return levels
+
+
+# every output after the presets load, fall 101 (unit 3) and rise 64 (unit 1)
+EXPECTED = {f"fall_{name}": level for name, level in encode(101).items()}
+EXPECTED.update({f"rise_{name}": level for name, level in encode(64).items()})
+EXPECTED.update({"duty_mode": 1, "launch_en": 1, "tdc_mode": 0, "tdc_arm": 0, "byp_req": 1,
+                 "lock": 0, "out_of_range": 0})
+
+
+def cosim_deck(vvp_file):
+    # three clock edges after reset: two for the byp_ack synchroniser, one to
+    # load the presets and start the duty search
+    levels = {"rst": "pwl(0 0.7 100p 0.7 110p 0)", "byp_ack": "dc 0.7"}
+    clock = "pwl(0 0 500p 0 510p 0.7 1000p 0.7 1010p 0 1500p 0 1510p 0.7 2000p 0.7 2010p 0 " \
+            "2500p 0 2510p 0.7 3200p 0.7 3210p 0)"
+    lines = ["cosimulation bit order",
+             f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp_file}" '
+             '"+preset_enable=1" "+preset_fall=101" "+preset_rise=64"] delay=1e-12',
+             ".model adc adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1e-12 fall_delay=1e-12)",
+             ".model dac dac_bridge(out_low=0 out_high=0.7 t_rise=10e-12 t_fall=10e-12)",
+             f"Vclk clk 0 {clock}"]
+    for node in INPUT_NODES[1:]:
+        lines.append(f"V{node} {node} 0 {levels.get(node, 'dc 0')}")
+    digital_in = " ".join(f"{node}_d" for node in INPUT_NODES)
+    digital_out = " ".join(f"{node}_d" for node in OUTPUT_NODES)
+    lines.append(f"Ain [{' '.join(INPUT_NODES)}] [{digital_in}] adc")
+    lines.append(f"Alogic [{digital_in}] [{digital_out}] logic")
+    lines.append(f"Aout [{digital_out}] [{' '.join(OUTPUT_NODES)}] dac")
+    lines += [".control", "set num_threads=1", "tran 1p 3000p"]
+    for node in EXPECTED:
+        lines.append(f"meas tran {node} find v({node}) at=2900p")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def test_cosim_bit_order(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice not found, the bit order check cannot run"
+    vvp_file = tmp_path / "dcc_logic.vvp"
+    compile_sources([WRAPPER] + RTL, vvp_file)
+    deck = tmp_path / "bit_order.cir"
+    deck.write_text(cosim_deck(vvp_file))
+    result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True,
+                            timeout=300, cwd=tmp_path)
+    log = result.stdout + result.stderr
+    measured = {}
+    for line in result.stdout.splitlines():
+        parts = line.split()
+        if len(parts) >= 3 and parts[0] in EXPECTED and parts[1] == "=":
+            measured[parts[0]] = float(parts[2])
+    missing = sorted(set(EXPECTED) - set(measured))
+    assert not missing, f"not measured: {missing}\n{log}"
+    wrong = {node: measured[node] for node in EXPECTED
+             if abs(measured[node] - 0.7 * EXPECTED[node]) > 0.05}
+    assert not wrong, f"wrong levels {wrong}\n{log}"
