@@ -8,7 +8,7 @@ RTL     := $(wildcard rtl/*.sv)
 LOGIC   := build/logic/dcc_logic.vvp
 PYTHON  ?= python3
 
-.PHONY: all logic netlists lock bbpd tdc div4 driver-resistance test check clean
+.PHONY: all logic netlists lock bbpd tdc div4 driver-resistance plots test check clean
 
 all: logic netlists
 
@@ -33,6 +33,11 @@ bbpd tdc div4:
 
 driver-resistance:
 	signoff sim $(CONFIG) driver_resistance --corner $(CORNER)
+
+# lock transient plot from the last make lock
+plots:
+	PYTHONPATH=. $(PYTHON) tools/plot_loop.py build/signoff/dcc.sim.loop/spec/loop/tt/loop_waves.txt 0.7 \
+	    doc/figures/lock_transient_tt.png "loop bench at tt (make lock), schematic"
 
 # project tests
 test: logic

@@ -178,7 +178,7 @@ module dcc_logic_cosim (
   always @(posedge duty_mode)
     $display("dcc_logic: duty search from fall code %0d at %0t ps", core.fall_code, $time);
   always @(negedge duty_mode)
-    $display("dcc_logic: phase search from rise code %0d, fall code %0d at %0t ps",
+    if ($time > 0) $display("dcc_logic: phase search from rise code %0d, fall code %0d at %0t ps",
              core.rise_code, core.fall_code, $time);
   always @(posedge lock)
     $display("dcc_logic: lock with fall code %0d, rise code %0d at %0t ps",

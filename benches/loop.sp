@@ -30,14 +30,14 @@ Cload clk_out 0 {20f*kc}
 * The run log records the codes at each search and at lock.
 .model logic_model d_cosim simulation="ivlng" delay=1e-12
 + sim_args=["$ROOT/build/logic/dcc_logic.vvp" "+preset_enable=1"
-+ "+preset_fall=73" "+preset_rise=73" "+start_step=8"]
++ "+preset_fall=65" "+preset_rise=65" "+start_step=8"]
 
 .option method=trap klu abstol=1e-10 vntol=1e-5
 * The latches give no operating point, so the run starts from zero with
 * reset and hold setting every state.
 .control
 set num_threads=1
-tran 1p 42n 0 1p uic
+tran 1p 44n 0 1p uic
 let power = -v(vcore)*i(vcore)
 wrdata loop_waves.txt v(clk_in) v(clk_out) v(lock) power
 .endc

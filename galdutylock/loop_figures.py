@@ -47,22 +47,23 @@ def read_table(path):
 
 
 def figures(time, wave, vdd):
+    """Figures over the window; the in-lock figures only where the loop held lock."""
     level = vdd / 2
     input_rising = measure.crossings(time, wave["clk_in"], level, +1)
-    output_rising = measure.crossings(time, wave["clk_out"], level, +1)
-    output_falling = measure.crossings(time, wave["clk_out"], level, -1)
     start, end = measure.window_edges(input_rising, WINDOW_CYCLES)
     lock_rising = measure.crossings(time, wave["lock"], level, +1)
-    result = {
-        "locked": measure.held_high(time, wave["lock"], level, start, end),
-        "duty_pct": measure.duty_pct(output_rising, output_falling, start, end),
-        "spo_ps": measure.static_phase_offset(input_rising, output_rising, start, end) * 1e12,
-        "pjitter_pp_ps": measure.period_jitter_pp(output_rising, start, end) * 1e12,
-    }
-    if "power" in wave:
-        result["power_uw"] = measure.mean_power(time, wave["power"], start, end) * 1e6
+    result = {"locked": measure.held_high(time, wave["lock"], level, start, end)}
     if len(lock_rising):
         result["lock_time_ns"] = float(lock_rising[0] * 1e9)
+    if not result["locked"]:
+        return result
+    output_rising = measure.crossings(time, wave["clk_out"], level, +1)
+    output_falling = measure.crossings(time, wave["clk_out"], level, -1)
+    result["duty_pct"] = measure.duty_pct(output_rising, output_falling, start, end)
+    result["spo_ps"] = measure.static_phase_offset(input_rising, output_rising, start, end) * 1e12
+    result["pjitter_pp_ps"] = measure.period_jitter_pp(output_rising, start, end) * 1e12
+    if "power" in wave:
+        result["power_uw"] = measure.mean_power(time, wave["power"], start, end) * 1e6
     return result
 
 

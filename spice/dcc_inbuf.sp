@@ -167,6 +167,10 @@ Xsf far tdc_mode far_d vdd vss dcc_inbuf_nand2 nf=2 pf=2
 Xsb relaunch_d far_d launch_b vdd vss dcc_inbuf_nand2 nf=4 pf=4
 
 * bypass clock, two matched stage pairs
+* Hazard: at 20 % and 80 % duty the input's shorter phase is itself the
+* least allowed output phase, so a path that shifts the high time either way
+* fails at one of the two duties. This path must lengthen whichever phase is
+* shorter by 1 to 2 ps; it does not yet, and the glitch bench is to judge it.
 * 2 fins: first pair
 Xbc1 clk_in byp_1 vdd vss dcc_inbuf_inv nf=2 pf=2
 Xbc2 byp_1 byp_2 vdd vss dcc_inbuf_inv nf=2 pf=2

@@ -120,17 +120,21 @@ def write_table(path, time, columns):
             table.write(" ".join(f"{t:.9e} {column[i]:.9e}" for column in columns) + "\n")
 
 
-def test_loop_figures_known_run(tmp_path):
-    step = 0.2e-12
-    time = np.arange(0, 14e-9, step)
+def loop_run(tmp_path, input_high, output_delay, lock, power=None):
+    """Figures of a synthetic 3.2 GHz loop run, 14 ns long."""
+    time = np.arange(0, 14e-9, 0.2e-12)
     period = 312.5e-12
-    clk_in = clock(time, period, 0.2 * period, delay=10e-12)
-    clk_out = clock(time, period, 0.5 * period, delay=12e-12)
-    lock = np.where(time > 2e-9, VDD, 0.0)
-    power = np.full_like(time, 600e-6)
+    columns = [clock(time, period, input_high * period, delay=10e-12),
+               clock(time, period, 0.5 * period, delay=output_delay), lock(time)]
+    if power is not None:
+        columns.append(np.full_like(time, power))
     path = tmp_path / "waves.txt"
-    write_table(path, time, [clk_in, clk_out, lock, power])
-    result = loop_figures.figures(*loop_figures.read_table(path), VDD)
+    write_table(path, time, columns)
+    return loop_figures.figures(*loop_figures.read_table(path), VDD)
+
+
+def test_loop_figures_known_run(tmp_path):
+    result = loop_run(tmp_path, 0.2, 12e-12, lambda t: np.where(t > 2e-9, VDD, 0.0), 600e-6)
     assert result["locked"] == 1
     assert result["duty_pct"] == pytest.approx(50, abs=0.05)
     assert result["spo_ps"] == pytest.approx(2, abs=0.05)
@@ -149,30 +153,18 @@ def test_loop_figures_garbled_table_fails(tmp_path):
 
 
 def test_loop_figures_without_power(tmp_path):
-    step = 0.2e-12
-    time = np.arange(0, 14e-9, step)
-    period = 312.5e-12
-    clk_in = clock(time, period, 0.8 * period, delay=10e-12)
-    clk_out = clock(time, period, 0.5 * period, delay=8e-12)
-    lock = np.where(time > 2e-9, VDD, 0.0)
-    path = tmp_path / "waves.txt"
-    write_table(path, time, [clk_in, clk_out, lock])
-    result = loop_figures.figures(*loop_figures.read_table(path), VDD)
+    result = loop_run(tmp_path, 0.8, 8e-12, lambda t: np.where(t > 2e-9, VDD, 0.0))
     assert "power_uw" not in result
     assert result["spo_ps"] == pytest.approx(2, abs=0.05)
     assert result["duty_pct"] == pytest.approx(50, abs=0.05)
 
 
 def test_loop_figures_unlocked_run(tmp_path):
-    step = 0.2e-12
-    time = np.arange(0, 14e-9, step)
-    period = 312.5e-12
-    clk_in = clock(time, period, 0.2 * period, delay=10e-12)
-    clk_out = clock(time, period, 0.5 * period, delay=12e-12)
-    lock = np.where((time > 2e-9) & (time < 9e-9), VDD, 0.0)
-    path = tmp_path / "waves.txt"
-    write_table(path, time, [clk_in, clk_out, lock, np.zeros_like(time)])
-    assert loop_figures.figures(*loop_figures.read_table(path), VDD)["locked"] == 0
+    dropped = lambda t: np.where((t > 2e-9) & (t < 9e-9), VDD, 0.0)
+    result = loop_run(tmp_path, 0.2, 12e-12, dropped, 0.0)
+    assert result["locked"] == 0
+    # figures in lock are not given for a run that did not hold lock
+    assert set(result) == {"locked", "lock_time_ns"}
 
 
 def test_repeated_time_point_keeps_later_sample(tmp_path):

@@ -39,7 +39,42 @@ The figure below shows the blocks of the core and the nets between them.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives the closed loop's figures at the typical corner, from
+the loop bench (`make lock`, `signoff sim signoff/dcc.toml loop --corner tt`)
+on the transistor schematic. The loop starts from preset codes below lock,
+runs the duty search and the phase search, and the figures are taken over the
+last 32 input cycles of a 44 ns run.
+
+| Figure | Value | Limit | Source |
+| --- | --- | --- | --- |
+| Locked, flag high through the window | 1 | 1 | loop bench, tt, schematic |
+| Output duty | 50.13 % | 48.5 to 51.5 % | loop bench, tt, schematic |
+| Static phase offset, magnitude | 3.09 ps | 5 ps at most | loop bench, tt, schematic |
+| Peak-to-peak period jitter, deterministic | 2.01 ps | 6 ps at most | loop bench, tt, schematic |
+| Analog power in lock | 471 µW | 1000 µW at most | loop bench, tt, schematic |
+| Lock flag rises | 27.98 ns | | loop bench, tt, schematic |
+| Transistors in the core | 1,772 | under 2,200 | `python3 -m galdutylock.netlist` |
+| CPU time of the loop bench | 37.6 min (over plan) | 25 min planned | loop bench, tt, one thread |
+
+The presets are fall 65 and rise 65, and the loop locked at fall 72 and
+rise 71, so the searches started 7 and 6 fine steps from lock. The figure
+below shows the run. CLK_OUT follows CLK_IN in bypass, 37 ps late and at the
+input's 20 % duty, until lock at 28 ns switches the port to the corrected
+clock.
+
+![Lock transient at tt](doc/figures/lock_transient_tt.png)
+
+The loop does not yet lock at ss or ff from the presets chosen at tt (at ff
+the fall code has to climb from 65 to 156, and at ss the duty search does not
+finish within the run), the loop bench's CPU time is over its plan, and the line, glitch, mismatch, model,
+noise and logic benches and the logic's flow are not built yet. Each item is
+listed with its reason in `signoff/pending`. The block benches' figures
+(detector offset, TDC decode, divider across an input gap, launch path and
+delay line) are in section 4, Results, of the galdutylock duty-cycle corrector
+datasheet in `doc/`. The findings of the plan's reviews, with the test or run
+that covers each, are in the galdutylock design review record, and the design
+failures met on the way are in galdutylock design failures and fixes, both in
+`doc/`.
 
 ## 3. Tools
 
@@ -60,7 +95,9 @@ make test    # the project's own tests (what CI runs before the sign-off)
 ```
 
 `make check` runs the whole sign-off, `make bbpd`, `make tdc` and `make div4`
-run the block benches at one corner (`CORNER=ss`), and `.ci/run` is the
-continuous integration script. Figures not yet met, and parts of the
+run the block benches at one corner (`CORNER=ss`), `make plots` redraws the
+lock transient from the last sign-off run, and `.ci/run` is the continuous
+integration script. The sign-off runs only the benches that a row reads, so
+the block benches run through their make targets. Figures not yet met, and parts of the
 specification not yet built, are listed with their reasons in
 `signoff/pending`.
