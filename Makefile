@@ -8,7 +8,8 @@ RTL     := $(wildcard rtl/*.sv)
 LOGIC   := build/logic/dcc_logic.vvp
 PYTHON  ?= python3
 
-.PHONY: all logic netlists lock bbpd tdc div4 driver-resistance plots test check clean
+.PHONY: all logic netlists lock bbpd tdc div4 launch line_quick loop_behavioural \
+        driver-resistance plots test check clean
 
 all: logic netlists
 
@@ -28,7 +29,11 @@ lock: logic
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # block benches at one corner
-bbpd tdc div4:
+bbpd tdc div4 launch line_quick:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# closed loop on behavioural blocks
+loop_behavioural: logic
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 driver-resistance:

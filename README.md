@@ -66,9 +66,9 @@ clock.
 
 The loop does not yet lock at ss or ff from the presets chosen at tt (at ff
 the fall code has to climb from 65 to 156, and at ss the duty search does not
-finish within the run), the loop bench's CPU time is over its plan, and the line, glitch, mismatch, model,
-noise and logic benches and the logic's flow are not built yet. Each item is
-listed with its reason in `signoff/pending`. The block benches' figures
+finish within the run), and the loop bench's CPU time is over its plan. The
+line, glitch, mismatch, model, noise and logic benches and the logic's flow
+are not built yet. Each item is listed with its reason in `signoff/pending`. The block benches' figures
 (detector offset, TDC decode, divider across an input gap, launch path and
 delay line) are in section 4, Results, of the galdutylock duty-cycle corrector
 datasheet in `doc/`. The findings of the plan's reviews, with the test or run
@@ -96,8 +96,6 @@ make test    # the project's own tests (what CI runs before the sign-off)
 
 `make check` runs the whole sign-off, `make bbpd`, `make tdc` and `make div4`
 run the block benches at one corner (`CORNER=ss`), `make plots` redraws the
-lock transient from the last sign-off run, and `.ci/run` is the continuous
+lock transient from the last `make lock`, and `.ci/run` is the continuous
 integration script. The sign-off runs only the benches that a row reads, so
-the block benches run through their make targets. Figures not yet met, and parts of the
-specification not yet built, are listed with their reasons in
-`signoff/pending`.
+the block benches run through their make targets.
