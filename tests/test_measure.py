@@ -183,3 +183,34 @@ def test_time_going_back_fails(tmp_path):
     time, wave = loop_figures.read_table(path)
     with pytest.raises(measure.MeasureError):
         measure.crossings(time, wave["clk_in"], 0.35, +1)
+
+
+def load_plot_tool():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "tools" / "plot_loop.py"
+    spec = importlib.util.spec_from_file_location("plot_loop", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_plot_cycles_duty_and_offset(time):
+    plot_loop = load_plot_tool()
+    period = 312.5e-12
+    wave = {"clk_in": clock(time, period, 0.2 * period, delay=10e-12),
+            "clk_out": clock(time, period, 0.4 * period, delay=13e-12)}
+    start, duty, offset = plot_loop.cycles(time, wave, VDD)
+    assert len(start) > 30
+    assert np.allclose(duty, 40, atol=0.05)
+    assert np.allclose(offset, 3e-12, atol=0.05e-12)
+
+
+def test_plot_cycles_skip_dropped_period(time):
+    plot_loop = load_plot_tool()
+    period = 312.5e-12
+    output = clock(time, period, 0.5 * period, delay=10e-12)
+    output[(time > 5e-9 + 10e-12 - period / 4) & (time < 5e-9 + 10e-12 + period * 0.75)] = 0.0
+    wave = {"clk_in": clock(time, period, 0.5 * period, delay=10e-12), "clk_out": output}
+    start, duty, offset = plot_loop.cycles(time, wave, VDD)
+    assert np.allclose(duty, 50, atol=0.05)
