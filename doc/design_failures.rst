@@ -131,3 +131,22 @@ Reading the mid-line counter for pulse positions from unit 12 read it while
 it was being clocked. The far counter now serves units 6 to 17 and the mid
 counter the rest, so the counter read is at least a quarter line from its
 clocking point.
+
+4. Loop bench run time
+======================
+
+4.1 CPU time over plan
+----------------------
+
+The loop bench was planned at under 25 minutes of CPU at tt. Its 44 ns run
+takes 37.6 minutes (`make lock`), about 52 s of CPU for each simulated
+nanosecond with 1,772 transistors. ngspice's own accounting of a development
+run of the same deck gave 2.97 Newton iterations a time point and 88 % of the
+time in device evaluation. Three attempts on the solver were measured on the
+first 1.5 ns of the deck at tt. KLU in place of the default sparse solver cut
+the time by 7 % (65.4 s against 70.3 s), and it is kept. A reltol of 2e-3
+saved 3 % more (63.6 s) and was not kept, since the fine step is 0.5 ps. Saving
+only the four vectors that the figures read saved 3.5 % (63.2 s) and was not
+kept either. The step stays at 1 ps. The remaining levers are fewer
+transistors in the loop or fewer search decisions, and the item stays in
+`signoff/pending` until one of them brings the run under 25 minutes.
