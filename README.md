@@ -41,7 +41,9 @@ The figure below shows the blocks of the core and the nets between them.
 
 The table below gives the closed loop's figures at the typical corner, from
 the loop bench (`make lock`, `signoff sim signoff/dcc.toml loop --corner tt`)
-on the transistor schematic. The loop starts from preset codes below lock,
+on the transistor schematic. The whole sign-off run of `.ci/run` in a clean
+clone of commit 44ed7f1 gave the same figures at tt, with lock_tt and power
+met and the verdict SIGNOFF OPEN. The loop starts from preset codes below lock,
 runs the duty search and the phase search, and the figures are taken over the
 last 32 input cycles of a 44 ns run.
 
