@@ -1,0 +1,125 @@
+# ============================================================================
+# spice.py                    ngspice runs for the command benches
+# ============================================================================
+"""Corner settings, deck headers and one ngspice run for the command benches.
+
+A command bench gets the corner through SIGNOFF_* variables and the cells
+through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Every run here writes its deck
+into its own folder, loads the kit's BSIM-CMG model, runs one thread and
+raises SpiceError unless the log shows the analysis finished.
+"""
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = "asap7/models/osdi/bsimcmg.osdi"
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    kr: float
+    kc: float
+    cwire: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def corner_from_environment():
+    """The corner signoff runs this command at; a missing variable is an error."""
+    try:
+        return Corner(
+            name=os.environ["SIGNOFF_CORNER"],
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+            kr=float(os.environ["SIGNOFF_KR"]),
+            kc=float(os.environ["SIGNOFF_KC"]),
+            cwire=float(os.environ["SIGNOFF_CWIRE"]),
+            header=Path(os.environ["SIGNOFF_HEADER"]),
+            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+            folder=Path(os.environ["SIGNOFF_DIR"]),
+        )
+    except KeyError as missing:
+        raise SpiceError(f"signoff variable {missing} is not set; run this through signoff") from None
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / OSDI).is_file():
+        raise SpiceError("PDK_ROOT does not hold the kit's BSIM-CMG model")
+    return Path(root)
+
+
+def includes(corner):
+    """Deck lines that bring in the corner's models, parameters and cells.
+
+    The kit's own cell netlists use M devices that the OSDI model does not
+    take, so a bench that drives the IP from a kit cell lists that cell (for
+    example BUFx4_ASAP7_75t_R) in its cell list, and signoff converts it.
+    """
+    return f".include {corner.header}\n.include {corner.netlist}"
+
+
+def run(deck, folder, name, timeout_s=3600):
+    """Run one deck in folder/name and return its log text.
+
+    The time-out only guards against a hung process; every bench bounds its
+    own work by the simulated time and the number of cases.
+    """
+    work = Path(folder) / name
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+        f"osdi {pdk_root() / OSDI}\n")
+    (work / f"{name}.sp").write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True,
+                                text=True, timeout=timeout_s)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{name}: ngspice did not finish within {timeout_s} s") from None
+    log = result.stdout + result.stderr
+    (work / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited with {result.returncode}, see {work / (name + '.log')}")
+    for bad in ("simulation(s) aborted", "Error:", "ERROR", "doAnalyses: TRAN"):
+        if bad in log:
+            raise SpiceError(f"{name}: '{bad}' in the log, see {work / (name + '.log')}")
+    return log
+
+
+def figures(log):
+    """name = number lines of a log, the last value of each name."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def read_columns(path, names):
+    """Columns of a wrdata file: time then one value column per vector."""
+    import numpy as np
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path} was not written")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * len(names):
+        raise SpiceError(f"{path} holds {data.shape} values, {len(names)} vectors expected")
+    columns = {"time": data[:, 0]}
+    for index, vector in enumerate(names):
+        columns[vector] = data[:, 2 * index + 1]
+    return columns
