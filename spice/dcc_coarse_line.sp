@@ -21,9 +21,9 @@ Cw_stack stack vss {cwire*kc}
 * 4 fins: series pull-up sets the trailing edge of the stretched pulse
 Npb upper b vdd vdd pmos_slvt nfin=4 l=20n
 Npa y a upper vdd pmos_slvt nfin=4 l=20n
-* 2 fins: leading edge into the first forward load
-Nna y a vss vss nmos_slvt nfin=2 l=20n
-Nnb y b vss vss nmos_slvt nfin=2 l=20n
+* 4 fins: leading edge into the first forward load
+Nna y a vss vss nmos_slvt nfin=4 l=20n
+Nnb y b vss vss nmos_slvt nfin=4 l=20n
 Cw_upper upper vss {cwire*kc}
 .ends dcc_coarse_line_nor2
 
@@ -106,48 +106,50 @@ Xfwd23 fwd22 fwd23 vdd vss dcc_coarse_line_inv pfins=3 nfins=2 length=46n
 * The forward node drives input b of the enter gate, whose load then
 * hardly changes with the turn bit. On input a the Miller load of a
 * turned unit slowed every later unit by 0.6 ps and broke monotonicity.
-* tap 2p/2n fins at 46 nm: sized to balance the cb inverter
-* enter 1p/2n fins: small load on the forward node
-Xtap0 fwd0 tap0 vdd vss dcc_coarse_line_inv pfins=2 nfins=2 length=46n
-Xenter0 ta0 tap0 enter0 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xenter1 tb0 fwd1 enter1 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xtap2 fwd2 tap2 vdd vss dcc_coarse_line_inv pfins=2 nfins=2 length=46n
-Xenter2 ta1 tap2 enter2 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xenter3 tb1 fwd3 enter3 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xtap4 fwd4 tap4 vdd vss dcc_coarse_line_inv pfins=2 nfins=2 length=46n
-Xenter4 ta2 tap4 enter4 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xenter5 tb2 fwd5 enter5 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xtap6 fwd6 tap6 vdd vss dcc_coarse_line_inv pfins=2 nfins=2 length=46n
-Xenter6 ta3 tap6 enter6 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xenter7 tb3 fwd7 enter7 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xtap8 fwd8 tap8 vdd vss dcc_coarse_line_inv pfins=2 nfins=2 length=46n
-Xenter8 ta4 tap8 enter8 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xenter9 tb4 fwd9 enter9 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xtap10 fwd10 tap10 vdd vss dcc_coarse_line_inv pfins=2 nfins=2 length=46n
-Xenter10 ta5 tap10 enter10 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xenter11 tb5 fwd11 enter11 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xtap12 fwd12 tap12 vdd vss dcc_coarse_line_inv pfins=2 nfins=2 length=46n
-Xenter12 ta6 tap12 enter12 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xenter13 tb6 fwd13 enter13 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xtap14 fwd14 tap14 vdd vss dcc_coarse_line_inv pfins=2 nfins=2 length=46n
-Xenter14 ta7 tap14 enter14 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xenter15 tb7 fwd15 enter15 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xtap16 fwd16 tap16 vdd vss dcc_coarse_line_inv pfins=2 nfins=2 length=46n
-Xenter16 ta8 tap16 enter16 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xenter17 tb8 fwd17 enter17 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xtap18 fwd18 tap18 vdd vss dcc_coarse_line_inv pfins=2 nfins=2 length=46n
-Xenter18 ta9 tap18 enter18 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xenter19 tb9 fwd19 enter19 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xtap20 fwd20 tap20 vdd vss dcc_coarse_line_inv pfins=2 nfins=2 length=46n
-Xenter20 ta10 tap20 enter20 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xenter21 tb10 fwd21 enter21 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xtap22 fwd22 tap22 vdd vss dcc_coarse_line_inv pfins=2 nfins=2 length=46n
-Xenter22 ta11 tap22 enter22 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
-Xenter23 tb11 fwd23 enter23 vdd vss dcc_coarse_line_nand2 pfins=1 nfins=2
+* tap 2p/2n fins: balances the cb inverter, minimum length on the code-0 path
+* enter 2p/3n fins: small load on the forward node, fast falling edge,
+* and a pull-up that keeps the pulse from widening towards ca
+Xtap0 fwd0 tap0 vdd vss dcc_coarse_line_inv pfins=2 nfins=2
+Xenter0 ta0 tap0 enter0 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xenter1 tb0 fwd1 enter1 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xtap2 fwd2 tap2 vdd vss dcc_coarse_line_inv pfins=2 nfins=2
+Xenter2 ta1 tap2 enter2 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xenter3 tb1 fwd3 enter3 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xtap4 fwd4 tap4 vdd vss dcc_coarse_line_inv pfins=2 nfins=2
+Xenter4 ta2 tap4 enter4 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xenter5 tb2 fwd5 enter5 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xtap6 fwd6 tap6 vdd vss dcc_coarse_line_inv pfins=2 nfins=2
+Xenter6 ta3 tap6 enter6 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xenter7 tb3 fwd7 enter7 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xtap8 fwd8 tap8 vdd vss dcc_coarse_line_inv pfins=2 nfins=2
+Xenter8 ta4 tap8 enter8 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xenter9 tb4 fwd9 enter9 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xtap10 fwd10 tap10 vdd vss dcc_coarse_line_inv pfins=2 nfins=2
+Xenter10 ta5 tap10 enter10 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xenter11 tb5 fwd11 enter11 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xtap12 fwd12 tap12 vdd vss dcc_coarse_line_inv pfins=2 nfins=2
+Xenter12 ta6 tap12 enter12 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xenter13 tb6 fwd13 enter13 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xtap14 fwd14 tap14 vdd vss dcc_coarse_line_inv pfins=2 nfins=2
+Xenter14 ta7 tap14 enter14 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xenter15 tb7 fwd15 enter15 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xtap16 fwd16 tap16 vdd vss dcc_coarse_line_inv pfins=2 nfins=2
+Xenter16 ta8 tap16 enter16 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xenter17 tb8 fwd17 enter17 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xtap18 fwd18 tap18 vdd vss dcc_coarse_line_inv pfins=2 nfins=2
+Xenter18 ta9 tap18 enter18 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xenter19 tb9 fwd19 enter19 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xtap20 fwd20 tap20 vdd vss dcc_coarse_line_inv pfins=2 nfins=2
+Xenter20 ta10 tap20 enter20 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xenter21 tb10 fwd21 enter21 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xtap22 fwd22 tap22 vdd vss dcc_coarse_line_inv pfins=2 nfins=2
+Xenter22 ta11 tap22 enter22 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
+Xenter23 tb11 fwd23 enter23 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
 
 * merge chain A, even turns
 * 2p/3n fins at 46 nm: half a unit each, width kept
-* head 3p/4n fins: drives the 64 interpolator inputs
+* head 3p/6n fins: drives the 64 interpolator inputs, leading edge kept slow
+* for the interpolator, stack sized for the trailing edge
 Xmerge_a22 vdd enter22 merge_a22 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3 length=46n
 Xmerge_a21 merge_a22 vdd merge_a21 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3 length=46n
 Xmerge_a20 merge_a21 enter20 merge_a20 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3 length=46n
@@ -170,7 +172,7 @@ Xmerge_a4 merge_a5 enter4 merge_a4 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3
 Xmerge_a3 merge_a4 vdd merge_a3 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3 length=46n
 Xmerge_a2 merge_a3 enter2 merge_a2 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3 length=46n
 Xmerge_a1 merge_a2 vdd merge_a1 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3 length=46n
-Xmerge_a0 merge_a1 enter0 ca vdd vss dcc_coarse_line_nand2 pfins=3 nfins=4
+Xmerge_a0 merge_a1 enter0 ca vdd vss dcc_coarse_line_nand2 pfins=3 nfins=6
 
 * merge chain B, odd turns
 * 2p/3n fins at 46 nm: as chain A
@@ -197,9 +199,10 @@ Xmerge_b4 merge_b5 vdd merge_b4 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3 le
 Xmerge_b3 merge_b4 enter3 merge_b3 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3 length=46n
 Xmerge_b2 merge_b3 vdd merge_b2 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3 length=46n
 Xmerge_b1 merge_b2 enter1 merge_b1 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3 length=46n
-Xmerge_b0 merge_b1 vdd merge_b0 vdd vss dcc_coarse_line_nand2 pfins=2 nfins=3 length=46n
-* 3p/2n fins: drives the 64 interpolator inputs, leading edge as ca
-Xcb merge_b0 cb vdd vss dcc_coarse_line_inv pfins=3 nfins=2
+* 3p/3n fins: minimum length, as the tap inverter of chain A
+Xmerge_b0 merge_b1 vdd merge_b0 vdd vss dcc_coarse_line_nand2 pfins=3 nfins=3
+* 3p/3n fins: drives the 64 interpolator inputs, both edges as ca
+Xcb merge_b0 cb vdd vss dcc_coarse_line_inv pfins=3 nfins=3
 
 * far and mid taps
 * 2 fins: light load on the forward nodes, 4 fins: far drives three blocks

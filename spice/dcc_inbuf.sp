@@ -21,13 +21,19 @@ Npa y a mid vdd pmos_slvt nfin={pf} l=20n
 Cw_mid mid vss {cwire*kc}
 .ends
 
-.subckt dcc_inbuf_nand2 a b y vdd vss nf=1 pf=1
-* input a is the inner (fast) pin
-Nna y a mid vss nmos_slvt nfin={nf} l=20n
-Nnb mid b vss vss nmos_slvt nfin={nf} l=20n
-Npa y a vdd vdd pmos_slvt nfin={pf} l=20n
-Npb y b vdd vdd pmos_slvt nfin={pf} l=20n
-Cw_mid mid vss {cwire*kc}
+* and-or-invert, y = not (a and b or c and d), a and c next to y
+.subckt dcc_inbuf_aoi22 a b c d y vdd vss nf=1 pf=1
+Nna y a nab vss nmos_slvt nfin={nf} l=20n
+Nnb nab b vss vss nmos_slvt nfin={nf} l=20n
+Nnc y c ncd vss nmos_slvt nfin={nf} l=20n
+Nnd ncd d vss vss nmos_slvt nfin={nf} l=20n
+Npa y a pmid vdd pmos_slvt nfin={pf} l=20n
+Npb y b pmid vdd pmos_slvt nfin={pf} l=20n
+Npc pmid c vdd vdd pmos_slvt nfin={pf} l=20n
+Npd pmid d vdd vdd pmos_slvt nfin={pf} l=20n
+Cw_nab nab vss {cwire*kc}
+Cw_ncd ncd vss {cwire*kc}
+Cw_pmid pmid vss {cwire*kc}
 .ends
 
 * clocked inverter, drives y while en = 1
@@ -120,25 +126,27 @@ Cw_s1 s1 vss {cwire*kc}
 + ck_ref qrx launch_a launch_b hold ck_byp byp_en corr_en byp_ack vdd vss
 
 * receivers, identical
-* 2 fins: light input load on clk_in and q_rep
-Xrc1 clk_in ckb vdd vss dcc_inbuf_inv nf=2 pf=2
+* 3 fins: first stage of the launch path
+Xrc1 clk_in ckb vdd vss dcc_inbuf_inv nf=3 pf=3
 * 3 fins: drives the core's ck_ref loads
 Xrc2 ckb ck_ref vdd vss dcc_inbuf_inv nf=3 pf=3
-* 2 fins: as the clk_in receiver
-Xrq1 q_rep qb vdd vss dcc_inbuf_inv nf=2 pf=2
+* 3 fins: as the clk_in receiver
+Xrq1 q_rep qb vdd vss dcc_inbuf_inv nf=3 pf=3
 * 3 fins: as the clk_in receiver
 Xrq2 qb qrx vdd vss dcc_inbuf_inv nf=3 pf=3
 
 * receiver load balance
-* The dummies below copy onto q_rep, qb and ck_ref the gates that clk_in,
-* ckb and qrx drive on one side only, so that ck_ref and qrx stay matched.
+* The dummies below copy onto each receiver the gates that the other one
+* drives alone, so that ck_ref and qrx stay matched.
 * 2 fins: copy of the bypass chain input
 Xdq1 q_rep dummy_q vdd vss dcc_inbuf_inv nf=2 pf=2
 * 1 fin: copy of the gate latch clock pins, one n and one p gate each
 Xdq2 q_rep dummy_l1 vdd vss dcc_inbuf_inv nf=1 pf=1
 Xdq3 qb dummy_l2 vdd vss dcc_inbuf_inv nf=1 pf=1
-* 2 fins: copy of the relaunch gate pin on qb beyond the launch gate pin
-Xdc1 ckb dummy_c vdd vss dcc_inbuf_inv nf=2 pf=2
+* 4 fins: copy of the launch gate pin on ckb
+Xdq4 qb dummy_n vdd vss dcc_inbuf_inv nf=4 pf=4
+* 3 fins: copy of the relaunch gate pin on q_rep
+Xdc1 clk_in dummy_c vdd vss dcc_inbuf_inv nf=3 pf=3
 * 1 fin: copy of the corrected clock tap on qrx
 Xdr1 ck_ref dummy_r vdd vss dcc_inbuf_inv nf=1 pf=1
 
@@ -153,18 +161,18 @@ Xlk enable_b clk_in ckb gate_d vdd vss dcc_inbuf_cinv
 Xlh gate_d hold vdd vss dcc_inbuf_inv nf=2 pf=2
 
 * launch: clk_in rising to launch_a rising, two stages
-* 1 fin: slowed to match the three-stage relaunch path
-Xla ckb enable_b launch_a vdd vss dcc_inbuf_nor2 nf=1 pf=1
+* 4 fins: series pull-up into the pulse section, matched to the relaunch gate
+Xla ckb enable_b launch_a vdd vss dcc_inbuf_nor2 nf=4 pf=4
 
-* relaunch: q_rep falling to launch_b rising, three stages
-* 1 fin: static select
+* relaunch: q_rep falling to launch_b rising, one stage
+* The relaunch gate takes q_rep itself. Through the q_rep receiver it had
+* three stages against the launch path's two and could only be matched by
+* slowing the launch.
+* 1 fin: static selects
 Xsi tdc_mode tdc_b vdd vss dcc_inbuf_inv nf=1 pf=1
-* 3 fins: normal relaunch leg, the third stage must be fast
-Xsn qb tdc_b relaunch_d vdd vss dcc_inbuf_nand2 nf=3 pf=3
-* 2 fins: line end leg for the TDC
-Xsf far tdc_mode far_d vdd vss dcc_inbuf_nand2 nf=2 pf=2
-* 4 fins: drives the pulse generator section
-Xsb relaunch_d far_d launch_b vdd vss dcc_inbuf_nand2 nf=4 pf=4
+Xsf far far_b vdd vss dcc_inbuf_inv nf=1 pf=1
+* 3 fins: two in series, sized to match the launch path
+Xsb q_rep tdc_b far_b tdc_mode launch_b vdd vss dcc_inbuf_aoi22 nf=3 pf=3
 
 * bypass clock, two matched stage pairs
 * Hazard: at 20 % and 80 % duty the input's shorter phase is itself the
@@ -208,13 +216,13 @@ Cw_qb           qb           vss {cwire*kc}
 Cw_dummy_q      dummy_q      vss {cwire*kc}
 Cw_dummy_r      dummy_r      vss {cwire*kc}
 Cw_dummy_c      dummy_c      vss {cwire*kc}
+Cw_dummy_n      dummy_n      vss {cwire*kc}
 Cw_dummy_l1     dummy_l1     vss {cwire*kc}
 Cw_dummy_l2     dummy_l2     vss {cwire*kc}
 Cw_gate_d       gate_d       vss {cwire*kc}
 Cw_enable_b     enable_b     vss {cwire*kc}
 Cw_tdc_b        tdc_b        vss {cwire*kc}
-Cw_relaunch_d   relaunch_d   vss {cwire*kc}
-Cw_far_d        far_d        vss {cwire*kc}
+Cw_far_b        far_b        vss {cwire*kc}
 Cw_byp_1        byp_1        vss {cwire*kc}
 Cw_byp_2        byp_2        vss {cwire*kc}
 Cw_byp_3        byp_3        vss {cwire*kc}

@@ -12,15 +12,6 @@ Nn y a vss vss nmos_slvt nfin={nf} l=20n
 Np y a vdd vdd pmos_slvt nfin={pf} l=20n
 .ends
 
-.subckt dcc_outflop_nand2 a b y vdd vss nf=1 pf=1
-* input a is the inner (fast) pin
-Nna y a mid vss nmos_slvt nfin={nf} l=20n
-Nnb mid b vss vss nmos_slvt nfin={nf} l=20n
-Npa y a vdd vdd pmos_slvt nfin={pf} l=20n
-Npb y b vdd vdd pmos_slvt nfin={pf} l=20n
-Cw_mid mid vss {cwire*kc}
-.ends
-
 .subckt dcc_outflop_nor2 a b y vdd vss nf=1 pf=1
 * input a is the inner (fast) pin
 Nna y a vss vss nmos_slvt nfin={nf} l=20n
@@ -70,11 +61,11 @@ Cw_pmid pmid vss {cwire*kc}
 
 * multiplexer stage and port driver
 .subckt dcc_outflop_stage ck byp_en q corr_en y vdd vss
-* 4 fins: two in series, drives the taper
-Xm ck byp_en q corr_en mux_b vdd vss dcc_outflop_aoi22 nf=4 pf=4
-* 8 and 20 fins: taper of 2.5 a stage
-Xd1 mux_b drive_1 vdd vss dcc_outflop_inv nf=8 pf=8
-Xd2 drive_1 drive_2 vdd vss dcc_outflop_inv nf=20 pf=20
+* 10 fins: two in series, drives the taper
+Xm ck byp_en q corr_en mux_b vdd vss dcc_outflop_aoi22 nf=10 pf=10
+* 14 and 24 fins: taper of about 2 a stage
+Xd1 mux_b drive_1 vdd vss dcc_outflop_inv nf=14 pf=14
+Xd2 drive_1 drive_2 vdd vss dcc_outflop_inv nf=24 pf=24
 * 48 fins: drives 20 fF with about 10 ps edges
 Xd3 drive_2 y vdd vss dcc_outflop_inv nf=48 pf=48
 Cw_mux_b mux_b vss {cwire*kc}
@@ -88,38 +79,40 @@ Cw_drive_2 drive_2 vss {cwire*kc}
 
 .subckt dcc_outflop evt pa pb hold ck_byp byp_en corr_en clk_out q q_rep vdd vss
 
-* tag latch, set by pb, cleared by pa or hold
+* tag latch, set by pb or hold, cleared by pa
 * 1 fin: tag pulses are 30 ps wide
-Xt1 pa hold tag_b tag vdd vss dcc_outflop_nor3 nf=1 pf=1
-Xt2 pb tag tag_b vdd vss dcc_outflop_nor2 nf=1 pf=1
-
-* hold
-* 1 fin: static
-Xh hold hold_b vdd vss dcc_outflop_inv nf=1 pf=1
+Xt1 pb hold tag tag_b vdd vss dcc_outflop_nor3 nf=1 pf=1
+Xt2 pa tag_b tag vdd vss dcc_outflop_nor2 nf=1 pf=1
 
 * event clock
-* 2 fins: local inverse of evt for the gates
-Xe evt evt_b vdd vss dcc_outflop_inv nf=2 pf=2
+* 3 fins: local inverse of evt for the slave's p gate
+Xe evt evt_b vdd vss dcc_outflop_inv nf=3 pf=3
 
 * master, open while evt low
 * 1 fin: tag is steady around evt
 Nmn tag evt_b master_d vss nmos_slvt nfin=1 l=20n
 Nmp tag evt master_d vdd pmos_slvt nfin=1 l=20n
-* 2 fins: drives the slave gate
+* 2 fins: drives the slave driver
 Xmi master_d master_q vdd vss dcc_outflop_inv nf=2 pf=2
 Xmk master_q evt evt_b master_d vdd vss dcc_outflop_cinv
+* 6 fins: drives the slave and both multiplexer stages through it
+Xmo master_q master_out vdd vss dcc_outflop_inv nf=6 pf=6
 
-* slave, open while evt high
-* 2 fins: pass path
-Nsn master_q evt slave_d vss nmos_slvt nfin=2 l=20n
-Nsp master_q evt_b slave_d vdd pmos_slvt nfin=2 l=20n
-* 5 fins: state output into two multiplexer stages, hold forces 1
-Xsq slave_d hold_b state vdd vss dcc_outflop_nand2 nf=5 pf=5
-Xsk state evt_b evt slave_d vdd vss dcc_outflop_cinv
+* slave, open while evt high, its node is the flop state
+* The state drives both multiplexer stages directly, because a gate between
+* them cost one stage of the pass. Hold sets the tag and, while evt is low,
+* forces the state high through the keeper.
+* 6 fins: pass path
+Nsn master_out evt state vss nmos_slvt nfin=6 l=20n
+Nsp master_out evt_b state vdd pmos_slvt nfin=6 l=20n
+* 1 fin: keeper feedback, forces the state high under hold
+Xsf state hold state_b vdd vss dcc_outflop_nor2 nf=1 pf=1
+Xsk state_b evt_b evt state vdd vss dcc_outflop_cinv
 
 * state port for the pass select, kept off the pass path
-* 2 fins: copy of the state gate
-Xqo slave_d hold_b q vdd vss dcc_outflop_nand2 nf=2 pf=2
+* 2 and 3 fins: the turn bits must settle before the relaunched pulse
+Xq1 state q_b vdd vss dcc_outflop_inv nf=2 pf=2
+Xq2 q_b q vdd vss dcc_outflop_inv nf=3 pf=3
 
 * port stage
 Xport ck_byp byp_en state corr_en clk_out vdd vss dcc_outflop_stage
@@ -130,12 +123,13 @@ Xrep ck_byp vss state vdd q_rep vdd vss dcc_outflop_stage
 Crep q_rep vss {20f*kc}
 
 * local wire loads
-Cw_tag      tag      vss {cwire*kc}
-Cw_tag_b    tag_b    vss {cwire*kc}
-Cw_hold_b   hold_b   vss {cwire*kc}
-Cw_evt_b    evt_b    vss {cwire*kc}
-Cw_master_d master_d vss {cwire*kc}
-Cw_master_q master_q vss {cwire*kc}
-Cw_slave_d  slave_d  vss {cwire*kc}
-Cw_state    state    vss {cwire*kc}
+Cw_tag        tag        vss {cwire*kc}
+Cw_tag_b      tag_b      vss {cwire*kc}
+Cw_evt_b      evt_b      vss {cwire*kc}
+Cw_master_d   master_d   vss {cwire*kc}
+Cw_master_q   master_q   vss {cwire*kc}
+Cw_master_out master_out vss {cwire*kc}
+Cw_state      state      vss {cwire*kc}
+Cw_state_b    state_b    vss {cwire*kc}
+Cw_q_b        q_b        vss {cwire*kc}
 .ends dcc_outflop

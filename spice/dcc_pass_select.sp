@@ -11,12 +11,12 @@ Np y a vdd vdd pmos_slvt nfin={pfins} l=20n
 Nn y a vss vss nmos_slvt nfin={nfins} l=20n
 .ends dcc_pass_select_inv
 
-.subckt dcc_pass_select_nor2 a b y vdd vss
-* 2 fins: drives the first select buffers
-Npb upper b vdd vdd pmos_slvt nfin=2 l=20n
-Npa y a upper vdd pmos_slvt nfin=2 l=20n
-Nna y a vss vss nmos_slvt nfin=1 l=20n
-Nnb y b vss vss nmos_slvt nfin=1 l=20n
+.subckt dcc_pass_select_nor2 a b y vdd vss pfins=2 nfins=1
+* fins set per instance
+Npb upper b vdd vdd pmos_slvt nfin={pfins} l=20n
+Npa y a upper vdd pmos_slvt nfin={pfins} l=20n
+Nna y a vss vss nmos_slvt nfin={nfins} l=20n
+Nnb y b vss vss nmos_slvt nfin={nfins} l=20n
 Cw_upper upper vss {cwire*kc}
 .ends dcc_pass_select_nor2
 
@@ -103,9 +103,12 @@ Cw_keep_lower keep_lower vss {cwire*kc}
 * select buffers, turn bits first
 * The turn bits have buffers of their own, lighter loaded than the weight
 * buffers, so that a pass switch reaches the turn gates first.
+* 4p/2n fins: the turn select alone, so that q reaches the turn gates first
+* 2p/1n fins: the weight select
 * 4 fins: 24 or 32 multiplexers on each phase
-Xselect q duty_mode rise_selected vdd vss dcc_pass_select_nor2
-Xturn_fall rise_selected turn_fall vdd vss dcc_pass_select_inv pfins=4 nfins=4
+Xselect_turn q duty_mode turn_selected vdd vss dcc_pass_select_nor2 pfins=4 nfins=2
+Xselect q duty_mode rise_selected vdd vss dcc_pass_select_nor2 pfins=2 nfins=1
+Xturn_fall turn_selected turn_fall vdd vss dcc_pass_select_inv pfins=4 nfins=4
 Xturn_rise turn_fall turn_rise vdd vss dcc_pass_select_inv pfins=4 nfins=4
 Xweight_fall rise_selected weight_fall vdd vss dcc_pass_select_inv pfins=4 nfins=4
 Xweight_rise weight_fall weight_rise vdd vss dcc_pass_select_inv pfins=4 nfins=4
@@ -190,6 +193,7 @@ Xcapture_pm1 mid_count1 strobe_buf strobe_bar pm1 vdd vss dcc_pass_select_captur
 
 * wire loads
 Cw_rise_selected rise_selected vss {cwire*kc}
+Cw_turn_selected turn_selected vss {cwire*kc}
 Cw_turn_fall turn_fall vss {cwire*kc}
 Cw_turn_rise turn_rise vss {cwire*kc}
 Cw_weight_fall weight_fall vss {cwire*kc}

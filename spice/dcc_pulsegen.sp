@@ -18,26 +18,22 @@ Np y a vdd vdd pmos_slvt nfin={pf} l=20n
 
 * slow rise, fast fall
 .subckt dcc_pulsegen_slow_rise a y vdd vss
-* 1 fin, three in series: slow pull-up
+* 1 fin, two in series: slow pull-up
 Np1 y a p1 vdd pmos_slvt nfin=1 l=20n
-Np2 p1 a p2 vdd pmos_slvt nfin=1 l=20n
-Np3 p2 a vdd vdd pmos_slvt nfin=1 l=20n
+Np2 p1 a vdd vdd pmos_slvt nfin=1 l=20n
 * 2 fins: fast recovery
 Nn1 y a vss vss nmos_slvt nfin=2 l=20n
 Cw_p1 p1 vss {cwire*kc}
-Cw_p2 p2 vss {cwire*kc}
 .ends
 
 * slow fall, fast rise
 .subckt dcc_pulsegen_slow_fall a y vdd vss
-* 1 fin, three in series: slow pull-down
+* 1 fin, two in series: slow pull-down
 Nn1 y a n1 vss nmos_slvt nfin=1 l=20n
-Nn2 n1 a n2 vss nmos_slvt nfin=1 l=20n
-Nn3 n2 a vss vss nmos_slvt nfin=1 l=20n
+Nn2 n1 a vss vss nmos_slvt nfin=1 l=20n
 * 2 fins: fast recovery
 Np1 y a vdd vdd pmos_slvt nfin=2 l=20n
 Cw_n1 n1 vss {cwire*kc}
-Cw_n2 n2 vss {cwire*kc}
 .ends
 
 .subckt dcc_pulsegen_nand2 a b y vdd vss nf=1 pf=1
@@ -67,8 +63,8 @@ Cw_mid2 mid2 vss {cwire*kc}
 Xd1 in d1 vdd vss dcc_pulsegen_inv nf=1 pf=1
 Xd2 d1 d2 vdd vss dcc_pulsegen_slow_rise
 Xd3 d2 d3 vdd vss dcc_pulsegen_slow_fall
-* 2 fins: launch edge to pulse start
-Xg in d3 nx vdd vss dcc_pulsegen_nand2 nf=2 pf=2
+* 4 fins: launch edge to pulse start
+Xg in d3 nx vdd vss dcc_pulsegen_nand2 nf=4 pf=4
 Cw_d1 d1 vss {cwire*kc}
 Cw_d2 d2 vss {cwire*kc}
 Cw_d3 d3 vss {cwire*kc}
@@ -123,8 +119,8 @@ Xta nxa pa vdd vss dcc_pulsegen_inv nf=1 pf=1
 Xtb nxb pb vdd vss dcc_pulsegen_inv nf=1 pf=1
 
 * line input
-* 3 fins: drives the line's first unit
-Xor nxa nxb nxt pulse vdd vss dcc_pulsegen_nand3 nf=3 pf=3
+* 5 fins: drives the line's first unit
+Xor nxa nxb nxt pulse vdd vss dcc_pulsegen_nand3 nf=5 pf=5
 
 * TDC clock, one small gate on ck_ref
 * 1 fin: keeps the ck_ref load small
