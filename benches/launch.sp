@@ -23,15 +23,17 @@ Np y a vdd vdd pmos_slvt nfin=2 l=20n
 .ends
 
 * fixed delay from pulse to evt, in place of the coarse and fine lines
+* Three slow stages put evt at least 10 ps after the launch pulse ends, which
+* the toggle flop needs, and keep both passes of one period (loop_ps) inside
+* the 312.5 ps period at ss. A fourth stage let the relaunched pass run into
+* the next launch at ss.
 .subckt bench_line pulse evt vdd vss
 X1 pulse s1  vdd vss bench_inv
 X2 s1    s2  vdd vss bench_delay_element
 X3 s2    s3  vdd vss bench_delay_element
 X4 s3    s4  vdd vss bench_delay_element
-X5 s4    s5  vdd vss bench_delay_element
-X6 s5    s6  vdd vss bench_inv
-X7 s6    s7  vdd vss bench_inv
-X8 s7    evt vdd vss bench_inv
+X5 s4    s5  vdd vss bench_inv
+X6 s5    evt vdd vss bench_inv
 .ends
 
 * ----------------------------------------------------------------------------
@@ -96,7 +98,13 @@ Xskew skew_ck skew_q low low low high low
 
 .control
 set num_threads=1
-tran 1p 3.45n 0 1p uic
+tran 1p 3.55n 0 1p uic
+
+* thresholds from the corner's supply
+let supply = v(vdd)[0]
+let half = supply/2
+let low10 = 0.1*supply
+let high90 = 0.9*supply
 
 * ----------------------------------------------------------------------------
 * Launch and relaunch at 20 % duty
@@ -111,17 +119,21 @@ let t_relaunch = -1
 let t_relaunch_end = -1
 let t_event2 = -1
 let t_rise = -1
-meas tran t_clock when v(clk_in)=0.35 rise=1 td=0.7n
-meas tran t_launch when v(pulse)=0.35 rise=1 td=$&t_clock
-meas tran t_launch_end when v(pulse)=0.35 fall=1 td=$&t_launch
-meas tran t_event1 when v(evt)=0.35 rise=1 td=$&t_launch
-meas tran t_fall when v(q_rep)=0.35 fall=1 td=$&t_event1
-meas tran t_relaunch when v(pulse)=0.35 rise=1 td=$&t_fall
-meas tran t_relaunch_end when v(pulse)=0.35 fall=1 td=$&t_relaunch
-meas tran t_event2 when v(evt)=0.35 rise=1 td=$&t_relaunch
-meas tran t_rise when v(q_rep)=0.35 rise=1 td=$&t_event2
+meas tran t_clock when v(clk_in)=$&half rise=1 td=0.7n
+meas tran t_launch when v(pulse)=$&half rise=1 td=$&t_clock
+meas tran t_launch_end when v(pulse)=$&half fall=1 td=$&t_launch
+meas tran t_event1 when v(evt)=$&half rise=1 td=$&t_launch
+meas tran t_fall when v(q_rep)=$&half fall=1 td=$&t_event1
+meas tran t_relaunch when v(pulse)=$&half rise=1 td=$&t_fall
+meas tran t_relaunch_end when v(pulse)=$&half fall=1 td=$&t_relaunch
+meas tran t_event2 when v(evt)=$&half rise=1 td=$&t_relaunch
+meas tran t_rise when v(q_rep)=$&half rise=1 td=$&t_event2
 let valid = (t_clock gt 0) and (t_launch gt 0) and (t_launch_end gt 0) and (t_event1 gt 0)
 let valid = valid and (t_fall gt 0) and (t_relaunch gt 0) and (t_relaunch_end gt 0) and (t_event2 gt 0) and (t_rise gt 0)
+
+* Both passes must end before the next launch, or pass 2 is not the one timed.
+let loop_ps = (t_rise - t_clock)*1e12
+let valid = valid and (loop_ps lt 312.5)
 if valid
   let launch_ps = (t_launch - t_clock)*1e12
   let relaunch_ps = (t_relaunch - t_fall)*1e12
@@ -139,6 +151,7 @@ if valid
   echo "outflop_fall_ps = $&outflop_fall_ps"
   echo "outflop_rise_ps = $&outflop_rise_ps"
   echo "line_delay_ps = $&line_delay_ps"
+  echo "loop_ps = $&loop_ps"
 else
   echo "launch loop did not run at 20 % duty"
 end
@@ -149,8 +162,8 @@ end
 
 let edge_rise = -1
 let edge_fall = -1
-meas tran edge_rise trig v(clk_out) val=0.07 rise=1 td=0.95n targ v(clk_out) val=0.63 rise=1 td=0.95n
-meas tran edge_fall trig v(clk_out) val=0.63 fall=1 td=0.95n targ v(clk_out) val=0.07 fall=1 td=0.95n
+meas tran edge_rise trig v(clk_out) val=$&low10 rise=1 td=0.95n targ v(clk_out) val=$&high90 rise=1 td=0.95n
+meas tran edge_fall trig v(clk_out) val=$&high90 fall=1 td=0.95n targ v(clk_out) val=$&low10 fall=1 td=0.95n
 if (edge_rise gt 0) and (edge_fall gt 0)
   let clk_out_edge_ps = max(edge_rise, edge_fall)*1e12
   echo "clk_out_edge_ps = $&clk_out_edge_ps"
@@ -160,14 +173,18 @@ end
 * Receiver skew
 * ----------------------------------------------------------------------------
 
+* Each edge is taken after 0.4 ns, where the receivers have left their
+* start-up state; counting edges from zero caught a start-up edge at ff.
 let skew_ck_rise = -1
 let skew_q_rise = -1
 let skew_ck_fall = -1
 let skew_q_fall = -1
-meas tran skew_ck_rise trig v(skew_ck) val=0.35 rise=3 targ v(skew_ref) val=0.35 rise=3
-meas tran skew_q_rise trig v(skew_q) val=0.35 rise=3 targ v(skew_qrx) val=0.35 rise=3
-meas tran skew_ck_fall trig v(skew_ck) val=0.35 fall=3 targ v(skew_ref) val=0.35 fall=3
-meas tran skew_q_fall trig v(skew_q) val=0.35 fall=3 targ v(skew_qrx) val=0.35 fall=3
+meas tran source_rise when v(skew_ck)=$&half rise=1 td=0.4n
+meas tran source_fall when v(skew_ck)=$&half fall=1 td=0.4n
+meas tran skew_ck_rise trig v(skew_ck) val=$&half rise=1 td=0.4n targ v(skew_ref) val=$&half rise=1 td=$&source_rise
+meas tran skew_q_rise trig v(skew_q) val=$&half rise=1 td=0.4n targ v(skew_qrx) val=$&half rise=1 td=$&source_rise
+meas tran skew_ck_fall trig v(skew_ck) val=$&half fall=1 td=0.4n targ v(skew_ref) val=$&half fall=1 td=$&source_fall
+meas tran skew_q_fall trig v(skew_q) val=$&half fall=1 td=0.4n targ v(skew_qrx) val=$&half fall=1 td=$&source_fall
 if (skew_ck_rise gt 0) and (skew_q_rise gt 0) and (skew_ck_fall gt 0) and (skew_q_fall gt 0)
   let skew_rise = abs(skew_ck_rise - skew_q_rise)
   let skew_fall = abs(skew_ck_fall - skew_q_fall)
@@ -183,8 +200,8 @@ end
 
 let in_high = -1
 let byp_high = -1
-meas tran in_high trig v(clk_in) val=0.35 rise=1 td=0.3n targ v(clk_in) val=0.35 fall=1 td=0.3n
-meas tran byp_high trig v(ck_byp) val=0.35 rise=1 td=0.3n targ v(ck_byp) val=0.35 fall=1 td=0.3n
+meas tran in_high trig v(clk_in) val=$&half rise=1 td=0.3n targ v(clk_in) val=$&half fall=1 td=0.3n
+meas tran byp_high trig v(ck_byp) val=$&half rise=1 td=0.3n targ v(ck_byp) val=$&half fall=1 td=0.3n
 if (in_high gt 0) and (byp_high gt 0)
   let bypass_width_error_ps = (byp_high - in_high)*1e12
   echo "bypass_width_error_ps = $&bypass_width_error_ps"
@@ -203,7 +220,7 @@ let t_previous = -1
 let done = 0
 while done eq 0
   let t_cross = -1
-  meas tran t_cross when v(clk_out)=0.35 cross=$&k td=0.4n
+  meas tran t_cross when v(clk_out)=$&half cross=$&k td=0.4n
   if (t_cross lt 0) or (t_cross gt 1.9n)
     let done = 1
   else
@@ -222,7 +239,7 @@ let corrected_on = -1
 let bypass_on = -1
 meas tran corrected_on find v(corr_en) at=1.15n
 meas tran bypass_on find v(byp_en) at=1.9n
-let switched = (corrected_on gt 0.5) and (bypass_on gt 0.5)
+let switched = (corrected_on gt half) and (bypass_on gt half)
 echo "switch_phases = $&count"
 echo "switched = $&switched"
 if (count gt 4) and switched
@@ -240,18 +257,18 @@ let held_rep_min = -1
 meas tran held_event max v(evt) from=2.0n to=2.4n
 meas tran held_q min v(q) from=2.0n to=2.4n
 meas tran held_rep_min min v(q_rep) from=2.0n to=2.4n
-let hold_stops = (held_event gt -0.1) and (held_event lt 0.2) and (held_q gt 0.6) and (held_rep_min gt 0.6)
+let hold_stops = (held_event gt -0.1) and (held_event lt 0.3*supply) and (held_q gt 0.85*supply) and (held_rep_min gt 0.85*supply)
 echo "hold_stops = $&hold_stops"
 let t_restart = -1
 let q_after = -1
 let t_restart_rise = -1
-meas tran t_restart when v(q_rep)=0.35 cross=1 td=2.4n
+meas tran t_restart when v(q_rep)=$&half cross=1 td=2.4n
 if t_restart gt 0
   let t_probe = t_restart + 5p
   meas tran q_after find v(q_rep) at=$&t_probe
-  meas tran t_restart_rise when v(q_rep)=0.35 rise=1 td=2.4n
+  meas tran t_restart_rise when v(q_rep)=$&half rise=1 td=2.4n
 end
-let restarts_high = (q_after gt -0.1) and (q_after lt 0.35) and (t_restart_rise gt 0) and (t_restart_rise lt 3.0n)
+let restarts_high = (q_after gt -0.1) and (q_after lt half) and (t_restart_rise gt 0) and (t_restart_rise lt 3.0n)
 echo "restarts_from_high = $&restarts_high"
 
 * ----------------------------------------------------------------------------
@@ -264,12 +281,12 @@ let u_launch_end = -1
 let u_event1 = -1
 let u_fall = -1
 let u_relaunch = -1
-meas tran u_clock when v(clk_in)=0.35 rise=1 td=3.0n
-meas tran u_launch when v(pulse)=0.35 rise=1 td=$&u_clock
-meas tran u_launch_end when v(pulse)=0.35 fall=1 td=$&u_launch
-meas tran u_event1 when v(evt)=0.35 rise=1 td=$&u_launch
-meas tran u_fall when v(q_rep)=0.35 fall=1 td=$&u_event1
-meas tran u_relaunch when v(pulse)=0.35 rise=1 td=$&u_fall
+meas tran u_clock when v(clk_in)=$&half rise=1 td=3.0n
+meas tran u_launch when v(pulse)=$&half rise=1 td=$&u_clock
+meas tran u_launch_end when v(pulse)=$&half fall=1 td=$&u_launch
+meas tran u_event1 when v(evt)=$&half rise=1 td=$&u_launch
+meas tran u_fall when v(q_rep)=$&half fall=1 td=$&u_event1
+meas tran u_relaunch when v(pulse)=$&half rise=1 td=$&u_fall
 let valid80 = (u_clock gt 0) and (u_launch gt 0) and (u_launch_end gt 0) and (u_event1 gt 0) and (u_fall gt 0) and (u_relaunch gt 0)
 if valid80
   let launch_80_ps = (u_launch - u_clock)*1e12

@@ -91,19 +91,58 @@ Nlatch2_n3          latch2_d        captured        vss             vss nmos_lvt
 * ----------------------------------------------------------------------------
 * Retiming clock
 * ----------------------------------------------------------------------------
-* Timing exception: the retiming flop samples about 120 ps after clk_logic
-* falls, so that a decision captured up to 90 ps after the ck_ref edge that
-* the divider follows is taken, and the next race is still 170 ps away.
-Ndelay_n1           delay_1         clk_logic       vss             vss nmos_lvt  nfin=1 l=20n    $ 1 fin: slow stage into Cdelay_1
-Ndelay_p1           delay_1         clk_logic       vdd             vdd pmos_lvt  nfin=1 l=20n    $ 1 fin: slow stage into Cdelay_1
-Ndelay_n2           delay_2         delay_1         vss             vss nmos_lvt  nfin=1 l=20n    $ 1 fin: slow stage into Cdelay_2
-Ndelay_p2           delay_2         delay_1         vdd             vdd pmos_lvt  nfin=1 l=20n    $ 1 fin: slow stage into Cdelay_2
-Cdelay_1              delay_1           vss  {2.6f*kc}
-Cdelay_2              delay_2           vss  {2.6f*kc}
-Ndelay_n3           sample_n        delay_2         vss             vss nmos_lvt  nfin=1 l=20n    $ 1 fin: drives two latch clocks
-Ndelay_p3           sample_n        delay_2         vdd             vdd pmos_lvt  nfin=1 l=20n    $ 1 fin: drives two latch clocks
-Ndelay_n4           sample          sample_n        vss             vss nmos_lvt  nfin=1 l=20n    $ 1 fin: drives two latch clocks
-Ndelay_p4           sample          sample_n        vdd             vdd pmos_lvt  nfin=1 l=20n    $ 1 fin: drives two latch clocks
+* Timing exception: the retiming flop samples 90 to 170 ps after clk_logic
+* falls (ff to ss), 110 to 210 ps after the ck_ref edge that the divider
+* follows, so that a decision captured up to about 90 ps after that edge is
+* taken and the next race is still 100 ps away. The delay comes from
+* three-high stacks into gate loads only, because an ideal capacitor's
+* spread widened the corner ratio to 2.6.
+Ndelay_n1a          delay_1         clk_logic       delay_1_n1      vss nmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_n1b          delay_1_n1      clk_logic       delay_1_n2      vss nmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_n1c          delay_1_n2      clk_logic       vss             vss nmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_p1a          delay_1         clk_logic       delay_1_p1      vdd pmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_p1b          delay_1_p1      clk_logic       delay_1_p2      vdd pmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_p1c          delay_1_p2      clk_logic       vdd             vdd pmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+
+Ndelay_n2a          delay_2         delay_1         delay_2_n1      vss nmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_n2b          delay_2_n1      delay_1         delay_2_n2      vss nmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_n2c          delay_2_n2      delay_1         vss             vss nmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_p2a          delay_2         delay_1         delay_2_p1      vdd pmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_p2b          delay_2_p1      delay_1         delay_2_p2      vdd pmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_p2c          delay_2_p2      delay_1         vdd             vdd pmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+
+Ndelay_n3a          delay_3         delay_2         delay_3_n1      vss nmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_n3b          delay_3_n1      delay_2         delay_3_n2      vss nmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_n3c          delay_3_n2      delay_2         vss             vss nmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_p3a          delay_3         delay_2         delay_3_p1      vdd pmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_p3b          delay_3_p1      delay_2         delay_3_p2      vdd pmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_p3c          delay_3_p2      delay_2         vdd             vdd pmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+
+Ndelay_n4a          delay_4         delay_3         delay_4_n1      vss nmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_n4b          delay_4_n1      delay_3         delay_4_n2      vss nmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_n4c          delay_4_n2      delay_3         vss             vss nmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_p4a          delay_4         delay_3         delay_4_p1      vdd pmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_p4b          delay_4_p1      delay_3         delay_4_p2      vdd pmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_p4c          delay_4_p2      delay_3         vdd             vdd pmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+
+Ndelay_n5a          delay_5         delay_4         delay_5_n1      vss nmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_n5b          delay_5_n1      delay_4         delay_5_n2      vss nmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_n5c          delay_5_n2      delay_4         vss             vss nmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_p5a          delay_5         delay_4         delay_5_p1      vdd pmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_p5b          delay_5_p1      delay_4         delay_5_p2      vdd pmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_p5c          delay_5_p2      delay_4         vdd             vdd pmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+
+Ndelay_n6a          delay_6         delay_5         delay_6_n1      vss nmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_n6b          delay_6_n1      delay_5         delay_6_n2      vss nmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_n6c          delay_6_n2      delay_5         vss             vss nmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_p6a          delay_6         delay_5         delay_6_p1      vdd pmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_p6b          delay_6_p1      delay_5         delay_6_p2      vdd pmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+Ndelay_p6c          delay_6_p2      delay_5         vdd             vdd pmos_slvt nfin=1 l=20n    $ 1 fin, three high: slow stage
+
+Nsample_n1          sample_n        delay_6         vss             vss nmos_lvt  nfin=1 l=20n    $ 1 fin: drives two latch clocks
+Nsample_p1          sample_n        delay_6         vdd             vdd pmos_lvt  nfin=1 l=20n    $ 1 fin: drives two latch clocks
+Nsample_n2          sample          sample_n        vss             vss nmos_lvt  nfin=1 l=20n    $ 1 fin: drives two latch clocks
+Nsample_p2          sample          sample_n        vdd             vdd pmos_lvt  nfin=1 l=20n    $ 1 fin: drives two latch clocks
 
 * ----------------------------------------------------------------------------
 * Retiming flop, falling edge of sample
@@ -154,7 +193,35 @@ Cw_master_b           master_b          vss  {cwire*kc}
 Cw_slave              slave             vss  {cwire*kc}
 Cw_captured           captured          vss  {cwire*kc}
 Cw_delay_1            delay_1           vss  {cwire*kc}
+Cw_delay_1_n1         delay_1_n1        vss  {cwire*kc}
+Cw_delay_1_n2         delay_1_n2        vss  {cwire*kc}
+Cw_delay_1_p1         delay_1_p1        vss  {cwire*kc}
+Cw_delay_1_p2         delay_1_p2        vss  {cwire*kc}
 Cw_delay_2            delay_2           vss  {cwire*kc}
+Cw_delay_2_n1         delay_2_n1        vss  {cwire*kc}
+Cw_delay_2_n2         delay_2_n2        vss  {cwire*kc}
+Cw_delay_2_p1         delay_2_p1        vss  {cwire*kc}
+Cw_delay_2_p2         delay_2_p2        vss  {cwire*kc}
+Cw_delay_3            delay_3           vss  {cwire*kc}
+Cw_delay_3_n1         delay_3_n1        vss  {cwire*kc}
+Cw_delay_3_n2         delay_3_n2        vss  {cwire*kc}
+Cw_delay_3_p1         delay_3_p1        vss  {cwire*kc}
+Cw_delay_3_p2         delay_3_p2        vss  {cwire*kc}
+Cw_delay_4            delay_4           vss  {cwire*kc}
+Cw_delay_4_n1         delay_4_n1        vss  {cwire*kc}
+Cw_delay_4_n2         delay_4_n2        vss  {cwire*kc}
+Cw_delay_4_p1         delay_4_p1        vss  {cwire*kc}
+Cw_delay_4_p2         delay_4_p2        vss  {cwire*kc}
+Cw_delay_5            delay_5           vss  {cwire*kc}
+Cw_delay_5_n1         delay_5_n1        vss  {cwire*kc}
+Cw_delay_5_n2         delay_5_n2        vss  {cwire*kc}
+Cw_delay_5_p1         delay_5_p1        vss  {cwire*kc}
+Cw_delay_5_p2         delay_5_p2        vss  {cwire*kc}
+Cw_delay_6            delay_6           vss  {cwire*kc}
+Cw_delay_6_n1         delay_6_n1        vss  {cwire*kc}
+Cw_delay_6_n2         delay_6_n2        vss  {cwire*kc}
+Cw_delay_6_p1         delay_6_p1        vss  {cwire*kc}
+Cw_delay_6_p2         delay_6_p2        vss  {cwire*kc}
 Cw_sample_n           sample_n          vss  {cwire*kc}
 Cw_sample             sample            vss  {cwire*kc}
 Cw_retime             retime            vss  {cwire*kc}
