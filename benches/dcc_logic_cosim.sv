@@ -37,6 +37,7 @@
 //
 // Plusargs set the registers, since the deck has no register bus:
 // +preset_enable=N +preset_fall=N +preset_rise=N +start_step=N +insertion=N
+// +preset_lock=N +preset_offset=N (N from -64 to 63)
 
 `timescale 1ps/1ps
 
@@ -140,14 +141,18 @@ module dcc_logic_cosim (
   // them. Icarus evaluates a forced variable expression only once.
   int         value;
   logic       enable_value;
+  logic       lock_value;
   logic [9:0] fall_value;
   logic [9:0] rise_value;
+  logic [6:0] offset_value;
   logic [7:0] step_value;
   logic [9:0] insertion_value;
 
   wire       enable_net    = enable_value;
+  wire       lock_net      = lock_value;
   wire [9:0] fall_net      = fall_value;
   wire [9:0] rise_net      = rise_value;
+  wire [6:0] offset_net    = offset_value;
   wire [7:0] step_net      = step_value;
   wire [9:0] insertion_net = insertion_value;
 
@@ -163,6 +168,19 @@ module dcc_logic_cosim (
     if ($value$plusargs("preset_rise=%d", value)) begin
       rise_value = value[9:0];
       force core.preset_rise = rise_net;
+    end
+    if ($value$plusargs("preset_lock=%d", value)) begin
+      lock_value = value[0];
+      force core.preset_lock = lock_net;
+    end
+    // An offset outside the register's range is clamped and reported, so
+    // that the run log shows the rise code the tracker really starts from.
+    if ($value$plusargs("preset_offset=%d", value)) begin
+      if (value > 63 || value < -64)
+        $display("dcc_logic: preset_offset %0d out of range, clamped to %0d", value,
+                 (value > 63) ? 63 : -64);
+      offset_value = (value > 63) ? 7'sd63 : (value < -64) ? -7'sd64 : 7'(value);
+      force core.preset_offset = offset_net;
     end
     if ($value$plusargs("start_step=%d", value)) begin
       step_value = value[7:0];

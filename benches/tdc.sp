@@ -1,13 +1,17 @@
 tdc sweep over the input period
 * ============================================================================
-* tdc.sp                      TDC result and decode from 1.6 to 3.2 GHz
+* tdc.sp                      TDC samples and pass counts, 1.6 to 3.2 GHz
 * ============================================================================
 
 .option method=trap
 
 * The run starts from zero (uic). Every state used here is cleared while
-* tdc_arm is low. tdc_mode rises at 200 ps, once the start-up wave has left
-* the forward chain, so that it is not relaunched.
+* tdc_arm is low, and the start-up wave must have left the forward chain
+* before tdc_arm rises, or its trailing edge clocks a pass counter after the
+* clear. The wave's trailing edge left the far end at 350 ps at ss, so
+* tdc_arm rises at 450 ps and tdc_mode, which would relaunch the wave, at
+* 470 ps. Each run checks that neither counter clock moves between tdc_arm
+* and the launch.
 
 .param period=625p
 
@@ -16,14 +20,14 @@ tdc sweep over the input period
 * cut the supply of the 180-port pass select.
 Vdd supply 0 {vdd}
 
-* input clock through a kit buffer, first rising edge at 230 ps
-Vclock clock_source 0 pulse(0 {vdd} 230p 10p 10p {period/2-10p} {period})
+* input clock through a kit buffer, first rising edge at 500 ps
+Vclock clock_source 0 pulse(0 {vdd} 500p 10p 10p {period/2-10p} {period})
 Xclock 0 supply clock_source clk_in BUFx4_ASAP7_75t_R
 
 * controls through the output resistance of a kit x1 inverter
-Varm arm_source 0 pwl(0 0 180p 0 190p {vdd})
+Varm arm_source 0 pwl(0 0 450p 0 460p {vdd})
 Rarm arm_source tdc_arm {5.9k*kr}
-Vmode mode_source 0 pwl(0 0 200p 0 210p {vdd})
+Vmode mode_source 0 pwl(0 0 470p 0 480p {vdd})
 Rmode mode_source tdc_mode {5.9k*kr}
 Rlaunch_en launch_en 0 {5.9k*kr}
 Rbyp_req byp_req 0 {5.9k*kr}
@@ -70,29 +74,32 @@ Cw_qrx qrx 0 {cwire*kc}
 .control
 set num_threads=1
 
-* periods in ps, the longest first, since its run measures the unit and R
-* Points cluster where the strobe lands just past mid (near 297 and 518 ps),
-* just past far (near 393 and 614 ps) and in the recirculation path.
-let count = 12
-let periods = vector(count)
+* ----------------------------------------------------------------------------
+* Period list
+* ----------------------------------------------------------------------------
+* The first run, at the longest period, measures the forward unit, the
+* recirculation path and the strobe path less the launch path. The rest of
+* the list then follows this corner's own delays: nine periods evenly spaced
+* in frequency, and one period a quarter unit past each mark of every lap
+* where the strobe lands near a hazard. The marks are in units past the
+* launch at fwd0: the encoder's change of counter at units 6 and 21, the mid
+* counter's clock at unit 12.5 and its settling to unit 18, the far
+* counter's clock at unit 24, the middle of the recirculation path and its
+* end at the line input.
+let periods = vector(64)
+let count = 1
 let periods[0] = 625e-12
-let periods[1] = 612e-12
-let periods[2] = 570e-12
-let periods[3] = 525e-12
-let periods[4] = 518e-12
-let periods[5] = 460e-12
-let periods[6] = 425e-12
-let periods[7] = 418e-12
-let periods[8] = 405e-12
-let periods[9] = 395e-12
-let periods[10] = 350e-12
-let periods[11] = 312.5e-12
+let coarse = 9
+let marks = vector(8)
+let marks[0] = 6
+let marks[1] = 12.5
+let marks[2] = 14.5
+let marks[3] = 18
+let marks[4] = 21
+let marks[5] = 24
 let unit = 0
 let recirculation = 0
 let offset = 0
-let error_max = 0
-let error_corrected_max = 0
-let swapped_max = 0
 let cases = 0
 let failed = 0
 
@@ -101,7 +108,7 @@ while i < count
   let value = periods[i]
   alterparam period = $&value
   reset
-  let stop = 360e-12 + value
+  let stop = 670e-12 + value
   tran 1p $&stop 0 1p uic
   let half = 0.5*v(supply)[0]
   let last = length(time) - 1
@@ -113,8 +120,14 @@ while i < count
   let end = -1
   let again = -1
   let close = -1
-  meas tran clock1 when v(ck_ref)=$&half rise=1 td=220p
-  meas tran clock2 when v(ck_ref)=$&half rise=2 td=220p
+  let armed = -1
+  let far_moved = 1
+  let mid_moved = 1
+  meas tran clock1 when v(ck_ref)=$&half rise=1 td=490p
+  meas tran clock2 when v(ck_ref)=$&half rise=2 td=490p
+  meas tran armed when v(tdc_arm)=$&half rise=1
+  meas tran far_moved when v(far)=$&half cross=1 td=$&armed
+  meas tran mid_moved when v(mid)=$&half cross=1 td=$&armed
   meas tran launch when v(xcoarse.fwd0)=$&half fall=1 td=$&clock1
   meas tran end when v(xcoarse.fwd23)=$&half rise=1 td=$&clock1
   meas tran close when v(strobe)=$&half fall=1 td=$&clock2
@@ -127,110 +140,65 @@ while i < count
   if close < 0 or launch < 0 or unit <= 0
     let failed = failed + 1
   end
+  if armed < 0 or far_moved < clock1 or mid_moved < clock1
+    echo "tdc: start-up wave still on the line after tdc_arm rose at $&armed s"
+    let failed = failed + 1
+  end
 
-  * sampled bits, 1 where the pulse was
+  * sampled bits, 1 where the pulse was, and the captured pass counts
   set bits = ""
-  let leading = -1
   let k = 0
   while k < 26
     let bit = v(tq$&k)[last] gt half
     set bits = "$bits$&bit"
-    if bit and k < 24
-      let leading = k
-    end
     let k = k + 1
   end
-  let first = v(tq0)[last] gt half
-  let top = v(tq23)[last] gt half
-  let at_input = v(tq24)[last] gt half
-  let at_far = v(tq25)[last] gt half
-
-  * A pulse across the wrap leads at the low end.
-  if first and top
-    let leading = 0
-    let k = 1
-    while k < 24
-      let bit = v(tq$&k)[last] gt half
-      if bit and leading = k - 1
-        let leading = k
-      end
-      let k = k + 1
-    end
-  end
-
-  * position in units from the line input, negative while in recirculation
   let far_passes = (v(pf0)[last] gt half) + 2*(v(pf1)[last] gt half)
   let mid_passes = (v(pm0)[last] gt half) + 2*(v(pm1)[last] gt half)
-  * The furthest sample that holds the pulse marks its leading edge: the
-  * forward nodes up to 22, then the line input, then far. Between far and
-  * the line input no sample sees it, and the middle of that path is taken.
-  if leading >= 0 and leading < 23
-    let position = leading
-  else
-    if at_input
-      let position = -1
-    else
-      if leading = 23 and not at_far
-        let position = 23
-      else
-        if at_far
-          let position = -recirculation
-        else
-          let position = -recirculation/2
-        end
-      end
-    end
-  end
-
-  * Read the counter whose clocking point the pulse passed at least 12 units
-  * earlier: mid ahead of mid, far from mid on.
-  if position < 12
-    let passes = mid_passes
-  else
-    let passes = far_passes
-  end
-  let decoded = passes*(24 + recirculation) + position
-
-  * the opposite choice, far ahead of mid, kept for comparison
-  if position >= 0 and position < 12
-    let swapped = far_passes*(24 + recirculation) + position
-  else
-    let swapped = mid_passes*(24 + recirculation) + position
-  end
-  let true_units = value/unit
-  let error = abs(decoded - true_units)
-  let error_corrected = abs(decoded - offset - true_units)
-  let error_swapped = abs(swapped - offset - true_units)
-  if error_swapped > swapped_max
-    let swapped_max = error_swapped
-  end
-  if error > error_max
-    let error_max = error
-  end
-  if error_corrected > error_corrected_max
-    let error_corrected_max = error_corrected
-  end
+  let period_ps = 1e12*value
+  echo "tdc_sample $&i $&period_ps $bits $&far_passes $&mid_passes"
   let cases = cases + 1
-  let frequency = 1e-9/value
-  echo "tdc $&frequency GHz tq0-25 $bits pf $&far_passes pm $&mid_passes position $&position decoded $&decoded true $&true_units"
+
   set keep_unit = "$&unit"
   set keep_recirculation = "$&recirculation"
   set keep_offset = "$&offset"
-  set keep_error_max = "$&error_max"
-  set keep_corrected = "$&error_corrected_max"
   set keep_cases = "$&cases"
-  set keep_swapped = "$&swapped_max"
   set keep_failed = "$&failed"
   setplot const
   let unit = $keep_unit
   let recirculation = $keep_recirculation
   let offset = $keep_offset
-  let error_max = $keep_error_max
-  let error_corrected_max = $keep_corrected
   let cases = $keep_cases
-  let swapped_max = $keep_swapped
   let failed = $keep_failed
   destroy all
+
+  * the rest of the list, once the first run has measured this corner
+  if i = 0 and failed = 0
+    let j = 1
+    while j < coarse
+      let frequency = 1.6e9 + 1.6e9*j/(coarse - 1)
+      let periods[count] = 1/frequency
+      let count = count + 1
+      let j = j + 1
+    end
+    let lap = 24 + recirculation
+    let marks[6] = 24 + recirculation/2
+    let marks[7] = lap - 0.5
+    let lap_index = 0
+    while lap_index < 4
+      let m = 0
+      while m < 8
+        let x = lap_index*lap + marks[m]
+        let mark_period = (x + 0.25 - offset)*unit
+        if mark_period > 312.5e-12 and mark_period < 625e-12
+          let periods[count] = mark_period
+          let count = count + 1
+        end
+        let m = m + 1
+      end
+      let lap_index = lap_index + 1
+    end
+  end
   let i = i + 1
 end
 
@@ -239,11 +207,8 @@ if failed = 0
   let tdc_unit_ps = 1e12*unit
   echo "tdc_unit_ps = $&tdc_unit_ps"
   echo "tdc_recirculation_units = $&recirculation"
-  echo "tdc_offset_units = $&offset"
-  echo "tdc_error_max_units = $&error_max"
-  echo "tdc_error_corrected_max_units = $&error_corrected_max"
+  echo "tdc_path_offset_units = $&offset"
   echo "tdc_cases = $&cases"
-  echo "tdc: far counter ahead of mid and mid from mid on, worst corrected error $&swapped_max units"
 else
   echo "tdc: $&failed runs lost the launch or the strobe, no figures"
 end

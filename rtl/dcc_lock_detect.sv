@@ -14,7 +14,8 @@ module dcc_lock_detect #(
   input  logic decide,
   input  logic pd_early,
   output logic lock,
-  output logic loss
+  output logic loss,
+  output logic reversal
 );
 
   logic [3:0] equal_count;
@@ -31,7 +32,9 @@ module dcc_lock_detect #(
       equal_count_next = 4'd1;
   end
 
-  assign loss = lock && decide && (equal_count_next >= 4'(EQUAL_LIMIT));
+  // loss counts outside lock too, for the relock from standby
+  assign loss     = decide && (equal_count_next >= 4'(EQUAL_LIMIT));
+  assign reversal = decide && (equal_count != 4'd0) && (pd_early != last_decision);
 
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin

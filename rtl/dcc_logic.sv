@@ -5,8 +5,10 @@
 `timescale 1ps/1ps
 
 module dcc_logic #(
-  parameter int RECIRC_HALF_UNITS   = 3,
-  parameter int STEPS_PER_HALF_UNIT = 4
+  parameter int RECIRC_HALF_UNITS = 7,
+  parameter int SEED_SCALE        = 134,
+  parameter int HOLD_WINDOW       = 43,
+  parameter int AVERAGE_DECISIONS = 16
 ) (
   input  logic        clk,
   input  logic        rst,
@@ -39,8 +41,10 @@ module dcc_logic #(
   // configuration
   logic       preset_enable;
   logic       standby_request;
+  logic       preset_lock;
   logic [9:0] preset_fall;
   logic [9:0] preset_rise;
+  logic [6:0] preset_offset;
   logic [7:0] start_step;
   logic [9:0] insertion;
 
@@ -52,10 +56,12 @@ module dcc_logic #(
     .write           (reg_write),
     .preset_enable   (preset_enable),
     .standby_request (standby_request),
+    .preset_lock     (preset_lock),
     .preset_fall     (preset_fall),
     .preset_rise     (preset_rise),
     .start_step      (start_step),
-    .insertion       (insertion)
+    .insertion       (insertion),
+    .preset_offset   (preset_offset)
   );
 
   // period measurement
@@ -84,13 +90,19 @@ module dcc_logic #(
   logic       lock_core;
   logic       out_of_range_core;
 
-  dcc_sequencer #(.STEPS_PER_HALF_UNIT(STEPS_PER_HALF_UNIT)) sequencer (
+  dcc_sequencer #(
+    .SEED_SCALE        (SEED_SCALE),
+    .HOLD_WINDOW       (HOLD_WINDOW),
+    .AVERAGE_DECISIONS (AVERAGE_DECISIONS)
+  ) sequencer (
     .clk             (clk),
     .rst             (rst),
     .preset_enable   (preset_enable),
     .standby_request (standby_request),
+    .preset_lock     (preset_lock),
     .preset_fall     (preset_fall),
     .preset_rise     (preset_rise),
+    .preset_offset   (preset_offset),
     .start_step      (start_step),
     .insertion       (insertion),
     .pd_early        (pd_early),

@@ -5,11 +5,13 @@
 `timescale 1ps/1ps
 
 module dcc_sequencer #(
-  parameter int CODE_MAX            = 758,
-  parameter int STEPS_PER_HALF_UNIT = 4,
-  parameter int HOLD_WINDOW         = 33,
-  parameter int CLEAR_CYCLES        = 2,
-  parameter int ARM_CYCLES          = 4
+  parameter int CODE_MAX          = 758,
+  parameter int SEED_SCALE        = 134,
+  parameter int HOLD_WINDOW       = 43,
+  parameter int CLEAR_CYCLES      = 2,
+  parameter int ARM_CYCLES        = 4,
+  parameter int RELOCK_REVERSALS  = 4,
+  parameter int AVERAGE_DECISIONS = 16
 ) (
   input  logic       clk,
   input  logic       rst,
@@ -17,8 +19,10 @@ module dcc_sequencer #(
   // configuration
   input  logic       preset_enable,
   input  logic       standby_request,
+  input  logic       preset_lock,
   input  logic [9:0] preset_fall,
   input  logic [9:0] preset_rise,
+  input  logic [6:0] preset_offset,
   input  logic [7:0] start_step,
   input  logic [9:0] insertion,
 
@@ -52,6 +56,7 @@ module dcc_sequencer #(
     TDC_EVALUATE,
     DUTY_SEARCH,
     PHASE_SEARCH,
+    RELOCK,
     TRACK,
     STANDBY_WAIT,
     STANDBY,
@@ -67,6 +72,10 @@ module dcc_sequencer #(
   logic        recheck_next;
   logic        held_rise;
   logic        held_rise_next;
+  logic        held_locked;
+  logic        held_locked_next;
+  logic [2:0]  reversals;
+  logic [2:0]  reversals_next;
   logic        launch_level;
   logic        launch_level_next;
   logic        pausing;
@@ -83,18 +92,23 @@ module dcc_sequencer #(
   // ---------------------------------------------------------------------------
   // Seed from the TDC
   // ---------------------------------------------------------------------------
-  logic signed [13:0] seed_wide;
-  logic signed [13:0] seed_distance;
+  // SEED_SCALE is the fall code per half unit of the TDC in 32nds. A pass
+  // unit of 33 codes takes about two forward units of the TDC, so half a
+  // period of period_half half units is near period_half * 33 / 8 codes.
+  logic signed [19:0] seed_scaled;
+  logic signed [19:0] seed_wide;
+  logic signed [19:0] seed_distance;
   logic [9:0]         seed;
   logic               seed_in_range;
   logic               seed_matches;
 
   always_comb begin
-    seed_wide     = 14'(period_captured) * 14'(STEPS_PER_HALF_UNIT) - 14'(insertion);
-    seed_in_range = period_captured_valid && (seed_wide >= 0) && (seed_wide <= 14'(CODE_MAX));
+    seed_scaled   = (20'(period_captured) * 20'(SEED_SCALE) + 20'sd16) >>> 5;
+    seed_wide     = seed_scaled - 20'(insertion);
+    seed_in_range = period_captured_valid && (seed_wide >= 0) && (seed_wide <= 20'(CODE_MAX));
     seed          = 10'(seed_wide);
-    seed_distance = seed_wide - 14'(fall_code);
-    seed_matches  = (seed_distance <= 14'(HOLD_WINDOW)) && (seed_distance >= -14'(HOLD_WINDOW));
+    seed_distance = seed_wide - 20'(fall_code);
+    seed_matches  = (seed_distance <= 20'(HOLD_WINDOW)) && (seed_distance >= -20'(HOLD_WINDOW));
   end
 
   // ---------------------------------------------------------------------------
@@ -108,14 +122,18 @@ module dcc_sequencer #(
   logic       search_done;
   logic       search_out_of_range;
 
-  logic       track_load;
-  logic       track_run;
-  logic [9:0] track_fall_next;
-  logic [9:0] track_rise_next;
+  logic        track_load;
+  logic        track_run;
+  logic [9:0]  track_fall_start;
+  logic [9:0]  track_rise_start;
+  logic [6:0]  track_offset;
+  logic [9:0]  track_fall_next;
+  logic [9:0]  track_rise_next;
 
-  logic       lock_acquire;
-  logic       lock_release;
-  logic       lock_loss;
+  logic        lock_acquire;
+  logic        lock_release;
+  logic        lock_loss;
+  logic        lock_reversal;
 
   dcc_search #(.CODE_MAX(CODE_MAX)) search (
     .clk          (clk),
@@ -131,16 +149,20 @@ module dcc_sequencer #(
     .out_of_range (search_out_of_range)
   );
 
-  dcc_track #(.CODE_MAX(CODE_MAX)) track (
-    .clk        (clk),
-    .rst        (rst),
-    .load       (track_load),
-    .run        (track_run),
-    .pd_early   (pd_early),
-    .fall_start (fall_code),
-    .rise_start (rise_code),
-    .fall_next  (track_fall_next),
-    .rise_next  (track_rise_next)
+  dcc_track #(
+    .CODE_MAX          (CODE_MAX),
+    .AVERAGE_DECISIONS (AVERAGE_DECISIONS)
+  ) track (
+    .clk         (clk),
+    .rst         (rst),
+    .load        (track_load),
+    .run         (track_run),
+    .pd_early    (pd_early),
+    .fall_start  (track_fall_start),
+    .rise_start  (track_rise_start),
+    .rise_offset (track_offset),
+    .fall_next   (track_fall_next),
+    .rise_next   (track_rise_next)
   );
 
   dcc_lock_detect lock_detect (
@@ -148,10 +170,11 @@ module dcc_sequencer #(
     .rst          (rst),
     .acquire      (lock_acquire),
     .release_lock (lock_release),
-    .decide       (state == TRACK),
+    .decide       ((state == TRACK) || (state == RELOCK)),
     .pd_early     (pd_early),
     .lock         (lock),
-    .loss         (lock_loss)
+    .loss         (lock_loss),
+    .reversal     (lock_reversal)
   );
 
   // ---------------------------------------------------------------------------
@@ -177,6 +200,8 @@ module dcc_sequencer #(
     timer_next        = timer;
     recheck_next      = recheck;
     held_rise_next    = held_rise;
+    held_locked_next  = held_locked;
+    reversals_next    = reversals;
     launch_level_next = launch_level;
     out_of_range_next = out_of_range;
     fall_source       = SOURCE_HOLD;
@@ -188,13 +213,28 @@ module dcc_sequencer #(
     search_start      = fall_code;
     track_load        = 1'b0;
     track_run         = 1'b0;
+    track_fall_start  = fall_code;
+    track_rise_start  = rise_code;
+    track_offset      = '0;
     lock_acquire      = 1'b0;
     lock_release      = 1'b0;
 
     case (state)
       WAIT_BYPASS: begin
         if (ack) begin
-          if (preset_enable && !recheck) begin
+          if (preset_enable && preset_lock && !recheck) begin
+            // start in lock from reference codes, rise offset by preset_offset
+            track_load        = 1'b1;
+            track_fall_start  = preset_fall;
+            track_rise_start  = preset_rise;
+            track_offset      = preset_offset;
+            fall_source       = SOURCE_TRACK;
+            rise_source       = SOURCE_TRACK;
+            lock_acquire      = 1'b1;
+            held_locked_next  = 1'b1;
+            launch_level_next = 1'b1;
+            state_next        = TRACK;
+          end else if (preset_enable && !recheck) begin
             fall_source       = SOURCE_LOAD;
             rise_source       = SOURCE_LOAD;
             fall_load         = preset_fall;
@@ -231,22 +271,32 @@ module dcc_sequencer #(
           out_of_range_next = 1'b1;
           state_next        = FAULT;
         end else begin
-          // Held codes are kept only within one unit of the new period, which
-          // stops a relock at half the input rate after a frequency change.
-          if (recheck && seed_matches) begin
-            held_rise_next = 1'b1;
-            search_start   = fall_code;
-          end else begin
-            fall_source    = SOURCE_LOAD;
-            rise_source    = SOURCE_LOAD;
-            fall_load      = seed;
-            rise_load      = seed;
-            held_rise_next = 1'b0;
-            search_start   = seed;
-          end
-          search_load       = 1'b1;
+          // Held codes are kept only within HOLD_WINDOW of the new seed, the
+          // TDC's worst error and one unit, which stops a relock at half the
+          // input rate after a frequency change.
           launch_level_next = 1'b1;
-          state_next        = DUTY_SEARCH;
+          if (recheck && seed_matches && held_locked) begin
+            track_load     = 1'b1;
+            fall_source    = SOURCE_TRACK;
+            rise_source    = SOURCE_TRACK;
+            reversals_next = '0;
+            state_next     = RELOCK;
+          end else begin
+            if (recheck && seed_matches) begin
+              held_rise_next = 1'b1;
+              search_start   = fall_code;
+            end else begin
+              fall_source    = SOURCE_LOAD;
+              rise_source    = SOURCE_LOAD;
+              fall_load      = seed;
+              rise_load      = seed;
+              held_rise_next = 1'b0;
+              search_start   = seed;
+            end
+            search_load      = 1'b1;
+            held_locked_next = 1'b0;
+            state_next       = DUTY_SEARCH;
+          end
         end
       end
 
@@ -273,21 +323,42 @@ module dcc_sequencer #(
           launch_level_next = 1'b0;
           state_next        = FAULT;
         end else if (search_done) begin
-          track_load   = 1'b1;
-          lock_acquire = 1'b1;
-          state_next   = TRACK;
+          track_load       = 1'b1;
+          lock_acquire     = 1'b1;
+          held_locked_next = 1'b1;
+          state_next       = TRACK;
         end else begin
           search_run  = 1'b1;
           rise_source = SOURCE_SEARCH;
         end
       end
 
+      RELOCK: begin
+        if (lock_loss) begin
+          recheck_next     = 1'b1;
+          held_locked_next = 1'b0;
+          state_next       = WAIT_BYPASS;
+        end else begin
+          track_run   = 1'b1;
+          fall_source = SOURCE_TRACK;
+          rise_source = SOURCE_TRACK;
+          if (lock_reversal) begin
+            reversals_next = reversals + 3'd1;
+            if (reversals == 3'(RELOCK_REVERSALS - 1)) begin
+              lock_acquire = 1'b1;
+              state_next   = TRACK;
+            end
+          end
+        end
+      end
+
       TRACK: begin
         if (lock_loss) begin
           // launches run on until the port is back on bypass
-          lock_release = 1'b1;
-          recheck_next = 1'b1;
-          state_next   = WAIT_BYPASS;
+          lock_release     = 1'b1;
+          recheck_next     = 1'b1;
+          held_locked_next = 1'b0;
+          state_next       = WAIT_BYPASS;
         end else begin
           track_run   = 1'b1;
           fall_source = SOURCE_TRACK;
@@ -330,6 +401,8 @@ module dcc_sequencer #(
       fall_source       = SOURCE_HOLD;
       rise_source       = SOURCE_HOLD;
       launch_level_next = launch_level;
+      held_locked_next  = held_locked;
+      reversals_next    = reversals;
       timer_next        = '0;
     end
   end
@@ -362,6 +435,8 @@ module dcc_sequencer #(
       timer                 <= '0;
       recheck               <= 1'b0;
       held_rise             <= 1'b0;
+      held_locked           <= 1'b0;
+      reversals             <= '0;
       launch_level          <= 1'b0;
       pausing               <= 1'b0;
       fall_code             <= '0;
@@ -379,6 +454,8 @@ module dcc_sequencer #(
       timer        <= timer_next;
       recheck      <= recheck_next;
       held_rise    <= held_rise_next;
+      held_locked  <= held_locked_next;
+      reversals    <= reversals_next;
       launch_level <= launch_level_next;
       pausing      <= (state_next == DUTY_SEARCH) || (state_next == PHASE_SEARCH);
       fall_code    <= fall_next;

@@ -53,25 +53,27 @@ module dcc_tdc_encode #(
       position = {leading, 1'b1};
 
     // counter choice
-    // Far is read only while the edge is 6 to 17 units along, mid otherwise,
-    // so the counter read was last clocked over a quarter line earlier and
-    // will not be clocked for another quarter line.
-    use_far    = (leading >= 5'd7) && (leading <= 5'd18);
+    // Far is read while the edge is 6 to 20 units along, mid otherwise. A
+    // ripple count was seen to take over five units to settle at ss, so mid
+    // is read from eight units past its clocking point on. Far is read up to
+    // three units ahead of its own, which the strobe capture clears.
+    use_far    = (leading >= 5'd7) && (leading <= 5'd21);
     difference = pass_mid - pass_far;
     if (use_far)
       passes = pass_far;
-    else if (leading >= 5'd19)
+    else if (leading >= 5'd22)
       passes = pass_mid - 2'd1;
     else
       passes = pass_mid;
 
     // mid leads far by one pass from unit 12 to the far end
-    // Either count may be settling within two units of its clocking point,
-    // so the check is strict only on units 3 to 9 and 15 to 20.
-    consistent = (difference == 2'd0) || (difference == 2'd1);
-    if ((leading >= 5'd4) && (leading <= 5'd10) && (difference != 2'd0))
+    // Nothing is checked from the far end to unit 3 and from unit 12 to
+    // unit 20, where one count may still be settling. The count that is read
+    // there is the other one.
+    consistent = 1'b1;
+    if ((leading >= 5'd5) && (leading <= 5'd12) && (difference != 2'd0))
       consistent = 1'b0;
-    if ((leading >= 5'd16) && (leading <= 5'd21) && (difference != 2'd1))
+    if ((leading >= 5'd22) && (leading <= 5'd24) && (difference != 2'd1))
       consistent = 1'b0;
 
     valid       = (lead_count == 5'd1) && consistent;

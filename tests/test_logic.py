@@ -82,22 +82,36 @@ def encode(code):
     return levels
 
 
+def expected_levels(fall, rise, modes):
+    levels = {f"fall_{name}": level for name, level in encode(fall).items()}
+    levels.update({f"rise_{name}": level for name, level in encode(rise).items()})
+    levels.update(modes)
+    return levels
+
+
 # every output after the presets load, fall 101 (unit 3) and rise 64 (unit 1)
-EXPECTED = {f"fall_{name}": level for name, level in encode(101).items()}
-EXPECTED.update({f"rise_{name}": level for name, level in encode(64).items()})
-EXPECTED.update({"duty_mode": 1, "launch_en": 1, "tdc_mode": 0, "tdc_arm": 0, "byp_req": 1,
-                 "lock": 0, "out_of_range": 0})
+SEARCH_START = (["+preset_enable=1", "+preset_fall=101", "+preset_rise=64"],
+                expected_levels(101, 64, {"duty_mode": 1, "launch_en": 1, "tdc_mode": 0,
+                                          "tdc_arm": 0, "byp_req": 1, "lock": 0,
+                                          "out_of_range": 0}))
+
+# in lock on the corrected clock, rise 3 codes below its reference of 64
+LOCK_START = (["+preset_enable=1", "+preset_lock=1", "+preset_fall=101", "+preset_rise=64",
+               "+preset_offset=-3"],
+              expected_levels(101, 61, {"duty_mode": 0, "launch_en": 1, "tdc_mode": 0,
+                                        "tdc_arm": 0, "byp_req": 0, "lock": 1,
+                                        "out_of_range": 0}))
 
 
-def cosim_deck(vvp_file):
+def cosim_deck(vvp_file, plusargs, expected):
     # three clock edges after reset: two for the byp_ack synchroniser, one to
-    # load the presets and start the duty search
+    # load the presets and start the duty search or the tracking
     levels = {"rst": "pwl(0 0.7 100p 0.7 110p 0)", "byp_ack": "dc 0.7"}
     clock = "pwl(0 0 500p 0 510p 0.7 1000p 0.7 1010p 0 1500p 0 1510p 0.7 2000p 0.7 2010p 0 " \
             "2500p 0 2510p 0.7 3200p 0.7 3210p 0)"
     lines = ["cosimulation bit order",
              f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp_file}" '
-             '"+preset_enable=1" "+preset_fall=101" "+preset_rise=64"] delay=1e-12',
+             + " ".join(f'"{argument}"' for argument in plusargs) + '] delay=1e-12',
              ".model adc adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1e-12 fall_delay=1e-12)",
              ".model dac dac_bridge(out_low=0 out_high=0.7 t_rise=10e-12 t_fall=10e-12)",
              f"Vclk clk 0 {clock}"]
@@ -109,29 +123,31 @@ def cosim_deck(vvp_file):
     lines.append(f"Alogic [{digital_in}] [{digital_out}] logic")
     lines.append(f"Aout [{digital_out}] [{' '.join(OUTPUT_NODES)}] dac")
     lines += [".control", "set num_threads=1", "tran 1p 3000p"]
-    for node in EXPECTED:
+    for node in expected:
         lines.append(f"meas tran {node} find v({node}) at=2900p")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def test_cosim_bit_order(tmp_path):
+@pytest.mark.parametrize("start", [SEARCH_START, LOCK_START], ids=["search", "preset_lock"])
+def test_cosim_bit_order(start, tmp_path):
+    plusargs, expected = start
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice not found, the bit order check cannot run"
     vvp_file = tmp_path / "dcc_logic.vvp"
     compile_sources([WRAPPER] + RTL, vvp_file)
     deck = tmp_path / "bit_order.cir"
-    deck.write_text(cosim_deck(vvp_file))
+    deck.write_text(cosim_deck(vvp_file, plusargs, expected))
     result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True,
                             timeout=300, cwd=tmp_path)
     log = result.stdout + result.stderr
     measured = {}
     for line in result.stdout.splitlines():
         parts = line.split()
-        if len(parts) >= 3 and parts[0] in EXPECTED and parts[1] == "=":
+        if len(parts) >= 3 and parts[0] in expected and parts[1] == "=":
             measured[parts[0]] = float(parts[2])
-    missing = sorted(set(EXPECTED) - set(measured))
+    missing = sorted(set(expected) - set(measured))
     assert not missing, f"not measured: {missing}\n{log}"
-    wrong = {node: measured[node] for node in EXPECTED
-             if abs(measured[node] - 0.7 * EXPECTED[node]) > 0.05}
+    wrong = {node: measured[node] for node in expected
+             if abs(measured[node] - 0.7 * expected[node]) > 0.05}
     assert not wrong, f"wrong levels {wrong}\n{log}"

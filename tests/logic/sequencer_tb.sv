@@ -52,6 +52,7 @@ module sequencer_tb;
   // so a read at the wrong time is invalid. The strobe comes one cycle after
   // arming.
   real  period_ps = 625.0;
+  real  tdc_error_units = 0.0;
   logic no_pulse = 1'b0;
   logic armed = 1'b0;
   logic ambiguous;
@@ -70,8 +71,9 @@ module sequencer_tb;
         pass_far <= '0;
         pass_mid <= '0;
       end else begin
-        line_sample(period_ps, TDC_UNIT, 35.0, 15.0, 3, 2'b00, tq, pass_far, pass_mid,
-                    ambiguous, recirculating);
+        line_sample(period_ps + tdc_error_units * TDC_UNIT, TDC_UNIT, 35.0, 15.0,
+                    dut.RECIRC_HALF_UNITS, 2'b00, tq, pass_far, pass_mid, ambiguous,
+                    recirculating);
       end
     end
   end
@@ -156,6 +158,49 @@ module sequencer_tb;
     end
   end
 
+  // seed and window arithmetic at every TDC evaluation
+  int   evaluations = 0;
+  int   held_matches = 0;
+  int   seed_expected;
+  int   distance;
+  logic match_expected;
+
+  always @(posedge clk) begin
+    if (!rst && dut.sequencer.state == dut.sequencer.TDC_EVALUATE &&
+        dut.sequencer.period_captured_valid) begin
+      evaluations++;
+      seed_expected  = ((int'(dut.sequencer.period_captured) * dut.SEED_SCALE + 16) >>> 5) -
+                       int'(dut.insertion);
+      distance       = seed_expected - int'(dut.sequencer.fall_code);
+      match_expected = (distance <= dut.HOLD_WINDOW) && (distance >= -dut.HOLD_WINDOW);
+      if (match_expected) held_matches++;
+      if (int'(dut.sequencer.seed_wide) != seed_expected ||
+          dut.sequencer.seed_matches != match_expected) begin
+        $display("FAIL %0t: seed %0d match %b, expected %0d and %b", $time,
+                 dut.sequencer.seed_wide, dut.sequencer.seed_matches, seed_expected,
+                 match_expected);
+        failures++;
+      end
+    end
+  end
+
+  // searches and TDC runs seen
+  int searches = 0;
+  always @(posedge duty_mode) searches++;
+
+  // case state
+  int   cycles;
+  int   runs_before;
+  real  held_fall;
+  real  held_rise;
+  real  seeded_fall;
+  int   searches_before;
+  int   preset_fall_code;
+  int   preset_rise_code;
+  int   corrected;
+  real  error_cases[2] = '{1.5, -1.5};
+  int   preset_offsets[3] = '{6, -6, 3};
+
   // ---------------------------------------------------------------------------
   // Tasks
   // ---------------------------------------------------------------------------
@@ -168,8 +213,14 @@ module sequencer_tb;
     reg_write   = 1'b0;
   endtask
 
-  task automatic restart(input logic preset, input int fall_preset, input int rise_preset,
-                         input int insertion_steps);
+  // code of a delay position in fine steps
+  function automatic int code_at(input int steps);
+    return UNIT_CODES * (steps / 32) + steps % 32;
+  endfunction
+
+  task automatic restart_lock(input logic preset, input logic preset_lock, input int fall_preset,
+                              input int rise_preset, input int offset, input int insertion_steps);
+    @(negedge clk);
     rst      = 1'b1;
     ack_hold = 1'b1;
     repeat (2) @(negedge clk);
@@ -177,8 +228,85 @@ module sequencer_tb;
     write_register(3'd4, 10'(insertion_steps));
     write_register(3'd1, 10'(fall_preset));
     write_register(3'd2, 10'(rise_preset));
-    write_register(3'd0, {9'd0, preset});
+    write_register(3'd5, 10'(offset) & 10'h7f);
+    write_register(3'd0, {7'd0, preset_lock, 1'b0, preset});
     ack_hold = 1'b0;
+  endtask
+
+  task automatic restart(input logic preset, input int fall_preset, input int rise_preset,
+                         input int insertion_steps);
+    restart_lock(preset, 1'b0, fall_preset, rise_preset, 0, insertion_steps);
+  endtask
+
+  // standby at the present input, then exit at new_period_ps
+  // Returns the logic cycles from the exit write to lock, searches and TDC
+  // runs counted over the exit.
+  task automatic standby_cycle(input string label, input real new_period_ps,
+                               output int exit_cycles, output int exit_searches,
+                               output int exit_runs);
+    write_register(3'd0, 10'b10);
+    @(negedge launch_en);
+    held_fall = decode(fall_ta, fall_tb, fall_w);
+    held_rise = decode(rise_ta, rise_tb, rise_w);
+    period_ps = new_period_ps;
+    repeat (20) @(posedge clk);
+    exit_searches = searches;
+    exit_runs     = tdc_runs;
+    @(negedge clk);
+    reg_address = 3'd0;
+    reg_data    = 10'b00;
+    reg_write   = 1'b1;
+    @(posedge clk);
+    #1;
+    reg_write   = 1'b0;
+    exit_cycles = 0;
+    while (!lock && !out_of_range && exit_cycles < 600) begin
+      @(posedge clk);
+      #1;
+      exit_cycles++;
+    end
+    exit_searches = searches - exit_searches;
+    exit_runs     = tdc_runs - exit_runs;
+    $display("%s: held fall %0.0f rise %0.0f, lock after %0d cycles, %0d searches, %0d TDC runs",
+             label, held_fall, held_rise, exit_cycles, exit_searches, exit_runs);
+    if (!lock) begin
+      $display("FAIL %s: no lock", label);
+      failures++;
+    end
+    if (exit_runs != 1) begin
+      $display("FAIL %s: %0d TDC runs", label, exit_runs);
+      failures++;
+    end
+  endtask
+
+  task automatic expect_relock(input string label, input real new_period_ps);
+    int exit_cycles;
+    int exit_searches;
+    int exit_runs;
+    standby_cycle(label, new_period_ps, exit_cycles, exit_searches, exit_runs);
+    if (exit_searches != 0 || exit_cycles > 20) begin
+      $display("FAIL %s: %0d searches, %0d cycles, a relock without search in 20 expected",
+               label, exit_searches, exit_cycles);
+      failures++;
+    end
+    check_codes(label);
+    repeat (50) @(posedge clk);
+    if (!lock) begin
+      $display("FAIL %s: lock not held after the relock", label);
+      failures++;
+    end
+  endtask
+
+  task automatic expect_reseed(input string label, input real new_period_ps);
+    int exit_cycles;
+    int exit_searches;
+    int exit_runs;
+    standby_cycle(label, new_period_ps, exit_cycles, exit_searches, exit_runs);
+    if (exit_searches != 1) begin
+      $display("FAIL %s: %0d searches, a reseed expected", label, exit_searches);
+      failures++;
+    end
+    check_codes(label);
   endtask
 
   task automatic wait_lock(input string label, output int cycles);
@@ -237,12 +365,6 @@ module sequencer_tb;
   // ---------------------------------------------------------------------------
   // Cases
   // ---------------------------------------------------------------------------
-  int   cycles;
-  int   runs_before;
-  real  held_fall;
-  real  held_rise;
-  real  seeded_fall;
-
   initial begin
     // start-up at 1.6 GHz from the TDC
     period_ps = 625.0;
@@ -291,6 +413,10 @@ module sequencer_tb;
       $display("FAIL loss: TDC not rerun");
       failures++;
     end
+    if (searches != 2) begin
+      $display("FAIL loss: %0d searches in all, the searches not rerun after a loss", searches);
+      failures++;
+    end
     check_codes("relock 1.6 GHz");
     repeat (20) @(posedge clk);
 
@@ -334,6 +460,96 @@ module sequencer_tb;
       failures++;
     end
     check_codes("standby exit 3.2 GHz");
+    repeat (20) @(posedge clk);
+
+    // relock from standby at the same input, TDC error at either sign
+    ack_delay = 3;
+    tdc_error_units = 0.0;
+    expect_relock("relock 3.2 GHz", 312.5);
+    foreach (error_cases[e]) begin
+      tdc_error_units = error_cases[e];
+      expect_relock($sformatf("relock 3.2 GHz, TDC error %0.2f units", error_cases[e]), 312.5);
+    end
+
+    // a change of input across standby reseeds, whatever the TDC error
+    foreach (error_cases[e]) begin
+      tdc_error_units = error_cases[e];
+      expect_reseed($sformatf("3.2 to 1.6 GHz, TDC error %0.2f units", error_cases[e]), 625.0);
+      expect_relock($sformatf("relock 1.6 GHz, TDC error %0.2f units", error_cases[e]), 625.0);
+      tdc_error_units = -error_cases[e];
+      expect_reseed($sformatf("1.6 to 3.2 GHz, TDC error %0.2f units", -error_cases[e]), 312.5);
+    end
+    tdc_error_units = 0.0;
+
+    // relock at 2.4 GHz, then loss of lock during a relock reseeds
+    expect_reseed("3.2 to 2.4 GHz", 416.7);
+    expect_relock("relock 2.4 GHz", 416.7);
+    write_register(3'd0, 10'b10);
+    @(negedge launch_en);
+    repeat (20) @(posedge clk);
+    runs_before = tdc_runs;
+    searches_before = searches;
+    write_register(3'd0, 10'b00);
+    wait (dut.sequencer.state == dut.sequencer.RELOCK);
+    @(negedge clk);
+    phase_step = 1'b1;
+    wait (dut.sequencer.state == dut.sequencer.WAIT_BYPASS);
+    @(negedge clk);
+    phase_step = 1'b0;
+    if (lock) begin
+      $display("FAIL loss in relock: lock declared");
+      failures++;
+    end
+    wait_lock("loss in relock", cycles);
+    $display("loss in relock: %0d TDC runs, %0d searches", tdc_runs - runs_before,
+             searches - searches_before);
+    if (tdc_runs != runs_before + 2 || searches != searches_before + 1) begin
+      $display("FAIL loss in relock: the TDC and the searches not rerun");
+      failures++;
+    end
+    check_codes("loss in relock 2.4 GHz");
+
+    // start in lock from presets with a rise offset
+    foreach (preset_offsets[o]) begin
+      period_ps = 416.7;
+      target_sum    = (period_ps - 2.0 * INSERTION) / STEP_PS;
+      preset_fall_code = code_at($rtoi(target_sum / 2.0 + 0.5));
+      preset_rise_code = code_at($rtoi(target_sum - position(preset_fall_code) + 0.5));
+      runs_before     = tdc_runs;
+      searches_before = searches;
+      restart_lock(1'b1, 1'b1, preset_fall_code, preset_rise_code, preset_offsets[o],
+                   INSERTION_STEPS);
+      @(posedge byp_ack);
+      repeat (3) @(posedge clk);
+      #2;
+      $display("preset lock, offset %0d: lock %b byp_req %b launch_en %b, fall %0d rise %0d",
+               preset_offsets[o], lock, byp_req, launch_en, dut.sequencer.fall_code,
+               dut.sequencer.rise_code);
+      if (!lock || byp_req || !launch_en || dut.sequencer.fall_code != 10'(preset_fall_code) ||
+          dut.sequencer.rise_code != 10'(preset_rise_code + preset_offsets[o])) begin
+        $display("FAIL preset lock, offset %0d: not started in lock at the offset code",
+                 preset_offsets[o]);
+        failures++;
+      end
+      for (int k = 1; k <= 8; k++) begin
+        @(posedge clk);
+        #2;
+        corrected = int'(dut.sequencer.rise_code) - preset_rise_code;
+        if (k <= (preset_offsets[o] > 0 ? preset_offsets[o] : -preset_offsets[o]) &&
+            corrected != preset_offsets[o] - k * (preset_offsets[o] > 0 ? 1 : -1)) begin
+          $display("FAIL preset lock, offset %0d: rise %0d off after %0d decisions",
+                   preset_offsets[o], corrected, k);
+          failures++;
+        end
+      end
+      repeat (100) @(posedge clk);
+      if (!lock || tdc_runs != runs_before || searches != searches_before) begin
+        $display("FAIL preset lock, offset %0d: lock %b, %0d TDC runs, %0d searches",
+                 preset_offsets[o], lock, tdc_runs - runs_before, searches - searches_before);
+        failures++;
+      end
+      check_codes($sformatf("preset lock, offset %0d", preset_offsets[o]));
+    end
 
     // faults
     $display("losses of lock = %0d", losses);
@@ -349,6 +565,7 @@ module sequencer_tb;
     restart(1'b1, 700, 700, INSERTION_STEPS);
     check_fault("search leaves the range");
 
+    $display("TDC evaluations = %0d, held codes matched = %0d", evaluations, held_matches);
     if (losses != 1) begin
       $display("FAIL %0d losses of lock", losses);
       failures++;

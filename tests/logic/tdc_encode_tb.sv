@@ -7,7 +7,7 @@
 module tdc_encode_tb;
   import dcc_bench::*;
 
-  localparam int RECIRC = 3;
+  localparam int RECIRC = 7;
 
   logic [25:0] tq;
   logic [1:0]  pass_far;
@@ -29,6 +29,7 @@ module tdc_encode_tb;
   real period_ps;
   real expected;
   real error;
+  real tolerance;
   logic ambiguous;
   logic recirculating;
 
@@ -37,7 +38,7 @@ module tdc_encode_tb;
       for (int f = 0; f <= 1600; f++) begin
         period_ps = 1.0e6 / (1600.0 + f);
         for (int pick = 0; pick < 4; pick++) begin
-          line_sample(period_ps, units[u], 35.0, 15.0, RECIRC, 2'(pick),
+          line_sample(period_ps, units[u], 50.0, 40.0, RECIRC, 2'(pick),
                       tq, pass_far, pass_mid, ambiguous, recirculating);
           if (pick > 0 && !ambiguous) continue;
           #1;
@@ -48,7 +49,9 @@ module tdc_encode_tb;
           error    = period_half - expected;
           if (error < 0.0) error = -error;
           if (error > worst) worst = error;
-          if (!valid || error > 1.0) begin
+          // no sampler sees an edge between the far end and the line input
+          tolerance = recirculating ? (RECIRC - 1) / 2.0 : 1.0;
+          if (!valid || error > tolerance) begin
             $display("FAIL unit %0.1f ps period %0.2f ps pick %0d: tq %b far %0d mid %0d gives %0d valid %b, expected %0.2f",
                      units[u], period_ps, pick, tq, pass_far, pass_mid, period_half, valid, expected);
             failures++;
@@ -77,10 +80,18 @@ module tdc_encode_tb;
     #1;
     if (valid) begin $display("FAIL counters two apart read valid"); failures++; end
 
-    // mid behind far after unit 12
-    tq = 26'b111 << 16; pass_far = 2'd1; pass_mid = 2'd1;
+    // mid behind far after unit 20
+    tq = 26'b111 << 21; pass_far = 2'd1; pass_mid = 2'd1;
     #1;
-    if (valid) begin $display("FAIL mid equal to far at unit 17 reads valid"); failures++; end
+    if (valid) begin $display("FAIL mid equal to far at unit 23 reads valid"); failures++; end
+
+    // far settling just past its clock, mid read
+    tq = 26'b11 | (26'b11 << 24); pass_far = 2'd0; pass_mid = 2'd2;
+    #1;
+    if (!valid || period_half != 9'(2 * (48 + RECIRC) + 5)) begin
+      $display("FAIL far settling at unit 1 gives %0d valid %b", period_half, valid);
+      failures++;
+    end
 
     $display("cases = %0d", cases);
     $display("recirculation cases = %0d", recirculation_cases);
