@@ -125,15 +125,20 @@ Cw_s1 s1 vss {cwire*kc}
 .subckt dcc_inbuf clk_in q_rep far tdc_mode launch_en byp_req rst
 + ck_ref qrx launch_a launch_b hold ck_byp byp_en corr_en byp_ack vdd vss
 
-* receivers, identical
+* receivers, matched first stages
+* q_rep comes from the 48-fin replica driver with a sharper edge than the
+* kit buffer gives CLK_IN, and with equal receivers the detector tied with
+* q_rep 3.7 ps late at tt and 4.8 ps at ss. The q_rep receiver's second
+* stage is therefore weaker, which leaves 0.7, 0.2 and 1.1 ps at tt, ss and
+* ff (detector offset in the block tables).
 * 3 fins: first stage of the launch path
 Xrc1 clk_in ckb vdd vss dcc_inbuf_inv nf=3 pf=3
 * 3 fins: drives the core's ck_ref loads
 Xrc2 ckb ck_ref vdd vss dcc_inbuf_inv nf=3 pf=3
 * 3 fins: as the clk_in receiver
 Xrq1 q_rep qb vdd vss dcc_inbuf_inv nf=3 pf=3
-* 3 fins: as the clk_in receiver
-Xrq2 qb qrx vdd vss dcc_inbuf_inv nf=3 pf=3
+* 1 fin: slowed by the edge-rate difference above
+Xrq2 qb qrx vdd vss dcc_inbuf_inv nf=1 pf=1
 
 * receiver load balance
 * The dummies below copy onto each receiver the gates that the other one

@@ -36,6 +36,32 @@ Np1 y a vdd vdd pmos_slvt nfin=2 l=20n
 Cw_n1 n1 vss {cwire*kc}
 .ends
 
+* TDC one-shot stages, three in series
+* The one-shot drives a pin of the 5-fin line input gate through a 1-fin
+* gate, so its pulse must stay wider than the launch sections' or it
+* reaches the line as a runt.
+.subckt dcc_pulsegen_slow_rise3 a y vdd vss
+* 1 fin, three in series: slow pull-up
+Np1 y a p1 vdd pmos_slvt nfin=1 l=20n
+Np2 p1 a p2 vdd pmos_slvt nfin=1 l=20n
+Np3 p2 a vdd vdd pmos_slvt nfin=1 l=20n
+* 2 fins: fast recovery
+Nn1 y a vss vss nmos_slvt nfin=2 l=20n
+Cw_p1 p1 vss {cwire*kc}
+Cw_p2 p2 vss {cwire*kc}
+.ends
+
+.subckt dcc_pulsegen_slow_fall3 a y vdd vss
+* 1 fin, three in series: slow pull-down
+Nn1 y a n1 vss nmos_slvt nfin=1 l=20n
+Nn2 n1 a n2 vss nmos_slvt nfin=1 l=20n
+Nn3 n2 a vss vss nmos_slvt nfin=1 l=20n
+* 2 fins: fast recovery
+Np1 y a vdd vdd pmos_slvt nfin=2 l=20n
+Cw_n1 n1 vss {cwire*kc}
+Cw_n2 n2 vss {cwire*kc}
+.ends
+
 .subckt dcc_pulsegen_nand2 a b y vdd vss nf=1 pf=1
 * input a is the inner (fast) pin
 Nna y a mid vss nmos_slvt nfin={nf} l=20n
@@ -127,10 +153,10 @@ Xor nxa nxb nxt pulse vdd vss dcc_pulsegen_nand3 nf=5 pf=5
 Xc1 ck_ref tdc_clock_b vdd vss dcc_pulsegen_inv nf=1 pf=1
 * 2 fins: drives the latches and the delay
 Xc2 tdc_clock_b tdc_clock vdd vss dcc_pulsegen_inv nf=2 pf=2
-* TDC pulse delay, as a section
+* TDC pulse delay, slower than a section
 Xc3 tdc_clock tdc_d1 vdd vss dcc_pulsegen_inv nf=1 pf=1
-Xc4 tdc_d1 tdc_d2 vdd vss dcc_pulsegen_slow_rise
-Xc5 tdc_d2 tdc_d3 vdd vss dcc_pulsegen_slow_fall
+Xc4 tdc_d1 tdc_d2 vdd vss dcc_pulsegen_slow_rise3
+Xc5 tdc_d2 tdc_d3 vdd vss dcc_pulsegen_slow_fall3
 
 * arm, clear while low
 * 1 fin: static
@@ -148,8 +174,8 @@ Xe1 armed_x fired launch_enable vdd vss dcc_pulsegen_nor2_lvt
 Xe2 fired_x done strobe_enable vdd vss dcc_pulsegen_nor2_lvt
 
 * one-shot launch
-* 1 fin: into the line input gate
-Xg1 tdc_clock tdc_d3 launch_enable nxt vdd vss dcc_pulsegen_nand3 nf=1 pf=1
+* 3 fins: into a pin of the 5-fin line input gate
+Xg1 tdc_clock tdc_d3 launch_enable nxt vdd vss dcc_pulsegen_nand3 nf=3 pf=3
 
 * strobe, one pulse width wide
 * 1 fin: strobe gate
