@@ -6,12 +6,23 @@ CONFIG  := signoff/dcc.toml
 CORNER  ?= tt
 RTL     := $(wildcard rtl/*.sv)
 LOGIC   := build/logic/dcc_logic.vvp
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+# signoff runs the command benches' python3 from the PATH
+WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all logic netlists lock bbpd tdc div4 launch line_quick loop_behavioural \
+.PHONY: all venv logic netlists lock bbpd tdc div4 launch line_quick loop_behavioural \
         driver-resistance plots test check clean
 
 all: logic netlists
+
+# Python packages, installed into the build tree
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # logic for d_cosim
 logic: $(LOGIC)
@@ -21,12 +32,12 @@ $(LOGIC): benches/dcc_logic_cosim.sv $(RTL)
 	iverilog -g2012 -Wall -o $@ $^
 
 # generated netlists
-netlists:
+netlists: venv
 	$(PYTHON) tools/make_netlists.py
 
 # closed loop at one corner
-lock: logic
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+lock: logic venv
+	$(WITH_VENV) signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # block benches at one corner
 bbpd tdc div4 launch line_quick:
@@ -45,12 +56,12 @@ plots:
 	    doc/figures/lock_transient_tt.png "loop bench at tt (make lock), schematic"
 
 # project tests
-test: logic
-	$(PYTHON) -m pytest -q tests
+test: logic venv
+	$(WITH_VENV) $(PYTHON) -m pytest -q tests
 
 # whole sign-off
-check: logic
-	signoff run $(CONFIG)
+check: logic venv
+	$(WITH_VENV) signoff run $(CONFIG)
 
 clean:
 	rm -rf build

@@ -1,0 +1,516 @@
+# ============================================================================
+# tables.py                   block tables measured on the full chain
+# ============================================================================
+"""Pass delays against code, TDC ring times and detector offset at one corner.
+
+The model and the two-run loop call measure(corner) at the start of their
+benches. Run as a module, it measures at the signoff corner, writes
+tables.json into SIGNOFF_DIR and prints a few figures.
+"""
+import json
+import math
+import resource
+import sys
+from dataclasses import asdict, dataclass, fields
+
+import numpy as np
+
+from galdutylock import chain
+from galdutylock.measure import MeasureError
+from galdutylock.spice import SpiceError, corner_from_environment, figures, includes
+
+DUTIES = {"20": 0.2, "80": 0.8}
+RING_POINTS = 26
+SIBLING_PS = 1.0
+
+
+class TableError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+
+@dataclass
+class BlockTables:
+    corner: str
+    codes: list
+    launch_ps: dict
+    relaunch_ps: dict
+    forward_ps: list
+    lap_ps: float
+    strobe_ps: float
+    pulse_width_ps: float
+    detector_offset_ps: float
+    detector_offset_worst_ps: float
+    detector_offset_20_ps: float
+    detector_offset_80_ps: float
+
+    def __post_init__(self):
+        self.check()
+
+    def check(self):
+        """Raise on a missing, garbled or inconsistent table."""
+        def finite(name, values):
+            values = list(values)
+            if not values or not all(isinstance(v, (int, float)) and not isinstance(v, bool)
+                                     and math.isfinite(v) for v in values):
+                raise TableError(f"{name} holds a missing or non-finite value")
+            return values
+
+        if not isinstance(self.corner, str) or not self.corner:
+            raise TableError("corner is not named")
+        codes = finite("codes", self.codes)
+        if any(int(c) != c for c in codes) or any(b <= a for a, b in zip(codes, codes[1:])):
+            raise TableError("codes must be whole numbers in ascending order")
+        needed = set(range(0, chain.CODE_MAX + 1, chain.CODES_PER_UNIT)) | {chain.CODE_MAX}
+        if codes[0] != 0 or codes[-1] != chain.CODE_MAX or not needed <= set(codes):
+            raise TableError("codes must hold 0, every unit boundary and 758")
+        for name in ("launch_ps", "relaunch_ps"):
+            rows = getattr(self, name)
+            if not isinstance(rows, dict) or set(rows) != set(DUTIES):
+                raise TableError(f"{name} needs the keys 20 and 80")
+            for duty, row in rows.items():
+                row = finite(f"{name}[{duty}]", row)
+                if len(row) != len(codes) or min(row) <= 0:
+                    raise TableError(f"{name}[{duty}] needs {len(codes)} positive delays")
+        # The tap of each even unit and the next odd forward node are driven by
+        # the same node, so neighbours in ring order may swap by a fraction of
+        # a gate delay.
+        forward = finite("forward_ps", self.forward_ps)
+        if len(forward) != RING_POINTS or any(b <= a - SIBLING_PS for a, b in
+                                              zip(forward, forward[1:])) \
+                or any(b <= a for a, b in zip(forward[:-2], forward[2:])):
+            raise TableError("forward_ps needs 26 times rising along the ring")
+        scalars = finite("lap, strobe, pulse width and detector offsets",
+                         (self.lap_ps, self.strobe_ps, self.pulse_width_ps,
+                          self.detector_offset_ps, self.detector_offset_worst_ps,
+                          self.detector_offset_20_ps, self.detector_offset_80_ps))
+        if scalars[0] <= forward[-1] - forward[0] or not 0 < self.pulse_width_ps < self.lap_ps:
+            raise TableError("lap and pulse width do not fit the forward times")
+        if self.strobe_ps <= 0:
+            raise TableError("strobe delay must be positive")
+        worst = max((self.detector_offset_20_ps, self.detector_offset_80_ps), key=abs)
+        if self.detector_offset_worst_ps != worst:
+            raise TableError("detector_offset_worst_ps is not the larger of the two duties")
+
+    def pass_ps(self, code, path, duty):
+        """path "launch" or "relaunch"; duty as a fraction (0.2 to 0.8, extrapolated
+        linearly outside); code interpolated linearly between measured codes.
+
+        Within a unit the delay is taken as straight in code, which is the
+        model's assumption; the line bench measures the fine steps themselves.
+        """
+        rows = {"launch": self.launch_ps, "relaunch": self.relaunch_ps}.get(path)
+        if rows is None:
+            raise TableError(f"path {path!r} is neither launch nor relaunch")
+        if not (math.isfinite(code) and 0 <= code <= chain.CODE_MAX and math.isfinite(duty)):
+            raise TableError(f"code {code} or duty {duty} is out of range")
+        low = float(np.interp(code, self.codes, rows["20"]))
+        high = float(np.interp(code, self.codes, rows["80"]))
+        return low + (high - low) * (duty - DUTIES["20"]) / (DUTIES["80"] - DUTIES["20"])
+
+    def to_json(self):
+        return json.dumps(asdict(self), indent=1)
+
+    @classmethod
+    def from_json(cls, text):
+        try:
+            data = json.loads(text)
+        except (TypeError, ValueError) as error:
+            raise TableError(f"tables are not JSON: {error}") from None
+        names = {field.name for field in fields(cls)}
+        if not isinstance(data, dict) or set(data) != names:
+            found = set(data) if isinstance(data, dict) else set()
+            raise TableError(f"tables lack {sorted(names - found)} or hold {sorted(found - names)}")
+        return cls(**data)
+
+
+# ----------------------------------------------------------------------------
+# Pass decomposition
+# ----------------------------------------------------------------------------
+# Each pass splits at two analog nodes into its start (CLK_IN or q_rep to the
+# line input), the line (line input to evt) and its end (evt to q_rep). The
+# line part depends on the code and a little on the path, since the two
+# pulse sections shape the pulse apart. The start and end parts depend on the
+# path and the input duty: the launch's end reads about 3.5 ps shorter when
+# CLK_IN is already low as evt fires, which at lock is the case at 20 % duty
+# and not at 80 %.
+
+PROBES = ["clk_in", "q_rep", "pulse", "evt"]
+
+
+def pass_parts(clock_rising, q_falling, q_rising, pulse_rising, evt_rising, count):
+    """Start, line and end parts of both passes of each period.
+
+    Returns six arrays (start, line and end of pass 1, then of pass 2). Each
+    pass must hold exactly one rising edge of the line input and of evt.
+    """
+    first, second = chain.pass_delays(clock_rising, q_falling, q_rising, count)
+    clock_rising = np.asarray(clock_rising, dtype=float)
+    pulse_rising = np.asarray(pulse_rising, dtype=float)
+    evt_rising = np.asarray(evt_rising, dtype=float)
+    parts = [[] for _ in range(6)]
+    for index, start in enumerate(clock_rising):
+        middle = start + first[index]
+        end = middle + second[index]
+        for offset, (begin, finish) in enumerate(((start, middle), (middle, end))):
+            launches = pulse_rising[(pulse_rising > begin) & (pulse_rising < finish)]
+            events = evt_rising[(evt_rising > begin) & (evt_rising < finish)]
+            if len(launches) != 1 or len(events) != 1 or events[0] <= launches[0]:
+                raise MeasureError(f"period {index} pass {offset + 1} holds {len(launches)} "
+                                   f"line input and {len(events)} evt rising edges in order, "
+                                   "one of each expected")
+            parts[3 * offset].append(launches[0] - begin)
+            parts[3 * offset + 1].append(events[0] - launches[0])
+            parts[3 * offset + 2].append(finish - events[0])
+    return [np.array(part) for part in parts]
+
+
+def line_parts(measured, both):
+    """Line part of every code on each path.
+
+    measured maps (path, code) to the line part where the code ran on one
+    path. both maps code to (launch, relaunch) line parts at codes run on
+    both paths; their difference, straight in code between those codes,
+    moves a code onto the path it did not run on.
+    """
+    anchors = sorted(both)
+    if len(anchors) < 2:
+        raise MeasureError("the path difference needs codes run on both paths")
+    difference = [both[c][1] - both[c][0] for c in anchors]
+    line = {"launch": {}, "relaunch": {}}
+    for (path, code), value in measured.items():
+        shift = float(np.interp(code, anchors, difference))
+        line[path][code] = value
+        other = "relaunch" if path == "launch" else "launch"
+        line[other].setdefault(code, value + shift if path == "launch" else value - shift)
+    for code, (launch, relaunch) in both.items():
+        line["launch"][code], line["relaunch"][code] = launch, relaunch
+    return line
+
+
+def assemble(codes, line, start, end):
+    """launch_ps and relaunch_ps rows: start, line and end parts added.
+
+    line maps path to {code: line part}; start and end map (path, duty) to
+    the parts measured at that duty.
+    """
+    rows = {"launch": {}, "relaunch": {}}
+    for path in rows:
+        for duty in DUTIES:
+            rows[path][duty] = [start[(path, duty)] + line[path][code] + end[(path, duty)]
+                                for code in codes]
+    return rows["launch"], rows["relaunch"]
+
+
+# ----------------------------------------------------------------------------
+# Pass delays
+# ----------------------------------------------------------------------------
+
+STEADY_PERIODS = 2
+
+
+def code_periods(timing):
+    """Unit boundaries 33 to 726 in pairs of neighbours, then steady periods
+    at 20 % and at 80 % duty at the boundary nearest the 3.2 GHz half period."""
+    unit = chain.CODES_PER_UNIT
+    periods = [chain.Period(unit * k, unit * (k + 1)) for k in range(1, chain.UNITS - 1, 2)]
+    target = (156.25 - timing.launch_zero) / (timing.launch_slope * unit)
+    steady = unit * int(min(max(round(target), 0), chain.UNITS - 2))
+    periods.append(chain.Period(steady, steady))
+    for duty in DUTIES.values():
+        periods += [chain.Period(steady, steady, duty=duty) for _ in range(STEADY_PERIODS)]
+    return periods, steady
+
+
+def measure_passes(corner):
+    """launch_ps and relaunch_ps rows, the codes, and checks of the split."""
+    stimulus = chain.ends_stimulus()
+    waves, _ = chain.simulate(corner, stimulus, PROBES, "tables_ends")
+    timing, _, _ = chain.ends_timing(stimulus, waves)
+    ends = parts_of(waves, 2)
+
+    periods, steady = code_periods(timing)
+    waves, _ = chain.simulate(corner, chain.layout(periods, timing), PROBES, "tables_codes")
+    parts = parts_of(waves, len(periods))
+
+    # line part of every code, on each path
+    sweep = len(periods) - 1 - STEADY_PERIODS * len(DUTIES)
+    measured = {}
+    for index, period in enumerate(periods[:sweep]):
+        measured[("launch", period.fall)] = parts[1][index]
+        measured[("relaunch", period.rise)] = parts[4][index]
+    steady_runs = slice(sweep, len(periods))
+    both = {chain.CODE_MAX: (ends[1][0], ends[4][0]), 0: (ends[1][1], ends[4][1]),
+            steady: (float(np.mean(parts[1][steady_runs])), float(np.mean(parts[4][steady_runs])))}
+    line = line_parts(measured, both)
+
+    # start and end parts at each duty, from all but the first steady period
+    start, end = {}, {}
+    for group, duty in enumerate(DUTIES):
+        first = sweep + 1 + group * STEADY_PERIODS + 1
+        chosen = slice(first, first + STEADY_PERIODS - 1)
+        start[("launch", duty)] = float(np.mean(parts[0][chosen]))
+        end[("launch", duty)] = float(np.mean(parts[2][chosen]))
+        start[("relaunch", duty)] = float(np.mean(parts[3][chosen]))
+        end[("relaunch", duty)] = float(np.mean(parts[5][chosen]))
+
+    codes = sorted(line["launch"])
+    launch, relaunch = assemble(codes, line, start, end)
+    checks = {"steady_code": steady,
+              "line_path_difference_ps": max(abs(b - a) for a, b in both.values())}
+    return codes, launch, relaunch, timing, checks
+
+
+def parts_of(waves, count):
+    return pass_parts(waves.edges("clk_in", 1), waves.edges("q_rep", -1),
+                      waves.edges("q_rep", 1), waves.edges("pulse", 1),
+                      waves.edges("evt", 1), count)
+
+
+# ----------------------------------------------------------------------------
+# TDC ring
+# ----------------------------------------------------------------------------
+
+
+def ring_nodes():
+    """Sampled nodes in the encoder's ring order, each rising with the pulse."""
+    forward = [f"xcoarse.tap{unit}" if unit % 2 == 0 else f"xcoarse.fwd{unit}"
+               for unit in range(chain.UNITS)]
+    return ["pulse"] + forward + ["far"]
+
+
+def tdc_stimulus(timing):
+    """Arm, then one launching and one strobing CLK_IN edge past the second lap.
+
+    The run starts from zero, and the settling wave runs down the forward
+    chain; tdc_mode rises only once that wave has left it, or the far end
+    relaunches it as a second pulse.
+    """
+    transit = (chain.UNITS + 2) * timing.forward + timing.launch_zero
+    lap = transit + timing.launch_zero
+    mode = max(200.0, 100.0 + 1.5 * transit)
+    first = mode + 80.0
+    second = first + 1.5 * lap
+    writes = [(mode - 20.0, {"tdc_arm": 1}), (mode, {"tdc_mode": 1, "rst": 0})]
+    return chain.Stimulus([first, second], [first + 0.5 * (second - first), second + 100.0],
+                          second + timing.launch_zero + 100.0, writes)
+
+
+def ring_times(waves, nodes, launch_edge):
+    """First-lap leading edges and widths at each node, and the lap at the line input."""
+    leading, widths = [], []
+    for node in nodes:
+        rising = waves.edges(node, 1)
+        falling = waves.edges(node, -1)
+        rising = rising[rising > launch_edge]
+        if len(rising) == 0:
+            raise MeasureError(f"the pulse never reaches {node}")
+        trailing = falling[falling > rising[0]]
+        if len(trailing) == 0:
+            raise MeasureError(f"the pulse at {node} never ends")
+        leading.append(rising[0] - launch_edge)
+        widths.append(trailing[0] - rising[0])
+    again = waves.edges(nodes[0], 1)
+    again = again[again > launch_edge + leading[0]]
+    if len(again) == 0:
+        raise MeasureError("the pulse does not come round to the line input again")
+    return np.array(leading), np.array(widths), again[0] - launch_edge - leading[0]
+
+
+def measure_ring(corner, timing):
+    stimulus = tdc_stimulus(timing)
+    nodes = ring_nodes()
+    waves, _ = chain.simulate(corner, stimulus, ["clk_in", "strobe"] + nodes, "tables_tdc")
+    clock = waves.edges("clk_in", 1)
+    if len(clock) != 2:
+        raise MeasureError(f"{len(clock)} CLK_IN rising edges in the TDC run, 2 expected")
+    forward, widths, lap = ring_times(waves, nodes, clock[0])
+    strobes = waves.edges("strobe", 1)
+    strobes = strobes[strobes > clock[1]]
+    if len(strobes) == 0:
+        raise MeasureError("no strobe after the second CLK_IN edge")
+    return forward, lap, strobes[0] - clock[1], float(np.mean(widths[1:chain.UNITS + 1]))
+
+
+# ----------------------------------------------------------------------------
+# Detector offset
+# ----------------------------------------------------------------------------
+# Each run races q_rep against CLK_IN once, a period after a first edge pair
+# at the same duty, through the input buffer's own receivers with the core's
+# loads on ck_ref and qrx. clk_logic comes from a source in the divider's
+# phase, and pd_early is read after retiming.
+
+PERIOD_PS = 312.5
+START_PS = 150.0
+SKEW_SPAN_PS = 8.0
+BISECTIONS = 7
+LAG_PS = 30.0
+
+# pd_early was still moving 250 ps after the raced edge at the slow corner
+RETIMED_PS = 350.0
+
+
+def detector_deck(corner, cases, step=chain.STEPS_PS[0]):
+    """Deck racing each (duty, skew) case on its own input buffer and detector."""
+    start, edge = START_PS, chain.EDGE_PS
+    lines = ["galdutylock detector offset", "* generated by galdutylock/tables.py",
+             includes(corner), "Vcore supply 0 {vdd}", "Vbench bench_supply 0 {vdd}",
+             f"Vlogic clk_logic 0 pwl(0 0 {start + LAG_PS + 20:.2f}p 0 "
+             f"{start + LAG_PS + 20 + edge:.2f}p {{vdd}} "
+             f"{start + PERIOD_PS + LAG_PS + 20:.2f}p {{vdd}} "
+             f"{start + PERIOD_PS + LAG_PS + 20 + edge:.2f}p 0)",
+             "Vlow low 0 0", "Rhigh bench_supply high {5.9k*kr}",
+             "Cw_high high 0 {cwire*kc}"]
+    for index, (duty, skew) in enumerate(cases):
+        high = duty * PERIOD_PS - edge
+        clock = [0, 0]
+        for time in (start, start + PERIOD_PS):
+            clock += [time, 0, time + edge, "{vdd}", time + edge + high, "{vdd}",
+                      time + 2 * edge + high, 0]
+        replica = [0, 0]
+        for time in (start + skew, start + PERIOD_PS + skew):
+            replica += [time, 0, time + edge, "{vdd}", time + 0.5 * PERIOD_PS, "{vdd}",
+                        time + edge + 0.5 * PERIOD_PS, 0]
+
+        def pwl(values):
+            return " ".join(f"{v:.3f}p {w}" for v, w in zip(values[0::2], values[1::2]))
+
+        lines += [f"* case {index}: duty {duty}, skew {skew:.4f} ps",
+                  f"Vclock{index} clock_source{index} 0 pwl({pwl(clock)})",
+                  f"Vreplica{index} replica_source{index} 0 pwl({pwl(replica)})",
+                  f"Xclock{index} 0 bench_supply clock_source{index} clk_in{index} "
+                  "BUFx4_ASAP7_75t_R",
+                  f"Xreplica{index} 0 bench_supply replica_source{index} state{index} "
+                  "BUFx4_ASAP7_75t_R",
+                  f"Xstage{index} low low state{index} supply q_rep{index} supply 0 "
+                  "dcc_outflop_stage",
+                  f"Crep{index} q_rep{index} 0 {{20f*kc}}",
+                  f"Xinbuf{index} clk_in{index} q_rep{index} low low high high low "
+                  f"ck_ref{index} qrx{index} launch_a{index} launch_b{index} hold{index} "
+                  f"ck_byp{index} byp_en{index} corr_en{index} byp_ack{index} supply 0 dcc_inbuf",
+                  f"Xbbpd{index} qrx{index} ck_ref{index} clk_logic early{index} supply 0 dcc_bbpd",
+                  f"Xdiv{index} ck_ref{index} divided{index} supply 0 dcc_div4",
+                  f"Xtdc_clock{index} ck_ref{index} tdc_clock{index} supply 0 dcc_pulsegen_inv",
+                  f"Cearly{index} early{index} 0 {{1f*kc}}"]
+        # wires of the core, also on nets whose far block is absent
+        lines += [f"Cw_{net}{index} {net}{index} 0 {{cwire*kc}}"
+                  for net in ("ck_ref", "qrx", "launch_a", "launch_b", "hold", "ck_byp",
+                              "byp_en", "corr_en", "byp_ack", "divided", "tdc_clock")]
+    stop = start + PERIOD_PS + LAG_PS + RETIMED_PS
+    race_edge = start + PERIOD_PS - 2 * SKEW_SPAN_PS - LAG_PS
+    lines += [".option klu method=trap abstol=1e-10 vntol=1e-5", ".control",
+              "set num_threads=1", f"tran 1p {stop:.1f}p 0 {step}p uic",
+              f"let half = {corner.vdd / 2}"]
+    for index in range(len(cases)):
+        lines += [f"let early_level{index} = v(early{index})[length(time) - 1]",
+                  f'echo "early{index} = $&early_level{index}"',
+                  f"meas tran clock_edge{index} when v(clk_in{index})=$&half rise=1 "
+                  f"td={race_edge:.1f}p",
+                  f"meas tran replica_edge{index} when v(q_rep{index})=$&half rise=1 "
+                  f"td={race_edge:.1f}p",
+                  f"let skew{index} = 1e12*(replica_edge{index} - clock_edge{index})",
+                  f'echo "skew{index} = $&skew{index}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def race(corner, cases, name):
+    """For each (duty, skew) case, 1 where q_rep read early, and the skew
+    between the input buffer's pins, which the bisection reports."""
+    log = chain.run_stepped(lambda step: detector_deck(corner, cases, step), corner.folder,
+                            name)
+    levels = figures(log)
+    decisions = []
+    for index in range(len(cases)):
+        level, skew = levels.get(f"early{index}"), levels.get(f"skew{index}")
+        if level is None or skew is None:
+            raise MeasureError(f"{name}: no pd_early level or pin skew for case {index}")
+        if abs(level - corner.vdd / 2) < 0.25 * corner.vdd:
+            raise MeasureError(f"{name}: pd_early of case {index} sits at {level:.3f} V")
+        decisions.append((int(level > corner.vdd / 2), skew))
+    return decisions
+
+
+def bisect_offsets(decide, duties, span, rounds):
+    """Pin skew at which each duty's decision flips from early to late.
+
+    decide takes a list of (duty, source skew) cases and returns (1 for
+    early, pin skew) for each. A first race at zero source skew gives the
+    drivers' own skew, and the bisection runs over span either side of the
+    source skew that cancels it. The answer is the middle of the last
+    bracket in pin skew; one that never left an end of the span raises.
+    """
+    centre = [-pin for _, pin in decide([(duty, 0.0) for duty in duties])]
+    low = [[c - span, None] for c in centre]
+    high = [[c + span, None] for c in centre]
+    for _ in range(rounds):
+        middle = [(a[0] + b[0]) / 2 for a, b in zip(low, high)]
+        for index, (early, pin) in enumerate(decide(list(zip(duties, middle)))):
+            (low if early else high)[index] = [middle[index], pin]
+    if any(a[1] is None or b[1] is None for a, b in zip(low, high)):
+        raise MeasureError(f"the decision does not flip within {span} ps of zero skew")
+    return [(a[1] + b[1]) / 2 for a, b in zip(low, high)]
+
+
+def measure_detector(corner):
+    count = [0]
+
+    def decide(cases):
+        count[0] += 1
+        return race(corner, cases, f"tables_bbpd{count[0]}")
+
+    return bisect_offsets(decide, list(DUTIES.values()), SKEW_SPAN_PS, BISECTIONS)
+
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+
+def measure(corner):
+    """Block tables at one corner; raises if any table cannot be measured."""
+    return measure_with_checks(corner)[0]
+
+
+def measure_with_checks(corner):
+    """Block tables and the figures that check their split of the passes."""
+    codes, launch, relaunch, timing, checks = measure_passes(corner)
+    forward, lap, strobe, width = measure_ring(corner, timing)
+    offset20, offset80 = measure_detector(corner)
+    tables = BlockTables(corner=corner.name, codes=[int(c) for c in codes],
+                         launch_ps=launch, relaunch_ps=relaunch,
+                         forward_ps=[float(v) for v in forward], lap_ps=float(lap),
+                         strobe_ps=float(strobe), pulse_width_ps=width,
+                         detector_offset_ps=(offset20 + offset80) / 2,
+                         detector_offset_worst_ps=max((offset20, offset80), key=abs),
+                         detector_offset_20_ps=offset20, detector_offset_80_ps=offset80)
+    return tables, checks
+
+
+def main():
+    try:
+        corner = corner_from_environment()
+        tables, checks = measure_with_checks(corner)
+    except (SpiceError, MeasureError, TableError, ValueError) as failure:
+        print(f"tables failed: {failure}", file=sys.stderr)
+        return 1
+    (corner.folder / "tables.json").write_text(tables.to_json())
+    figures = {"pass_zero_ps": tables.pass_ps(0, "launch", 0.5),
+               "pass_max_ps": tables.pass_ps(chain.CODE_MAX, "launch", 0.5),
+               "relaunch_zero_ps": tables.pass_ps(0, "relaunch", 0.5),
+               "detector_offset_ps": tables.detector_offset_ps,
+               "detector_offset_worst_ps": tables.detector_offset_worst_ps,
+               "lap_ps": tables.lap_ps, "strobe_ps": tables.strobe_ps,
+               "pulse_width_ps": tables.pulse_width_ps, **checks,
+               "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

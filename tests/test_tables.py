@@ -1,0 +1,238 @@
+# ============================================================================
+# test_tables.py              block tables, interpolation and measurement code
+# ============================================================================
+import json
+import math
+
+import numpy as np
+import pytest
+
+from galdutylock import chain, tables
+from galdutylock.measure import MeasureError
+from galdutylock.tables import BlockTables, TableError
+
+CODES = list(range(0, 758, 33)) + [758]
+
+
+def linear_tables(**changes):
+    """Tables with known straight-line rows: launch at 20 % is 100 + 0.5 code."""
+    codes = np.array(CODES, dtype=float)
+    fields = dict(
+        corner="tt", codes=list(CODES),
+        launch_ps={"20": list(100 + 0.5 * codes), "80": list(106 + 0.5 * codes)},
+        relaunch_ps={"20": list(90 + 0.25 * codes), "80": list(93 + 0.25 * codes)},
+        forward_ps=[40.0 + 8.0 * i for i in range(26)], lap_ps=260.0, strobe_ps=44.0,
+        pulse_width_ps=50.0, detector_offset_ps=0.5, detector_offset_worst_ps=1.5,
+        detector_offset_20_ps=-0.5, detector_offset_80_ps=1.5)
+    fields.update(changes)
+    return BlockTables(**fields)
+
+
+# ----------------------------------------------------------------------------
+# Interpolation
+# ----------------------------------------------------------------------------
+
+
+def test_pass_linear_in_code_and_duty():
+    table = linear_tables()
+    assert table.pass_ps(0, "launch", 0.2) == pytest.approx(100.0)
+    assert table.pass_ps(66, "launch", 0.8) == pytest.approx(139.0)
+    assert table.pass_ps(16.5, "launch", 0.2) == pytest.approx(108.25)
+    assert table.pass_ps(16.5, "launch", 0.5) == pytest.approx(111.25)
+    assert table.pass_ps(758, "relaunch", 0.2) == pytest.approx(279.5)
+    assert table.pass_ps(100, "relaunch", 0.8) == pytest.approx(118.0)
+
+
+def test_paths_are_not_swapped():
+    table = linear_tables()
+    assert table.pass_ps(200, "launch", 0.5) - table.pass_ps(200, "relaunch", 0.5) \
+        == pytest.approx(100 + 3 + 100 - 90 - 1.5 - 50)
+
+
+def test_duty_extrapolates_linearly():
+    table = linear_tables()
+    assert table.pass_ps(0, "launch", 0.1) == pytest.approx(99.0)
+    assert table.pass_ps(0, "launch", 0.9) == pytest.approx(107.0)
+    assert table.pass_ps(0, "relaunch", 0.95) == pytest.approx(93.75)
+
+
+def test_interpolation_between_unequal_slopes():
+    launch = [100.0 + 0.5 * c for c in CODES]
+    launch[1] = 130.0
+    table = linear_tables(launch_ps={"20": launch, "80": launch})
+    assert table.pass_ps(11, "launch", 0.5) == pytest.approx(110.0)
+    assert table.pass_ps(44, "launch", 0.5) == pytest.approx(130.0 + (133.0 - 130.0) / 3)
+
+
+@pytest.mark.parametrize("code, path, duty", [(-1, "launch", 0.5), (759, "launch", 0.5),
+                                              (10, "relaunched", 0.5),
+                                              (math.nan, "launch", 0.5),
+                                              (10, "launch", math.inf)])
+def test_pass_rejects_bad_queries(code, path, duty):
+    with pytest.raises(TableError):
+        linear_tables().pass_ps(code, path, duty)
+
+
+# ----------------------------------------------------------------------------
+# JSON
+# ----------------------------------------------------------------------------
+
+
+def test_json_round_trip():
+    table = linear_tables()
+    again = BlockTables.from_json(table.to_json())
+    assert again == table
+    assert again.pass_ps(123, "relaunch", 0.3) == table.pass_ps(123, "relaunch", 0.3)
+
+
+def garbled(edit):
+    data = json.loads(linear_tables().to_json())
+    edit(data)
+    return json.dumps(data)
+
+
+@pytest.mark.parametrize("text", [
+    "", "{", "[]", "null",
+    garbled(lambda d: d.pop("lap_ps")),
+    garbled(lambda d: d.update(extra=1)),
+    garbled(lambda d: d["launch_ps"].pop("80")),
+    garbled(lambda d: d["launch_ps"]["20"].pop()),
+    garbled(lambda d: d["relaunch_ps"]["80"].__setitem__(3, None)),
+    garbled(lambda d: d["codes"].remove(33)),
+    garbled(lambda d: d["codes"].reverse()),
+    garbled(lambda d: d["forward_ps"].pop()),
+    garbled(lambda d: d["forward_ps"].__setitem__(5, 0.0)),
+    garbled(lambda d: d.update(lap_ps=100.0)),
+    garbled(lambda d: d.update(pulse_width_ps=-1.0)),
+    garbled(lambda d: d.update(detector_offset_worst_ps=-0.5)),
+    garbled(lambda d: d.update(strobe_ps="44")),
+    garbled(lambda d: d.update(corner="")),
+])
+def test_garbled_or_incomplete_tables_raise(text):
+    with pytest.raises(TableError):
+        BlockTables.from_json(text)
+
+
+def test_non_finite_delay_raises():
+    launch = [100.0 + 0.5 * c for c in CODES]
+    launch[4] = math.nan
+    with pytest.raises(TableError):
+        linear_tables(launch_ps={"20": launch, "80": launch})
+
+
+def test_sibling_taps_may_swap_but_the_ring_rises():
+    forward = [40.0 + 8.0 * i for i in range(26)]
+    forward[24] = forward[23] - 0.2
+    linear_tables(forward_ps=forward)
+    forward[24] = forward[23] - 3.0
+    with pytest.raises(TableError):
+        linear_tables(forward_ps=forward)
+
+
+# ----------------------------------------------------------------------------
+# Pass decomposition
+# ----------------------------------------------------------------------------
+
+
+def test_pass_parts_known_answer():
+    clock = [1000.0, 2000.0]
+    pulse = [1020.0, 1140.0, 2021.0, 2151.0]
+    evt = [1090.0, 1230.0, 2100.0, 2250.0]
+    q_fall, q_rise = [1120.0, 2130.0], [1265.0, 2290.0]
+    parts = tables.pass_parts(clock, q_fall, q_rise, pulse, evt, 2)
+    expected = [[20, 21], [70, 79], [30, 30], [20, 21], [90, 99], [35, 40]]
+    for found, answer in zip(parts, expected):
+        assert found == pytest.approx(answer)
+
+
+@pytest.mark.parametrize("pulse, evt", [
+    ([1020.0, 1140.0], [1090.0]),
+    ([1020.0, 1140.0], [1090.0, 1230.0, 1240.0]),
+    ([1020.0], [1090.0, 1230.0]),
+    ([1100.0, 1140.0], [1090.0, 1230.0]),
+])
+def test_pass_parts_missing_or_extra_edges_raise(pulse, evt):
+    with pytest.raises(MeasureError):
+        tables.pass_parts([1000.0], [1120.0], [1265.0], pulse, evt, 1)
+
+
+def test_line_parts_move_codes_onto_the_other_path():
+    measured = {("launch", 33): 74.0, ("relaunch", 66): 91.0, ("launch", 99): 106.0}
+    both = {0: (57.0, 56.0), 66: (90.0, 91.0), 758: (423.0, 424.0)}
+    line = tables.line_parts(measured, both)
+    assert line["launch"][33] == 74.0
+    assert line["relaunch"][33] == pytest.approx(74.0 + (-1.0 + 2.0 * 33 / 66))
+    assert line["launch"][66] == 90.0 and line["relaunch"][66] == 91.0
+    assert line["relaunch"][99] == pytest.approx(107.0)
+    assert line["launch"][0] == 57.0 and line["relaunch"][758] == 424.0
+
+
+def test_line_parts_need_two_codes_on_both_paths():
+    with pytest.raises(MeasureError):
+        tables.line_parts({("launch", 33): 74.0}, {0: (57.0, 56.0)})
+
+
+def test_assemble_adds_parts_per_path_and_duty():
+    line = {"launch": {0: 50.0, 33: 66.0}, "relaunch": {0: 49.0, 33: 66.5}}
+    start = {("launch", "20"): 20.0, ("launch", "80"): 21.0,
+             ("relaunch", "20"): 19.0, ("relaunch", "80"): 19.5}
+    end = {("launch", "20"): 37.0, ("launch", "80"): 40.5,
+           ("relaunch", "20"): 36.0, ("relaunch", "80"): 36.0}
+    launch, relaunch = tables.assemble([0, 33], line, start, end)
+    assert launch["20"] == pytest.approx([107.0, 123.0])
+    assert launch["80"] == pytest.approx([111.5, 127.5])
+    assert relaunch["20"] == pytest.approx([104.0, 121.5])
+    assert relaunch["80"] == pytest.approx([104.5, 122.0])
+
+
+# ----------------------------------------------------------------------------
+# TDC ring and detector
+# ----------------------------------------------------------------------------
+
+
+def synthetic_waves(pulses, names, half=0.35, stop=2000.0):
+    """Waves with rectangular pulses, (start, end) pairs in ps for each node."""
+    time = np.arange(0.0, stop, 0.5)
+    columns = {"time": time}
+    for name, spans in zip(names, pulses):
+        wave = np.zeros_like(time)
+        for begin, end in spans:
+            wave[(time >= begin) & (time < end)] = 2 * half
+        columns[name] = wave
+    return chain.Waves(columns, half)
+
+
+def test_ring_times_known_answer():
+    names = ["pulse", "a", "b"]
+    waves = synthetic_waves([[(500, 550), (760, 810)], [(520, 572)], [(540, 590)]], names)
+    leading, widths, lap = tables.ring_times(waves, names, 400.0)
+    assert leading == pytest.approx([100.0, 120.0, 140.0], abs=0.5)
+    assert widths == pytest.approx([50.0, 52.0, 50.0], abs=0.5)
+    assert lap == pytest.approx(260.0, abs=0.5)
+
+
+def test_ring_times_missing_pulse_or_lap_raise():
+    names = ["pulse", "a"]
+    with pytest.raises(MeasureError):
+        tables.ring_times(synthetic_waves([[(500, 550), (760, 810)], []], names), names, 400.0)
+    with pytest.raises(MeasureError):
+        tables.ring_times(synthetic_waves([[(500, 550)], [(520, 570)]], names), names, 400.0)
+
+
+def flip_decider(flips, driver=25.0):
+    """Decisions of a detector that reads early below its flip, pin = source + driver."""
+    def decide(cases):
+        return [(int(skew + driver < flips[duty]), skew + driver) for duty, skew in cases]
+    return decide
+
+
+@pytest.mark.parametrize("flips", [{0.2: 1.3, 0.8: -0.7}, {0.2: -0.7, 0.8: 1.3}])
+def test_bisection_finds_each_flip(flips):
+    found = tables.bisect_offsets(flip_decider(flips), [0.2, 0.8], 8.0, 7)
+    assert found[0] == pytest.approx(flips[0.2], abs=0.07)
+    assert found[1] == pytest.approx(flips[0.8], abs=0.07)
+
+
+def test_bisection_flip_outside_span_raises():
+    with pytest.raises(MeasureError):
+        tables.bisect_offsets(flip_decider({0.2: 9.0, 0.8: 0.0}), [0.2, 0.8], 8.0, 7)
