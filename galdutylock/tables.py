@@ -346,8 +346,10 @@ def measure_ring(corner, timing):
 
 PERIOD_PS = 312.5
 START_PS = 150.0
-SKEW_SPAN_PS = 8.0
-BISECTIONS = 7
+# The span covers a detector far off balance, so that a broken receiver
+# reads as a large offset rather than as no flip at all.
+SKEW_SPAN_PS = 32.0
+BISECTIONS = 9
 LAG_PS = 30.0
 
 # pd_early was still moving 250 ps after the raced edge at the slow corner
