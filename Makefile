@@ -11,8 +11,8 @@ PYTHON  := $(VENV)/bin/python
 # signoff runs the command benches' python3 from the PATH
 WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv logic netlists lock bbpd tdc div4 launch line_quick loop_behavioural \
-        driver-resistance plots test check clean
+.PHONY: all venv logic netlists lock line model loop_full bbpd tdc div4 launch line_quick \
+        loop_behavioural driver-resistance plots test check clean
 
 all: logic netlists
 
@@ -35,25 +35,33 @@ $(LOGIC): benches/dcc_logic_cosim.sv $(RTL)
 netlists: venv
 	$(PYTHON) tools/make_netlists.py
 
-# closed loop at one corner
+# closed loop at one corner, two-run form
 lock: logic venv
 	$(WITH_VENV) signoff sim $(CONFIG) loop --corner $(CORNER)
 
+# full transistor loop through both searches, about 35 CPU-minutes
+loop_full: logic venv
+	$(WITH_VENV) signoff sim $(CONFIG) loop_full --corner $(CORNER)
+
+# line bench and phase-domain model at one corner
+line model: logic venv
+	$(WITH_VENV) signoff sim $(CONFIG) $@ --corner $(CORNER)
+
 # block benches at one corner
-bbpd tdc div4 launch line_quick:
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+bbpd tdc div4 launch line_quick: logic venv
+	$(WITH_VENV) signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # closed loop on behavioural blocks
-loop_behavioural: logic
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+loop_behavioural: logic venv
+	$(WITH_VENV) signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 driver-resistance:
 	signoff sim $(CONFIG) driver_resistance --corner $(CORNER)
 
-# lock transient plot from the last make lock
-plots:
-	PYTHONPATH=. $(PYTHON) tools/plot_loop.py build/signoff/dcc.sim.loop/spec/loop/tt/loop_waves.txt 0.7 \
-	    doc/figures/lock_transient_tt.png "loop bench at tt (make lock), schematic"
+# lock transient plot from the last make lock at tt
+plots: venv
+	PYTHONPATH=. $(PYTHON) tools/plot_loop.py build/signoff/dcc.sim.loop/spec/loop/tt 0.7 \
+	    doc/figures/lock_transient_tt.png "loop bench at tt (make lock), schematic and model"
 
 # project tests
 test: logic venv

@@ -195,22 +195,47 @@ def load_plot_tool():
     return module
 
 
-def test_plot_cycles_duty_and_offset(time):
-    plot_loop = load_plot_tool()
-    period = 312.5e-12
-    wave = {"clk_in": clock(time, period, 0.2 * period, delay=10e-12),
-            "clk_out": clock(time, period, 0.4 * period, delay=13e-12)}
-    start, duty, offset = plot_loop.cycles(time, wave, VDD)
-    assert len(start) > 30
-    assert np.allclose(duty, 40, atol=0.05)
-    assert np.allclose(offset, 3e-12, atol=0.05e-12)
+CYCLE_HEADER = ("# cycle start_ns fall rise replica_error_ps port_error_ps "
+                "model_fall model_rise model_error_ps compared")
 
 
-def test_plot_cycles_skip_dropped_period(time):
+def write_cycles(folder, rows):
+    (folder / "loop_cycles.txt").write_text(CYCLE_HEADER + "\n" + "\n".join(rows) + "\n")
+
+
+def test_plot_reads_the_cycle_table(tmp_path):
     plot_loop = load_plot_tool()
-    period = 312.5e-12
-    output = clock(time, period, 0.5 * period, delay=10e-12)
-    output[(time > 5e-9 + 10e-12 - period / 4) & (time < 5e-9 + 10e-12 + period * 0.75)] = 0.0
-    wave = {"clk_in": clock(time, period, 0.5 * period, delay=10e-12), "clk_out": output}
-    start, duty, offset = plot_loop.cycles(time, wave, VDD)
-    assert np.allclose(duty, 50, atol=0.05)
+    write_cycles(tmp_path, ["0 5.0 100 88 -3.1 -2.9 100 88 -3.0 1",
+                            "1 6.25 100 89 -2.4 -2.2 100 89 -2.5 1",
+                            "2 7.5 101 90 -1.8 -1.6 100 90 -2.0 0"])
+    cycles = plot_loop.read_cycles(tmp_path / "loop_cycles.txt")
+    assert list(cycles["rise"]) == [88, 89, 90]
+    assert list(cycles["model_fall"]) == [100, 100, 100]
+    assert cycles["replica_error_ps"][1] == -2.4
+    assert list(cycles["compared"]) == [1, 1, 0]
+
+
+@pytest.mark.parametrize("rows", [["0 5.0 100 88 -3.1 -2.9 100 88 -3.0 1", "1 6.25 100 89 x -2.2 100 89 -2.5 1"],
+                                  ["0 5.0 100 88 -3.1 -2.9 100 88 -3.0 1", "1 6.25 100 89 -2.4 100 89 -2.5 1"],
+                                  ["0 5.0 100 88 -3.1 -2.9 100 88 -3.0 1", "2 6.25 100 89 -2.4 -2.2 100 89 -2.5 1"],
+                                  ["0 5.0 100 88 -3.1 -2.9 100 88 -3.0 1"]])
+def test_plot_refuses_a_garbled_cycle_table(tmp_path, rows):
+    plot_loop = load_plot_tool()
+    write_cycles(tmp_path, rows)
+    with pytest.raises(measure.MeasureError):
+        plot_loop.read_cycles(tmp_path / "loop_cycles.txt")
+
+
+def test_plot_needs_both_files(tmp_path):
+    plot_loop = load_plot_tool()
+    write_cycles(tmp_path, ["0 5.0 100 88 -3.1 -2.9 100 88 -3.0 1",
+                            "1 6.25 100 89 -2.4 -2.2 100 89 -2.5 1"])
+    png = tmp_path / "plot.png"
+    assert plot_loop.main(["plot_loop.py", str(tmp_path), "0.7", str(png), "title"]) == 1
+    time = np.arange(0, 2e-9, 1e-12)
+    lock = np.where(time > 1e-9, VDD, 0.0)
+    (tmp_path / "loop_waves.txt").write_text(
+        "".join(f"{t:.6e} 0 0 {flag:.3f} 0\n" for t, flag in zip(time, lock)))
+    assert plot_loop.main(["plot_loop.py", str(tmp_path / "loop_waves.txt"), "0.7", str(png),
+                           "title"]) == 0
+    assert png.stat().st_size > 1000
