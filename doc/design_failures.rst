@@ -75,6 +75,122 @@ hold. The logic changes launch_en only at clk_logic edges, which follow
 ck_ref by more than 20 ps, so the window is avoided by timing, and it is
 recorded here as a hold requirement of the launch gate.
 
+1.10 Relaunch slower than the launch
+------------------------------------
+With the launch NOR raised from one to three fins, launch_a rose 11.8 ps
+after CLK_IN at tt, while launch_b rose 15.3 ps after q_rep fell (3.5 ps apart
+at tt, 5.2 ps at ss). The relaunch passed the q_rep receiver and two NAND
+gates against the launch path's receiver and one NOR, so it could only be
+matched by slowing the launch again. The relaunch gate is now one AOI22 on
+q_rep itself, which also takes the TDC's far-end relaunch, and the launch NOR
+has four fins. At the pulse the relaunch path is 0.27 ps slower than the
+launch path at tt, 1.04 ps slower at ss and 0.16 ps faster at ff. At
+launch_a and launch_b the relaunch is 1.38 ps faster at every corner, which
+the slower launch_b edge and the B input's place in the line input gate's
+stack take back.
+
+1.11 Turn bits late for the relaunched pulse
+--------------------------------------------
+Once the toggle flop's state gate was removed (state straight into both
+multiplexer stages), q came two gates after the state, and the turn bit of
+unit 0 settled only 11.2 ps before the relaunched pulse reached its turn
+gate at tt. The state port now has its own two inverters, and the turn bits
+have a select gate of their own (4p/2n fins) apart from the weight select.
+The turn bit settles 18.0 ps ahead at tt, 25.4 ps at ss and 13.7 ps at ff,
+against 36.5 ps and 49.6 ps at tt and ss before the cut.
+
+1.12 Second pass lost after a fast first pass
+---------------------------------------------
+With the pass cut to 91.6 ps at tt, a second pass at code 66 gave no evt
+edge, at tt and at ss. The pulse was 96 ps wide at ca, because the enter
+gates (one pull-up fin) and the ca and cb drivers had slow trailing edges
+and the wider launch gate had slowed the section's last delay stage. The
+relaunched pulse reached ca 16 ps after the first one ended, and sum never
+recovered. The section's slow stages now have two devices in series instead
+of three, the enter gates have two pull-up fins, the ca driver has a 6-fin
+stack and the cb inverter 3 pull-down fins. At 3.2 GHz and ss, with both codes
+at 45, every pass over five periods toggles q_rep at 20 % and at 80 % duty.
+The pulse after a CLK_IN launch is 42.98 ps wide at 20 % duty and 42.79 ps
+at 80 %, and 42.86 ps after a relaunch at both, so the sections recover
+within the 62.5 ps low phase. Two passes at code 0 back to back now both end
+on a q_rep edge (the second takes 97.1 ps at tt and 129.4 ps at ss), where
+the blocks before the cut lost the second at tt.
+
+1.13 Fine step at the limit with faster ca and cb edges
+-------------------------------------------------------
+Four pull-up fins on the ca driver and the cb inverter cut the code-0 pass to
+124.8 ps at ss, but the largest fine step of unit 0 rose to 0.932 ps at ss,
+against 0.95 ps allowed. Both drivers keep three pull-up fins, which gives
+0.849 ps in unit 0 and 0.894 ps in unit 1 and leaves the pass at 130.3 ps at
+ss.
+
+1.14 Retiming sampled too early at ff
+-------------------------------------
+With the bench's clk_logic following the corner, the retiming flop sampled
+80 ps after the ck_ref edge at ff, short of the 90 ps that a decision from a
+late output needs to be captured. Two one-fin LVT stages into 2.6 fF ideal
+capacitors made the delay after clk_logic 58.6 ps at ff and 153.9 ps at ss, a
+ratio of 2.6, because the capacitors' own spread adds to the devices'. The
+two stages and their capacitors are replaced by six three-high one-fin SLVT
+stages loaded by gates only. The sample now falls 112 ps (ff), 151 ps (tt)
+and 221 ps (ss) after the ck_ref edge, so the next race at 312.5 ps is still
+90 ps away at ss.
+
+1.15 Four stacked stages too short
+----------------------------------
+In a scratch run (clk_logic to sample, three corners) four three-high stages
+gave 60.4 ps at ff and 80.0 ps at tt, no more than the capacitor chain at ff.
+Six stages give 89.4 ps (ff), 117.7 ps (tt) and 168.0 ps (ss).
+
+1.16 Late output beyond the ck_ref high phase, not fixed
+--------------------------------------------------------
+In a scratch run at tt with the new detector, qrx late by 30 to 50 ps was
+read late at both duties, but qrx late by 60 and 70 ps at 20 % duty was read
+early. ck_ref is high for only 62.5 ps there, so the two inputs are never
+high together, the capture clock never rises, and pd_early keeps the previous
+race's decision. At 80 % duty the same skews were read late. The detector
+still needs a capture that does not depend on both inputs being high at once,
+for example a latch on each race input that holds it high until the
+retiming edge. This is open.
+
+1.17 TDC one-shot a runt after the pass cut
+-------------------------------------------
+The TDC one-shot took its width from the launch sections' slow stages, which
+the pass cut shortened from three series devices to two. Its pulse reached
+the line input 10.4 ps wide at tt and died before unit 2, and at ff it never
+reached half supply, so the tdc bench and the block tables lost their TDC
+run. The one-shot now has slow stages of its own with three series devices,
+and its gate into the line input drives three fins. The tdc bench at tt then
+decoded all 22 periods, with a worst error of 1.17 units after the constant
+offset (signoff sim, tdc bench, tt).
+
+1.18 Detector offset from the receivers' input edges
+----------------------------------------------------
+With identical receivers the detector tied with q_rep 3.7 ps late at the
+pins at tt and 4.8 ps at ss (block tables of the model bench), against 1 ps in
+the plan's budget, and the model's static phase offset at ss reached 5.03 ps.
+The detector alone reads 0.05 ps in its own bench. q_rep comes from the
+replica's 48-fin driver with a sharper edge than the kit buffer gives
+CLK_IN, and the receivers' delay follows the input edge. The second stage
+of the q_rep receiver now has one fin, which leaves 0.7, 0.2 and 1.1 ps at
+tt, ss and ff (detector offset of the block tables, scratch runs of the
+model bench's measurement).
+
+1.19 Unit-boundary steps below zero, not fixed
+----------------------------------------------
+Codes 33k + 32 and 33(k + 1) give the same delay by design, since the step
+between them only moves the turn of the chain that holds no weight. On the
+final circuits the step from 65 to 66 read -0.164 ps at ss, -0.166 ps at ff
+and -0.006 ps at tt on the relaunch path, and 32 to 33 read -0.01 to 0.00 ps
+on the launch path; every other step of the two units is positive. These
+steps alone miss the row monotonic (at least 0). The cause was not found. One
+candidate, not yet simulated, is the Miller load of an enter gate on its
+forward node, which is there only while the gate's turn bit is set, so that
+moving the idle chain's turn past the active one removes a load ahead of the
+active turn. Either the circuit must make the moved turn add a little delay,
+or the logic must step from 33k + 31 straight to 33(k + 1), which brings back
+a three-bit change at the boundary. The row stays in signoff/pending.
+
 2. Benches and tools
 ====================
 
@@ -104,6 +220,221 @@ A single logic port wider than 32 bits gave all-zero outputs or hung ngspice.
 The cosimulation wrapper splits its ports into 32 bits or fewer. A test reads
 every output after the presets load, so a change of bit order fails it.
 
+2.5 First pulse of a run reads fast
+-----------------------------------
+A fine-step deck that measured code 0 on its first pulse gave a first step of
+1.47 ps at ss against 0.66 ps for the next. The first pulse after the start
+found the line faster by 0.96 ps than every later pulse at the same code.
+The deck now sends one pulse before the first measured code.
+2.6 Wrong early decision at 2 ps, ss, 80 % duty
+-----------------------------------------------
+The bbpd bench read a qrx lead of 2 ps as late at ss and 80 % duty. The
+detector was right, and the bench misjudged. The kit BUFx4 that drives ck_ref
+has not settled in the 62 ps low phase at 80 % duty, so at ss its rising edge
+reaches the detector 2.3 ps early. A source skew of -2 ps was therefore
++0.3 ps at the detector's pins, and the decision (late) was correct. The
+bench now measures the skew at the pins for every race and judges each
+decision on it. At ss the detector then decides right down to 0.21 ps at
+80 % duty and 0.04 ps at 20 % duty.
+
+2.7 Divider stand-in three buffers long
+---------------------------------------
+The first bench revision derived clk_logic from the ck_ref source edge through
+the same kit BUFx4 and three kit BUFx2, so that its phase moves with the
+corner. That put clk_logic 79.5 ps after ck_ref at ss, against 41.8 ps for the
+divider. One BUFx2 and two INVx1 give 33.6 ps at tt, 50.5 ps at ss and
+22.9 ps at ff in the bench.
+
+2.8 Both passes longer than a period at ss
+------------------------------------------
+With four slow stages in the line stand-in, both passes of one period took
+249 ps from CLK_IN to q_rep rising at tt, and about 1.3 times that at ss, so
+the relaunched pass ran into the next 3.2 GHz launch and the bench found no
+relaunch edge. The stand-in now has three slow stages (line 48.0 ps at tt),
+both passes take 219.6 ps at tt and 298.4 ps at ss, and the bench prints
+loop_ps and rejects the run when both passes do not fit in one period.
+
+2.9 Line stand-in shorter than the launch pulse
+-----------------------------------------------
+Two slow stages gave a 35 ps line, and evt rose while the 36.4 ps launch
+pulse was still high. The toggle flop did not toggle, and the loop did not
+run at tt or ss. Three stages put evt about 12 ps after the pulse ends at tt.
+
+2.10 Receiver skew read from a start-up edge at ff
+--------------------------------------------------
+The receiver skew counted the third rising edge from time zero. At ff the
+q_rep receiver gave an extra edge during start-up, so the skew read -306 ps
+and the figure was dropped. Every edge is now taken after 0.4 ns.
+
+2.11 Thresholds fixed at 0.35 V
+-------------------------------
+Every crossing was taken at 0.35 V and the output edge at 0.07 V and
+0.63 V, which are 50 %, 10 % and 90 % of the tt supply only. The thresholds
+now follow the corner's supply.
+
+2.12 Slots timed for tt
+-----------------------
+The pulses were 132 to 160 ps apart for codes 0 to 65, and the last slots
+were 319 ps for code 368 and 495 ps for code 735. At ss those codes take
+326 ps and 569 ps, so the next code write and pulse came while the previous
+pulse was still in the line. The bench now also counts a pass that runs past
+the next code write and gives no figures when one does.
+
+2.13 Last slots moved alone
+---------------------------
+Moving only the slots of codes 735 and 736 let every pass end in its slot,
+but the largest fine step at ss (1.48 ps, between codes 63 and 64) still
+came from unequal spacing, 144 ps before code 63 and 159 ps before code 64.
+
+2.14 Slots of 170 ps with code 0 after 132 ps
+---------------------------------------------
+With 170 ps slots for every fine code, code 0 still came 132 ps after the
+bench's first pulse, and the step from code 0 to code 1 read 3.57 ps at ss
+and 1.16 ps at tt. The line is faster while it recovers from the previous
+pulse: at ss a pass is 3.5 ps shorter 132 ps after the last pulse than
+170 ps after it, and 0.9 ps shorter at 170 ps than at 250 ps (scratch run).
+Codes 0 to 65 now all come 200 ps after the pulse before them.
+2.15 Vector file events before 100 ps
+-------------------------------------
+The d_source read its file but moved no output. It queues each event 100 ps
+ahead of the time in the file and then delays its output by 100 ps, so an
+event at 100 ps falls on time zero and is lost. A comment line longer than
+the model's line buffer also stops the file from being read. Every write now
+lies after 150 ps, and the file's only comment is short.
+
+2.16 Timestep too small on nets with no capacitance
+---------------------------------------------------
+The detector deck stopped with "timestep too small" at its first clock edge
+at a 2.5 ps maximum step, and the chain deck at 5 ps, naming a node of the
+kit buffer or a resistor-fed input. The cause was outputs left open (the logic's inputs, the detector
+deck's absent blocks), which carry no capacitance at all. Every net to and
+from the logic, and every net whose far block is absent, now carries the
+core's wire load of cwire, and the runs finish at a 2.5 ps maximum step.
+
+2.17 Delay bias from the maximum time step
+------------------------------------------
+The step is bound by the maximum step almost everywhere, and the pass delay
+grows with it. Against a run at a forced 1 ps step, the pass at code 758 read
+3.3 ps long at a 2.5 ps maximum and 14 ps long at 5 ps; at code 0 the bias was
+1.0 ps and 3.2 ps. The runs use 2.5 ps, since 1 ps costs about 2.3 times the
+CPU time. Fine steps are differences of nearly equal delays, so the bias
+moves them by well under 0.01 ps; absolute delays read about 0.7 % long.
+
+2.18 XSPICE lowers trtol to 1
+-----------------------------
+Any A device lowers trtol from 7 to 1 for the whole circuit. Setting it back
+with ``set xtrtol=7`` changed the step count by 2 % and the CPU time by 4 %,
+since the maximum step binds, so the default is kept.
+
+2.19 A pulse captured by a turn set ahead of it
+-----------------------------------------------
+A pulse keeps running down the forward chain after its own turn. In a first
+layout the codes of a period at 758 were written while the code-33 pulse of
+the period before was still in the forward chain below unit 22, and its turn
+caught that pulse. The extra event ended pass 1 after 172 ps instead of about
+490 ps. The same capture happens at a pass switch when the rise code turns
+far beyond the fall code's pulse (for example fall 0 and rise 363). The layout
+now writes the next codes only once the last pulse has passed the highest
+turn they set, pairs neighbouring codes in a period, and refuses a period
+whose pass switch sets a turn ahead of the pulse that just ended.
+
+2.20 Start-up pulse in the forward chain
+----------------------------------------
+The runs start from zero (uic), and the line input rises at once, so a pulse
+runs down the forward chain from time zero. With tdc_mode raised at 200 ps,
+the far end relaunched it, and the first TDC run gave a lap of 59 ps. At the
+slow corner the first codes (758, written at 280 ps) set their turn before
+that pulse had passed unit 22, and pass 1 read 307 ps instead of 662 ps.
+tdc_mode now rises after one and a half forward transits of the corner, the
+first run writes its codes at 500 ps, and every later run writes its first
+codes only once that pulse has passed their highest turn.
+
+2.21 Launches enabled before the state is set
+---------------------------------------------
+With the output flop of 22:45, hold sets the toggle state only while
+launches are off. At the slow corner launch_en rose at 250 ps, before the
+state had risen from the start at zero, and q_rep stayed low for the whole
+run. Launches are now enabled 60 ps before the first CLK_IN edge, at 440 ps
+or later.
+
+2.22 Settling crossings at time zero
+------------------------------------
+CLK_IN and the line's nodes cross half supply within the first picoseconds
+as the run settles from zero, which added a CLK_IN edge to each run's count.
+Crossings before 100 ps are not read.
+
+2.23 Concurrent corners of one bench
+------------------------------------
+signoff empties a bench's folder under build/signoff/ at the start of each
+run, so a second corner of the same bench and configuration, started while
+the first ran, deleted the first one's waveforms and failed it. Concurrent
+corners now run from separate scratch configurations, one a corner.
+
+2.24 Launch soon after the previous q_rep rising edge
+-----------------------------------------------------
+With the pass circuits of 22:45, the pass-1 delay depends on how long before
+CLK_IN rises the previous pass 2 ended. At ss the code-0 pass read 124.55 ps
+with q_rep rising 22 ps before CLK_IN and about 125.8 ps with 33 ps, so the
+first fine step read 1.97 ps. The layout's straight-line prediction of pass
+2 drifts by up to 13 ps over the fine codes, which moved that gap from 33 to
+20 ps along the sweep. The gap is now 0.35 of the code-0 pass, and the first
+period after reset, whose passes run 4 to 7 ps slow, is not read.
+
+2.25 Pass delay moved by the CLK_IN level
+-----------------------------------------
+With byp_req high, the port stage follows ck_byp, and its multiplexer shares
+the state node with the replica stage. The launch path's end (evt to q_rep
+falling) reads 2.8 to 4.8 ps shorter when CLK_IN is already low as evt fires
+(tt, ss and ff tables), and a CLK_IN edge near a pass's end or its relaunch
+moves that pass by a few tenths of a ps. In the first line runs CLK_IN fell at
+mid-period, which at ss lands 20 to 30 ps after q_rep falls, and the fine
+steps of pass 2 varied by 0.4 ps from period to period. The line bench now
+lets CLK_IN fall 0.45 of the code-0 pass after it rises, so CLK_IN is low at
+the end of both passes in every period; the tables take the launch and
+relaunch parts from lock-like periods at 20 % and 80 % duty.
+
+2.26 Detector skew at the pins, not the sources
+-----------------------------------------------
+q_rep reaches the input buffer through the replica output stage into 20 fF and
+CLK_IN through the kit buffer, so equal source times put q_rep about 24 ps
+late at the pins, and a first bisection around zero source skew never left
+one end. A first race at zero source skew now measures the drivers' own
+skew, the bisection runs around the source skew that cancels it, and the
+offset is the pin skew at the flip.
+
+2.27 Sibling forward nodes in ring order
+----------------------------------------
+Each even unit's tap and the next odd forward node are driven by the same
+node, so they cross nearly together. At the far end, unit 23's forward node
+crossed 0.16 ps before unit 22's tap in the first tables at tt (circuits
+before the pass cut), so the ring times were not strictly rising; in the
+final ss run they rise. The tables allow neighbours to swap by up to 1 ps and require every
+second point to rise.
+
+2.28 References of the swept writes from other periods
+------------------------------------------------------
+The first swept-write figure compared each pass with codes 65 and 66 read
+in the fine periods, where the pass switch at q falling moves all 32 weights
+(fall 32 or 33 against rise 65 or 66). In the swept periods it moves ten
+(fall 10), and pass 2 ran 2.3 ps shorter at ss for that reason alone, so
+every instant read 2.8 steps out. The old and the new codes now run alone
+in two periods beside the swept ones, with the same fall code, after one
+period at the old codes that is not read: coming after the long codes of
+the boundary periods, its pass 2 ran 3.9 ps slow at tt.
+
+2.29 First period after the boundary periods
+--------------------------------------------
+Pass 2 of the first period after the long codes of the boundary periods ran
+slow: 178.32 ps at ss against 172.5 to 172.7 ps in the ten periods after it
+at the same or the neighbouring codes, 132.67 against 128.7 to 129.8 ps at
+tt, and 104.98 against 103.3 to 103.7 ps at ff. In the first swept-write
+layout this period held the write at -0.1 of pass 2, and it read as a write
+disturbance of 5.6 to 6.7 steps at ss and ff. With this period kept out
+of the figure, the write at -0.1 lies within 0.2 step of the two codes.
+The cause was not found. It is a pass that depends on the codes of the
+period before it, which the loop meets only when a search moves its codes
+far while launches run.
+
 3. Logic
 ========
 
@@ -131,6 +462,17 @@ Reading the mid-line counter for pulse positions from unit 12 read it while
 it was being clocked. The far counter now serves units 6 to 17 and the mid
 counter the rest, so the counter read is at least a quarter line from its
 clocking point.
+
+3.4 TDC counts still settling
+-----------------------------
+The tdc bench showed the ripple counts settling slowly. The far count read 0
+against mid 2 about 3 units past the far end at tt and ss, and the mid count
+read 0 against far 1 about 5.3 units past mid-line at ss. The old
+consistency rule turned the first into an invalid decode, which faulted the
+start-up near 2.35 and 2.4 GHz at tt. The far count is now read for leading
+points 7 to 21 and the mid count elsewhere, and the check is made only where
+both counts have settled. The recirculation path measured 7 half units, not
+3, and the encoder's lap now uses 7.
 
 4. Loop bench run time
 ======================

@@ -27,7 +27,7 @@ test does not exist yet, the table says so and names the later work.
      - Code 0 in RVT is 130 to 175 ps at ss, over the 140.6 ps allowed for the shortest half period.
      - serious
      - The pass path is SLVT with at most 13 stages from CLK_IN to the output replica.
-     - Not built yet. The line bench (half_period_min at ss) is later work.
+     - The line bench's half_period_min, 96.3 ps at tt, 127.1 ps at ss and 77.1 ps at ff (schematic). The first cut missed this at ss, see L1.
    * - R2
      - Sixteen weights give about 2 ps steps at ss and leave 0.25 step for nonlinearity.
      - serious
@@ -52,12 +52,12 @@ test does not exist yet, the table says so and names the later work.
      - The full code sweep and a 2,700-transistor loop exceed the CI time.
      - serious
      - The line bench measures two units and the boundaries. The loop stays under 2,200 transistors and starts from preset codes.
-     - tests/test_netlists.py holds the core under 2,200 transistors (1,772). The loop bench still takes about 38 minutes of CPU at tt against 25, listed in signoff/pending. The CI time record is later work.
+     - tests/test_netlists.py holds the core under 2,200 transistors (1,804). The line bench measures two units, every boundary and both ends. The loop now takes the two-run form (V1). The CPU time of each bench and of the whole sign-off is recorded in the README. The line bench and the block tables are over their CPU caps, listed in signoff/pending.
    * - R7
      - The TDC misreads the period when the strobe lands in the recirculation path or just after a counter is clocked.
      - serious
      - Two pass counters (far end and mid-line) read by the pulse's position, flops on the recirculation path, counters cleared on arming, one-shot strobe.
-     - The tdc bench at tt over 1.6 to 3.2 GHz with the wrap points, and tests/logic/tdc_encode_tb.sv on an ideal line. Running the logic's encoder on the bench's samples and other corners are later work.
+     - The tdc bench at tt, ss and ff over 1.6 to 3.2 GHz with a point past each wrap hazard of every lap, the logic's own encoder run on its samples in Icarus (galdutylock/tdc_figures.py), and tests/logic/tdc_encode_tb.sv. The model's encoder is compared with the RTL's every cycle in tests/test_model.py.
    * - R8
      - Standby stops the launches before the multiplexer leaves the corrected clock, so CLK_OUT sticks high.
      - serious
@@ -113,7 +113,7 @@ table gives each case that held, with the same columns.
      - A bare NAND arbiter flips when the shorter clock phase ends, so at 80 % duty every decision reads late.
      - serious
      - The arbiter's decision is captured while both inputs are high and held until it is retimed.
-     - The bbpd bench in both edge orders at 20 % and 80 % input duty, with no wrong decision at tt and ff. At ss one 2 ps decision at 80 % duty is still misread, listed in signoff/pending.
+     - The bbpd bench in both edge orders at 20 % and 80 % input duty, judged on the skew at the detector's pins, with no wrong decision at 1 ps or more at tt, ss and ff (see L3).
    * - S3
      - ck_ref comes after the CLK_IN receiver and q_rep does not, so lock sets CLK_OUT one receiver delay late and the duty short.
      - serious
@@ -124,3 +124,91 @@ table gives each case that held, with the same columns.
      - moderate
      - The bypass path must lengthen whichever phase is shorter by 1 to 2 ps. This rule stands in the input buffer's description.
      - Not built yet. The glitch bench at both duties and every corner is later work.
+
+3. Findings of the review of the first loop
+===========================================
+
+The first closed loop was read with its netlists, benches and waveforms, and
+the short benches were run again at ss and ff. The table gives each finding
+with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The pass from CLK_IN to q_rep at code 0 took about 155 ps at ss, over the 140.6 ps allowed and the 156.25 ps half period, so the ss loop had no room to search.
+     - serious
+     - Every stage of the code-0 path was cut: a one-stage relaunch gate on q_rep, wider launch and line input gates, 20 nm taps, faster enter gates and merge heads, and one stage less in the toggle flop. The pass is 98.1 ps at tt and 130.3 ps at ss in the block owner's scratch decks. The line stage stays 4.8 ps over its 47 ps budget at tt, and the long end lost 7 % at ff.
+     - The line bench's half_period_min at tt, ss and ff (R1 above), and the loop bench at ss.
+   * - L2
+     - Presets chosen at tt left the ss and ff loops searching out of reach.
+     - serious
+     - The loop bench takes its presets from the model's lock codes at its own corner, measured by the same bench.
+     - The loop bench's settling run and the rows lock, duty, phase_offset and period_jitter at tt, ss and ff.
+   * - L3
+     - The bbpd bench read a 2 ps early decision as late at ss and 80 % duty.
+     - serious
+     - The detector was right. The kit buffer driving ck_ref had not settled in the 62 ps low phase, so the skew at the detector's pins was 0.3 ps the other way. The bench now judges each race on the skew at the pins. The retiming clock was moved later at ff at the same time.
+     - The bbpd bench at tt, ss and ff, with no wrong decision at 1 ps or more in both orders and both duties.
+   * - L4
+     - The tdc, launch and line_quick benches were timed for tt, so launch found no relaunch edge and line_quick measured overlapping pulses at ss.
+     - moderate
+     - Each bench times its stimuli from the corner's own delays or leaves room for ss, and refuses figures when a pass runs into the next slot. The line bench and the block tables lay out every run from a first run at the corner.
+     - The tdc, launch, line_quick and line benches run at tt, ss and ff.
+   * - L5
+     - make test stopped on a fresh machine with no pytest installed.
+     - moderate
+     - The Makefile installs numpy, matplotlib and pytest from requirements.txt into build/venv before any Python step, and runs signoff with that environment first on the PATH.
+     - .ci/run in a fresh clone with an empty HOME, which calls make test and make check.
+   * - L6
+     - The held codes were kept only within one unit, while the TDC decodes with up to 1.46 units of error, so a relock at the same frequency could reseed.
+     - moderate
+     - The window is the TDC's worst error, measured with the logic's own encoder at tt, ss and ff, plus one unit, which is 43 codes. The seed scale was set from the same runs.
+     - The tdc bench's tdc_window_needed_codes at every corner, tests/logic/sequencer_tb.sv (relock at the same frequency with a TDC error of 1.5 units either way, reseed across 1.6 and 3.2 GHz), and the model's relock_time.
+
+4. Findings of the review of the revised plan
+=============================================
+
+The revised plan was reviewed again by reading and arithmetic. The table
+gives each finding with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - Two searches, the overhead and a window take about 36 ns of transistor loop, or 31 CPU-minutes a corner.
+     - serious
+     - The loop bench takes the two-run form, a settling run with the coarse line, fine line and pass select as event models fitted to the corner's tables, then a short transistor run started in lock with the rise code 6 steps off.
+     - The loop bench's CPU time at each corner, recorded in the README.
+   * - V2
+     - Model and transistors compared along a search path differ by a whole search branch for a 0.25 ps table error.
+     - serious
+     - The model is judged on the tracker's response from the same preset_lock start, which moves one code a decision.
+     - step_error_pct of the loop bench, and tests/test_model.py, where a model whose fine step is doubled gives 57.7 % against 20 % on the tt table.
+   * - V3
+     - With 1.48 ps steps at ss and the fall code moving on every rise step, the output dithered by four steps, 8.4 ps against 6 ps.
+     - serious
+     - The fall code follows the rise code's drift averaged over 16 decisions, and moves only when the target is a whole step or more away. The 1.48 ps figure came from the bench's timing at ss, where the first pulse of a run and unequal slots both read fast (galdutylock design failures and fixes, sections 2.5 and 2.13). The block owner's fine-step decks give 0.85 ps in unit 0 and 0.89 ps in unit 1 at ss. The line bench reads 1.17 ps at ss, over the 0.95 ps budget though inside the row's 2.5 ps.
+     - tests/logic/track_tb.sv (no fall move for a one-step dither at seven code pairs, proportional move for a drift), the line bench's fine_step at ss, and period_jitter at ss.
+   * - V4
+     - A relock from standby reran both searches, 120 input cycles against 80.
+     - serious
+     - On a matching TDC recheck the tracker is loaded with the held codes and lock is declared after four tracking reversals, 13 logic cycles.
+     - tests/logic/sequencer_tb.sv (relock in 13 logic cycles with no search at 1.6, 2.4 and 3.2 GHz), and the model bench's relock_time, 52 input cycles at tt and ss.
+   * - V5
+     - The benches' caps added to 262 CPU-minutes, over CI's 120 minutes on two cores.
+     - moderate
+     - A cap of 200 CPU-minutes on the whole sign-off with a cap for each bench.
+     - The CPU time of each bench and of the whole sign-off, recorded in the README.
