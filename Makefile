@@ -39,7 +39,7 @@ netlists: venv
 lock: logic venv
 	$(WITH_VENV) signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# full transistor loop through both searches, about 35 CPU-minutes
+# full transistor loop through both searches, read by no row
 loop_full: logic venv
 	$(WITH_VENV) signoff sim $(CONFIG) loop_full --corner $(CORNER)
 

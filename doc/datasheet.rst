@@ -38,7 +38,7 @@ and its transistor count, counted by `python3 -m galdutylock.netlist`.
      - 162
    * - dcc_pulsegen
      - Two identical edge-to-pulse sections ORed onto the line input, TDC one-shot launch and strobe
-     - 126
+     - 122
    * - dcc_coarse_line
      - 24 lattice units with one forward and two merge chains, 26 TDC samplers
      - 634
@@ -47,19 +47,19 @@ and its transistor count, counted by `python3 -m galdutylock.netlist`.
      - 322
    * - dcc_pass_select
      - 2:1 transmission-gate select of all 56 code bits by pass, far and mid-line pass counters with capture
-     - 352
+     - 356
    * - dcc_outflop
      - Tag latch, toggle flop, AND-OR port stage and driver, identical replica stage into 20 fF
      - 64
    * - dcc_bbpd
      - Matched input buffers, NAND arbiter, capture while both inputs are high, retiming on clk_logic
-     - 76
+     - 108
    * - dcc_div4
      - TSPC divide-by-four of ck_ref with keepers, the logic's clock
      - 36
    * - dcc_core
      - All of the above
-     - 1,772
+     - 1,804
 
 The pass path (receivers, pulse generator, line, interpolator, toggle flop and
 output stages) is SLVT. Every local net carries the wire load {cwire*kc}, and
@@ -109,11 +109,16 @@ from the measured period and runs the duty search with both passes at the fall
 code, so that two passes fill one period whatever the insertion delay. It then
 runs the phase search on the rise code. Lock is declared after four reversals
 at a step of 1, and the port moves to the corrected clock. In lock the rise
-code tracks by single steps and the fall code follows it by rescaling. Loss of
-lock (eight equal decisions in a row) and standby exit rerun the TDC, and the
-held codes are kept only if the measured half period matches the fall code
-within one unit, so a changed input frequency is never tracked from stale
-codes.
+code tracks by single steps, and the fall code follows the rise code's drift
+averaged over 16 decisions, moving only when its target is a whole step or
+more away, so a dithering rise code never moves it. Loss of lock (eight equal
+decisions in a row) and standby exit rerun the TDC, and the held codes are
+kept only if the seed lies within 43 codes of the fall code. That window is
+the TDC's worst decode error at any corner plus one unit, so a relock at the
+same frequency never reseeds and a change between 1.6 and 3.2 GHz always
+does. On a match after standby the tracker is loaded with the held codes and
+lock is declared after four tracking reversals, 13 logic cycles from standby
+exit, with no search.
 
 3.2 Search timing
 -----------------
@@ -134,8 +139,8 @@ at E(4n).
      - The first launch after the pause runs both passes at the new code.
    * - E(4n + 2)
      - The detector races the output's rising edge against this input edge,
-       captures the result while both inputs are high, and retimes it about
-       120 ps after clk_logic falls.
+       captures the result while both inputs are high, and retimes it 112 to
+       221 ps after the ck_ref edge (ff to ss).
    * - E(4n + 2) falling clk_logic
      - launch_en drops, so E(4n + 3) and E(4n + 4) launch nothing and the line
        empties before the next write.
@@ -147,18 +152,22 @@ reflected code makes safe at any instant.
 4. Results
 ==========
 
-Every figure below is from the schematic. Each table names the bench that
-made it. The benches run through `signoff sim signoff/dcc.toml BENCH --corner
-CORNER` (or `make BENCH CORNER=...`) on the netlists of this release.
+Every figure below is from the schematic unless it says model. Each table
+names the bench that made it. The benches run through `signoff sim
+signoff/dcc.toml BENCH --corner CORNER` (or `make BENCH CORNER=...`). The
+pass path is that of commit b26fb30, the detector that of e5a91de, and the
+TDC one-shot and the q_rep receiver those of 31ca984, and each table says
+which of these its runs had.
 
-4.1 Closed loop
----------------
+4.1 Delay line
+--------------
 
-The closed loop runs every block as transistors with the logic in Icarus
-(`benches/loop.sp`, `make lock`). CLK_IN is 3.2 GHz at 20 % duty from the
-kit's BUFx4 with 10 ps source edges, CLK_OUT carries 20 fF, and both codes
-start from presets below lock. The table below gives the figures of the loop
-bench at each corner, over the last 32 input cycles of a 44 ns run.
+The line bench runs one pass from CLK_IN, driven by the kit's BUFx4, through
+the input buffer, pulse generator, coarse and fine line, pass select and
+output flop to q_rep, with the codes from an XSPICE digital source. It lays
+out every run from a first run at the corner. The table below gives its
+figures from the whole sign-off run of `.ci/run` in a clean clone of commit
+87d4b0b, except the CPU time, which is from development runs.
 
 .. list-table::
    :header-rows: 1
@@ -168,53 +177,109 @@ bench at each corner, over the last 32 input cycles of a 44 ns run.
      - ss
      - ff
      - Limit
-   * - Locked through the window
-     - 1
+   * - One pass at code 0 (ps)
+     - 96.27
+     - 127.08
+     - 76.46
+     - 140.6 at most
+   * - One pass at code 758 (ps)
+     - 458.75
+     - 622.06
+     - 361.26
+     - 343.8 at least
+   * - Two passes at the greatest codes (ps)
+     - 921.0
+     - 1250.2
+     - 725.0
+     - 687.5 at least
+   * - Largest fine step (ps)
+     - 0.98
+     - 1.17
+     - 0.88
+     - 2.5 at most
+   * - Smallest fine step (ps)
+     - -0.071
+     - -0.164
+     - -0.169
+     - 0 at least
+   * - Write during a pass, largest excursion (steps)
+     - 0.034
+     - 0.042
+     - 0.18
+     - 1 at most
+   * - CPU time (minutes)
+     - 10.3
+     - 9.3
+     - 10.7
+     - 6 planned
+
+Every step inside the two units measured is at least +0.2 ps. The only
+negative step is the one from code 65 to code 66, which by design moves only
+the turn of the chain that holds no weight. Its cause was not found, and the
+row monotonic stays open. The passes run at a 2.5 ps maximum time step,
+which reads them about 0.7 % long against a 1 ps step.
+
+4.2 Phase-domain model
+----------------------
+
+The model bench measures the block tables at its corner (pass delay against
+code on both paths at 20 % and 80 % duty, the TDC ring times and the
+detector's offset through the input buffer's receivers) and runs the
+model, which holds the logic's search, tracking, lock, sequencer and TDC
+encoder step for step. The table below gives its figures from the sign-off
+run of 87d4b0b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Cases that fail to lock, 1.6 to 3.2 GHz, 20 to 80 % duty
+     - 0 of 45
+     - 0 of 45
+     - 0 of 45
      - 0
-     - 0
-     - 1
-   * - Lock flag rises (ns)
-     - 27.98
-     - none
-     - none
-     -
-   * - Output duty (%)
-     - 50.13
-     - none
-     - none
-     - 48.5 to 51.5
-   * - Static phase offset, magnitude (ps)
-     - 3.09
-     - none
-     - none
-     - 5 at most
-   * - Peak-to-peak period jitter in lock (ps)
-     - 2.01
-     - none
-     - none
-     - 6 at most
-   * - Analog power in lock (µW)
-     - 471
-     - none
-     - none
-     - 1000 at most, tt
+   * - Lock from reset, worst case (input cycles)
+     - 140
+     - 140
+     - 144
+     - 600 at most
+   * - Relock from standby at the same frequency (input cycles)
+     - 52
+     - 52
+     - 52
+     - 80 at most
+   * - Cases that fail to lock, 10 to 90 % duty at 1.6 GHz
+     - 0 of 9
+     - 0 of 9
+     - 0 of 9
+     - 0, stretch
+   * - CPU time (minutes)
+     - 6.4
+     - 7.0
+     - 9.1
+     - 6 planned
 
-The figures in lock are given only where the loop held lock through the
-window. At tt the searches started from fall 65 and rise 65 and locked at fall
-72 and rise 71. At ff the duty search had to raise the fall code from 65 to
-156 and the phase search had not finished by the end of the run. At ss the
-duty search did not finish. Both need presets or a TDC seed of their own
-corner, which is later work. The tt run took 37.6 minutes of CPU for 44 ns,
-against 25 minutes planned. In ngspice's own accounting of a development run of the same deck, device
-evaluation was 88 % of the time, so the remedy is fewer transistors or a
-shorter search rather than solver settings.
+Each range case runs twice, with the TDC reading high and low by its worst
+decode error, and a case counts as a miss if it sets out-of-range, does not
+lock, loses lock after lock, or ends outside 48.5 to 51.5 % duty or 5 ps of
+static phase offset. The model takes the delay within a unit as straight in
+code and in duty, and has no noise, metastability or mid-pass writes.
 
-4.2 Phase detector
-------------------
+4.3 Closed loop
+---------------
 
-The bbpd bench sweeps the skew of qrx against ck_ref from -10 to +10 ps in
-both edge orders, with ck_ref at 20 % and 80 % duty (finding R5 and case S2).
-The table below gives its figures.
+The loop bench runs at 3.2 GHz and 20 % input duty in two runs. The settling
+run has the coarse line, fine line and pass select as one event model fitted
+to the corner's tables, every other block as transistors and the logic in
+Icarus, and runs both searches from presets below the model's lock codes.
+The transistor run is the whole core on transistors, started in lock at the
+settling run's codes with the rise code 6 steps low, and the model runs
+from the same start. The table below gives its figures from the sign-off run
+of 87d4b0b.
 
 .. list-table::
    :header-rows: 1
@@ -223,72 +288,171 @@ The table below gives its figures.
      - tt
      - ss
      - ff
-   * - Detector offset, worst of both duties (ps)
-     - 0.25
-     - 2.25
-     - 0
-   * - Offset at 20 % duty (ps)
-     - 0
-     - 0
-     - 0
-   * - Offset at 80 % duty (ps)
-     - 0.25
-     - 2.25
-     - 0
-   * - Wrong decisions at 2 ps or more of skew
-     - 0
+     - Limit
+   * - Model's lock codes, fall and rise (model)
+     - 120, 122
+     - 43, 44
+     - 207, 206
+     -
+   * - Settling run locks and holds
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Settling run's lock time (ns) and codes
+     - 27.98, 121, 120
+     - 33.00, 39, 37
+     - 29.22, 207, 207
+     -
+   * - Transistor run holds lock
      - 1
      - 0
-   * - Skew cases
-     - 104
-     - 104
-     - 104
-   * - Retiming instant after the ck_ref edge (ps)
-     - 125.5
-     - 180.0
-     - 93.4
+     - 0
+     - 1
+   * - Output duty (%)
+     - 50.26
+     - none
+     - none
+     - 48.5 to 51.5
+   * - Static phase offset, magnitude (ps)
+     - 0.68
+     - none
+     - none
+     - 5 at most
+   * - Period jitter in lock, peak to peak (ps)
+     - 1.33
+     - none
+     - none
+     - 6 at most
+   * - Analog power in lock (µW)
+     - 508.6
+     -
+     -
+     - 1000 at most, tt
+   * - Model against transistors on the correction (%)
+     - 63.9
+     - none
+     - none
+     - 20 at most
+   * - CPU time (minutes)
+     - 32.9
+     - 32.2
+     - 34.1
+     - 25 planned
 
-At ss the detector misreads one early decision of 2 ps at 80 % duty. The loop
-runs at 20 % duty, where the offset is zero at every corner.
+At tt the transistors held the rise code at 114 and 115 from the first
+cycle, so the correction that the model shows did not happen on transistors,
+and the two differ by 1.8 ps at the first cycle. At ss and ff the
+transistors' rise code climbed with no reversal (seven codes at ff in a
+development run), and the eighth equal decision dropped lock. The whole transistor loop therefore locks
+several codes away from the settling run and the model, which agree with
+each other. The settling runs also show the tracker drifting 3 to 5 codes
+after lock from where the searches stopped, which points at about 1 ps of
+memory in the launch path from one period to the next. Both stay open in
+`signoff/pending`. A full transistor run through both searches
+(`make loop_full`) was not run on these circuits. On the circuits before the
+pass cut it locked at tt at 26.7 ns, at codes 72 and 71, with 50.27 % duty,
+2.86 ps of static phase offset, 0.92 ps of jitter and 470 µW, in 29.8
+CPU-minutes (development run through the same script).
 
-4.3 TDC
--------
+4.4 Phase detector
+------------------
 
-The tdc bench arms the TDC once at each of 12 input periods from 1.6 to
-3.2 GHz, placed at the wrap points, where the strobe lands in the recirculation
-path or just past the far or mid-line counter (finding R7). The table below
-gives its figures at tt.
+The bbpd bench sweeps the skew of qrx against ck_ref in both edge orders at
+20 % and 80 % duty and judges each decision on the skew at the detector's
+own pins. The table below gives its figures, from runs on the detector of
+e5a91de.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss
+     - ff
+   * - Wrong decisions at 1 ps or more, all cases
+     - 0
+     - 0
+     - 0
+   * - Smallest skew read right in every case (ps)
+     - 0.10
+     - 0.32
+     - 0.06
+   * - Detector offset (ps)
+     - 0.05
+     - 0.055
+     - 0.01
+   * - Retiming instant after the ck_ref edge (ps)
+     - 151
+     - 221
+     - 112
+   * - Power at 20 % and 80 % duty (µW)
+     - 16.5, 16.0
+     - 15.7, 15.2
+     - 18.7, 18.2
+   * - Skew cases
+     - 104
+     - 104
+     - 104
+
+The bench runs clk_logic at half the input rate, so the power overstates the
+retiming's share. A q_rep late by 60 ps or more at 20 % duty is never high
+together with ck_ref, nothing is captured and pd_early keeps the previous
+decision (scratch run at tt). The searches approach from short passes, so the
+loop does not meet this case, and it stays open. The detector's offset at the
+IP's pins, through the receivers, is 0.7 ps at tt, 0.2 ps at ss and 1.1 ps at
+ff with the q_rep receiver of 31ca984 (block tables of the model bench,
+scratch runs).
+
+4.5 TDC
+-------
+
+The tdc bench arms the TDC once at each input period from 1.6 to 3.2 GHz,
+with a point just past each wrap hazard of every lap, and runs the logic's
+own encoder in Icarus on the samples and pass counts. The table below gives
+its figures on the TDC one-shot of 31ca984.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Periods decoded, invalid
+     - 22, 0
+     - 17, 0
+     - 22, 0
    * - Forward unit (ps)
-     - 8.02
-   * - Recirculation path (units)
-     - 3.57
-   * - Constant offset, strobe path less launch path (units)
-     - 2.50
+     - 7.91
+     - 10.76
+     - 6.18
    * - Worst decode error, raw (units)
-     - 3.11
+     - 6.89
+     - 7.51
+     - 6.68
    * - Worst decode error, offset removed (units)
-     - 1.46
-   * - Cases
-     - 12
+     - 1.17
+     - 1.19
+     - 1.17
+   * - Window needed, error plus one unit (codes)
+     - 42.8
+     - 42.9
+     - 42.8
+   * - CPU time (minutes)
+     - not timed
+     - 14.2
+     - 19.1
 
-The largest errors, 1.3 to 1.5 units, fall where the pulse's leading edge is
-between the far end and the line input, where no sampler sees it. The bench
-decodes with the mid-line counter below unit 12 and the far counter from unit
-12 on. The logic's encoder uses a different split (far counter for units 6 to
-17), which its own testbench checks on an ideal line. The two are not yet
-compared on the bench's samples.
+The held-code window is 43 codes. The constant offset is taken up by the
+insertion register.
 
-4.4 Divider
+4.6 Divider
 -----------
 
 The div4 bench stops ck_ref for 50 ns, held low and then held high, and
-restarts it (finding R9). The table below gives its figures.
+restarts it (finding R9). The table below gives its figures, on the divider
+of the first loop, which has not changed.
 
 .. list-table::
    :header-rows: 1
@@ -309,105 +473,86 @@ restarts it (finding R9). The table below gives its figures.
      - 50.0
      - 50.0
 
-4.5 Launch path and output stage
+4.7 Launch path and output stage
 --------------------------------
 
 The launch bench runs the input buffer, pulse generator and output flop as a
-loop around a fixed inverter delay. The table below gives its figures.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt, 20 % duty
-     - tt, 80 % duty
-     - ff, 20 % duty
-   * - CLK_IN to pulse (ps)
-     - 24.30
-     - 24.30
-     - 19.80
-   * - q_rep falling to pulse (ps)
-     - 24.63
-     - 24.63
-     - 19.15
-   * - Launch and relaunch mismatch (ps)
-     - 0.33
-     - 0.33
-     - 0.64
-   * - Pulse width (ps)
-     - 36.4
-     - 36.2
-     - 27.0
-   * - evt to q_rep, falling and rising (ps)
-     - 36.7, 36.3
-     -
-     -
-   * - CLK_OUT edge, 10 to 90 % (ps)
-     - 9.7
-     -
-     -
-   * - ck_ref and qrx receiver skew (ps)
-     - 0.36
-     -
-     -
-   * - Bypass high time less CLK_IN high time (ps)
-     - +0.41
-     -
-     -
-
-The receiver skew of 0.36 ps enters both the static phase offset and the duty
-budgets (case S3). The bypass path lengthens the high time by 0.41 ps, so at
-80 % duty it shortens the input's shorter phase. Case S4 asks for a path that
-lengthens whichever phase is shorter, and the glitch bench is to judge it.
-
-4.6 Delay line
---------------
-
-The line_quick bench drives the coarse line, interpolator and pass select from
-a pulse source and measures the pass for 44 codes. The table below gives its
-figures. It is a quick check, and the line bench that the specification's rows
-read is later work. Its timed code writes are set for tt and ff, and its ss
-result is not valid.
+loop around a stand-in delay of three slow stages, timed from the corner's
+delays. The table below gives its figures on the pass path of b26fb30, before
+the q_rep receiver change of 31ca984, which moves the receiver skew.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss
      - ff
-   * - Line delay at code 0 (ps)
-     - 56.0
-     - 45.6
-   * - Line delay at the greatest code (ps)
-     - 420.6
-     - 332.8
-   * - Unit, mean over 23 units (ps)
-     - 15.85
-     - 12.49
-   * - Largest fine step (ps)
-     - 0.73
-     - 0.57
-   * - Smallest fine step (ps)
-     - 0.21
-     - 0.16
-   * - Stray edges on ca or cb
-     - 0
-     - 0
+   * - CLK_IN to pulse, q_rep falling to pulse (ps)
+     - 17.02, 16.93
+     - 22.38, 22.84
+     - 13.72, 13.35
+   * - Launch and relaunch mismatch at 20 % duty (ps)
+     - 0.09
+     - 0.47
+     - 0.37
+   * - Pulse width (ps)
+     - 29.4
+     - 42.2
+     - 22.2
+   * - evt to q_rep, falling and rising (ps)
+     - 27.8, 28.8
+     - 34.2, 39.0
+     - 21.4, 22.8
+   * - CLK_OUT edge, 10 to 90 % (ps)
+     - 9.5
+     - 15.9
+     - 6.1
+   * - ck_ref and qrx receiver skew (ps)
+     - 0.83
+     - 1.01
+     - 0.74
+   * - Bypass high time less CLK_IN high time (ps)
+     - 1.68
+     - 0.12
+     - 0.38
 
-4.7 Behavioural loop
+The bypass path lengthens the high time, so at 80 % duty it shortens the
+input's shorter phase. Case S4 asks for a path that lengthens whichever phase
+is shorter, and the glitch bench is to judge it.
+
+4.8 Line quick check
 --------------------
 
-The loop was first closed on behavioural blocks (`benches/loop_behavioural.sp`,
-XSPICE event models and the analog delay model, read by no row) with the same
-logic. At tt it locked at 30.1 ns with a duty of 50.19 %, a static phase
-offset of 0.47 ps and 2.98 ps of period jitter. All eight blocks were then
-replaced by their transistor netlists in one step for `benches/loop.sp`,
-rather than one at a time.
+The line_quick bench drives the coarse line, interpolator and pass select from
+a pulse source with 200 ps slots for the fine codes. The table below gives its
+figures on the pass path of b26fb30.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Line at code 0 and at the greatest code (ps)
+     - 50.66, 410.90
+     - 66.26, 559.63
+     - 41.18, 321.78
+   * - Unit, mean over 23 units (ps)
+     - 15.66
+     - 21.45
+     - 12.20
+   * - Largest and smallest fine step (ps)
+     - 0.600, 0.191
+     - 0.851, 0.131
+     - 0.456, 0.136
 
 5. Not built yet
 ================
 
-The line, glitch and mismatch benches, the phase-domain model with its agree
-and noise benches, the logic's cocotb bench and its OpenROAD flow, the four
-planted faults and the wire-load study are later work. Each is listed with its
-reason in `signoff/pending`, which CI prints.
+The glitch, mismatch and noise benches, the logic's cocotb bench and its
+OpenROAD flow, the second circuit fault, the logic and layout faults, the
+wire-load study and the corner crossings are later work. Each is listed with
+its reason in `signoff/pending`, which CI prints, with the rows that are still
+unmet and the benches over their CPU caps.
