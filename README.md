@@ -101,8 +101,8 @@ The whole `.ci/run` of that clean clone, build, tests and sign-off with its
 planted fault, took 45.8 minutes on 8 cores and 191 CPU-minutes (user and
 system time by `/usr/bin/time`), under the 200 CPU-minutes allowed. Its last
 line was SIGNOFF OPEN, with every failing row listed in `signoff/pending` and
-the fault caught. On a 2-core machine the same work would take about 96
-minutes.
+the fault caught. On a 2-core machine the same work would need at least
+about 96 minutes.
 
 The core holds 1,804 transistors (`python3 -m galdutylock.netlist`). The
 block benches' figures are in section 4 of the galdutylock duty-cycle
