@@ -109,17 +109,3 @@ def figures(log):
             found[match.group(1).lower()] = float(match.group(2))
     return found
 
-
-def read_columns(path, names):
-    """Columns of a wrdata file: time then one value column per vector."""
-    import numpy as np
-    path = Path(path)
-    if not path.is_file():
-        raise SpiceError(f"{path} was not written")
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 2 * len(names):
-        raise SpiceError(f"{path} holds {data.shape} values, {len(names)} vectors expected")
-    columns = {"time": data[:, 0]}
-    for index, vector in enumerate(names):
-        columns[vector] = data[:, 2 * index + 1]
-    return columns
