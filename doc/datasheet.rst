@@ -78,14 +78,23 @@ far end, and samples on a one-shot strobe.
 2.2 Code
 --------
 
-A code c is written as c = 33 k + w, with unit k from 0 to 22 and w from 0 to
-32. For even k, chain A turns at unit k and chain B at unit k + 1, and w of
+A code c is written as c = 32 k + w, with unit k from 0 to 22 and w from 0 to
+31. For even k, chain A turns at unit k and chain B at unit k + 1, and w of
 the 32 interpolator pairs are driven from cb. For odd k, chain B turns at
-unit k and chain A at unit k + 1, and w pairs are driven from ca. Code 33 k
-+ 32 and code 33 (k + 1) give the same delay, and the step between them only
-moves the turn of the chain that holds no weight. Every one-step change
-therefore flips at most two bits, and any mix of old and new bits lands within
-one step of both (tests/logic/code_encode_tb.sv). The largest code is 758.
+unit k and chain A at unit k + 1, and w pairs are driven from ca. No two
+codes select the same delay. The largest code is 735.
+
+Within a unit a one-step change flips one weight bit. A step across a unit
+boundary moves the last weight and the turn of the chain that it empties,
+and a mix of the new turn with the old weight would land two steps from the
+old code. While launches run, the code register therefore makes such a step
+in two logic cycles, the weight before the turn going up and the turn
+before the weight going down. Between the two, every weight sits on the tap
+that both units share, which times within 0.2 ps of the boundary code. Every
+register update then flips at most two bits, and any mix of old and new bits
+lands within one step of both (tests/logic/code_encode_tb.sv). A search
+writes only while launches are paused, so its steps load at once. In
+tracking, a run of steps through a boundary costs one decision more.
 
 2.3 Per-pass select and toggle flop
 -----------------------------------
@@ -113,12 +122,12 @@ code tracks by single steps, and the fall code follows the rise code's drift
 averaged over 16 decisions, moving only when its target is a whole step or
 more away, so a dithering rise code never moves it. Loss of lock (eight equal
 decisions in a row) and standby exit rerun the TDC, and the held codes are
-kept only if the seed lies within 43 codes of the fall code. That window is
+kept only if the seed lies within 42 codes of the fall code. That window is
 the TDC's worst decode error at any corner plus one unit, so a relock at the
 same frequency never reseeds and a change between 1.6 and 3.2 GHz always
 does. On a match after standby the tracker is loaded with the held codes and
-lock is declared after four tracking reversals, 13 logic cycles from standby
-exit, with no search.
+lock is declared after four tracking reversals, 15 logic cycles from standby
+exit in the model, with no search.
 
 3.2 Search timing
 -----------------
@@ -266,8 +275,11 @@ run of 87d4b0b.
 Each range case runs twice, with the TDC reading high and low by its worst
 decode error, and a case counts as a miss if it sets out-of-range, does not
 lock, loses lock after lock, or ends outside 48.5 to 51.5 % duty or 5 ps of
-static phase offset. The model takes the delay within a unit as straight in
-code and in duty, and has no noise, metastability or mid-pass writes.
+static phase offset. Within a unit the model adds the interpolator's bow to
+the straight line between the unit's boundaries, one bow for even and one for
+odd units, each timed at every fourth fine code of unit 0 or 1 and taken
+straight between. The delay is straight in duty between 20 % and 80 %. The
+model has no noise, metastability or mid-pass writes.
 
 4.3 Closed loop
 ---------------
@@ -275,10 +287,16 @@ code and in duty, and has no noise, metastability or mid-pass writes.
 The loop bench runs at 3.2 GHz and 20 % input duty in two runs. The settling
 run has the coarse line, fine line and pass select as one event model fitted
 to the corner's tables, every other block as transistors and the logic in
-Icarus, and runs both searches from presets below the model's lock codes.
-The transistor run is the whole core on transistors, started in lock at the
-settling run's codes with the rise code 6 steps low, and the model runs
-from the same start. The table below gives its figures from the sign-off run
+Icarus. A short calibration run at the model's lock codes, in tracking mode
+with the port on the corrected clock, sets the transistor blocks' part of
+each pass. The settling run then runs both searches from presets 4 steps
+below the model's lock codes and goes on for 12 logic cycles past the
+model's lock time, and its settled codes are the fall code and the median
+rise code of its last four logic cycles. The transistor run is the whole
+core on transistors, started in lock at the settled codes with the rise
+code 6 steps off, below them unless a unit boundary lies on that side, and
+the model runs from the same start. Decks with the event line take a 1 ps
+time step and the transistor run the tables' 2.5 ps. The table below gives its figures from the sign-off run
 of 87d4b0b.
 
 .. list-table::
@@ -410,7 +428,8 @@ scratch runs).
 The tdc bench arms the TDC once at each input period from 1.6 to 3.2 GHz,
 with a point just past each wrap hazard of every lap, and runs the logic's
 own encoder in Icarus on the samples and pass counts. The table below gives
-its figures on the TDC one-shot of 31ca984.
+its figures on the TDC one-shot of 31ca984, with the window counted at 32 codes
+a unit (development runs).
 
 .. list-table::
    :header-rows: 1
@@ -432,19 +451,19 @@ its figures on the TDC one-shot of 31ca984.
      - 7.51
      - 6.68
    * - Worst decode error, offset removed (units)
-     - 1.17
-     - 1.19
-     - 1.17
+     - 1.174
+     - 1.185
+     - 1.169
    * - Window needed, error plus one unit (codes)
-     - 42.8
-     - 42.9
-     - 42.8
+     - 41.54
+     - 41.63
+     - 41.50
    * - CPU time (minutes)
-     - not timed
-     - 14.2
-     - 19.1
+     - 17.8
+     - 12.7
+     - 17.8
 
-The held-code window is 43 codes. The constant offset is taken up by the
+The held-code window is 42 codes. The constant offset is taken up by the
 insertion register.
 
 4.6 Divider

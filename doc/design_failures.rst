@@ -176,20 +176,37 @@ of the q_rep receiver now has one fin, which leaves 0.7, 0.2 and 1.1 ps at
 tt, ss and ff (detector offset of the block tables, scratch runs of the
 model bench's measurement).
 
-1.19 Unit-boundary steps below zero, not fixed
-----------------------------------------------
-Codes 33k + 32 and 33(k + 1) give the same delay by design, since the step
-between them only moves the turn of the chain that holds no weight. On the
-final circuits the step from 65 to 66 read -0.164 ps at ss, -0.166 ps at ff
-and -0.006 ps at tt on the relaunch path, and 32 to 33 read -0.01 to 0.00 ps
-on the launch path; every other step of the two units is positive. These
-steps alone miss the row monotonic (at least 0). The cause was not found. One
-candidate, not yet simulated, is the Miller load of an enter gate on its
-forward node, which is there only while the gate's turn bit is set, so that
-moving the idle chain's turn past the active one removes a load ahead of the
-active turn. Either the circuit must make the moved turn add a little delay,
-or the logic must step from 33k + 31 straight to 33(k + 1), which brings back
-a three-bit change at the boundary. The row stays in signoff/pending.
+1.19 Unit-boundary steps below zero
+-----------------------------------
+With 33 codes a unit, codes 33k + 32 and 33(k + 1) gave the same delay by
+design, since the step between them only moved the turn of the chain that
+held no weight. On the final circuits that step read -0.07 ps at tt,
+-0.16 ps at ss and -0.17 ps at ff (line bench in the sign-off run of
+87d4b0b), which misses the row monotonic (at least 0). A turn set below the
+active one loads the forward chain ahead of the active turn, which is the
+likely cause, but the equal step sits at the limit whatever its cause. The
+code now has 32 codes a unit (logic section 3.2 gives the register's part),
+so the duplicate is gone. The smallest step then read 0.29 ps at tt,
+0.39 ps at ss and 0.08 ps at ff, and the swept writes 0, 0.16 and 0.31 steps
+(development line bench runs).
+
+1.20 Searches end below the tracking lock at ss, not fixed
+----------------------------------------------------------
+In the full transistor loop at ss (make loop_full, development run on the
+circuits of this section) the phase search ended dithering at rise codes 36
+and 37 with the fall code at 37, and lock was declared at 30.5 ns. The
+tracker then climbed one code a decision to 43, and the eighth equal
+decision dropped lock at 40.5 ns. The transistor run of the loop bench,
+which starts in lock, shows the tracking lock at that fall code near rise
+code 45, so the searches stop about 8 codes, or 6 ps, below it. The
+settling run shows the same walk (from 35 to 41). The searches pause
+launches for each write and decide on the periods just after, while the
+tracker decides on periods that follow one another with q_rep rising close
+to the next launch, and the launch path runs faster there (section 2.24).
+At tt the same gap is about 2 codes and the full loop held lock. The cause
+in the circuit is not found, and the row lock holds only for the two-run
+form. A search that decides on a later period after each write, or a launch
+path without that memory, are the candidate fixes.
 
 2. Benches and tools
 ====================
@@ -435,6 +452,52 @@ The cause was not found. It is a pass that depends on the codes of the
 period before it, which the loop meets only when a search moves its codes
 far while launches run.
 
+2.30 Block tables straight within a unit
+-----------------------------------------
+The block tables held the unit boundaries only, and the model and the
+settling run's event line took the delay as straight in code between them.
+The interpolator bows away from that line by up to 1.6 ps at tt and 2.5 ps
+at ss within a unit, and an even unit bows apart from an odd one. In the
+loop bench of 87d4b0b the transistors therefore held lock at a rise code 6
+below the model's and the settling run's, and the model against the
+transistors read 63.9 % at tt. The tables now time every fourth fine code of
+unit 0 on pass 1 and of unit 1 on pass 2 in the same run as the boundaries,
+and add each parity's bow to every unit. In a development loop bench run the
+model then followed the transistors' correction within 0.5 ps at tt (7.3 %)
+and 1.5 ps at ss (13.8 %).
+
+2.31 Event line noisy at a 2.5 ps step
+--------------------------------------
+With the settling run and its calibration at a 2.5 ps maximum step, the
+event line's passes at fixed codes read up to 0.7 ps apart from period to
+period and about 1 ps long on average, and the settling run locked 5 rise
+codes below the model at tt and 5 below at ss (development loop bench runs).
+The transistor run started from those codes 8 to 14 steps below its own
+lock and lost lock. Decks with the event line keep a 1 ps step. The
+transistor run takes the block tables' 2.5 ps step, so that both read the
+same pass delays, and costs about half the CPU time it did at 1 ps.
+
+2.32 Block tables in bypass
+---------------------------
+The chain decks ran with the port in bypass, and so did the settling run's
+calibration. In lock the port takes the corrected clock, and the port stage
+then loads the toggle flop's state apart from bypass, which moves q_rep.
+With tables in bypass the model's lock at tt lay at rise code 115 against
+the transistor loop's 111 to 112, and with the chain decks on the
+corrected clock the model's lock moved to 113 (development runs). The chain
+decks and the calibration now run on the corrected clock.
+
+2.33 Transistor run started at the settling run's lock codes
+------------------------------------------------------------
+The settling run declares lock where the phase search ends, and the tracker
+then walks on by up to 6 codes at ss (section 1.20). Started 6 steps off
+those codes, the transistor run had 10 to 12 steps to correct at ss and lost
+lock. The settling run now goes on for 12 logic cycles past the model's
+lock time, and the transistor run starts from the codes it holds over its
+last four cycles. The calibration run, which sets the transistor blocks'
+part of each pass, runs at the model's fall and rise codes in tracking mode
+instead of both passes at the fall code in the duty search's mode.
+
 3. Logic
 ========
 
@@ -449,12 +512,17 @@ block.
 3.2 Three bits flipped at a unit boundary
 -----------------------------------------
 With 32 codes a unit, the step from the last fine code of a unit to the next
-unit moved a turn (two bits) and a weight (one bit) at once, and one mix of
-old and new bits decoded two steps from the old code. Each unit now holds 33
-codes. Code 33k + 32 and code 33(k + 1) give the same delay, and the step
-between them moves only the turn of the chain that holds no weight. Every
-one-step change now flips at most two bits, and every mix decodes within one
-step of both ends (code_encode testbench).
+unit moves a turn (two bits) and a weight (one bit) at once, and the mix of
+the new turn with the old weight decodes two steps from the old code. A
+first fix gave each unit 33 codes, so that the turn moved only on a chain
+that held no weight, but the duplicate code missed the row monotonic
+(section 1.19). A first 32-code encoder whose test allowed two steps at a
+boundary eased the test's own limit and was not kept. The code register now
+makes a boundary step in two cycles while launches run (the weight first
+going up, the turn first going down), and loads a search's write at once,
+since searches write only while launches are paused. Every register update
+flips at most two bits, and every mix lies within one step of both ends
+(code_encode testbench, 46,112 mixes).
 
 3.3 TDC counter read while clocking
 -----------------------------------

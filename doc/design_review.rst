@@ -36,8 +36,8 @@ test does not exist yet, the table says so and names the later work.
    * - R3
      - A code change across a unit boundary flips a turn bit and every weight bit, so a mid-change capture is 15 steps off.
      - serious
-     - Reflected codes, single-step tracking, and search writes only while launches are paused. The code test showed that with 32 codes a unit a boundary step still flipped three bits, so each unit now holds 33 codes and a turn moves only on a chain that holds no weight.
-     - tests/logic/code_encode_tb.sv (every one-step change flips at most two bits, every mix of old and new bits decodes within one step of both) and tests/logic/search_tb.sv (no code changes while launches run during a search). The line bench case with writes at swept instants is later work.
+     - Reflected codes, single-step tracking, and search writes only while launches are paused. The code test showed that with 32 codes a unit a boundary step still flipped three bits. Units of 33 codes cured that but left two codes of equal delay, which missed the row monotonic, so the units hold 32 codes again and the code register makes a boundary step in two cycles while launches run.
+     - tests/logic/code_encode_tb.sv (every code register update flips at most two bits, every mix of old and new bits decodes within one step of both), tests/logic/search_tb.sv (no code changes while launches run during a search) and the line bench's writes at swept instants (project row write_disturbance).
    * - R4
      - The rise code's write lands under pass 2 at ss once the clock tree and the logic's delay are counted.
      - serious
@@ -169,7 +169,7 @@ with the same columns.
    * - L6
      - The held codes were kept only within one unit, while the TDC decodes with up to 1.46 units of error, so a relock at the same frequency could reseed.
      - moderate
-     - The window is the TDC's worst error, measured with the logic's own encoder at tt, ss and ff, plus one unit, which is 43 codes. The seed scale was set from the same runs.
+     - The window is the TDC's worst error, measured with the logic's own encoder at tt, ss and ff, plus one unit, which is 42 codes at 32 codes a unit. The seed scale was set from the same runs.
      - The tdc bench's tdc_window_needed_codes at every corner, tests/logic/sequencer_tb.sv (relock at the same frequency with a TDC error of 1.5 units either way, reseed across 1.6 and 3.2 GHz), and the model's relock_time.
 
 4. Findings of the review of the revised plan

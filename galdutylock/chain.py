@@ -14,8 +14,8 @@ import numpy as np
 from galdutylock import measure
 from galdutylock.spice import ROOT, SpiceError, includes, run
 
-CODES_PER_UNIT = 33
-CODE_MAX = 758
+CODES_PER_UNIT = 32
+CODE_MAX = 735
 UNITS = 24
 CORE = ROOT / "spice" / "dcc_core.sp"
 
@@ -137,7 +137,9 @@ FIRST_WRITE_PS = 150.0
 
 # Runs start from zero (uic), and nodes cross half supply as they settle.
 SETTLED_PS = 100.0
-START = {"rst": 1, "launch_en": 0, "byp_req": 1, "duty_mode": 0, "tdc_mode": 0, "tdc_arm": 0}
+# The port runs on the corrected clock, as in lock. In bypass the port stage
+# loads the toggle flop's state apart from lock, and q_rep moves with it.
+START = {"rst": 1, "launch_en": 0, "byp_req": 0, "duty_mode": 0, "tdc_mode": 0, "tdc_arm": 0}
 
 
 @dataclass
@@ -364,9 +366,9 @@ def layout(periods, timing, high=None):
 
 
 def ends_stimulus():
-    """Code 758 and then code 0 on both passes, spaced for the slowest corner.
+    """Code 735 and then code 0 on both passes, spaced for the slowest corner.
 
-    The spacing allows 800 ps a pass at 758 and 200 ps at code 0, and the
+    The spacing allows 800 ps a pass at 735 and 200 ps at code 0, and the
     pulse that the start from zero launches 500 ps to leave the forward
     chain, all over the slow corner's delays. It is the only timing here not
     taken from the corner's own figures. The long codes run first, so that
@@ -383,14 +385,14 @@ def ends_stimulus():
 
 
 def ends_timing(stimulus, waves):
-    """Timing from the run of ends_stimulus, and its passes at 758 and 0."""
+    """Timing from the run of ends_stimulus, and its passes at 735 and 0."""
     first, second = read_passes(waves, 2)
     edges = waves.edges("clk_in", 1)
     timing = Timing(launch_zero=first[1], launch_slope=(first[0] - first[1]) / CODE_MAX,
                     relaunch_zero=second[1], relaunch_slope=(second[0] - second[1]) / CODE_MAX,
                     driver=float(np.mean(edges - np.asarray(stimulus.rising))))
     if timing.launch_slope <= 0 or timing.relaunch_slope <= 0:
-        raise measure.MeasureError("the pass at 758 is not longer than at code 0")
+        raise measure.MeasureError("the pass at 735 is not longer than at code 0")
     return timing, first, second
 
 

@@ -28,22 +28,22 @@ PROBES = ["clk_in", "q_rep"]
 HIGH = 0.45
 
 WEIGHT_STEP = (10, 11)
-BOUNDARY_STEP = (65, 66)
+BOUNDARY_STEP = (63, 64)
 WRITE_INSTANTS = np.linspace(-0.1, 1.0, 8)
 
 
 def fine_periods():
-    """Pass 1 runs codes 0 to 33 and pass 2 codes 33 to 66, one of each a period."""
+    """Pass 1 runs codes 0 to 32 and pass 2 codes 32 to 64, one of each a period."""
     unit = chain.CODES_PER_UNIT
     return [chain.Period(code, code + unit) for code in range(unit + 1)]
 
 
 def boundary_periods():
-    """Pass 1 at the odd and pass 2 at the even unit boundaries from 99 to 726.
+    """Pass 1 at the odd and pass 2 at the even unit boundaries from 96 to 704.
 
     Neighbouring boundaries share a period, so that neither pass switch sets
-    a turn ahead of the pulse that just ended. Codes 0, 33 and 66 come from
-    the fine periods and 758 from the first run.
+    a turn ahead of the pulse that just ended. Codes 0, 32 and 64 come from
+    the fine periods and 735 from the first run.
     """
     unit = chain.CODES_PER_UNIT
     return [chain.Period(unit * k, unit * (k + 1)) for k in range(3, chain.UNITS - 1, 2)]
@@ -79,26 +79,27 @@ def steps(delays):
 
 
 def fine_steps(launch, relaunch):
-    """Steps of the launch path over codes 0 to 33 and of the relaunch path over
-    33 to 66; the two paths are never differenced against each other."""
-    if len(launch) != chain.CODES_PER_UNIT + 1 or len(relaunch) != chain.CODES_PER_UNIT + 1:
-        raise MeasureError("fine delays need 34 codes on each path")
+    """Steps of the launch path over codes 0 to 32 and of the relaunch path over
+    32 to 64; the two paths are never differenced against each other."""
+    unit = chain.CODES_PER_UNIT
+    if len(launch) != unit + 1 or len(relaunch) != unit + 1:
+        raise MeasureError(f"fine delays need {unit + 1} codes on each path")
     return np.concatenate([steps(launch), steps(relaunch)])
 
 
 def boundary_delays(fine_launch, fine_relaunch, launch, relaunch, ends_launch, ends_relaunch):
-    """Launch-path delays at 0, 33, ..., 726 and 758.
+    """Launch-path delays at 0, 32, ..., 704 and 735.
 
-    Codes 0 and 33 come from pass 1 of the fine periods, 66 from their pass 2,
-    the odd boundaries from 99 up from pass 1 and the even ones from 132 up
-    from pass 2 of the boundary periods, and 758 from pass 1 of the first
+    Codes 0 and 32 come from pass 1 of the fine periods, 64 from their pass 2,
+    the odd boundaries from 96 up from pass 1 and the even ones from 128 up
+    from pass 2 of the boundary periods, and 735 from pass 1 of the first
     run. A relaunch delay moves onto the launch path by the difference of
-    the two paths, taken at 33 from the fine periods and at 758 from the
+    the two paths, taken at 32 from the fine periods and at 735 from the
     first run and straight in code between them.
     """
     unit = chain.CODES_PER_UNIT
     if len(fine_launch) != unit + 1 or len(fine_relaunch) != unit + 1:
-        raise MeasureError("fine delays need 34 codes on each path")
+        raise MeasureError(f"fine delays need {unit + 1} codes on each path")
     if len(launch) != len(relaunch) or len(launch) != (chain.UNITS - 4) // 2:
         raise MeasureError("boundary delays need 10 launch and 10 relaunch codes")
     low, high = fine_relaunch[0] - fine_launch[unit], ends_relaunch - ends_launch

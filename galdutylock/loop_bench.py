@@ -31,12 +31,20 @@ RESET_PS         = 350.0      # reset held from time 0
 WINDOW_CYCLES    = 16         # input cycles of the in-lock window
 SETTLE_BELOW     = 4          # settling and full-run presets, fine steps below lock
 RISE_OFFSET      = -6         # transistor run's rise code against the settling lock
-SEARCH_MARGIN    = 4          # logic cycles past the model's lock, settling and full runs
+SEARCH_MARGIN    = 4          # logic cycles past the model's lock, full run
+SETTLE_TAIL      = 12         # logic cycles past the model's lock, settling run
+SETTLED_CYCLES   = 4          # last logic cycles that give the settled codes
 START_CYCLES     = 3          # clk_logic edges from reset to the preset-lock start
 CORRECTION_SLACK = 0          # logic cycles past the model's correction, transistor run
 CALIBRATION_PS   = 3000.0     # insertion calibration run
 GUESS_INSERTION  = 60.0       # insertion assumed while calibrating, ps
 CODE_GRID_PS     = 20         # sampling of the code outputs
+STEP_PS          = chain.STEPS_PS[0]  # largest time step, as in the block tables
+EVENT_STEP_PS    = 1.0        # largest time step with the event-model line
+
+# The event line's timers read up to 0.7 ps apart from pass to pass at a
+# 2.5 ps step, about 1 ps long on average, which moved the settling run's
+# lock 5 codes from the model's, so decks with the event line keep 1 ps.
 
 # KLU stalled on the event line's state nodes, at the start of a run and
 # again after 33 ns, so decks with the event line take the sparse solver
@@ -102,7 +110,10 @@ def read_table(path, names):
 def decode(levels):
     """Code of one set of turn and weight levels, keyed as chain.encode keys them.
 
-    None where every turn is off, as the logic sets them for a TDC run.
+    None where every turn is off, as the logic sets them for a TDC run. Every
+    weight on the chain shared with the next unit, with the other chain's
+    turn not yet moved, is the state the code register passes through at a
+    unit boundary, and reads as that boundary.
     """
     turn_a = [levels[f"ta{j}"] for j in range(12)]
     turn_b = [levels[f"tb{j}"] for j in range(12)]
@@ -123,7 +134,7 @@ def decode(levels):
     fine = sum(weight) if even else 32 - sum(weight)
     if weight != [int((i < fine) == even) for i in range(32)]:
         raise measure.MeasureError(f"weights {weight} are not a reflected thermometer code")
-    return 33 * (2 * pair + (0 if even else 1)) + fine
+    return chain.CODES_PER_UNIT * (2 * pair + (0 if even else 1)) + fine
 
 
 def decode_codes(columns, vdd):
@@ -281,7 +292,7 @@ def logic_model(plusargs):
             f'+ sim_args=["{LOGIC}" {words}]']
 
 
-def loop_deck(title, corner, body, harness, plusargs, stop_ps, options=None):
+def loop_deck(title, corner, body, harness, plusargs, stop_ps, options=None, step_ps=STEP_PS):
     """Closed-loop deck: core, harness and logic, CLK_IN, reset and port load.
 
     The run writes loop_waves.txt in the loop figures' four columns,
@@ -307,13 +318,13 @@ def loop_deck(title, corner, body, harness, plusargs, stop_ps, options=None):
         ".option " + (options or TRANSISTOR_OPTIONS),
         "* The latches give no operating point, so the run starts from zero with",
         "* reset and hold setting every state. The code outputs are kept on a",
-        "* 20 ps grid by linearize, so the print step is 20 ps and the time step",
-        "* is held to 1 ps by the last argument.",
+        "* 20 ps grid by linearize, so the print step is 20 ps, and the last",
+        "* argument bounds the time step.",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "save clk_in clk_out lock vcore vcore#branch xloop.xcore.q_rep " + " ".join(code_nodes),
-        f"tran {CODE_GRID_PS}p {stop_ps:.0f}p 0 1p uic",
+        f"tran {CODE_GRID_PS}p {stop_ps:.0f}p 0 {step_ps:g}p uic",
         "let power = -v(vcore)*i(vcore)",
         "wrdata loop_waves.txt v(clk_in) v(clk_out) v(lock) power",
         "wrdata replica.txt v(xloop.xcore.q_rep)",
@@ -377,11 +388,11 @@ def line_fit(tables, insertion):
     return lines
 
 
-def calibration_deck(corner, fit, code):
-    """Settling core at fixed codes, both passes at code, launches on."""
+def calibration_deck(corner, fit, codes, step_ps=EVENT_STEP_PS):
+    """Settling core at fixed fall and rise codes in tracking mode, launches on."""
     ports = settling_ports()
-    levels = chain.code_inputs(fall=code, rise=code)
-    levels.update({"duty_mode": 1, "tdc_mode": 0, "tdc_arm": 0, "byp_req": 1})
+    levels = chain.code_inputs(fall=codes[0], rise=codes[1])
+    levels.update({"duty_mode": 0, "tdc_mode": 0, "tdc_arm": 0, "byp_req": 0})
     lines = ["galdutylock settling core, insertion calibration", includes(corner),
              f".include {LINE_MODEL}", f".include {SETTLING_CORE}", ""] + fit + [
         "",
@@ -403,7 +414,7 @@ def calibration_deck(corner, fit, code):
               "set num_threads=1",
               "set wr_singlescale",
               "save clk_in xcore.q_rep",
-              f"tran 1p {CALIBRATION_PS:g}p 0 1p uic",
+              f"tran 1p {CALIBRATION_PS:g}p 0 {step_ps:g}p uic",
               "wrdata calibration.txt v(clk_in) v(xcore.q_rep)",
               ".endc",
               ".end",
@@ -443,15 +454,29 @@ def pass_times(columns, vdd, settle_ps):
     return {"launch": float(np.mean(launch)) * 1e12, "relaunch": float(np.mean(relaunch)) * 1e12}
 
 
-def calibrate(corner, tables, code, cpu):
-    """Insertion of the transistor blocks in each pass, ps, at code."""
+def calibrate(corner, tables, codes, cpu):
+    """Insertion of the transistor blocks in each pass, ps, at the fall and
+    rise codes.
+
+    The calibration runs in tracking mode with the port on the corrected
+    clock, as the loop does in lock.
+    """
     guess = {"launch": GUESS_INSERTION, "relaunch": GUESS_INSERTION}
     with cpu("calibration"):
-        run(calibration_deck(corner, line_fit(tables, guess), code), corner.folder, "calibration")
+        run(calibration_deck(corner, line_fit(tables, guess), codes), corner.folder, "calibration")
     columns = read_table(corner.folder / "calibration" / "calibration.txt", ["clk_in", "q_rep"])
     measured = pass_times(columns, corner.vdd, CALIBRATION_PS / 2)
     return {path: measured[path] - (tables.pass_ps(code, path, DUTY) - guess[path])
-            for path in guess}
+            for path, code in zip(("launch", "relaunch"), codes)}
+
+
+def settled_codes(changes, stop_s, logic_period_s, cycles=SETTLED_CYCLES):
+    """Fall and rise codes the tracker holds over the run's last cycles: the
+    last fall code and the rise code's median, rounded down."""
+    samples = [code_at(changes, stop_s - (k + 0.5) * logic_period_s) for k in range(cycles)]
+    if any(sample is None or None in sample for sample in samples):
+        raise measure.MeasureError("the run holds no codes over its last cycles")
+    return samples[0][0], int(np.floor(np.median([rise for _, rise in samples])))
 
 
 # ============================================================================
@@ -499,11 +524,28 @@ def search_cycles(tables, fall, rise):
     return cycles, parameters.start_step
 
 
-def measure_tables(corner, cpu):
+def measure_tables(corner, cpu, around_ps=None):
     with cpu("tables"):
-        measured = block_tables.measure(corner)
+        measured = block_tables.measure(corner, around_ps)
     (corner.folder / "tables.json").write_text(measured.to_json())
     return measured
+
+
+def check_span(tables, codes, what):
+    """Raise unless every code lies where the tables timed every boundary."""
+    outside = sorted({code for code in codes if code is not None and not tables.covers(code)})
+    if outside:
+        low, high = tables.measured_codes
+        raise LoopError(f"{what} reach codes {outside[:4]} outside the tables' timed span "
+                        f"{low} to {high}")
+
+
+def visited(changes):
+    """Codes a run held, after the reset value that comes before the presets."""
+    start = 0
+    while start < len(changes) and changes[start][1:] == (0, 0):
+        start += 1
+    return [code for _, fall, rise in changes[start:] for code in (fall, rise)]
 
 
 # ============================================================================
@@ -522,40 +564,68 @@ def presets_below(lock):
 def settling_run(corner, tables, lock, cpu):
     """Event-model line from presets below lock through both searches."""
     fall, rise = presets_below(lock)
-    insertion = calibrate(corner, tables, lock[0], cpu)
+    insertion = calibrate(corner, tables, lock, cpu)
     cycles, step = search_cycles(tables, fall, rise)
-    stop = RESET_PS + (cycles + SEARCH_MARGIN) * INPUT_PER_LOGIC * PERIOD_PS
+    stop = RESET_PS + (cycles + SETTLE_TAIL) * INPUT_PER_LOGIC * PERIOD_PS
     plusargs = {"preset_enable": 1, "preset_fall": fall, "preset_rise": rise, "start_step": step}
+    fit = line_fit(tables, insertion)
+
     deck = loop_deck("galdutylock settling run, event-model line, 3.2 GHz at 20 % duty", corner,
-                     settling_body(line_fit(tables, insertion)), "settling_harness",
-                     plusargs, stop, LINE_OPTIONS)
+                     settling_body(fit), "settling_harness", plusargs, stop, LINE_OPTIONS,
+                     EVENT_STEP_PS)
     with cpu("settling"):
         run(deck, corner.folder, "settling")
     columns, changes = read_loop(corner.folder / "settling", corner.vdd)
+    check_span(tables, visited(changes), "the settling run's codes")
     lock_time, held = lock_held(columns["time"], columns["lock"], corner.vdd / 2)
     result = {"settle_locked": held, "settle_insertion_launch_ps": insertion["launch"],
               "settle_insertion_relaunch_ps": insertion["relaunch"]}
     if lock_time is not None:
         codes = code_at(changes, lock_time)
+        settled = settled_codes(changes, columns["time"][-1], INPUT_PER_LOGIC * PERIOD_PS * 1e-12)
         result.update({"settle_lock_ns": lock_time * 1e9, "settle_fall": codes[0],
-                       "settle_rise": codes[1]})
+                       "settle_rise": codes[1], "settle_end_fall": settled[0],
+                       "settle_end_rise": settled[1]})
     return result
+
+
+def rise_offset(rise):
+    """RISE_OFFSET, or the same number of steps the other way where a unit
+    boundary lies between the offset code and the lock code.
+
+    The code register crosses a boundary in two tracking decisions, so a
+    correction across one takes a decision more, and six steps then reach
+    the loss-of-lock count with the first equal decision at lock.
+    """
+    def crosses(offset):
+        low, high = sorted((rise, rise + offset))
+        return any(low < boundary <= high
+                   for boundary in range(chain.CODES_PER_UNIT, chain.CODE_MAX + 1,
+                                         chain.CODES_PER_UNIT))
+
+    if crosses(RISE_OFFSET) and not crosses(-RISE_OFFSET) \
+            and 0 <= rise - RISE_OFFSET <= chain.CODE_MAX:
+        return -RISE_OFFSET
+    return RISE_OFFSET
 
 
 def transistor_run(corner, tables, start, cpu):
     """Whole transistor deck from preset lock with the rise code off."""
     fall, rise = start
-    predicted = model.run_from_lock(tables, PERIOD_PS, DUTY, fall, rise, RISE_OFFSET,
-                                    2 * abs(RISE_OFFSET) + 4)
+    offset = rise_offset(rise)
+    predicted = model.run_from_lock(tables, PERIOD_PS, DUTY, fall, rise, offset,
+                                    2 * abs(offset) + 4)
     correction = correction_end(np.asarray(predicted.rise))
     stop = RESET_PS + (START_CYCLES + correction + CORRECTION_SLACK) * INPUT_PER_LOGIC * PERIOD_PS \
         + WINDOW_CYCLES * PERIOD_PS
     plusargs = {"preset_enable": 1, "preset_lock": 1, "preset_fall": fall, "preset_rise": rise,
-                "preset_offset": RISE_OFFSET}
-    deck = loop_deck("galdutylock transistor run from lock, 3.2 GHz at 20 % duty", corner,
-                     transistor_body(), "loop_harness", plusargs, stop)
+                "preset_offset": offset}
+
+    def deck(step):
+        return loop_deck("galdutylock transistor run from lock, 3.2 GHz at 20 % duty", corner,
+                         transistor_body(), "loop_harness", plusargs, stop, step_ps=step)
     with cpu("transistor"):
-        run(deck, corner.folder, "transistor")
+        chain.run_stepped(deck, corner.folder, "transistor")
     folder = corner.folder / "transistor"
     columns, changes = read_loop(folder, corner.vdd)
     shutil.copy(folder / "loop_waves.txt", corner.folder / "loop_waves.txt")
@@ -576,7 +646,8 @@ def compare(corner, tables, start, columns, changes):
     level = corner.vdd / 2
     time = columns["time"]
     period = PERIOD_PS * 1e-12
-    starts, codes = tracking_cycles(changes, (fall, rise + RISE_OFFSET), INPUT_PER_LOGIC * period)
+    offset = rise_offset(rise)
+    starts, codes = tracking_cycles(changes, (fall, rise + offset), INPUT_PER_LOGIC * period)
     input_rising = measure.crossings(time, columns["clk_in"], level, +1)
     replica = cycle_phase_errors(input_rising, measure.crossings(time, columns["q_rep"], level, +1),
                                  starts, period)
@@ -584,7 +655,7 @@ def compare(corner, tables, start, columns, changes):
                               starts, period)
     count = len(replica)
     window_start, _ = measure.window_edges(input_rising, WINDOW_CYCLES)
-    trace = model.run_from_lock(tables, PERIOD_PS, DUTY, fall, rise, RISE_OFFSET, count - 1)
+    trace = model.run_from_lock(tables, PERIOD_PS, DUTY, fall, rise, offset, count - 1)
     transistor_rise = [entry[1] for entry in codes[:count]]
     end = correction_end(np.asarray(transistor_rise))
     if starts[end] > window_start:
@@ -618,10 +689,12 @@ def full_run(corner, tables, lock, cpu):
     stop = RESET_PS + (cycles + SEARCH_MARGIN) * INPUT_PER_LOGIC * PERIOD_PS \
         + WINDOW_CYCLES * PERIOD_PS
     plusargs = {"preset_enable": 1, "preset_fall": fall, "preset_rise": rise, "start_step": step}
-    deck = loop_deck("galdutylock full transistor loop, 3.2 GHz at 20 % duty", corner,
-                     transistor_body(), "loop_harness", plusargs, stop)
+
+    def deck(step):
+        return loop_deck("galdutylock full transistor loop, 3.2 GHz at 20 % duty", corner,
+                         transistor_body(), "loop_harness", plusargs, stop, step_ps=step)
     with cpu("full"):
-        run(deck, corner.folder, "full")
+        chain.run_stepped(deck, corner.folder, "full")
     folder = corner.folder / "full"
     columns, changes = read_loop(folder, corner.vdd)
     shutil.copy(folder / "loop_waves.txt", corner.folder / "loop_waves.txt")
@@ -642,25 +715,30 @@ def mode_model(corner, cpu, result):
 
 
 def mode_loop(corner, cpu, result):
-    tables = measure_tables(corner, cpu)
+    tables = measure_tables(corner, cpu, PERIOD_PS / 2)
     fall, rise, _ = model.lock_codes(tables, PERIOD_PS, DUTY)
+    check_span(tables, presets_below((fall, rise)) + (fall, rise), "the model's lock codes")
     result.update({"model_fall": fall, "model_rise": rise})
     result.update(settling_run(corner, tables, (fall, rise), cpu))
     if result["settle_locked"]:
-        start = (int(result["settle_fall"]), int(result["settle_rise"]))
+        start = (int(result["settle_end_fall"]), int(result["settle_end_rise"]))
     else:
         print("loop bench: the settling run did not hold lock, so the transistor run "
               "starts at the model's lock codes", file=sys.stderr)
         start = (fall, rise)
+    check_span(tables, (start[0], start[1], start[1] + rise_offset(start[1])),
+               "the transistor run's start")
     figures_run, columns, changes = transistor_run(corner, tables, start, cpu)
+    check_span(tables, visited(changes), "the transistor run's codes")
     result.update(figures_run)
     if figures_run["locked"]:
         result.update(compare(corner, tables, start, columns, changes))
 
 
 def mode_full(corner, cpu, result):
-    tables = measure_tables(corner, cpu)
+    tables = measure_tables(corner, cpu, PERIOD_PS / 2)
     fall, rise, _ = model.lock_codes(tables, PERIOD_PS, DUTY)
+    check_span(tables, presets_below((fall, rise)) + (fall, rise), "the model's lock codes")
     result.update({"model_fall": fall, "model_rise": rise})
     result.update(full_run(corner, tables, (fall, rise), cpu))
 

@@ -13,6 +13,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from galdutylock import chain
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 
@@ -353,6 +355,55 @@ class LockDetect:
 
 
 # ============================================================================
+# Code register, port of dcc_code_register
+# ============================================================================
+
+class CodeRegister:
+    """Line bits of one code, held as the code that they time as.
+
+    While launches run, a unit crossing takes two edges through the state
+    with every weight on the shared chain and the idle turn unmoved, which
+    times as the boundary code (line_code at the boundary, crossing set). So
+    an up crossing reaches the new delay on its first edge, and a down
+    crossing keeps the old boundary delay for one cycle. A write with
+    pausing set, as every search write is, loads the code at once.
+    """
+
+    def __init__(self, parameters):
+        self.p = parameters
+        self.code_last = 0
+        self.line_code = 0
+        self.crossing = 0
+        self.turns_off = 0
+
+    def clock(self, code_next, turns_off_next, pausing):
+        target = min(code_next, self.p.code_max)
+        line_code = self.line_code
+        crossing = 0
+        fine = self.line_code % chain.CODES_PER_UNIT
+
+        # paused writes, jumps and turn switching load at once
+        if pausing or turns_off_next or self.turns_off or abs(target - self.code_last) > 1:
+            line_code = target
+        elif self.crossing:
+            if target < self.line_code:
+                line_code = self.line_code - 1
+        elif target > self.line_code:
+            line_code = self.line_code + 1
+            crossing = int(fine == chain.CODES_PER_UNIT - 1)
+        elif target < self.line_code:
+            if fine == 0:
+                crossing = 1
+            else:
+                line_code = self.line_code - 1
+
+        self.code_last = target
+        self.line_code = line_code
+        self.crossing = crossing
+        self.turns_off = int(bool(turns_off_next))
+
+
+# ============================================================================
 # Sequencer, port of dcc_sequencer
 # ============================================================================
 
@@ -389,6 +440,8 @@ class Logic:
         self.search = Search(self.p)
         self.track = Track(self.p)
         self.lock_detect = LockDetect(self.p)
+        self.fall_register = CodeRegister(self.p)
+        self.rise_register = CodeRegister(self.p)
         self.state = WAIT_BYPASS
         self.timer = 0
         self.recheck = 0
@@ -411,6 +464,16 @@ class Logic:
     @property
     def lock(self):
         return self.lock_detect.lock
+
+    @property
+    def fall_line(self):
+        """Fall code that the line's bits time as."""
+        return self.fall_register.line_code
+
+    @property
+    def rise_line(self):
+        """Rise code that the line's bits time as."""
+        return self.rise_register.line_code
 
     def seed(self):
         p = self.p
@@ -631,6 +694,8 @@ class Logic:
         self.search.commit()
         self.track.commit()
         self.lock_detect.commit(lock_acquire, lock_release, lock_loss)
+        self.fall_register.clock(fall_next, turns_off_next, self.pausing)
+        self.rise_register.clock(rise_next, turns_off_next, self.pausing)
         self.state = state_next
         self.timer = timer_next
         self.recheck = recheck_next
@@ -670,7 +735,7 @@ def check_tables(tables, parameters=None):
     codes = finite("codes", tables.codes)
     if codes[0] != 0 or codes[-1] != p.code_max or any(b <= a for a, b in zip(codes, codes[1:])):
         raise ModelError(f"codes must rise from 0 to {p.code_max}")
-    if not set(range(0, p.code_max + 1, 33)) <= set(codes):
+    if not set(range(0, p.code_max + 1, chain.CODES_PER_UNIT)) <= set(codes):
         raise ModelError("codes must hold every unit boundary")
     for name in ("launch_ps", "relaunch_ps"):
         rows = getattr(tables, name)
@@ -920,7 +985,7 @@ class Loop:
     def codes(self):
         logic = self.logic
         launching = bool(logic.launch_level and not logic.tdc_mode)
-        return logic.fall_code, logic.rise_code, logic.duty_mode, launching
+        return logic.fall_line, logic.rise_line, logic.duty_mode, launching
 
     def error(self, codes):
         fall, rise, duty_mode, _ = codes
@@ -947,7 +1012,7 @@ class Loop:
         trace.fall.append(logic.fall_code)
         trace.rise.append(logic.rise_code)
         trace.phase_error_ps.append(self.error(now))
-        trace.duty.append(output_duty(self.tables, self.period, self.duty, logic.rise_code))
+        trace.duty.append(output_duty(self.tables, self.period, self.duty, logic.rise_line))
         trace.pd_early.append(self.pd_early)
         trace.lock.append(logic.lock)
         trace.out_of_range.append(logic.out_of_range)
@@ -1168,6 +1233,8 @@ def missed(cases):
 def sweep_figures(tables, parameters=None):
     """The model bench's figures. A case that never locks or relocks sets its
     figure past any limit, in input cycles of the run limit plus one."""
+    if list(getattr(tables, "measured_codes", [0, chain.CODE_MAX])) != [0, chain.CODE_MAX]:
+        raise ModelError("the range sweeps need tables with every unit boundary timed")
     result = sweep(tables, parameters)
     beyond = INPUT_PER_LOGIC * (RUN_LIMIT_CYCLES + 1)
     conditions = {(round(case.frequency_ghz, 4), case.duty) for case in result.range_cases}

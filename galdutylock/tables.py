@@ -47,8 +47,11 @@ class BlockTables:
     detector_offset_worst_ps: float
     detector_offset_20_ps: float
     detector_offset_80_ps: float
+    measured_codes: list = None
 
     def __post_init__(self):
+        if self.measured_codes is None:
+            self.measured_codes = [0, chain.CODE_MAX]
         self.check()
 
     def check(self):
@@ -67,7 +70,7 @@ class BlockTables:
             raise TableError("codes must be whole numbers in ascending order")
         needed = set(range(0, chain.CODE_MAX + 1, chain.CODES_PER_UNIT)) | {chain.CODE_MAX}
         if codes[0] != 0 or codes[-1] != chain.CODE_MAX or not needed <= set(codes):
-            raise TableError("codes must hold 0, every unit boundary and 758")
+            raise TableError("codes must hold 0, every unit boundary and the greatest code")
         for name in ("launch_ps", "relaunch_ps"):
             rows = getattr(self, name)
             if not isinstance(rows, dict) or set(rows) != set(DUTIES):
@@ -92,17 +95,22 @@ class BlockTables:
             raise TableError("lap and pulse width do not fit the forward times")
         if self.strobe_ps <= 0:
             raise TableError("strobe delay must be positive")
+        low, high = finite("measured_codes", self.measured_codes) \
+            if len(self.measured_codes or []) == 2 else (None, None)
+        if low is None or not 0 <= low < high <= chain.CODE_MAX:
+            raise TableError("measured_codes must be the lowest and highest code of the "
+                             "span whose unit boundaries were all timed")
         worst = max((self.detector_offset_20_ps, self.detector_offset_80_ps), key=abs)
         if self.detector_offset_worst_ps != worst:
             raise TableError("detector_offset_worst_ps is not the larger of the two duties")
 
+    def covers(self, code):
+        """True where the code lies in the span whose boundaries were all timed."""
+        return self.measured_codes[0] <= code <= self.measured_codes[1]
+
     def pass_ps(self, code, path, duty):
         """path "launch" or "relaunch"; duty as a fraction (0.2 to 0.8, extrapolated
-        linearly outside); code interpolated linearly between measured codes.
-
-        Within a unit the delay is taken as straight in code, which is the
-        model's assumption; the line bench measures the fine steps themselves.
-        """
+        linearly outside); code interpolated linearly between measured codes."""
         rows = {"launch": self.launch_ps, "relaunch": self.relaunch_ps}.get(path)
         if rows is None:
             raise TableError(f"path {path!r} is neither launch nor relaunch")
@@ -122,6 +130,9 @@ class BlockTables:
         except (TypeError, ValueError) as error:
             raise TableError(f"tables are not JSON: {error}") from None
         names = {field.name for field in fields(cls)}
+        # Tables written before the span was recorded timed every boundary.
+        if isinstance(data, dict):
+            data.setdefault("measured_codes", [0, chain.CODE_MAX])
         if not isinstance(data, dict) or set(data) != names:
             found = set(data) if isinstance(data, dict) else set()
             raise TableError(f"tables lack {sorted(names - found)} or hold {sorted(found - names)}")
@@ -207,17 +218,100 @@ def assemble(codes, line, start, end):
 
 
 # ----------------------------------------------------------------------------
+# Fine bow
+# ----------------------------------------------------------------------------
+# Within a unit the interpolator bows away from the straight line between the
+# unit's boundaries, by up to 2.5 ps at the middle, and an even unit bows
+# apart from an odd one, since their weights move between the two chains in
+# opposite directions. Pass 1 of the fine periods times the even unit 0 and
+# pass 2 the odd unit 1 at every FINE_STRIDE-th fine code, and the bow is
+# taken straight between them; it is smooth enough that this costs well
+# under 0.1 ps.
+
+FINE_STRIDE = 4
+
+
+def fine_periods():
+    """Pass 1 at fine codes of unit 0 and pass 2 at the same fine codes of unit 1."""
+    unit = chain.CODES_PER_UNIT
+    return [chain.Period(fine, unit + fine) for fine in range(0, unit + 1, FINE_STRIDE)]
+
+
+def fine_bow(delays):
+    """Bow of one unit at each fine code 0 to CODES_PER_UNIT, zero at both ends.
+
+    delays are one path's delays at fine codes 0, FINE_STRIDE, ... up to the
+    next unit boundary.
+    """
+    unit = chain.CODES_PER_UNIT
+    measured = np.arange(0, unit + 1, FINE_STRIDE)
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != measured.shape or not np.all(np.isfinite(delays)):
+        raise MeasureError(f"the fine bow needs {len(measured)} finite delays")
+    bow = delays - (delays[0] + (delays[-1] - delays[0]) * measured / unit)
+    return np.interp(np.arange(unit + 1), measured, bow)
+
+
+def with_bow(codes, row, bows):
+    """A row at every code: straight between the measured codes, plus the bow
+    of the unit's parity.
+
+    bows maps "even" and "odd" to fine_bow arrays. In a unit cut short by the
+    greatest code, the bow is tilted to zero at that code, which is measured.
+    """
+    unit = chain.CODES_PER_UNIT
+    every = np.arange(chain.CODE_MAX + 1)
+    straight = np.interp(every, codes, row)
+    filled = []
+    for code, delay in zip(every, straight):
+        index, fine = divmod(int(code), unit)
+        bow = bows["odd" if index % 2 else "even"]
+        span = min(unit, chain.CODE_MAX - unit * index)
+        filled.append(float(delay + bow[fine] - (bow[span] * fine / span if span else 0.0)))
+    return filled
+
+
+# ----------------------------------------------------------------------------
 # Pass delays
 # ----------------------------------------------------------------------------
 
 STEADY_PERIODS = 2
 
+# A loop bench at one input frequency times the boundaries within this many
+# codes of its lock only. Its searches start 4 steps below lock with a step
+# of 8, so they stay within about 20 codes of it.
+WINDOW_REACH = 48
 
-def code_periods(timing):
-    """Unit boundaries 33 to 726 in pairs of neighbours, then steady periods
-    at 20 % and at 80 % duty at the boundary nearest the 3.2 GHz half period."""
+
+def window_codes(timing, around_ps, reach=None):
+    """Lowest and highest code of the boundary pairs that lie within reach
+    codes of the code whose straight-line launch pass is around_ps."""
     unit = chain.CODES_PER_UNIT
-    periods = [chain.Period(unit * k, unit * (k + 1)) for k in range(1, chain.UNITS - 1, 2)]
+    reach = WINDOW_REACH if reach is None else reach
+    centre = (around_ps - timing.launch_zero) / timing.launch_slope
+    pairs = [(unit * k, unit * (k + 1)) for k in range(1, chain.UNITS - 1, 2)]
+    kept = [pair for pair in pairs if pair[1] >= centre - reach and pair[0] <= centre + reach]
+    if not kept:
+        raise MeasureError(f"no unit boundary lies within {reach} codes of a {around_ps} ps pass")
+    low = 0 if kept[0] == pairs[0] else kept[0][0]
+    high = chain.CODE_MAX if kept[-1] == pairs[-1] else kept[-1][1]
+    return low, high
+
+
+def code_periods(timing, window=None):
+    """A first period that is not read, the fine periods, unit boundaries from
+    the first in pairs of neighbours, then steady periods at 20 % and at 80 %
+    duty at the boundary nearest the 3.2 GHz half period.
+
+    window, the lowest and highest code to time, keeps only the boundary
+    pairs within it.
+    """
+    unit = chain.CODES_PER_UNIT
+    low, high = window or (0, chain.CODE_MAX)
+    fine = fine_periods()
+    periods = fine[:1] + fine
+    periods += [chain.Period(unit * k, unit * (k + 1)) for k in range(1, chain.UNITS - 1, 2)
+                if unit * k >= low and unit * (k + 1) <= high]
     target = (156.25 - timing.launch_zero) / (timing.launch_slope * unit)
     steady = unit * int(min(max(round(target), 0), chain.UNITS - 2))
     periods.append(chain.Period(steady, steady))
@@ -226,23 +320,33 @@ def code_periods(timing):
     return periods, steady
 
 
-def measure_passes(corner):
-    """launch_ps and relaunch_ps rows, the codes, and checks of the split."""
+def measure_passes(corner, around_ps=None):
+    """launch_ps and relaunch_ps rows, the codes, the span of timed
+    boundaries, and checks of the split.
+
+    around_ps, a half period, limits the boundaries timed to those near the
+    code of that pass; None times every boundary.
+    """
     stimulus = chain.ends_stimulus()
     waves, _ = chain.simulate(corner, stimulus, PROBES, "tables_ends")
     timing, _, _ = chain.ends_timing(stimulus, waves)
     ends = parts_of(waves, 2)
 
-    periods, steady = code_periods(timing)
+    window = (0, chain.CODE_MAX) if around_ps is None else window_codes(timing, around_ps)
+    periods, steady = code_periods(timing, window)
     waves, _ = chain.simulate(corner, chain.layout(periods, timing), PROBES, "tables_codes")
     parts = parts_of(waves, len(periods))
 
-    # line part of every code, on each path
+    # fine bows, from all but the first period
+    count = len(fine_periods())
+    bows = {"even": fine_bow(parts[1][1:count + 1]), "odd": fine_bow(parts[4][1:count + 1])}
+
+    # line part at the boundaries, on each path
     sweep = len(periods) - 1 - STEADY_PERIODS * len(DUTIES)
     measured = {}
-    for index, period in enumerate(periods[:sweep]):
-        measured[("launch", period.fall)] = parts[1][index]
-        measured[("relaunch", period.rise)] = parts[4][index]
+    for index in range(count + 1, sweep):
+        measured[("launch", periods[index].fall)] = parts[1][index]
+        measured[("relaunch", periods[index].rise)] = parts[4][index]
     steady_runs = slice(sweep, len(periods))
     both = {chain.CODE_MAX: (ends[1][0], ends[4][0]), 0: (ends[1][1], ends[4][1]),
             steady: (float(np.mean(parts[1][steady_runs])), float(np.mean(parts[4][steady_runs])))}
@@ -260,9 +364,13 @@ def measure_passes(corner):
 
     codes = sorted(line["launch"])
     launch, relaunch = assemble(codes, line, start, end)
+    launch = {duty: with_bow(codes, row, bows) for duty, row in launch.items()}
+    relaunch = {duty: with_bow(codes, row, bows) for duty, row in relaunch.items()}
     checks = {"steady_code": steady,
-              "line_path_difference_ps": max(abs(b - a) for a, b in both.values())}
-    return codes, launch, relaunch, timing, checks
+              "line_path_difference_ps": max(abs(b - a) for a, b in both.values()),
+              "bow_even_ps": float(np.max(np.abs(bows["even"]))),
+              "bow_odd_ps": float(np.max(np.abs(bows["odd"])))}
+    return list(range(chain.CODE_MAX + 1)), launch, relaunch, list(window), timing, checks
 
 
 def parts_of(waves, count):
@@ -473,14 +581,18 @@ def measure_detector(corner):
 # ----------------------------------------------------------------------------
 
 
-def measure(corner):
-    """Block tables at one corner; raises if any table cannot be measured."""
-    return measure_with_checks(corner)[0]
+def measure(corner, around_ps=None):
+    """Block tables at one corner; raises if any table cannot be measured.
+
+    With around_ps, a half period, only the unit boundaries near that pass
+    are timed, and the tables' measured_codes say which.
+    """
+    return measure_with_checks(corner, around_ps)[0]
 
 
-def measure_with_checks(corner):
+def measure_with_checks(corner, around_ps=None):
     """Block tables and the figures that check their split of the passes."""
-    codes, launch, relaunch, timing, checks = measure_passes(corner)
+    codes, launch, relaunch, window, timing, checks = measure_passes(corner, around_ps)
     forward, lap, strobe, width = measure_ring(corner, timing)
     offset20, offset80 = measure_detector(corner)
     tables = BlockTables(corner=corner.name, codes=[int(c) for c in codes],
@@ -489,7 +601,8 @@ def measure_with_checks(corner):
                          strobe_ps=float(strobe), pulse_width_ps=width,
                          detector_offset_ps=(offset20 + offset80) / 2,
                          detector_offset_worst_ps=max((offset20, offset80), key=abs),
-                         detector_offset_20_ps=offset20, detector_offset_80_ps=offset80)
+                         detector_offset_20_ps=offset20, detector_offset_80_ps=offset80,
+                         measured_codes=window)
     return tables, checks
 
 

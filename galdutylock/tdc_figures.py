@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SAMPLE = re.compile(r"^tdc_sample\s+(\d+)\s+([0-9.eE+-]+)\s+([01]{26})\s+([0-3])\s+([0-3])\s*$")
 FIGURE = re.compile(r"^\s*(tdc_[a-z_]+)\s*=\s*([-+0-9.eE]+)\s*$")
 REQUIRED = ("tdc_unit_ps", "tdc_cases")
-UNIT_CODES = 33
+UNIT_CODES = 32
 
 
 class TdcError(Exception):

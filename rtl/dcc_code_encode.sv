@@ -4,12 +4,14 @@
 
 `timescale 1ps/1ps
 
-// Each unit holds 33 codes. Code 33k + 32 and code 33(k + 1) give the same
-// delay, and the step between them only moves the turn of the chain that
-// holds no weight, so no mix of old and new bits can move the delay.
+// Each unit holds 32 codes, the unit in code[9:5] and the fine code in
+// code[4:0]. The step from 32k + 31 to 32(k + 1) flips the last weight bit
+// and moves the turn of the chain that it leaves empty, which no single
+// register update may do while launches run, so dcc_code_register spreads
+// such a step over two edges unless launches are paused.
 
 module dcc_code_encode #(
-  parameter int CODE_MAX = 758
+  parameter int CODE_MAX = 735
 ) (
   input  logic [9:0]  code,
   output logic [11:0] turn_a,
@@ -21,11 +23,11 @@ module dcc_code_encode #(
   logic [4:0] unit;
   logic [3:0] pair;
   logic       odd;
-  logic [5:0] fine;
+  logic [4:0] fine;
 
   assign clamped = (code > 10'(CODE_MAX)) ? 10'(CODE_MAX) : code;
-  assign unit    = 5'(clamped / 10'd33);
-  assign fine    = 6'(clamped % 10'd33);
+  assign unit    = clamped[9:5];
+  assign fine    = clamped[4:0];
   assign pair    = unit[4:1];
   assign odd     = unit[0];
 
@@ -39,14 +41,14 @@ module dcc_code_encode #(
       turn_a[pair] = 1'b1;
       turn_b[pair] = 1'b1;
       for (int i = 0; i < 32; i++)
-        weight[i] = (6'(i) < fine);
+        weight[i] = (5'(i) < fine);
     end else begin
       // odd unit, B at k, A at k+1, weight moves to CA
       turn_b[pair] = 1'b1;
       if (pair < 4'd11)
         turn_a[pair + 4'd1] = 1'b1;
       for (int i = 0; i < 32; i++)
-        weight[i] = !(6'(i) < fine);
+        weight[i] = !(5'(i) < fine);
     end
   end
 

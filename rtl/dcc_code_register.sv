@@ -6,37 +6,108 @@
 
 // Every line control bit comes straight from a flop, so a one-step code
 // change toggles only the bits that differ and never glitches mid-pass.
-module dcc_code_register (
+module dcc_code_register #(
+  parameter int CODE_MAX = 735
+) (
   input  logic        clk,
   input  logic        rst,
   input  logic [9:0]  code_next,
   input  logic        turns_off_next,
+  input  logic        pausing,
   output logic [11:0] turn_a,
   output logic [11:0] turn_b,
   output logic [31:0] weight
 );
 
+  // line state, crossing set at the boundary line_code
+  logic [9:0]  code_last;
+  logic [9:0]  line_code;
+  logic        crossing;
+  logic        turns_off;
+
+  logic [9:0]  target;
+  logic        single_step;
+  logic        unit_first;
+  logic        unit_last;
+  logic [9:0]  line_code_next;
+  logic        crossing_next;
+  logic [9:0]  turn_code_next;
   logic [11:0] turn_a_next;
   logic [11:0] turn_b_next;
   logic [31:0] weight_next;
 
-  dcc_code_encode encode (
-    .code   (code_next),
+  assign target      = (code_next > 10'(CODE_MAX)) ? 10'(CODE_MAX) : code_next;
+  assign single_step = (target == code_last) || (target == code_last + 10'd1) ||
+                       (target + 10'd1 == code_last);
+  assign unit_first  = (line_code[4:0] == 5'd0);
+  assign unit_last   = (line_code[4:0] == 5'd31);
+
+  // one move of the line bits a cycle
+  // A unit crossing changes the last weight and the idle chain's turn, and a
+  // pass that saw the new turn with the old weight would run two steps from
+  // the old code. While launches run it is split over two edges through the
+  // state that holds every weight on the shared chain with the idle turn
+  // unmoved (weight first going up, turn first going down), and a code that
+  // moves again meanwhile is followed one move a cycle until the bits catch
+  // up.
+  always_comb begin
+    line_code_next = line_code;
+    crossing_next  = 1'b0;
+
+    // paused writes, jumps and turn switching load at once
+    // A search write is made with launches paused and the line empty, so no
+    // pass can meet a mix of its bits and a crossing loads in one edge.
+    if (pausing || turns_off_next || turns_off || !single_step) begin
+      line_code_next = target;
+    end else if (crossing) begin
+      if (target < line_code)
+        line_code_next = line_code - 10'd1;
+    end else if (target > line_code) begin
+      line_code_next = line_code + 10'd1;
+      crossing_next  = unit_last;
+    end else if (target < line_code) begin
+      if (unit_first)
+        crossing_next = 1'b1;
+      else
+        line_code_next = line_code - 10'd1;
+    end
+  end
+
+  // weights of the line code, turns of the code below it mid-crossing
+  assign turn_code_next = crossing_next ? line_code_next - 10'd1 : line_code_next;
+
+  dcc_code_encode #(.CODE_MAX(CODE_MAX)) weight_encode (
+    .code   (line_code_next),
+    .turn_a (),
+    .turn_b (),
+    .weight (weight_next)
+  );
+
+  dcc_code_encode #(.CODE_MAX(CODE_MAX)) turn_encode (
+    .code   (turn_code_next),
     .turn_a (turn_a_next),
     .turn_b (turn_b_next),
-    .weight (weight_next)
+    .weight ()
   );
 
   // reset value is code 0
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
-      turn_a <= 12'd1;
-      turn_b <= 12'd1;
-      weight <= '0;
+      code_last <= '0;
+      line_code <= '0;
+      crossing  <= 1'b0;
+      turns_off <= 1'b0;
+      turn_a    <= 12'd1;
+      turn_b    <= 12'd1;
+      weight    <= '0;
     end else begin
-      turn_a <= turns_off_next ? 12'd0 : turn_a_next;
-      turn_b <= turns_off_next ? 12'd0 : turn_b_next;
-      weight <= weight_next;
+      code_last <= target;
+      line_code <= line_code_next;
+      crossing  <= crossing_next;
+      turns_off <= turns_off_next;
+      turn_a    <= turns_off_next ? 12'd0 : turn_a_next;
+      turn_b    <= turns_off_next ? 12'd0 : turn_b_next;
+      weight    <= weight_next;
     end
   end
 

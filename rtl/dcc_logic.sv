@@ -6,8 +6,8 @@
 
 module dcc_logic #(
   parameter int RECIRC_HALF_UNITS = 7,
-  parameter int SEED_SCALE        = 134,
-  parameter int HOLD_WINDOW       = 43,
+  parameter int SEED_SCALE        = 130,
+  parameter int HOLD_WINDOW       = 42,
   parameter int AVERAGE_DECISIONS = 16
 ) (
   input  logic        clk,
@@ -82,6 +82,7 @@ module dcc_logic #(
   logic [9:0] fall_next;
   logic [9:0] rise_next;
   logic       turns_off_next;
+  logic       pausing;
   logic       duty_mode_core;
   logic       launch_en_core;
   logic       tdc_mode_core;
@@ -114,6 +115,7 @@ module dcc_logic #(
     .fall_next       (fall_next),
     .rise_next       (rise_next),
     .turns_off_next  (turns_off_next),
+    .pausing         (pausing),
     .duty_mode       (duty_mode_core),
     .launch_en       (launch_en_core),
     .tdc_mode        (tdc_mode_core),
@@ -136,6 +138,7 @@ module dcc_logic #(
     .rst            (rst),
     .code_next      (fall_next),
     .turns_off_next (turns_off_next),
+    .pausing        (pausing),
     .turn_a         (fall_ta_core),
     .turn_b         (fall_tb_core),
     .weight         (fall_w_core)
@@ -146,6 +149,7 @@ module dcc_logic #(
     .rst            (rst),
     .code_next      (rise_next),
     .turns_off_next (turns_off_next),
+    .pausing        (pausing),
     .turn_a         (rise_ta_core),
     .turn_b         (rise_tb_core),
     .weight         (rise_w_core)

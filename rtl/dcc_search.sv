@@ -5,7 +5,7 @@
 `timescale 1ps/1ps
 
 module dcc_search #(
-  parameter int CODE_MAX  = 758,
+  parameter int CODE_MAX  = 735,
   parameter int REVERSALS = 4
 ) (
   input  logic       clk,

@@ -5,9 +5,9 @@
 `timescale 1ps/1ps
 
 module dcc_sequencer #(
-  parameter int CODE_MAX          = 758,
-  parameter int SEED_SCALE        = 134,
-  parameter int HOLD_WINDOW       = 43,
+  parameter int CODE_MAX          = 735,
+  parameter int SEED_SCALE        = 130,
+  parameter int HOLD_WINDOW       = 42,
   parameter int CLEAR_CYCLES      = 2,
   parameter int ARM_CYCLES        = 4,
   parameter int RELOCK_REVERSALS  = 4,
@@ -38,6 +38,7 @@ module dcc_sequencer #(
   output logic [9:0] fall_next,
   output logic [9:0] rise_next,
   output logic       turns_off_next,
+  output logic       pausing,
 
   // mode bits
   output logic       duty_mode,
@@ -78,7 +79,6 @@ module dcc_sequencer #(
   logic [2:0]  reversals_next;
   logic        launch_level;
   logic        launch_level_next;
-  logic        pausing;
   logic        out_of_range_next;
   logic [8:0]  period_captured;
   logic        period_captured_valid;
@@ -93,8 +93,9 @@ module dcc_sequencer #(
   // Seed from the TDC
   // ---------------------------------------------------------------------------
   // SEED_SCALE is the fall code per half unit of the TDC in 32nds. A pass
-  // unit of 33 codes takes about two forward units of the TDC, so half a
-  // period of period_half half units is near period_half * 33 / 8 codes.
+  // unit of 32 codes takes about two forward units of the TDC, so half a
+  // period of period_half half units is near period_half * 4 codes, or 128
+  // in 32nds. The 130 held here carries a fitted factor of 134/132.
   logic signed [19:0] seed_scaled;
   logic signed [19:0] seed_wide;
   logic signed [19:0] seed_distance;
@@ -480,9 +481,11 @@ module dcc_sequencer #(
   // ---------------------------------------------------------------------------
   // Timing exception. During a search launch_en drops at the falling edge of
   // clk and returns at the rising edge, where the next code is written, so
-  // every search write lands with the line empty. The only negedge flop is
-  // launch_fall below. launch_en is the XOR of one rising-edge and one
-  // falling-edge flop, so each edge toggles one input and it cannot glitch.
+  // every search write lands with the line empty. pausing is high ahead of
+  // exactly those edges, and the code registers load such a write at once.
+  // The only negedge flop is launch_fall below. launch_en is the XOR of one
+  // rising-edge and one falling-edge flop, so each edge toggles one input and
+  // it cannot glitch.
   logic launch_rise;
   logic launch_fall;
 

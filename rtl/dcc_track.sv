@@ -5,7 +5,7 @@
 `timescale 1ps/1ps
 
 module dcc_track #(
-  parameter int CODE_MAX          = 758,
+  parameter int CODE_MAX          = 735,
   parameter int AVERAGE_DECISIONS = 16
 ) (
   input  logic              clk,

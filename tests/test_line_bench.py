@@ -56,11 +56,11 @@ def test_encoder_matches_rtl(tmp_path):
 
 
 def test_encoder_unit_boundaries():
-    assert python_bits(32) == ("000000000001", "000000000001", "1" * 32)
-    assert python_bits(33) == ("000000000010", "000000000001", "1" * 32)
-    assert python_bits(65) == ("000000000010", "000000000001", "0" * 32)
-    assert python_bits(66) == ("000000000010", "000000000010", "0" * 32)
-    assert python_bits(758) == python_bits(900)
+    assert python_bits(31) == ("000000000001", "000000000001", "0" + "1" * 31)
+    assert python_bits(32) == ("000000000010", "000000000001", "1" * 32)
+    assert python_bits(63) == ("000000000010", "000000000001", "1" + "0" * 31)
+    assert python_bits(64) == ("000000000010", "000000000010", "0" * 32)
+    assert python_bits(735) == python_bits(900)
 
 
 @pytest.mark.parametrize("code", [-1, 1.5, "3", True])
@@ -107,25 +107,25 @@ def test_pass_delays_wrong_count_raises():
 
 
 def test_fine_steps_known_answer():
-    launch = 100.0 + 0.6 * np.arange(34)
+    launch = 100.0 + 0.6 * np.arange(33)
     launch[10] += 0.3
-    relaunch = 120.0 + 0.7 * np.arange(34)
+    relaunch = 120.0 + 0.7 * np.arange(33)
     found = line_bench.fine_steps(launch, relaunch)
-    assert len(found) == 66
+    assert len(found) == 64
     assert found.max() == pytest.approx(0.9)
     assert found.min() == pytest.approx(0.3)
     assert found[40] == pytest.approx(0.7)
 
 
 def test_fine_steps_never_mix_paths():
-    launch = 100.0 + 0.6 * np.arange(34)
-    relaunch = 50.0 + 0.6 * np.arange(34)
+    launch = 100.0 + 0.6 * np.arange(33)
+    relaunch = 50.0 + 0.6 * np.arange(33)
     assert line_bench.fine_steps(launch, relaunch) == pytest.approx(0.6)
 
 
 @pytest.mark.parametrize("launch, relaunch", [
-    (np.arange(33.0), np.arange(34.0)),
-    (np.arange(34.0), np.append(np.arange(33.0), np.nan)),
+    (np.arange(32.0), np.arange(33.0)),
+    (np.arange(33.0), np.append(np.arange(32.0), np.nan)),
 ])
 def test_fine_steps_garbled_raise(launch, relaunch):
     with pytest.raises(MeasureError):
@@ -136,24 +136,24 @@ def test_boundary_delays_known_answer():
     unit = 16.0
 
     def launch_delay(code):
-        return 120.0 + unit * code / 33
+        return 120.0 + unit * code / 32
 
     def offset(code):
-        return -8.0 + 5.0 * (code - 33) / (758 - 33)
+        return -8.0 + 5.0 * (code - 32) / (735 - 32)
 
-    fine_launch = launch_delay(np.arange(34))
-    fine_relaunch = launch_delay(np.arange(33, 67)) + offset(np.arange(33, 67))
-    odd = [launch_delay(33 * k) for k in range(3, 23, 2)]
-    even = [launch_delay(33 * k) + offset(33 * k) for k in range(4, 23, 2)]
+    fine_launch = launch_delay(np.arange(33))
+    fine_relaunch = launch_delay(np.arange(32, 65)) + offset(np.arange(32, 65))
+    odd = [launch_delay(32 * k) for k in range(3, 23, 2)]
+    even = [launch_delay(32 * k) + offset(32 * k) for k in range(4, 23, 2)]
     delays = line_bench.boundary_delays(fine_launch, fine_relaunch, odd, even,
-                                        launch_delay(758), launch_delay(758) + offset(758))
-    expected = [launch_delay(c) for c in list(range(0, 727, 33)) + [758]]
+                                        launch_delay(735), launch_delay(735) + offset(735))
+    expected = [launch_delay(c) for c in list(range(0, 705, 32)) + [735]]
     assert delays == pytest.approx(expected)
 
 
 def test_boundary_delays_wrong_count_raises():
     with pytest.raises(MeasureError):
-        line_bench.boundary_delays(np.arange(34.0), np.arange(34.0), [1.0] * 9, [1.0] * 10,
+        line_bench.boundary_delays(np.arange(33.0), np.arange(33.0), [1.0] * 9, [1.0] * 10,
                                    500.0, 498.0)
 
 

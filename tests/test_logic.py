@@ -66,7 +66,7 @@ OUTPUT_NODES = ([f"fall_ta{i}" for i in range(12)] + [f"fall_tb{i}" for i in ran
 
 def encode(code):
     """Reflected code to turn and weight levels, by node name suffix."""
-    unit, fine = divmod(code, 33)
+    unit, fine = divmod(code, 32)
     levels = {f"ta{j}": 0 for j in range(12)}
     levels.update({f"tb{j}": 0 for j in range(12)})
     if unit % 2 == 0:
@@ -89,7 +89,7 @@ def expected_levels(fall, rise, modes):
     return levels
 
 
-# every output after the presets load, fall 101 (unit 3) and rise 64 (unit 1)
+# every output after the presets load, fall 101 (unit 3) and rise 64 (unit 2)
 SEARCH_START = (["+preset_enable=1", "+preset_fall=101", "+preset_rise=64"],
                 expected_levels(101, 64, {"duty_mode": 1, "launch_en": 1, "tdc_mode": 0,
                                           "tdc_arm": 0, "byp_req": 1, "lock": 0,

@@ -256,7 +256,7 @@ def test_pass_times_known_answer():
 # ----------------------------------------------------------------------------
 
 def linear_tables(base=100.0):
-    codes = [33 * k for k in range(23)] + [758]
+    codes = [32 * k for k in range(23)] + [735]
 
     def pass_ps(code, path, duty):
         return base + code * 0.5 + (0.3 if path == "relaunch" else 0.0) + 2.0 * (duty - 0.5)
@@ -349,3 +349,41 @@ def test_loop_deck_sets_the_cosim_delay(monkeypatch, tmp_path):
 def test_missing_delay_is_caught():
     assert untimed(".model slow adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1p)\n") == \
         ["slow.fall_delay"]
+
+
+# ----------------------------------------------------------------------------
+# Transistor run's start
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rise, offset", [(113, -6), (130, 6), (128, 6), (134, -6), (133, 6),
+                                          (700, -6), (705, 6)])
+def test_rise_offset_keeps_the_correction_inside_a_unit(rise, offset):
+    assert loop_bench.RISE_OFFSET == -6
+    assert loop_bench.rise_offset(rise) == offset
+
+
+def test_settled_codes_take_the_last_cycles():
+    period = 1.25e-9
+    changes = [(0.0, 100, 90), (5e-9, 100, 95), (10e-9, 101, 96), (11.3e-9, 101, 97),
+               (12.5e-9, 101, 96), (13.8e-9, 101, 97)]
+    assert loop_bench.settled_codes(changes, 15e-9, period) == (101, 96)
+    assert loop_bench.settled_codes(changes, 15e-9, period, cycles=1) == (101, 97)
+
+
+def test_settled_codes_need_codes_over_the_last_cycles():
+    with pytest.raises(measure.MeasureError):
+        loop_bench.settled_codes([(14e-9, 100, 90)], 15e-9, 1.25e-9)
+
+
+def test_codes_outside_the_timed_span_fail():
+    tables = SimpleNamespace(measured_codes=[96, 192], covers=lambda code: 96 <= code <= 192)
+    loop_bench.check_span(tables, [96, 150, 192, None], "codes")
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.check_span(tables, [150, 95], "codes")
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.check_span(tables, [193], "codes")
+
+
+def test_visited_skips_the_reset_value_before_the_presets():
+    changes = [(0.3e-9, 0, 0), (3e-9, 110, 104), (4e-9, 110, 105), (9e-9, 0, 0)]
+    assert loop_bench.visited(changes) == [110, 104, 110, 105, 0, 0]

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 HARNESS = ROOT / "tests" / "logic" / "model_compare_tb.sv"
+PACKAGE = ROOT / "tests" / "logic" / "dcc_bench.sv"
 SEQUENCES = ["model_compare_start_up.txt", "model_compare_preset.txt",
              "model_compare_preset_lock.txt"]
 LINEAR_TABLES = CASES / "model_tables_linear.json"
@@ -66,7 +67,9 @@ def replay_model(path):
         logic.clock(pd_early, byp_ack, value, valid)
         states.append((logic.state, logic.fall_code, logic.rise_code, logic.lock,
                        logic.out_of_range, logic.duty_mode, logic.tdc_mode, logic.byp_req,
-                       value, int(valid)))
+                       value, int(valid), logic.fall_register.line_code,
+                       logic.fall_register.crossing, logic.rise_register.line_code,
+                       logic.rise_register.crossing))
     return states
 
 
@@ -75,7 +78,7 @@ def replay_rtl(path, work):
     vvp = shutil.which("vvp")
     assert iverilog and vvp, "Icarus is not on the PATH, the comparison cannot run"
     compiled = work / "model_compare.vvp"
-    result = subprocess.run([iverilog, "-g2012", "-Wall", "-o", str(compiled), str(HARNESS)]
+    result = subprocess.run([iverilog, "-g2012", "-Wall", "-o", str(compiled), str(PACKAGE), str(HARNESS)]
                             + [str(source) for source in RTL],
                             capture_output=True, text=True, timeout=120)
     messages = (result.stdout + result.stderr).strip()
@@ -92,7 +95,8 @@ def replay_rtl(path, work):
             values = dict(zip(words[0::2], words[1::2]))
             states.append(tuple(int(values[name]) for name in
                                 ("state", "fall", "rise", "lock", "range", "duty", "tdc", "bypass",
-                                 "half", "valid")))
+                                 "half", "valid", "fall_line", "fall_crossing", "rise_line",
+                                 "rise_crossing")))
     return states
 
 
@@ -110,13 +114,14 @@ def test_codes_match_rtl_cycle_by_cycle(sequence, tmp_path):
         assert rtl_state == model_state, \
             f"{sequence} cycle {cycle}: RTL {rtl_state}, model {model_state} " \
             "(state, fall, rise, lock, out_of_range, duty_mode, tdc_mode, byp_req, " \
-            "period_half, period_valid)"
+            "period_half, period_valid, fall line and crossing, rise line and crossing)"
 
 
 def test_sequences_cover_the_logic():
     names = set()
     steps = {"fall moved in tracking": 0, "relock lost": 0, "relock to lock": 0,
-             "loss in lock": 0}
+             "loss in lock": 0, "unit crossing up": 0, "unit crossing down": 0,
+             "search crossing in one edge": 0}
     for sequence in SEQUENCES:
         states = replay_model(CASES / sequence)
         names |= {model.STATE_NAMES[state[0]] for state in states}
@@ -126,6 +131,16 @@ def test_sequences_cover_the_logic():
             steps["relock lost"] += pair == ("RELOCK", "WAIT_BYPASS")
             steps["relock to lock"] += pair == ("RELOCK", "TRACK")
             steps["loss in lock"] += pair == ("TRACK", "WAIT_BYPASS")
+            for code, line, crossing in ((1, 10, 11), (2, 12, 13)):
+                if after[crossing] and not before[crossing]:
+                    steps["unit crossing up"] += after[line] > before[line]
+                    steps["unit crossing down"] += after[line] == before[line]
+                steps["search crossing in one edge"] += (
+                    pair[0] in ("DUTY_SEARCH", "PHASE_SEARCH")
+                    and abs(after[code] - before[code]) == 1
+                    and after[code] // 32 != before[code] // 32
+                    and before[line] == before[code] and not before[crossing]
+                    and after[line] == after[code] and not after[crossing])
     assert names == set(model.STATE_NAMES), f"not reached: {set(model.STATE_NAMES) - names}"
     assert all(steps.values()), steps
 
@@ -148,12 +163,58 @@ def test_a_changed_decision_changes_the_codes():
 
 
 # ----------------------------------------------------------------------------
+# Code register
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("codes, lines, crossings", [
+    ([30, 31, 32, 33, 33], [30, 31, 32, 32, 33], [0, 0, 1, 0, 0]),
+    ([34, 33, 32, 31, 30, 30], [34, 33, 32, 32, 31, 30], [0, 0, 0, 1, 0, 0]),
+    ([31, 32, 31, 32, 32], [31, 32, 31, 32, 32], [0, 1, 0, 1, 0]),
+    ([32, 31, 32, 31, 31], [32, 32, 32, 32, 31], [0, 1, 0, 1, 0]),
+    ([63, 64, 72, 71, 900, 735], [63, 64, 72, 71, 735, 735], [0, 1, 0, 0, 0, 0]),
+], ids=["up", "down", "reversed up", "reversed down", "jumps"])
+def test_code_register_known_answer(codes, lines, crossings):
+    register = model.CodeRegister(model.Parameters.from_rtl())
+    seen = []
+    for code in codes:
+        register.clock(code, False, False)
+        seen.append((register.line_code, register.crossing))
+    assert seen == list(zip(lines, crossings))
+
+
+def test_code_register_loads_at_once_around_turns_off():
+    register = model.CodeRegister(model.Parameters.from_rtl())
+    seen = []
+    for code, turns_off in ((31, False), (32, True), (31, False), (32, False)):
+        register.clock(code, turns_off, False)
+        seen.append((register.line_code, register.crossing))
+    assert seen == [(31, 0), (32, 0), (31, 0), (32, 1)]
+
+
+@pytest.mark.parametrize("codes, pausing, lines, crossings", [
+    ([31, 32, 31, 32, 32, 31], [0, 1, 1, 0, 0, 0], [31, 32, 31, 32, 32, 32], [0, 0, 0, 1, 0, 1]),
+    ([31, 32, 32], [0, 0, 1], [31, 32, 32], [0, 1, 0]),
+    ([32, 31, 31], [0, 0, 1], [32, 32, 31], [0, 1, 0]),
+    ([31, 32, 31], [0, 0, 1], [31, 32, 31], [0, 1, 0]),
+    ([32, 31, 32], [0, 0, 1], [32, 32, 32], [0, 1, 0]),
+], ids=["paused both ways, then running", "paused hold ends up", "paused hold ends down",
+        "paused reversal of up", "paused reversal of down"])
+def test_code_register_paused_writes_load_at_once(codes, pausing, lines, crossings):
+    register = model.CodeRegister(model.Parameters.from_rtl())
+    seen = []
+    for code, paused in zip(codes, pausing):
+        register.clock(code, False, paused)
+        seen.append((register.line_code, register.crossing))
+    assert seen == list(zip(lines, crossings))
+
+
+# ----------------------------------------------------------------------------
 # Parameters read from the RTL
 # ----------------------------------------------------------------------------
 
 def test_parameters_come_from_the_rtl():
     parameters = model.Parameters.from_rtl()
-    assert parameters.code_max == 758
+    assert parameters.code_max == 735
     assert parameters.reversals == 4
     assert parameters.equal_limit == 8
 
@@ -167,7 +228,7 @@ def test_missing_parameter_raises():
 # Linear tables
 # ----------------------------------------------------------------------------
 # The linear line of make_model_cases: pass = 100 ps (+0.3 ps relaunch)
-# + 0.5 ps * (duty - 0.5) + code * 17/33 ps.
+# + 0.5 ps * (duty - 0.5) + code * 17/32 ps.
 STEP_PS = make_model_cases.UNIT_PS / make_model_cases.UNIT_CODES
 
 
@@ -192,7 +253,7 @@ def with_offset(tables, offset):
 
 def test_tables_file_matches_its_generator(tables):
     line = make_model_cases.LinearLine()
-    for code in (0, 33, 100, 401, 758):
+    for code in (0, 32, 100, 401, 735):
         for path in ("launch", "relaunch"):
             for duty in (0.2, 0.5, 0.8):
                 assert tables.pass_ps(code, path, duty) == pytest.approx(line.pass_ps(code, path, duty),
@@ -311,6 +372,26 @@ def test_preset_lock_corrects_by_single_steps(tables):
     assert abs(trace.phase_error_ps[-1]) < 2 * STEP_PS + abs(tables.detector_offset_ps)
 
 
+@pytest.mark.parametrize("direction", [+1, -1], ids=["up", "down"])
+def test_unit_crossing_lag_known_answer(tables, direction):
+    # lock placed so that the correction runs through code 96 on its fourth edge
+    period, duty, boundary = 312.5, 0.2, 96
+    fall_lock, rise_lock, _ = model.lock_codes(tables, period, duty)
+    reference = boundary + 2 if direction > 0 else boundary - 3
+    offset = -5 if direction > 0 else 6
+    fall = fall_lock + rise_lock - reference
+    trace = model.run_from_lock(tables, period, duty, fall, reference, offset, 6)
+    codes = [boundary + direction * (k - 3) for k in range(7)]
+    assert trace.rise == codes and all(trace.lock)
+
+    # up times as 96 from the crossing edge, down holds 96 one edge longer
+    lines = codes[:4] + [boundary] + [code - direction for code in codes[5:]]
+    expected = [model.phase_error_ps(tables, period, duty, fall, line, 0) for line in lines]
+    assert trace.phase_error_ps == pytest.approx(expected, abs=1e-9)
+    assert trace.phase_error_ps[4] == trace.phase_error_ps[3]
+    assert trace.phase_error_ps[5] - trace.phase_error_ps[4] == pytest.approx(direction * STEP_PS)
+
+
 def test_step_error_pct_known_answer():
     assert model.step_error_pct([4.0, 2.0, 0.0], [4.0, 3.0, 0.0]) == pytest.approx(25.0)
     assert model.step_error_pct([-4.0, -2.0, 0.0], [-4.0, -2.0, 1.0]) == pytest.approx(25.0)
@@ -358,3 +439,10 @@ def test_a_miss_at_either_seed_error_counts_once(order):
              model.Case(2.4, 0.5, +3, miss="duty 47.00 %"), model.Case(2.4, 0.5, -3, miss="no lock")]
     picked = [cases[order[0]], cases[order[1]], cases[2 + order[0]], cases[2 + order[1]]]
     assert model.missed(picked) == {(2.0, 0.5), (2.4, 0.5)}
+
+
+def test_range_sweeps_refuse_tables_with_a_window():
+    tables = load_tables(LINEAR_TABLES)
+    tables.measured_codes = [96, 192]
+    with pytest.raises(model.ModelError):
+        model.sweep_figures(tables)

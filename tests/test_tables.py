@@ -11,7 +11,7 @@ from galdutylock import chain, tables
 from galdutylock.measure import MeasureError
 from galdutylock.tables import BlockTables, TableError
 
-CODES = list(range(0, 758, 33)) + [758]
+CODES = list(range(0, chain.CODE_MAX, chain.CODES_PER_UNIT)) + [chain.CODE_MAX]
 
 
 def linear_tables(**changes):
@@ -39,7 +39,7 @@ def test_pass_linear_in_code_and_duty():
     assert table.pass_ps(66, "launch", 0.8) == pytest.approx(139.0)
     assert table.pass_ps(16.5, "launch", 0.2) == pytest.approx(108.25)
     assert table.pass_ps(16.5, "launch", 0.5) == pytest.approx(111.25)
-    assert table.pass_ps(758, "relaunch", 0.2) == pytest.approx(279.5)
+    assert table.pass_ps(735, "relaunch", 0.2) == pytest.approx(273.75)
     assert table.pass_ps(100, "relaunch", 0.8) == pytest.approx(118.0)
 
 
@@ -60,11 +60,11 @@ def test_interpolation_between_unequal_slopes():
     launch = [100.0 + 0.5 * c for c in CODES]
     launch[1] = 130.0
     table = linear_tables(launch_ps={"20": launch, "80": launch})
-    assert table.pass_ps(11, "launch", 0.5) == pytest.approx(110.0)
-    assert table.pass_ps(44, "launch", 0.5) == pytest.approx(130.0 + (133.0 - 130.0) / 3)
+    assert table.pass_ps(11, "launch", 0.5) == pytest.approx(100.0 + 30.0 * 11 / 32)
+    assert table.pass_ps(44, "launch", 0.5) == pytest.approx(130.0 + 2.0 * 12 / 32)
 
 
-@pytest.mark.parametrize("code, path, duty", [(-1, "launch", 0.5), (759, "launch", 0.5),
+@pytest.mark.parametrize("code, path, duty", [(-1, "launch", 0.5), (736, "launch", 0.5),
                                               (10, "relaunched", 0.5),
                                               (math.nan, "launch", 0.5),
                                               (10, "launch", math.inf)])
@@ -98,7 +98,7 @@ def garbled(edit):
     garbled(lambda d: d["launch_ps"].pop("80")),
     garbled(lambda d: d["launch_ps"]["20"].pop()),
     garbled(lambda d: d["relaunch_ps"]["80"].__setitem__(3, None)),
-    garbled(lambda d: d["codes"].remove(33)),
+    garbled(lambda d: d["codes"].remove(32)),
     garbled(lambda d: d["codes"].reverse()),
     garbled(lambda d: d["forward_ps"].pop()),
     garbled(lambda d: d["forward_ps"].__setitem__(5, 0.0)),
@@ -186,6 +186,56 @@ def test_assemble_adds_parts_per_path_and_duty():
 
 
 # ----------------------------------------------------------------------------
+# Fine bow
+# ----------------------------------------------------------------------------
+
+
+def bowed(peak, start=100.0, span=16.0):
+    """Delays at the measured fine codes of a unit with a parabolic bow."""
+    fine = np.arange(0, chain.CODES_PER_UNIT + 1, tables.FINE_STRIDE)
+    unit = chain.CODES_PER_UNIT
+    return start + span * fine / unit + 4 * peak * fine * (unit - fine) / unit ** 2
+
+
+def test_fine_bow_known_answer():
+    bow = tables.fine_bow(bowed(2.0))
+    assert len(bow) == chain.CODES_PER_UNIT + 1
+    assert bow[0] == pytest.approx(0.0) and bow[-1] == pytest.approx(0.0)
+    assert bow[16] == pytest.approx(2.0)
+    assert bow[8] == pytest.approx(1.5)
+    assert bow[10] == pytest.approx(0.5 * (4 * 2.0 * 8 * 24 + 4 * 2.0 * 12 * 20) / 32 ** 2)
+
+
+@pytest.mark.parametrize("delays", [bowed(1.0)[:-1], np.append(bowed(1.0)[:-1], np.nan), []])
+def test_fine_bow_short_or_garbled_raises(delays):
+    with pytest.raises(MeasureError):
+        tables.fine_bow(delays)
+
+
+def test_with_bow_adds_the_parity_bow_between_boundaries():
+    bows = {"even": tables.fine_bow(bowed(2.0)), "odd": tables.fine_bow(bowed(-1.0))}
+    codes = [0, 32, 64, chain.CODE_MAX]
+    row = [100.0, 116.0, 132.0, 100.0 + 0.5 * chain.CODE_MAX]
+    filled = tables.with_bow(codes, row, bows)
+    assert len(filled) == chain.CODE_MAX + 1
+    assert filled[0] == pytest.approx(100.0) and filled[32] == pytest.approx(116.0)
+    assert filled[16] == pytest.approx(108.0 + 2.0)
+    assert filled[48] == pytest.approx(124.0 - 1.0)
+    assert filled[chain.CODE_MAX] == pytest.approx(row[-1])
+
+
+def test_with_bow_tilts_the_last_unit_to_the_greatest_code():
+    flat = np.zeros(chain.CODES_PER_UNIT + 1)
+    bow = tables.fine_bow(bowed(2.0))
+    last = chain.CODES_PER_UNIT * (chain.CODE_MAX // chain.CODES_PER_UNIT)
+    span = chain.CODE_MAX - last
+    codes = [0, last, chain.CODE_MAX]
+    filled = tables.with_bow(codes, [0.0, 0.0, 0.0], {"even": bow, "odd": flat})
+    assert filled[chain.CODE_MAX] == pytest.approx(0.0)
+    assert filled[last + 10] == pytest.approx(bow[10] - bow[span] * 10 / span)
+
+
+# ----------------------------------------------------------------------------
 # TDC ring and detector
 # ----------------------------------------------------------------------------
 
@@ -236,3 +286,48 @@ def test_bisection_finds_each_flip(flips):
 def test_bisection_flip_outside_span_raises():
     with pytest.raises(MeasureError):
         tables.bisect_offsets(flip_decider({0.2: 9.0, 0.8: 0.0}), [0.2, 0.8], 8.0, 7)
+
+
+# ----------------------------------------------------------------------------
+# Timed span
+# ----------------------------------------------------------------------------
+
+TIMING = chain.Timing(launch_zero=96.25, launch_slope=0.5, relaunch_zero=97.0,
+                      relaunch_slope=0.5, driver=10.0)
+
+
+def test_window_keeps_the_pairs_near_the_pass():
+    assert tables.window_codes(TIMING, 156.25) == (96, 192)
+    assert tables.window_codes(TIMING, 100.0) == (0, 64)
+    assert tables.window_codes(TIMING, 460.0) == (672, chain.CODE_MAX)
+
+
+def test_window_periods_hold_only_its_pairs():
+    periods, _ = tables.code_periods(TIMING, (96, 192))
+    pairs = [(p.fall, p.rise) for p in periods if p.duty is None and p.fall % 32 == 0
+             and p.rise == p.fall + 32 and p.fall >= 64]
+    assert pairs == [(96, 128), (160, 192)]
+    every, _ = tables.code_periods(TIMING)
+    assert len(every) - len(periods) == 9
+
+
+def test_window_far_from_every_boundary_raises():
+    with pytest.raises(MeasureError):
+        tables.window_codes(TIMING, 900.0, reach=10)
+
+
+def test_span_defaults_to_every_code_and_round_trips():
+    table = linear_tables()
+    assert table.measured_codes == [0, chain.CODE_MAX]
+    data = json.loads(table.to_json())
+    data.pop("measured_codes")
+    assert BlockTables.from_json(json.dumps(data)).measured_codes == [0, chain.CODE_MAX]
+    window = linear_tables(measured_codes=[96, 192])
+    assert window.covers(96) and window.covers(192) and not window.covers(95)
+    assert BlockTables.from_json(window.to_json()).measured_codes == [96, 192]
+
+
+@pytest.mark.parametrize("span", [[192, 96], [0], [-1, 64], [0, 800], [0, math.nan]])
+def test_garbled_span_raises(span):
+    with pytest.raises(TableError):
+        linear_tables(measured_codes=span)

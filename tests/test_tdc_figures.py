@@ -97,17 +97,18 @@ def test_invalid_decode_left_out():
 
 
 def test_window_codes():
-    # 1.5 units is 3 half units of period, 12.375 fall codes at 132/32
-    result = tdc_figures.window_figures(1.5, 132, 46)
-    assert result["tdc_seed_error_max_codes"] == pytest.approx(12.375)
-    assert result["tdc_window_needed_codes"] == pytest.approx(45.375)
-    assert result["tdc_window_codes"] == 46.0
+    # 1.5 units is 3 half units of period, 12.1875 fall codes at 130/32, and a
+    # unit is 32 codes
+    result = tdc_figures.window_figures(1.5, 130, 45)
+    assert result["tdc_seed_error_max_codes"] == pytest.approx(12.1875)
+    assert result["tdc_window_needed_codes"] == pytest.approx(44.1875)
+    assert result["tdc_window_codes"] == 45.0
 
 
 def test_read_decodes_rejects_short_output():
-    output = "parameters 7 132 46\ndecode 0 88 1\nend 1\n"
+    output = "parameters 7 130 42\ndecode 0 88 1\nend 1\n"
     decodes, parameters = tdc_figures.read_decodes(output, 1)
-    assert decodes == [Decode(88, True)] and parameters == (7, 132, 46)
+    assert decodes == [Decode(88, True)] and parameters == (7, 130, 42)
     with pytest.raises(TdcError):
         tdc_figures.read_decodes(output, 2)
     with pytest.raises(TdcError):

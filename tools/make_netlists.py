@@ -176,7 +176,7 @@ def code_decode(name):
     text += sum_lines(f"B{name}_even {name}_even ground v = 0",
                       [f"{level(turn_a[i])}*{level(turn_b[i])}" for i in range(12)])
     text += sum_lines(f"B{name}_ones {name}_ones ground v = 0", [level(w) for w in weight])
-    text += [f"B{name}_code {name}_code ground v = (33*(2*v({name}_pair)+1-v({name}_even))",
+    text += [f"B{name}_code {name}_code ground v = (32*(2*v({name}_pair)+1-v({name}_even))",
              f"+ + v({name}_even)*v({name}_ones) + (1-v({name}_even))*(32-v({name}_ones)))/1000", ""]
     return text
 

@@ -6,8 +6,8 @@
 
 package dcc_bench;
 
-  localparam int CODE_MAX = 758;
-  localparam int UNIT_CODES = 33;
+  localparam int CODE_MAX   = 735;
+  localparam int UNIT_CODES = 32;
 
   // delay position of a code, in fine steps of 1/32 unit
   function automatic int position(input int code);
@@ -17,7 +17,9 @@ package dcc_bench;
   // delay position of turn and weight bits, in fine steps
   // A chain contributes its pairs times the position of its earliest active
   // turn. A chain with no active turn drops out and the weights renormalise
-  // over the other. Returns -1 when no pair can reach an active chain.
+  // over the other. Returns -1 when no pair can reach an active chain. A
+  // chain that holds no weight counts for nothing, so the code register's
+  // half-done unit crossing decodes at the boundary code it belongs to.
   function automatic real decode(input logic [11:0] turn_a, input logic [11:0] turn_b,
                                  input logic [31:0] weight);
     int  pairs_a;

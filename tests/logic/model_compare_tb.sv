@@ -14,6 +14,7 @@
 // that rising edge.
 
 module model_compare_tb;
+  import dcc_bench::*;
 
   localparam int PERIOD = 1600;
 
@@ -68,8 +69,20 @@ module model_compare_tb;
   int    value_pd, value_ack, value_standby, value_far, value_mid;
   logic [25:0] value_tq;
   logic  registers_read = 1'b0;
-  logic [34:0] observed;
+  logic [56:0] observed;
   int    failures = 0;
+
+  // line bits that a register's code and crossing flag stand for
+  function automatic logic [55:0] line_bits(input int line_code, input logic crossing,
+                                            input logic turns_off);
+    logic [55:0] bits;
+    logic [55:0] below;
+    bits  = encode(line_code);
+    below = encode(line_code - 1);
+    if (crossing) bits[23:0] = below[23:0];
+    if (turns_off) bits[23:0] = '0;
+    return bits;
+  endfunction
 
   function automatic logic comment_or_blank(input string text);
     if (text.len() == 0) return 1'b1;
@@ -141,14 +154,24 @@ module model_compare_tb;
       @(posedge clk);
       #1;
       cycle++;
-      $display("cycle %0d state %0d fall %0d rise %0d lock %0d range %0d duty %0d tdc %0d bypass %0d half %0d valid %0d",
+      $display("cycle %0d state %0d fall %0d rise %0d lock %0d range %0d duty %0d tdc %0d bypass %0d half %0d valid %0d fall_line %0d fall_crossing %0d rise_line %0d rise_crossing %0d",
                cycle, dut.sequencer.state, dut.sequencer.fall_code, dut.sequencer.rise_code,
                lock, out_of_range, duty_mode, tdc_mode, byp_req, dut.period_half,
-               dut.period_valid);
+               dut.period_valid, dut.fall_register.line_code, dut.fall_register.crossing,
+               dut.rise_register.line_code, dut.rise_register.crossing);
       observed = {dut.sequencer.fall_code, dut.sequencer.rise_code, lock, out_of_range, duty_mode,
-                  tdc_mode, byp_req, dut.period_half, dut.period_valid};
+                  tdc_mode, byp_req, dut.period_half, dut.period_valid,
+                  dut.fall_register.line_code, dut.fall_register.crossing,
+                  dut.rise_register.line_code, dut.rise_register.crossing};
       if ((^observed) === 1'bx) begin
         $display("FAIL cycle %0d: unknown output", cycle);
+        failures++;
+      end
+      if ({fall_w, fall_tb, fall_ta} !== line_bits(dut.fall_register.line_code,
+                                                   dut.fall_register.crossing, tdc_mode) ||
+          {rise_w, rise_tb, rise_ta} !== line_bits(dut.rise_register.line_code,
+                                                   dut.rise_register.crossing, tdc_mode)) begin
+        $display("FAIL cycle %0d: line bits differ from the register's line code", cycle);
         failures++;
       end
       @(negedge clk);

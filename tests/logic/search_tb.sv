@@ -65,34 +65,116 @@ module search_tb;
   // ---------------------------------------------------------------------------
   int failures = 0;
 
-  // one decision per search cycle
+  // one decision per search cycle, the line on the code
   real  fall_before;
   real  rise_before;
   real  moved;
   logic decision;
   logic [3:0] state_before;
   logic       done_before;
+  logic       launch_before;
+  logic [55:0] fall_bits_before;
+  logic [55:0] rise_bits_before;
   int   decisions = 0;
+  int   code_before;
+  int   code_moved;
+  int   search_crossings = 0;
+  int   running_crossings = 0;
+
+  function automatic logic searching(input logic [3:0] state);
+    return state == dut.sequencer.DUTY_SEARCH || state == dut.sequencer.PHASE_SEARCH;
+  endfunction
+
+  // line bits off the encoding of the code that they decode to
+  function automatic logic half_done(input logic [55:0] bits);
+    return bits !== encode($rtoi(decode(bits[11:0], bits[23:12], bits[55:24])));
+  endfunction
+
+  // at most two bits, and every mix within one step of old and new
+  function automatic logic meets_gate(input logic [55:0] previous, input logic [55:0] current);
+    logic [55:0] changed;
+    logic [55:0] mix;
+    int          positions[2];
+    int          count;
+    real         low;
+    real         high;
+    real         value;
+    changed = previous ^ current;
+    if ($countones(changed) > 2) return 1'b0;
+    count = 0;
+    for (int b = 0; b < 56; b++)
+      if (changed[b]) positions[count++] = b;
+    low  = decode(previous[11:0], previous[23:12], previous[55:24]);
+    high = decode(current[11:0], current[23:12], current[55:24]);
+    if (low > high) begin
+      value = low;
+      low   = high;
+      high  = value;
+    end
+    for (int subset = 0; subset < (1 << count); subset++) begin
+      mix = previous;
+      for (int i = 0; i < count; i++)
+        if (subset[i]) mix[positions[i]] = current[positions[i]];
+      value = decode(mix[11:0], mix[23:12], mix[55:24]);
+      if (value < 0.0 || high - value > 1.0 || value - low > 1.0) return 1'b0;
+    end
+    return 1'b1;
+  endfunction
 
   always @(posedge clk) begin
-    fall_before  = decode(fall_ta, fall_tb, fall_w);
-    rise_before  = decode(rise_ta, rise_tb, rise_w);
-    decision     = pd_early;
-    state_before = dut.sequencer.state;
-    done_before  = dut.sequencer.search_done | dut.sequencer.search_out_of_range;
+    fall_before      = decode(fall_ta, fall_tb, fall_w);
+    rise_before      = decode(rise_ta, rise_tb, rise_w);
+    fall_bits_before = {fall_w, fall_tb, fall_ta};
+    rise_bits_before = {rise_w, rise_tb, rise_ta};
+    decision         = pd_early;
+    state_before     = dut.sequencer.state;
+    launch_before    = launch_en;
+    done_before      = dut.sequencer.search_done | dut.sequencer.search_out_of_range;
+    code_before      = (state_before == dut.sequencer.DUTY_SEARCH) ? dut.sequencer.fall_code
+                                                                   : dut.sequencer.rise_code;
     #1;
-    if (!rst && state_before == dut.sequencer.state && !done_before &&
-        (state_before == dut.sequencer.DUTY_SEARCH || state_before == dut.sequencer.PHASE_SEARCH)) begin
+
+    // search writes load at once
+    if (!rst && (searching(state_before) || searching(dut.sequencer.state)) &&
+        (({fall_w, fall_tb, fall_ta} !== encode(dut.sequencer.fall_code)) ||
+         ({rise_w, rise_tb, rise_ta} !== encode(dut.sequencer.rise_code)))) begin
+      $display("FAIL %0t: line trails the code in a search, fall %0d rise %0d", $time,
+               dut.sequencer.fall_code, dut.sequencer.rise_code);
+      failures++;
+    end
+
+    if (!rst && state_before == dut.sequencer.state && !done_before && searching(state_before)) begin
       moved = (state_before == dut.sequencer.DUTY_SEARCH)
             ? decode(fall_ta, fall_tb, fall_w) - fall_before
             : decode(rise_ta, rise_tb, rise_w) - rise_before;
+      code_moved = (state_before == dut.sequencer.DUTY_SEARCH)
+                 ? int'(dut.sequencer.fall_code) - code_before
+                 : int'(dut.sequencer.rise_code) - code_before;
       if (!dut.sequencer.search_done) begin
         decisions++;
-        if ((decision && moved <= 0.0) || (!decision && moved >= 0.0)) begin
-          $display("FAIL %0t: decision %b moved the code by %f", $time, decision, moved);
+        if ((code_moved == 1 || code_moved == -1) &&
+            (code_before + code_moved) / UNIT_CODES != code_before / UNIT_CODES)
+          search_crossings++;
+        if ((decision && code_moved <= 0) || (!decision && code_moved >= 0)) begin
+          $display("FAIL %0t: decision %b moved the code by %0d", $time, decision, code_moved);
+          failures++;
+        end
+        if (moved != code_moved) begin
+          $display("FAIL %0t: line moved %f for a code move of %0d", $time, moved, code_moved);
           failures++;
         end
       end
+    end
+
+    // writes with launches running keep the two-edge crossing
+    if (!rst && launch_before) begin
+      if (!meets_gate(fall_bits_before, {fall_w, fall_tb, fall_ta}) ||
+          !meets_gate(rise_bits_before, {rise_w, rise_tb, rise_ta})) begin
+        $display("FAIL %0t: running write misses the one-step gate", $time);
+        failures++;
+      end
+      if (half_done({fall_w, fall_tb, fall_ta}) || half_done({rise_w, rise_tb, rise_ta}))
+        running_crossings++;
     end
   end
 
@@ -203,11 +285,25 @@ module search_tb;
       run_case(601.37, 1'b0, offsets[i],  offsets[i]);
       run_case(601.37, 1'b0, offsets[i], -offsets[i]);
       run_case(350.5,  1'b1, offsets[i],  offsets[i]);
+
+      // fall and rise around the unit boundaries at 64 and 192
+      run_case(128.4,  1'b0, offsets[i],  offsets[i]);
+      run_case(383.0,  1'b1, offsets[i],  0);
     end
     $display("runs = %0d", runs);
     $display("search decisions = %0d", decisions);
     $display("fast samples = %0d", fast_samples);
     $display("worst cycles to lock = %0d", worst_cycles);
+    $display("single search steps across a unit boundary = %0d", search_crossings);
+    $display("running edges half way across a unit boundary = %0d", running_crossings);
+    if (search_crossings == 0) begin
+      $display("FAIL no search step crossed a unit boundary");
+      failures++;
+    end
+    if (running_crossings == 0) begin
+      $display("FAIL no tracking step crossed a unit boundary");
+      failures++;
+    end
     if (failures == 0) $display("PASS");
     else               $display("FAIL %0d failures", failures);
     $finish;

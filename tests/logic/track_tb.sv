@@ -7,7 +7,7 @@
 module track_tb;
 
   localparam int PERIOD   = 1600;
-  localparam int CODE_MAX = 758;
+  localparam int CODE_MAX = 735;
 
   logic              clk = 1'b0;
   logic              rst = 1'b1;
@@ -308,13 +308,13 @@ module track_tb;
       $display("FAIL offset clamped at 0: rise %0d error %0d", dut.rise, dut.error);
       failures++;
     end
-    start(758, 100, 63);
+    start(735, 100, 63);
     #2;
-    if (dut.rise != 10'd163 || dut.error != 22'sd47754) begin
+    if (dut.rise != 10'd163 || dut.error != 22'sd46305) begin
       $display("FAIL offset 63: rise %0d error %0d", dut.rise, dut.error);
       failures++;
     end
-    start(40, 750, 20);
+    start(40, 727, 20);
     #2;
     if (dut.rise != 10'(CODE_MAX) || dut.error != 22'sd320) begin
       $display("FAIL offset clamped at the top: rise %0d error %0d", dut.rise, dut.error);
