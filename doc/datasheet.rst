@@ -191,7 +191,7 @@ figures from the whole sign-off run of `.ci/run` in a clean clone of commit
      - 127.08
      - 76.46
      - 140.6 at most
-   * - One pass at code 758 (ps)
+   * - One pass at code 735 (ps)
      - 458.75
      - 622.06
      - 361.26
@@ -294,7 +294,7 @@ below the model's lock codes and goes on for 12 logic cycles past the
 model's lock time, and its settled codes are the fall code and the median
 rise code of its last four logic cycles. The transistor run is the whole
 core on transistors, started in lock at the settled codes with the rise
-code 6 steps off, below them unless a unit boundary lies on that side, and
+code 6 steps off, above them unless a unit boundary lies on that side, and
 the model runs from the same start. Decks with the event line take a 1 ps
 time step and the transistor run the tables' 2.5 ps. The table below gives its figures from the sign-off run
 of 87d4b0b.
@@ -358,20 +358,57 @@ of 87d4b0b.
      - 34.1
      - 25 planned
 
-At tt the transistors held the rise code at 114 and 115 from the first
-cycle, so the correction that the model shows did not happen on transistors,
-and the two differ by 1.8 ps at the first cycle. At ss and ff the
-transistors' rise code climbed with no reversal (seven codes at ff in a
-development run), and the eighth equal decision dropped lock. The whole transistor loop therefore locks
-several codes away from the settling run and the model, which agree with
-each other. The settling runs also show the tracker drifting 3 to 5 codes
-after lock from where the searches stopped, which points at about 1 ps of
-memory in the launch path from one period to the next. Both stay open in
-`signoff/pending`. A full transistor run through both searches
-(`make loop_full`) was not run on these circuits. On the circuits before the
-pass cut it locked at tt at 26.7 ns, at codes 72 and 71, with 50.27 % duty,
-2.86 ps of static phase offset, 0.92 ps of jitter and 470 µW, in 29.8
-CPU-minutes (development run through the same script).
+The whole transistor loop through both searches (`make loop_full`, from
+presets 4 steps below the model's lock codes) was run once at each corner on
+the circuits and logic of this section, with the presets taken from block
+tables measured in bypass (development runs). The table below gives its
+figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (full transistor loop)
+     - tt
+     - ss
+     - ff
+   * - Lock declared (ns)
+     - 27.98
+     - 30.50
+     - 27.97
+   * - Codes at lock, fall and rise
+     - 114, 113
+     - 37, 36
+     - 204, 204
+   * - Lock held to the end of the run
+     - 1
+     - 0
+     - 1
+   * - Output duty (%)
+     - 49.90
+     - none
+     - 49.83
+   * - Static phase offset, magnitude (ps)
+     - 0.58
+     - none
+     - 0.06
+   * - Period jitter in lock, peak to peak (ps)
+     - 1.38
+     - none
+     - 0.77
+   * - Analog power in lock (µW)
+     - 509.6
+     - none
+     - 643.0
+   * - CPU time (minutes)
+     - 21.6
+     - 20.9
+     - 54.6
+
+At ss the searches ended at rise codes 36 and 37, and the tracker then
+climbed to 43 until the eighth equal decision dropped lock at 40.5 ns. The
+tracking lock at that fall code lies near rise code 45, and section 1.20 of
+the design failures gives the open cause. The CPU times are from runs that
+shared the machine with ten others.
 
 4.4 Phase detector
 ------------------

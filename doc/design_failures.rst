@@ -477,15 +477,20 @@ lock and lost lock. Decks with the event line keep a 1 ps step. The
 transistor run takes the block tables' 2.5 ps step, so that both read the
 same pass delays, and costs about half the CPU time it did at 1 ps.
 
-2.32 Block tables in bypass
----------------------------
-The chain decks ran with the port in bypass, and so did the settling run's
-calibration. In lock the port takes the corrected clock, and the port stage
-then loads the toggle flop's state apart from bypass, which moves q_rep.
-With tables in bypass the model's lock at tt lay at rise code 115 against
-the transistor loop's 111 to 112, and with the chain decks on the
-corrected clock the model's lock moved to 113 (development runs). The chain
-decks and the calibration now run on the corrected clock.
+2.32 Block tables on the corrected clock, not kept
+--------------------------------------------------
+In lock the port takes the corrected clock, and the port stage then loads
+the toggle flop's state apart from bypass, so the chain decks were moved
+from bypass to the corrected clock. The port's handshake then took three
+CLK_IN edges after reset, during which code 0 of the fine sweep ran 2.3 ps
+fast on pass 1 at ss and the line bench read a largest fine step of 2.06 ps,
+which three unread lead periods cured. The tables so taken, however, read
+both passes 1.1 ps longer in all than the transistor loop in lock at tt,
+where the tables in bypass had followed the transistors' correction within
+0.3 ps (development loop bench runs), so the model against the transistors
+read 28 % against 7 %. The cause was not found. The chain decks stay in
+bypass with one lead period. The settling run's calibration runs on the
+corrected clock, as its loop does in lock.
 
 2.33 Transistor run started at the settling run's lock codes
 ------------------------------------------------------------
@@ -496,7 +501,12 @@ lock. The settling run now goes on for 12 logic cycles past the model's
 lock time, and the transistor run starts from the codes it holds over its
 last four cycles. The calibration run, which sets the transistor blocks'
 part of each pass, runs at the model's fall and rise codes in tracking mode
-instead of both passes at the fall code in the duty search's mode.
+instead of both passes at the fall code in the duty search's mode. Started 6
+steps below the settled codes, the transistor run still lost lock at tt and
+ss, since the settled rise code lies about 1.5 codes below the transistor
+loop's own lock at tt, 4 at ss and 0.5 at ff (development runs, against the
+full transistor loop's tracking at tt and ff and the transistor run at ss).
+The transistor run now starts 6 steps above them.
 
 3. Logic
 ========

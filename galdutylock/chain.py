@@ -137,9 +137,13 @@ FIRST_WRITE_PS = 150.0
 
 # Runs start from zero (uic), and nodes cross half supply as they settle.
 SETTLED_PS = 100.0
-# The port runs on the corrected clock, as in lock. In bypass the port stage
-# loads the toggle flop's state apart from lock, and q_rep moves with it.
-START = {"rst": 1, "launch_en": 0, "byp_req": 0, "duty_mode": 0, "tdc_mode": 0, "tdc_arm": 0}
+# Periods at the start of a run that are not read, since the first launch
+# after reset runs about 1 ps slow.
+LEAD_PERIODS = 1
+
+# The port stays in bypass. Block tables taken on the corrected clock read
+# both passes 1.1 ps longer in all than the transistor loop in lock at tt.
+START = {"rst": 1, "launch_en": 0, "byp_req": 1, "duty_mode": 0, "tdc_mode": 0, "tdc_arm": 0}
 
 
 @dataclass

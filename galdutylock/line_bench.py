@@ -151,14 +151,14 @@ def measure_line(corner):
     figures["half_max_ps"] = ends_first[0]
     figures["rise_max_ps"] = ends_first[0] + ends_second[0]
 
-    # main run, after a first period that is not read: the first launch
-    # after reset runs about 1 ps slow on both passes
+    # main run, after lead periods that are not read
     fine, boundary, swept = fine_periods(), boundary_periods(), write_periods()
-    periods = fine[:1] + fine + boundary + swept
+    lead = chain.LEAD_PERIODS
+    periods = fine[:1] * lead + fine + boundary + swept
     stimulus = chain.layout(periods, timing, high=HIGH * timing.launch_zero)
     waves, _ = chain.simulate(corner, stimulus, PROBES, "line_cases")
     first, second = chain.read_passes(waves, len(periods))
-    first, second = first[1:], second[1:]
+    first, second = first[lead:], second[lead:]
     cut = len(fine) + len(boundary)
     fine_first, fine_second = first[:len(fine)], second[:len(fine)]
 

@@ -30,7 +30,7 @@ INPUT_PER_LOGIC  = 4          # input cycles a logic cycle
 RESET_PS         = 350.0      # reset held from time 0
 WINDOW_CYCLES    = 16         # input cycles of the in-lock window
 SETTLE_BELOW     = 4          # settling and full-run presets, fine steps below lock
-RISE_OFFSET      = -6         # transistor run's rise code against the settling lock
+RISE_OFFSET      = 6          # transistor run's rise code against the settled codes
 SEARCH_MARGIN    = 4          # logic cycles past the model's lock, full run
 SETTLE_TAIL      = 12         # logic cycles past the model's lock, settling run
 SETTLED_CYCLES   = 4          # last logic cycles that give the settled codes
@@ -595,7 +595,10 @@ def rise_offset(rise):
 
     The code register crosses a boundary in two tracking decisions, so a
     correction across one takes a decision more, and six steps then reach
-    the loss-of-lock count with the first equal decision at lock.
+    the loss-of-lock count with the first equal decision at lock. The offset
+    is upward because the settling run's settled rise code lies 1 to 4 codes
+    below the transistor loop's lock at tt and ss, and six steps and that
+    gap together would reach the count from below.
     """
     def crosses(offset):
         low, high = sorted((rise, rise + offset))
@@ -603,10 +606,10 @@ def rise_offset(rise):
                    for boundary in range(chain.CODES_PER_UNIT, chain.CODE_MAX + 1,
                                          chain.CODES_PER_UNIT))
 
-    if crosses(RISE_OFFSET) and not crosses(-RISE_OFFSET) \
-            and 0 <= rise - RISE_OFFSET <= chain.CODE_MAX:
-        return -RISE_OFFSET
-    return RISE_OFFSET
+    def fits(offset):
+        return 0 <= rise + offset <= chain.CODE_MAX and not crosses(offset)
+
+    return -RISE_OFFSET if not fits(RISE_OFFSET) and fits(-RISE_OFFSET) else RISE_OFFSET
 
 
 def transistor_run(corner, tables, start, cpu):

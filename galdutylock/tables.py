@@ -299,7 +299,7 @@ def window_codes(timing, around_ps, reach=None):
 
 
 def code_periods(timing, window=None):
-    """A first period that is not read, the fine periods, unit boundaries from
+    """Lead periods that are not read, the fine periods, unit boundaries from
     the first in pairs of neighbours, then steady periods at 20 % and at 80 %
     duty at the boundary nearest the 3.2 GHz half period.
 
@@ -309,7 +309,7 @@ def code_periods(timing, window=None):
     unit = chain.CODES_PER_UNIT
     low, high = window or (0, chain.CODE_MAX)
     fine = fine_periods()
-    periods = fine[:1] + fine
+    periods = fine[:1] * chain.LEAD_PERIODS + fine
     periods += [chain.Period(unit * k, unit * (k + 1)) for k in range(1, chain.UNITS - 1, 2)
                 if unit * k >= low and unit * (k + 1) <= high]
     target = (156.25 - timing.launch_zero) / (timing.launch_slope * unit)
@@ -337,14 +337,15 @@ def measure_passes(corner, around_ps=None):
     waves, _ = chain.simulate(corner, chain.layout(periods, timing), PROBES, "tables_codes")
     parts = parts_of(waves, len(periods))
 
-    # fine bows, from all but the first period
-    count = len(fine_periods())
-    bows = {"even": fine_bow(parts[1][1:count + 1]), "odd": fine_bow(parts[4][1:count + 1])}
+    # fine bows, after the lead periods
+    lead, count = chain.LEAD_PERIODS, len(fine_periods())
+    bows = {"even": fine_bow(parts[1][lead:lead + count]),
+            "odd": fine_bow(parts[4][lead:lead + count])}
 
     # line part at the boundaries, on each path
     sweep = len(periods) - 1 - STEADY_PERIODS * len(DUTIES)
     measured = {}
-    for index in range(count + 1, sweep):
+    for index in range(lead + count, sweep):
         measured[("launch", periods[index].fall)] = parts[1][index]
         measured[("relaunch", periods[index].rise)] = parts[4][index]
     steady_runs = slice(sweep, len(periods))

@@ -355,10 +355,10 @@ def test_missing_delay_is_caught():
 # Transistor run's start
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("rise, offset", [(113, -6), (130, 6), (128, 6), (134, -6), (133, 6),
-                                          (700, -6), (705, 6)])
+@pytest.mark.parametrize("rise, offset", [(113, 6), (123, -6), (122, -6), (127, -6), (128, 6),
+                                          (700, -6), (697, 6), (730, -6)])
 def test_rise_offset_keeps_the_correction_inside_a_unit(rise, offset):
-    assert loop_bench.RISE_OFFSET == -6
+    assert loop_bench.RISE_OFFSET == 6
     assert loop_bench.rise_offset(rise) == offset
 
 

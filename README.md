@@ -48,7 +48,7 @@ HOME.
 | Figure | tt | ss | ff | Limit | Run |
 | --- | --- | --- | --- | --- | --- |
 | One pass at code 0, CLK_IN to q_rep | 96.3 ps | 127.1 ps | 76.5 ps | 140.6 ps at most | line bench |
-| One pass at code 758 | 458.8 ps | 622.1 ps | 361.3 ps | 343.8 ps at least | line bench |
+| One pass at code 735 | 458.8 ps | 622.1 ps | 361.3 ps | 343.8 ps at least | line bench |
 | Two passes at the greatest codes | 921.0 ps | 1250.2 ps | 725.0 ps | 687.5 ps at least | line bench |
 | Largest fine step | 0.98 ps | 1.17 ps | 0.88 ps | 2.5 ps at most | line bench |
 | Smallest fine step | -0.071 ps | -0.164 ps | -0.169 ps | 0 at least, unmet | line bench |
