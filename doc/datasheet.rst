@@ -176,7 +176,7 @@ the input buffer, pulse generator, coarse and fine line, pass select and
 output flop to q_rep, with the codes from an XSPICE digital source. It lays
 out every run from a first run at the corner. The table below gives its
 figures from the whole sign-off run of `.ci/run` in a clean clone of commit
-87d4b0b, except the CPU time, which is from development runs.
+7b12899.
 
 .. list-table::
    :header-rows: 1
@@ -189,43 +189,43 @@ figures from the whole sign-off run of `.ci/run` in a clean clone of commit
    * - One pass at code 0 (ps)
      - 96.27
      - 127.08
-     - 76.46
+     - 77.10
      - 140.6 at most
    * - One pass at code 735 (ps)
-     - 458.75
-     - 622.06
-     - 361.26
+     - 458.46
+     - 621.70
+     - 361.08
      - 343.8 at least
    * - Two passes at the greatest codes (ps)
-     - 921.0
-     - 1250.2
-     - 725.0
+     - 920.6
+     - 1249.4
+     - 724.6
      - 687.5 at least
    * - Largest fine step (ps)
-     - 0.98
+     - 0.97
      - 1.17
-     - 0.88
+     - 0.95
      - 2.5 at most
    * - Smallest fine step (ps)
-     - -0.071
-     - -0.164
-     - -0.169
+     - 0.29
+     - 0.39
+     - 0.08
      - 0 at least
    * - Write during a pass, largest excursion (steps)
-     - 0.034
-     - 0.042
-     - 0.18
+     - 0
+     - 0.16
+     - 0.31
      - 1 at most
    * - CPU time (minutes)
-     - 10.3
-     - 9.3
-     - 10.7
+     - 11.8
+     - 13.3
+     - 13.5
      - 6 planned
 
-Every step inside the two units measured is at least +0.2 ps. The only
-negative step is the one from code 65 to code 66, which by design moves only
-the turn of the chain that holds no weight. Its cause was not found, and the
-row monotonic stays open. The passes run at a 2.5 ps maximum time step,
+With 32 codes a unit every step is positive. The smallest step is 0.29 ps
+at tt, and at ss (0.39 ps) and ff (0.08 ps) it is a unit-boundary step. The
+largest steps lie in the first third of a unit, where the interpolator
+bows. The passes run at a 2.5 ps maximum time step,
 which reads them about 0.7 % long against a 1 ps step.
 
 4.2 Phase-domain model
@@ -236,7 +236,7 @@ code on both paths at 20 % and 80 % duty, the TDC ring times and the
 detector's offset through the input buffer's receivers) and runs the
 model, which holds the logic's search, tracking, lock, sequencer and TDC
 encoder step for step. The table below gives its figures from the sign-off
-run of 87d4b0b.
+run of 7b12899.
 
 .. list-table::
    :header-rows: 1
@@ -254,12 +254,12 @@ run of 87d4b0b.
    * - Lock from reset, worst case (input cycles)
      - 140
      - 140
-     - 144
+     - 140
      - 600 at most
    * - Relock from standby at the same frequency (input cycles)
-     - 52
-     - 52
-     - 52
+     - 60
+     - 60
+     - 60
      - 80 at most
    * - Cases that fail to lock, 10 to 90 % duty at 1.6 GHz
      - 0 of 9
@@ -267,9 +267,9 @@ run of 87d4b0b.
      - 0 of 9
      - 0, stretch
    * - CPU time (minutes)
-     - 6.4
-     - 7.0
-     - 9.1
+     - 10.0
+     - 10.5
+     - 16.3
      - 6 planned
 
 Each range case runs twice, with the TDC reading high and low by its worst
