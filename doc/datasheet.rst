@@ -166,7 +166,8 @@ names the bench that made it. The benches run through `signoff sim
 signoff/dcc.toml BENCH --corner CORNER` (or `make BENCH CORNER=...`). The
 pass path is that of commit b26fb30, the detector that of e5a91de, and the
 TDC one-shot and the q_rep receiver those of 31ca984, and each table says
-which of these its runs had.
+which of these its runs had. The line, model and loop tables are from the
+whole sign-off run of 7b12899, with 32 codes a unit.
 
 4.1 Delay line
 --------------
@@ -296,8 +297,8 @@ rise code of its last four logic cycles. The transistor run is the whole
 core on transistors, started in lock at the settled codes with the rise
 code 6 steps off, above them unless a unit boundary lies on that side, and
 the model runs from the same start. Decks with the event line take a 1 ps
-time step and the transistor run the tables' 2.5 ps. The table below gives its figures from the sign-off run
-of 87d4b0b.
+time step and the transistor run the tables' 2.5 ps. The table below gives its
+figures from the sign-off run of 7b12899.
 
 .. list-table::
    :header-rows: 1
@@ -308,9 +309,9 @@ of 87d4b0b.
      - ff
      - Limit
    * - Model's lock codes, fall and rise (model)
-     - 120, 122
-     - 43, 44
-     - 207, 206
+     - 113, 115
+     - 40, 41
+     - 202, 201
      -
    * - Settling run locks and holds
      - 1
@@ -318,45 +319,62 @@ of 87d4b0b.
      - 1
      - 1
    * - Settling run's lock time (ns) and codes
-     - 27.98, 121, 120
-     - 33.00, 39, 37
-     - 29.22, 207, 207
+     - 29.23, 115, 114
+     - 29.25, 38, 36
+     - 27.97, 203, 202
+     -
+   * - Settling run's settled codes
+     - 115, 111
+     - 38, 41
+     - 203, 198
      -
    * - Transistor run holds lock
      - 1
-     - 0
+     - 1
      - 0
      - 1
    * - Output duty (%)
-     - 50.26
-     - none
+     - 50.09
+     - 49.64
      - none
      - 48.5 to 51.5
    * - Static phase offset, magnitude (ps)
-     - 0.68
-     - none
+     - 0.55
+     - 1.57
      - none
      - 5 at most
    * - Period jitter in lock, peak to peak (ps)
-     - 1.33
-     - none
+     - 1.42
+     - 1.69
      - none
      - 6 at most
    * - Analog power in lock (µW)
-     - 508.6
-     -
-     -
+     - 511.2
+     - 445.3
+     - none
      - 1000 at most, tt
    * - Model against transistors on the correction (%)
-     - 63.9
-     - none
+     - 42.9
+     - 43.0
      - none
      - 20 at most
    * - CPU time (minutes)
-     - 32.9
-     - 32.2
-     - 34.1
+     - 27.5
+     - 26.7
+     - 37.7
      - 25 planned
+
+At tt the model follows the transistors' correction within 0.3 ps for six
+cycles and then turns back two codes early, since the detector offset of the
+block tables lies about 1 ps above the loop's own flip point, and that
+1.2 ps gap over the 2.8 ps initial error gives the 42.9 %. At ff the
+transistor run started at rise code 204 and stepped down with no reversal to
+197, and the eighth equal decision dropped lock, although the full
+transistor loop below held lock at ff at codes 204 and 201 to 202. Both stay
+open in `signoff/pending`. The CPU time splits into the block tables (6.4 to
+11.8 minutes, with only the unit boundaries near lock timed), the
+calibration run (0.9), the settling run (11.7 to 13.0) and the transistor
+run (6.4 to 13.3).
 
 The whole transistor loop through both searches (`make loop_full`, from
 presets 4 steps below the model's lock codes) was run once at each corner on

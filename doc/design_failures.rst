@@ -508,6 +508,18 @@ loop's own lock at tt, 4 at ss and 0.5 at ff (development runs, against the
 full transistor loop's tracking at tt and ff and the transistor run at ss).
 The transistor run now starts 6 steps above them.
 
+2.34 Transistor run at ff past the full loop's lock, not fixed
+--------------------------------------------------------------
+In the sign-off run of 7b12899 the transistor run at ff started at codes
+203 and 204, six above the settling run's settled rise code, and its rise
+code stepped down with no reversal to 197 before the eighth equal decision
+dropped lock. The full transistor loop through both searches had held lock
+at ff at codes 204 and 201 to 202, which puts the tracking lock at fall code
+203 near rise code 202 to 203, inside the run's first two steps. The run
+started from preset lock therefore tracks to another point than the loop
+that reached lock through its searches, by 6 codes or more at ff. The cause
+is not found. The loop rows at ff stay in `signoff/pending`.
+
 3. Logic
 ========
 

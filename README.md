@@ -42,43 +42,45 @@ The figure below shows the blocks of the core and the nets between them.
 Every figure below is from the schematic on the kit's predictive models
 unless it says model. The table below gives the rows of the specification
 that the line, model and loop benches print, at each corner, from the whole
-sign-off run of `.ci/run` in a clean clone of commit 87d4b0b with an empty
+sign-off run of `.ci/run` in a clean clone of commit 7b12899 with an empty
 HOME.
 
 | Figure | tt | ss | ff | Limit | Run |
 | --- | --- | --- | --- | --- | --- |
-| One pass at code 0, CLK_IN to q_rep | 96.3 ps | 127.1 ps | 76.5 ps | 140.6 ps at most | line bench |
-| One pass at code 735 | 458.8 ps | 622.1 ps | 361.3 ps | 343.8 ps at least | line bench |
-| Two passes at the greatest codes | 921.0 ps | 1250.2 ps | 725.0 ps | 687.5 ps at least | line bench |
-| Largest fine step | 0.98 ps | 1.17 ps | 0.88 ps | 2.5 ps at most | line bench |
-| Smallest fine step | -0.071 ps | -0.164 ps | -0.169 ps | 0 at least, unmet | line bench |
-| Write during a pass, excursion | 0.03 step | 0.04 step | 0.18 step | 1 step at most | line bench |
+| One pass at code 0, CLK_IN to q_rep | 96.3 ps | 127.1 ps | 77.1 ps | 140.6 ps at most | line bench |
+| One pass at code 735 | 458.5 ps | 621.7 ps | 361.1 ps | 343.8 ps at least | line bench |
+| Two passes at the greatest codes | 920.6 ps | 1249.4 ps | 724.6 ps | 687.5 ps at least | line bench |
+| Largest fine step | 0.97 ps | 1.17 ps | 0.95 ps | 2.5 ps at most | line bench |
+| Smallest fine step | 0.29 ps | 0.39 ps | 0.08 ps | 0 at least | line bench |
+| Write during a pass, excursion | 0 step | 0.16 step | 0.31 step | 1 step at most | line bench |
 | Cases that fail to lock, 1.6 to 3.2 GHz, 20 to 80 % | 0 of 45 | 0 of 45 | 0 of 45 | 0 | model bench, model |
-| Lock from reset, worst case | 140 cycles | 140 cycles | 144 cycles | 600 at most | model bench, model |
-| Relock from standby | 52 cycles | 52 cycles | 52 cycles | 80 at most | model bench, model |
+| Lock from reset, worst case | 140 cycles | 140 cycles | 140 cycles | 600 at most | model bench, model |
+| Relock from standby | 60 cycles | 60 cycles | 60 cycles | 80 at most | model bench, model |
 | Cases that fail to lock, 10 to 90 % at 1.6 GHz | 0 of 9 | 0 of 9 | 0 of 9 | 0, stretch | model bench, model |
 | Settling run locks through both searches | 1 | 1 | 1 | 1 | loop bench, settling run |
-| Settling run's lock time and codes (fall, rise) | 27.98 ns, 121, 120 | 33.00 ns, 39, 37 | 29.22 ns, 207, 207 | | loop bench, settling run |
-| Transistor run holds lock | 1 | 0, unmet | 0, unmet | 1 | loop bench, transistor run |
-| Output duty | 50.26 % | none | none | 48.5 to 51.5 % | loop bench, transistor run |
-| Static phase offset, magnitude | 0.68 ps | none | none | 5 ps at most | loop bench, transistor run |
-| Period jitter, deterministic, peak to peak | 1.33 ps | none | none | 6 ps at most | loop bench, transistor run |
-| Analog power in lock | 508.6 µW | | | 1000 µW at most, tt | loop bench, transistor run |
-| Model against transistors on the tracker's correction | 63.9 %, unmet | none | none | 20 % at most | loop bench, model and transistor run |
+| Settling run's settled codes (fall, rise) | 115, 111 | 38, 41 | 203, 198 | | loop bench, settling run |
+| Transistor run holds lock | 1 | 1 | 0, unmet | 1 | loop bench, transistor run |
+| Output duty | 50.09 % | 49.64 % | none | 48.5 to 51.5 % | loop bench, transistor run |
+| Static phase offset, magnitude | 0.55 ps | 1.57 ps | none | 5 ps at most | loop bench, transistor run |
+| Period jitter, deterministic, peak to peak | 1.42 ps | 1.69 ps | none | 6 ps at most | loop bench, transistor run |
+| Analog power in lock | 511.2 µW | | | 1000 µW at most, tt | loop bench, transistor run |
+| Model against transistors on the tracker's correction | 42.9 %, unmet | 43.0 %, unmet | none | 20 % at most | loop bench, model and transistor run |
 
-The settling run has the coarse line, fine line and pass select as an event
-model fitted to the corner's block tables, and every other block as
-transistors with the logic through d_cosim. It starts 4 fine steps or more
-below the model's lock codes and runs the duty and the phase search to lock.
-The transistor run is the whole core on transistors, started in lock at the
-settling run's codes with the rise code 6 steps low, and the model runs from
-the same start. At tt the transistors held the rise code at 114 and 115 from
-the first cycle, 6 codes below the settling run's lock, so the correction
-that the model shows does not happen on transistors. At ss and ff the
-transistors' rise code climbed with no reversal (seven codes at ff in a
-development run), and the eighth equal decision dropped lock. The full transistor loop's own
-lock therefore lies several codes from the settling run's and the model's,
-which agree with each other, and these rows stay in `signoff/pending`.
+The line has 32 codes a unit, so no two codes give the same delay, and the
+code register makes a unit-boundary step in two logic cycles while launches
+run. The settling run has the coarse line, fine line and pass select as an
+event model fitted to the corner's block tables, and every other block as
+transistors with the logic through d_cosim. It runs both searches from 4
+steps below the model's lock codes and goes on until its codes settle. The
+transistor run is the whole core on transistors, started in lock 6 steps
+above the settled rise code, and the model runs from the same start. At tt
+and ss the transistors correct and hold lock. At ff the transistors' rise
+code stepped down with no reversal and the eighth equal decision dropped
+lock, although the whole transistor loop through both searches (`make
+loop_full`) held lock at ff. The model follows the transistors' correction
+within 0.3 ps at tt until it turns back two codes early, since the block
+tables' detector offset lies about 1 ps above the loop's own flip point.
+These rows stay in `signoff/pending`.
 
 The figure below shows the tt transistor run, its codes and its output phase
 error per logic cycle beside the model's.
@@ -86,23 +88,25 @@ error per logic cycle beside the model's.
 ![Lock transient at tt](doc/figures/lock_transient_tt.png)
 
 The table below gives the CPU time of each bench a corner, one ngspice
-thread, against the plan's caps. The model and loop figures are the phases
-that the benches print in the sign-off run above. The line and tdc figures
-are from `/usr/bin/time` on development runs of the same benches.
+thread, against the plan's caps, as the benches print them in the sign-off
+run above, where nine bench runs shared 8 cores.
 
 | Bench | tt | ss | ff | Cap |
 | --- | --- | --- | --- | --- |
-| line | 10.3 min | 9.3 min | 10.7 min | 6 min |
-| model | 6.4 min | 7.0 min | 9.1 min | 6 min |
-| loop | 32.9 min | 32.2 min | 34.1 min | 25 min |
-| tdc (not in the sign-off) | not timed | 14.2 min | 19.1 min | none |
+| line | 11.8 min | 13.3 min | 13.5 min | 6 min |
+| model | 10.0 min | 10.5 min | 16.3 min | 6 min |
+| loop | 27.5 min | 26.7 min | 37.7 min | 25 min |
 
 The whole `.ci/run` of that clean clone, build, tests and sign-off with its
-planted fault, took 45.8 minutes on 8 cores and 191 CPU-minutes (user and
-system time by `/usr/bin/time`), under the 200 CPU-minutes allowed. Its last
-line was SIGNOFF OPEN, with every failing row listed in `signoff/pending` and
-the fault caught. On a 2-core machine the same work would need at least
-about 96 minutes.
+planted fault, took 58.6 minutes on 8 cores and 202.6 CPU-minutes (user and
+system time by `/usr/bin/time`), over the 200 CPU-minutes allowed. Its last
+twenty minutes shared the machine with the next clean-clone run, and the
+planted fault alone reran the model bench at three corners for about 31
+CPU-minutes. The overrun is listed in `signoff/pending`. Its last line was
+SIGNOFF FAIL, since the transistor run's loss of lock at ff was not yet in
+`signoff/pending`. In the next clean-clone run, of commit 3092a5e, which adds
+those rows and changes nothing else, the specification check ended OPEN
+with 13 of 31 items passed and every failing row listed.
 
 The core holds 1,804 transistors (`python3 -m galdutylock.netlist`). The
 block benches' figures are in section 4 of the galdutylock duty-cycle
@@ -137,7 +141,8 @@ Both install numpy, matplotlib and pytest from `requirements.txt` into
 and `make model` run those benches at one corner (`CORNER=ss`), and `make
 bbpd`, `make tdc`, `make div4`, `make launch` and `make line_quick` the block
 benches. `make loop_full` runs the whole transistor loop through both
-searches at one corner (read by no row, and not yet run on these circuits). `make plots`
+searches at one corner (read by no row). Its runs at tt, ss and ff are in
+section 4.3 of the datasheet. `make plots`
 redraws the lock transient from the last `make lock` at tt, and `.ci/run` is
 the continuous integration script. The sign-off runs only the benches that a
 row reads, so the block benches run through their make targets.
