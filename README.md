@@ -102,11 +102,12 @@ planted fault, took 58.6 minutes on 8 cores and 202.6 CPU-minutes (user and
 system time by `/usr/bin/time`), over the 200 CPU-minutes allowed. Its last
 twenty minutes shared the machine with the next clean-clone run, and the
 planted fault alone reran the model bench at three corners for about 31
-CPU-minutes. The overrun is listed in `signoff/pending`. Its last line was
+CPU-minutes. Its last line was
 SIGNOFF FAIL, since the transistor run's loss of lock at ff was not yet in
 `signoff/pending`. The next clean-clone run, of commit 3092a5e, which adds
 those rows and changes nothing else, ended SIGNOFF OPEN with the fault
-caught and exited 0, in 55.7 minutes and 180.7 CPU-minutes.
+caught and exited 0, in 55.7 minutes and 180.7 CPU-minutes, under the 200
+allowed.
 
 The core holds 1,804 transistors (`python3 -m galdutylock.netlist`). The
 block benches' figures are in section 4 of the galdutylock duty-cycle
