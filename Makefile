@@ -12,7 +12,7 @@ PYTHON  := $(VENV)/bin/python
 WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
 .PHONY: all venv logic netlists lock line model loop_full bbpd tdc div4 launch line_quick \
-        loop_behavioural driver-resistance plots test check clean
+        loop_behavioural logic_bench driver-resistance plots test check clean
 
 all: logic netlists
 
@@ -50,6 +50,10 @@ line model: logic venv
 # block benches at one corner
 bbpd tdc div4 launch line_quick: logic venv
 	$(WITH_VENV) signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# logic against the model, no corners
+logic_bench: venv
+	$(WITH_VENV) signoff sim $(CONFIG) logic
 
 # closed loop on behavioural blocks
 loop_behavioural: logic venv

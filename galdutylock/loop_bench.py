@@ -524,9 +524,9 @@ def search_cycles(tables, fall, rise):
     return cycles, parameters.start_step
 
 
-def measure_tables(corner, cpu, around_ps=None):
+def measure_tables(corner, cpu, around_ps=None, reach=None):
     with cpu("tables"):
-        measured = block_tables.measure(corner, around_ps)
+        measured = block_tables.measure(corner, around_ps, reach)
     (corner.folder / "tables.json").write_text(measured.to_json())
     return measured
 
@@ -712,7 +712,7 @@ def full_run(corner, tables, lock, cpu):
 # ============================================================================
 
 def mode_model(corner, cpu, result):
-    tables = measure_tables(corner, cpu)
+    tables = measure_tables(corner, cpu, block_tables.SWEEP_PASSES_PS, block_tables.SWEEP_REACH)
     with cpu("sweeps"):
         result.update(model.sweep_figures(tables))
 

@@ -945,7 +945,8 @@ INPUT_PER_LOGIC = 4
 
 @dataclass
 class Trace:
-    """Per logic cycle, after each rising edge of clk_logic."""
+    """Per logic cycle, after each rising edge of clk_logic; launched holds
+    the line codes of every cycle that launches passes."""
     state:          list = field(default_factory=list)
     fall:           list = field(default_factory=list)
     rise:           list = field(default_factory=list)
@@ -954,6 +955,7 @@ class Trace:
     pd_early:       list = field(default_factory=list)
     lock:           list = field(default_factory=list)
     out_of_range:   list = field(default_factory=list)
+    launched:       list = field(default_factory=list)
 
 
 class Loop:
@@ -1016,6 +1018,8 @@ class Loop:
         trace.pd_early.append(self.pd_early)
         trace.lock.append(logic.lock)
         trace.out_of_range.append(logic.out_of_range)
+        if now[3]:
+            trace.launched += [now[0], now[1]]
 
     def run_until_lock(self, limit=RUN_LIMIT_CYCLES):
         """Logic cycles to the lock edge, None on out-of-range or at the limit."""
@@ -1144,9 +1148,21 @@ class Case:
 
 
 def run_case(tables, frequency, duty, seed_error, insertion, parameters, relock=True):
-    """One case from reset: lock, a window in lock, then standby and relock."""
+    """One case from reset: lock, a window in lock, then standby and relock.
+
+    A case whose codes leave the span where the tables timed every unit
+    boundary is a miss, since its passes there are only interpolated.
+    """
     case = Case(frequency, duty, seed_error)
     loop = Loop(tables, period_from_ghz(frequency), duty, seed_error, insertion, parameters)
+    run_phases(loop, case, relock)
+    outside = [code for code in loop.trace.launched if not tables.covers(code)]
+    if outside:
+        case.miss = f"codes {min(outside)} to {max(outside)} outside the timed span"
+    return case
+
+
+def run_phases(loop, case, relock):
     cycles = loop.run_until_lock()
     if cycles is None:
         case.miss = "out-of-range" if loop.logic.out_of_range else "no lock within the run limit"
@@ -1233,8 +1249,6 @@ def missed(cases):
 def sweep_figures(tables, parameters=None):
     """The model bench's figures. A case that never locks or relocks sets its
     figure past any limit, in input cycles of the run limit plus one."""
-    if list(getattr(tables, "measured_codes", [0, chain.CODE_MAX])) != [0, chain.CODE_MAX]:
-        raise ModelError("the range sweeps need tables with every unit boundary timed")
     result = sweep(tables, parameters)
     beyond = INPUT_PER_LOGIC * (RUN_LIMIT_CYCLES + 1)
     conditions = {(round(case.frequency_ghz, 4), case.duty) for case in result.range_cases}

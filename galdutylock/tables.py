@@ -282,15 +282,25 @@ STEADY_PERIODS = 2
 # of 8, so they stay within about 20 codes of it.
 WINDOW_REACH = 48
 
+# The model's sweeps start from TDC seeds up to 1.2 half units off, about 20
+# codes, and search with a first step of 8, so they stay within about 36
+# codes of the half periods of 1.6 and 3.2 GHz. The margin leaves room for
+# a detector offset of 10 ps.
+SWEEP_REACH = 64
+SWEEP_PASSES_PS = (156.25, 312.5)
+
 
 def window_codes(timing, around_ps, reach=None):
     """Lowest and highest code of the boundary pairs that lie within reach
-    codes of the code whose straight-line launch pass is around_ps."""
+    codes of the codes whose straight-line launch passes are around_ps, a
+    pass or a (shortest, longest) pair of passes."""
     unit = chain.CODES_PER_UNIT
     reach = WINDOW_REACH if reach is None else reach
-    centre = (around_ps - timing.launch_zero) / timing.launch_slope
+    shortest, longest = (around_ps, around_ps) if np.isscalar(around_ps) else around_ps
+    low = (shortest - timing.launch_zero) / timing.launch_slope - reach
+    high = (longest - timing.launch_zero) / timing.launch_slope + reach
     pairs = [(unit * k, unit * (k + 1)) for k in range(1, chain.UNITS - 1, 2)]
-    kept = [pair for pair in pairs if pair[1] >= centre - reach and pair[0] <= centre + reach]
+    kept = [pair for pair in pairs if pair[1] >= low and pair[0] <= high]
     if not kept:
         raise MeasureError(f"no unit boundary lies within {reach} codes of a {around_ps} ps pass")
     low = 0 if kept[0] == pairs[0] else kept[0][0]
@@ -320,19 +330,20 @@ def code_periods(timing, window=None):
     return periods, steady
 
 
-def measure_passes(corner, around_ps=None):
+def measure_passes(corner, around_ps=None, reach=None):
     """launch_ps and relaunch_ps rows, the codes, the span of timed
     boundaries, and checks of the split.
 
-    around_ps, a half period, limits the boundaries timed to those near the
-    code of that pass; None times every boundary.
+    around_ps, a half period or a (shortest, longest) pair, limits the
+    boundaries timed to those within reach codes of those passes; None
+    times every boundary.
     """
     stimulus = chain.ends_stimulus()
     waves, _ = chain.simulate(corner, stimulus, PROBES, "tables_ends")
     timing, _, _ = chain.ends_timing(stimulus, waves)
     ends = parts_of(waves, 2)
 
-    window = (0, chain.CODE_MAX) if around_ps is None else window_codes(timing, around_ps)
+    window = (0, chain.CODE_MAX) if around_ps is None else window_codes(timing, around_ps, reach)
     periods, steady = code_periods(timing, window)
     waves, _ = chain.simulate(corner, chain.layout(periods, timing), PROBES, "tables_codes")
     parts = parts_of(waves, len(periods))
@@ -582,18 +593,19 @@ def measure_detector(corner):
 # ----------------------------------------------------------------------------
 
 
-def measure(corner, around_ps=None):
+def measure(corner, around_ps=None, reach=None):
     """Block tables at one corner; raises if any table cannot be measured.
 
-    With around_ps, a half period, only the unit boundaries near that pass
-    are timed, and the tables' measured_codes say which.
+    With around_ps, a half period or a pair of them, only the unit
+    boundaries near those passes are timed, and the tables' measured_codes
+    say which.
     """
-    return measure_with_checks(corner, around_ps)[0]
+    return measure_with_checks(corner, around_ps, reach)[0]
 
 
-def measure_with_checks(corner, around_ps=None):
+def measure_with_checks(corner, around_ps=None, reach=None):
     """Block tables and the figures that check their split of the passes."""
-    codes, launch, relaunch, window, timing, checks = measure_passes(corner, around_ps)
+    codes, launch, relaunch, window, timing, checks = measure_passes(corner, around_ps, reach)
     forward, lap, strobe, width = measure_ring(corner, timing)
     offset20, offset80 = measure_detector(corner)
     tables = BlockTables(corner=corner.name, codes=[int(c) for c in codes],

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from galdutylock import model
+from galdutylock import chain, model
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -441,8 +441,13 @@ def test_a_miss_at_either_seed_error_counts_once(order):
     assert model.missed(picked) == {(2.0, 0.5), (2.4, 0.5)}
 
 
-def test_range_sweeps_refuse_tables_with_a_window():
+def test_a_case_outside_the_timed_span_is_a_miss():
     tables = load_tables(LINEAR_TABLES)
-    tables.measured_codes = [96, 192]
-    with pytest.raises(model.ModelError):
-        model.sweep_figures(tables)
+    parameters = model.Parameters.from_rtl()
+    insertion = model.insertion_code(tables, parameters)
+    inside = model.run_case(tables, 3.2, 0.5, 0, insertion, parameters, relock=False)
+    assert not inside.miss
+    low = min(inside.fall, inside.rise)
+    tables.measured_codes = [low + 8, chain.CODE_MAX]
+    outside = model.run_case(tables, 3.2, 0.5, 0, insertion, parameters, relock=False)
+    assert "outside the timed span" in outside.miss

@@ -302,6 +302,13 @@ def test_window_keeps_the_pairs_near_the_pass():
     assert tables.window_codes(TIMING, 460.0) == (672, chain.CODE_MAX)
 
 
+def test_window_over_a_pair_of_passes_spans_both():
+    # 156.25 ps is code 120 and 312.5 ps code 432 on this line
+    assert tables.window_codes(TIMING, (156.25, 312.5), reach=10) == (96, 448)
+    assert tables.window_codes(TIMING, (312.5, 312.5), reach=10) == tables.window_codes(
+        TIMING, 312.5, reach=10)
+
+
 def test_window_periods_hold_only_its_pairs():
     periods, _ = tables.code_periods(TIMING, (96, 192))
     pairs = [(p.fall, p.rise) for p in periods if p.duty is None and p.fall % 32 == 0
