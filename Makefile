@@ -11,8 +11,8 @@ PYTHON  := $(VENV)/bin/python
 # signoff runs the command benches' python3 from the PATH
 WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv logic netlists lock line model loop_full bbpd tdc div4 launch line_quick \
-        loop_behavioural logic_bench driver-resistance plots test check clean
+.PHONY: all venv logic netlists lock line mismatch model loop_full bbpd tdc div4 launch line_quick \
+        loop_behavioural logic_bench wire_loads driver-resistance plots test check clean
 
 all: logic netlists
 
@@ -43,13 +43,18 @@ lock: logic venv
 loop_full: logic venv
 	$(WITH_VENV) signoff sim $(CONFIG) loop_full --corner $(CORNER)
 
-# line bench and phase-domain model at one corner
-line model: logic venv
+# line, mismatch and phase-domain model benches at one corner
+line mismatch model: logic venv
 	$(WITH_VENV) signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # block benches at one corner
 bbpd tdc div4 launch line_quick: logic venv
 	$(WITH_VENV) signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# line, glitch, mismatch, model and loop benches with doubled wire loads
+JOBS ?= 4
+wire_loads: logic venv
+	$(WITH_VENV) $(PYTHON) tools/wire_load_study.py run -j $(JOBS) $(BENCHES)
 
 # logic against the model, no corners
 logic_bench: venv

@@ -301,25 +301,38 @@ def startup_writes(first_edge):
             (first_edge - LAUNCH_LEAD_PS, {"launch_en": 1})]
 
 
-def layout(periods, timing, high=None):
+def layout(periods, timing, high=None, settled=False):
     """CLK_IN edges and logic writes for a list of periods.
 
     CLK_IN stays high for half of each period, or for high ps where given,
-    except in steady periods, which set their own duty.
+    except in steady periods, which set their own duty. With settled, the
+    run starts from the state of an earlier run just after a pass (.ic
+    lines), and the first codes, the reset release and the launch enable
+    are in the vector at time zero.
     """
     zero = timing.launch_zero
     tail, settle = TAIL * zero, SETTLE * zero
     writes = []
+    rising, falling = [], []
+
+    # From a settled state the first edge follows the codes as in a period
+    # that changes them. Floating stack nodes leak while the line idles: with
+    # the first edge 100 ps later, the first pass 1 ran 0.2 ps slow at tt.
+    if settled:
+        levels = code_inputs(periods[0].fall, periods[0].rise)
+        levels.update({"rst": 0, "launch_en": 1})
+        writes.append((0.0, levels))
+        clock = settle + timing.driver
 
     # The start from zero launches a pulse at time zero; the first codes wait
     # until it has passed their highest turn.
-    highest = max(turn_units(periods[0].fall) + turn_units(periods[0].rise))
-    first_write = max(FIRST_EDGE_PS - 40.0,
-                      timing.forward * (highest + 2) + PULSE_REACH * zero + STARTUP_MARGIN_PS)
-    writes.append((first_write, code_inputs(periods[0].fall, periods[0].rise)))
-    rising, falling = [], []
-    clock = max(FIRST_EDGE_PS + timing.driver, first_write + settle)
-    writes += startup_writes(clock - timing.driver)
+    else:
+        highest = max(turn_units(periods[0].fall) + turn_units(periods[0].rise))
+        first_write = max(FIRST_EDGE_PS - 40.0,
+                          timing.forward * (highest + 2) + PULSE_REACH * zero + STARTUP_MARGIN_PS)
+        writes.append((first_write, code_inputs(periods[0].fall, periods[0].rise)))
+        clock = max(FIRST_EDGE_PS + timing.driver, first_write + settle)
+        writes += startup_writes(clock - timing.driver)
     for index, period in enumerate(periods):
         first = timing.launch(period.fall)
         second = timing.relaunch(period.rise)
@@ -369,7 +382,7 @@ def layout(periods, timing, high=None):
     return Stimulus(rising, falling, max(clock, latest + settle) + tail, writes)
 
 
-def ends_stimulus():
+def ends_stimulus(long_code=CODE_MAX, long_pass_ps=800.0):
     """Code 735 and then code 0 on both passes, spaced for the slowest corner.
 
     The spacing allows 800 ps a pass at 735 and 200 ps at code 0, and the
@@ -377,26 +390,28 @@ def ends_stimulus():
     chain, all over the slow corner's delays. It is the only timing here not
     taken from the corner's own figures. The long codes run first, so that
     no pulse is left in the forward chain below a turn that the next write
-    sets.
+    sets. A shorter run may take long_code in place of 735, with
+    long_pass_ps allowed a pass at it.
     """
     first = ENDS_FIRST_EDGE_PS
-    second = first + 2 * 800.0 + 60.0
+    second = first + 2 * long_pass_ps + 60.0
     writes = startup_writes(first)
-    writes.append((first - 40.0, code_inputs(CODE_MAX, CODE_MAX)))
+    writes.append((first - 40.0, code_inputs(long_code, long_code)))
     writes.append((second - 50.0, code_inputs(0, 0)))
     return Stimulus([first, second], [first + 100.0, second + 100.0],
                     second + 2 * 200.0 + 50.0, writes)
 
 
-def ends_timing(stimulus, waves):
-    """Timing from the run of ends_stimulus, and its passes at 735 and 0."""
+def ends_timing(stimulus, waves, long_code=CODE_MAX):
+    """Timing from the run of ends_stimulus, and its passes at the long code
+    and at 0."""
     first, second = read_passes(waves, 2)
     edges = waves.edges("clk_in", 1)
-    timing = Timing(launch_zero=first[1], launch_slope=(first[0] - first[1]) / CODE_MAX,
-                    relaunch_zero=second[1], relaunch_slope=(second[0] - second[1]) / CODE_MAX,
+    timing = Timing(launch_zero=first[1], launch_slope=(first[0] - first[1]) / long_code,
+                    relaunch_zero=second[1], relaunch_slope=(second[0] - second[1]) / long_code,
                     driver=float(np.mean(edges - np.asarray(stimulus.rising))))
     if timing.launch_slope <= 0 or timing.relaunch_slope <= 0:
-        raise measure.MeasureError("the pass at 735 is not longer than at code 0")
+        raise measure.MeasureError(f"the pass at {long_code} is not longer than at code 0")
     return timing, first, second
 
 
@@ -447,10 +462,11 @@ def read_passes(waves, count):
 # ----------------------------------------------------------------------------
 
 
-def deck(corner, stimulus, probes, name, core=None, extra="", step=STEPS_PS[0]):
+def deck(corner, stimulus, probes, name, core=None, extra="", step=STEPS_PS[0], commands=()):
     """Deck text and d_source vectors for a run called name.
 
     probes are node expressions written to NAME_waves.txt in the order given.
+    commands are control lines run after the waveforms are written.
     """
     core = core or read_core()
     stimulus.check()
@@ -495,35 +511,42 @@ def deck(corner, stimulus, probes, name, core=None, extra="", step=STEPS_PS[0]):
               "set wr_singlescale",
               f"tran 1p {stimulus.stop_ps:.1f}p 0 {step}p uic",
               wrap(f"wrdata {name}_waves.txt", [f"v({p})" for p in probes], ""),
+              *commands,
               ".endc",
               ".end",
               ""]
     return "\n".join(lines), vector_file(core, stimulus)
 
 
-def simulate(corner, stimulus, probes, name, extra=""):
-    """Run one chain deck in the corner's folder and return its waveforms."""
+def simulate(corner, stimulus, probes, name, extra="", core=None, commands=(), steps=STEPS_PS):
+    """Run one chain deck in the corner's folder and return its waveforms.
+
+    core replaces the core read from spice/dcc_core.sp (for example one with
+    flattened blocks), commands are added to the deck's control lines, and
+    steps are the maximum steps to try.
+    """
     def build(step):
-        text, vectors = deck(corner, stimulus, probes, name, extra=extra, step=step)
+        text, vectors = deck(corner, stimulus, probes, name, core=core, extra=extra, step=step,
+                             commands=commands)
         work = corner.folder / name
         work.mkdir(parents=True, exist_ok=True)
         (work / f"{name}_vectors.txt").write_text(vectors)
         return text
 
-    log = run_stepped(build, corner.folder, name)
+    log = run_stepped(build, corner.folder, name, steps)
     return Waves(read_waves(corner.folder / name / f"{name}_waves.txt", probes),
                  corner.vdd / 2), log
 
 
-def run_stepped(build, folder, name):
+def run_stepped(build, folder, name, steps=STEPS_PS):
     """Run the deck that build(step) makes, at a smaller maximum step after a
     run that stopped with "timestep too small"."""
-    for step in STEPS_PS:
+    for step in steps:
         try:
             return run(build(step), folder, name)
         except SpiceError:
             log = folder / name / f"{name}.log"
-            if step == STEPS_PS[-1] or not log.is_file() or \
+            if step == steps[-1] or not log.is_file() or \
                     "Timestep too small" not in log.read_text():
                 raise
     raise SpiceError(f"{name}: no maximum step to try")
