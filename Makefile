@@ -11,7 +11,7 @@ PYTHON  := $(VENV)/bin/python
 # signoff runs the command benches' python3 from the PATH
 WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv logic netlists lock line mismatch model loop_full bbpd tdc div4 launch line_quick \
+.PHONY: all venv logic netlists lock line mismatch model glitch loop_full bbpd tdc div4 launch line_quick \
         loop_behavioural logic_bench wire_loads driver-resistance plots test check clean
 
 all: logic netlists
@@ -46,6 +46,10 @@ loop_full: logic venv
 # line, mismatch and phase-domain model benches at one corner
 line mismatch model: logic venv
 	$(WITH_VENV) signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# output phases at switch-over, loss of input and standby, both input duties
+glitch: logic venv
+	$(WITH_VENV) signoff sim $(CONFIG) glitch --corner $(CORNER) --at din=0.2,0.8
 
 # block benches at one corner
 bbpd tdc div4 launch line_quick: logic venv

@@ -622,6 +622,67 @@ figures on the pass path of b26fb30.
      - 0.851, 0.131
      - 0.456, 0.136
 
+4.9 Logic bench
+---------------
+
+The logic bench runs the RTL of the control logic in Icarus through cocotb
+and closes its loops around the phase-domain model on the tt block tables
+kept in `tests/cases/`. On every rising edge of clk_logic the bench decodes
+the line bits that the logic writes back to codes, and the model gives
+pd_early from the output phase error of those codes, the TDC samples and
+pass counts of the input period, and byp_ack one logic cycle after byp_req.
+Every case checks on both clock edges that no output of dcc_logic holds an
+unknown or floating bit. A failed check is counted and the case goes on,
+and every case is bounded by a count of logic cycles. The table below gives
+the cases of `make logic_bench` on commit 3d32cd8 (model), with lock and
+relock times in input cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What it checks
+     - Result
+   * - reset
+     - Reset values on every edge, asynchronous reset in lock
+     - Pass, lock in 124
+   * - cold_1g6, cold_2g4, cold_3g2
+     - Lock from reset at 1.6, 2.4 and 3.2 GHz at the model's codes, duty and phase within the limits
+     - Pass, lock in 120, 124 and 120 at the model's codes
+   * - duty_20, duty_80
+     - Lock at 20 % (3.2 GHz) and 80 % (1.6 GHz) input duty
+     - Pass, duty 49.29 % and 49.96 %
+   * - too_fast, too_fast_seed, too_slow
+     - An input faster than two passes at code 0, one whose TDC seed lies below code 0, and one slower than two passes at the greatest code set out-of-range and keep the port in bypass
+     - Pass, out-of-range after 13, 10 and 21 logic cycles
+   * - standby_relock
+     - Bypass before the launches stop, codes held, relock within 80 input cycles with no search
+     - Pass, relock in 56
+   * - frequency_change
+     - Standby at 1.6 GHz, exit at 3.2 GHz, a reseed and no lock at half rate
+     - Pass, reseeded and locked at 112 and 114
+   * - phase_jump
+     - A lasting step of the input period of 12 ps drops lock, and the loop relocks
+     - Pass, lock dropped after 9 logic cycles, relock in 132
+   * - input_loss
+     - clk_logic stops for 50 ns and the logic stays locked or relocks, never out of range
+     - Pass, stays locked
+   * - reset_mid_search
+     - Reset during the duty search restarts from the TDC
+     - Pass, lock in 124
+   * - registers
+     - Every register written and read back, and each shown to act
+     - Pass
+
+The bench reported 0 failed checks in 15 cases and took 9.4 CPU-seconds. The
+plant's detector takes the phase error against the nearest input edge,
+where the model's takes it unwrapped, so that a half-rate lock is visible.
+In input_loss the plant holds its inputs through the gap and adds one early
+decision after it, so the case shows the logic held in lock and does not
+exercise a relock. The planted fault in `tests/faults/` compares the
+held-code window in 32nds of a code, and the bench catches it (2 failed
+checks in standby_relock).
+
 5. Not built yet
 ================
 

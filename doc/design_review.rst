@@ -108,7 +108,7 @@ table gives each case that held, with the same columns.
      - Lock at 1.6 GHz, standby, change to 3.2 GHz, exit. Tracking resumes from the held codes and can lock at half the input rate.
      - serious
      - Standby exit and loss of lock rerun the TDC and keep the held codes only if the measured half period matches them within one unit.
-     - tests/logic/sequencer_tb.sv (standby exit after a change from 1.6 to 3.2 GHz reseeds the fall code). A model case of frequency changes is later work.
+     - tests/logic/sequencer_tb.sv (standby exit after a change from 1.6 to 3.2 GHz reseeds the fall code), and the logic bench's frequency_change case, in which the RTL closed around the model reseeds after the change and locks at 3.2 GHz, never at half rate.
    * - S2
      - A bare NAND arbiter flips when the shorter clock phase ends, so at 80 % duty every decision reads late.
      - serious
