@@ -34,8 +34,8 @@ and its transistor count, counted by `python3 -m galdutylock.netlist`.
      - Contents
      - Transistors
    * - dcc_inbuf
-     - CLK_IN receiver and an identical q_rep receiver with equal loads, launch gate latched while ck_ref is low, relaunch selector, bypass clock path, glitch-free bypass handshake
-     - 162
+     - CLK_IN receiver and an identical q_rep receiver with equal loads, launch gate latched while ck_ref is low, relaunch selector, bypass clock path skewed by the input's RC average, glitch-free bypass handshake
+     - 168
    * - dcc_pulsegen
      - Two identical edge-to-pulse sections ORed onto the line input, TDC one-shot launch and strobe
      - 122
@@ -59,7 +59,7 @@ and its transistor count, counted by `python3 -m galdutylock.netlist`.
      - 36
    * - dcc_core
      - All of the above
-     - 1,804
+     - 1,810
 
 The pass path (receivers, pulse generator, line, interpolator, toggle flop and
 output stages) is SLVT. Every local net carries the wire load {cwire*kc}, and
@@ -686,8 +686,9 @@ checks in standby_relock).
 5. Not built yet
 ================
 
-The glitch, mismatch and noise benches, the logic's cocotb bench and its
-OpenROAD flow, the second circuit fault, the logic and layout faults, the
-wire-load study and the corner crossings are later work. Each is listed with
-its reason in `signoff/pending`, which CI prints, with the rows that are still
-unmet and the benches over their CPU caps.
+The noise bench, the logic's OpenROAD flow and the corner crossings are
+later work, and the wire-load study has no loop bench runs yet. Each is
+listed with its reason in `signoff/pending`, which CI prints, with the rows
+that are still unmet and the benches over their CPU caps. Nothing analog is
+drawn on ASAP7, so the design has no layout, no extracted netlist and no
+layout fault. The wire-load study of section 4.12 stands in for layout.

@@ -208,6 +208,32 @@ in the circuit is not found, and the row lock holds only for the two-run
 form. A search that decides on a later period after each write, or a launch
 path without that memory, are the candidate fixes.
 
+1.21 Bypass path one-sided
+--------------------------
+The bypass chain of two matched inverter pairs lengthened CLK_IN's high time
+by 0.41 ps at tt, so at 80 % duty it shortened the input's shorter phase and
+the row runt_bypass could not hold at both duties. The second stage now takes
+a 0.5 ns RC average of CLK_IN, whose level switches in pull-up legs at low
+duty and pull-down legs at high duty, and a loaded third stage holds the
+chain's own skew within about 0.3 ps from ss to ff. In the glitch bench's
+development runs the shorter phase is lengthened by 1.64 to 1.89 ps at tt,
+2.38 to 2.42 ps at ss and 0.99 to 1.47 ps at ff with the toggle flop stopped.
+The skew scales with the corner's delay, about twice as large at ss as at
+ff, and about 50 sizings were swept without holding 1 to 2 ps at all three
+corners, so the window is met at tt only. The runt rows are met at every
+corner.
+
+1.22 Coarse line at doubled wire loads
+--------------------------------------
+With the coarse line's wire loads doubled (make wire_loads, runs of
+a6dbc28's circuits) the unit-boundary step of the line bench fell to
+-0.05 ps at tt and -0.39 ps at ss, and the block tables at tt found two
+rising evt edges in one pass of the fine periods, so the model bench gave
+no figure there. With every wire load doubled the line bench at ss lost
+pass 2 at the shortest codes. The waveforms of these runs were not read, so
+the causes are not found. Neither is mended, and both are listed in
+`signoff/pending`.
+
 2. Benches and tools
 ====================
 
@@ -519,6 +545,23 @@ at ff at codes 204 and 201 to 202, which puts the tracking lock at fall code
 started from preset lock therefore tracks to another point than the loop
 that reached lock through its searches, by 6 codes or more at ff. The cause
 is not found. The loop rows at ff stay in `signoff/pending`.
+
+2.35 Mismatch draws follow the netlist order
+--------------------------------------------
+The mismatch bench draws each sample's threshold offsets in the order of the
+flattened netlist, so any edit of a block gives every transistor after it a
+new offset, and a sample's duty moves from one commit to the next by up to
+0.2 %. The figures name their commit for that reason. A draw keyed by the
+transistor's name would keep the samples across edits.
+
+2.36 Time step too large at ff
+------------------------------
+At ff the 2.5 ps maximum step stopped with "timestep too small" in the
+glitch and mismatch benches, at a handshake edge or in the kit's BUFx4
+driver, and the runs finished at 2.0 ps, or at 1.5 or 1.0 ps for a few, so
+both benches cost at ff up to twice their tt time and pass their caps
+there. The pass delays move by about 0.5 ps between 2.5 and 2.0 ps, both
+passes together, and the duty by under 0.01 %.
 
 3. Logic
 ========

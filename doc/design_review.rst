@@ -52,7 +52,7 @@ test does not exist yet, the table says so and names the later work.
      - The full code sweep and a 2,700-transistor loop exceed the CI time.
      - serious
      - The line bench measures two units and the boundaries. The loop stays under 2,200 transistors and starts from preset codes.
-     - tests/test_netlists.py holds the core under 2,200 transistors (1,804). The line bench measures two units, every boundary and both ends. The loop now takes the two-run form (V1). The CPU time of each bench and of the whole sign-off is recorded in the README. The line bench and the block tables are over their CPU caps, listed in signoff/pending.
+     - tests/test_netlists.py holds the core under 2,200 transistors (1,810). The line bench measures two units, every boundary and both ends. The loop now takes the two-run form (V1). The CPU time of each bench and of the whole sign-off is recorded in the README. The line bench and the block tables are over their CPU caps, listed in signoff/pending.
    * - R7
      - The TDC misreads the period when the strobe lands in the recirculation path or just after a counter is clocked.
      - serious
@@ -62,12 +62,12 @@ test does not exist yet, the table says so and names the later work.
      - Standby stops the launches before the multiplexer leaves the corrected clock, so CLK_OUT sticks high.
      - serious
      - Standby moves the port to bypass and waits for byp_ack before it stops the launches.
-     - tests/logic/sequencer_tb.sv (standby order). The glitch bench row runt_standby is later work.
+     - tests/logic/sequencer_tb.sv (standby order), the logic bench's standby_relock case, and the glitch bench's runt_standby at 20 % and 80 % duty and every corner, which fails its run unless byp_ack rises before launch_en falls. A stale byp_ack left in the sequencer's synchroniser can still stop the launches early when standby follows the port's switch to the corrected clock within about two logic cycles. No bench case covers that order, and it is listed in signoff/pending (standby_stale_acknowledge).
    * - R9
      - After a long input gap the TSPC divider's dynamic nodes leak and the logic gets a runt clock.
      - serious
      - Keepers on the dynamic nodes.
-     - The div4 bench with a 50 ns input gap at tt and ss. The row runt_loss is later work.
+     - The div4 bench with a 50 ns input gap at tt and ss, the glitch bench's runt_loss at 20 % and 80 % duty and every corner, and the logic bench's input_loss case.
    * - R10
      - A detector retimed on ck_ref's falling edge moves its output with input duty and leaves 27 ps at 20 %.
      - moderate
@@ -77,7 +77,7 @@ test does not exist yet, the table says so and names the later work.
      - The duty budget left out the detector offset and a full step of quantisation.
      - moderate
      - Both terms added to the budget.
-     - The loop bench's duty_pct at tt. The mismatch bench is later work.
+     - The loop bench's duty_pct at tt and ss, and the mismatch bench's duty_mismatch_low and duty_mismatch_high at every corner.
    * - R12
      - Default 1 ns bridges hide races in the loop deck.
      - moderate
@@ -86,8 +86,8 @@ test does not exist yet, the table says so and names the later work.
    * - R13
      - Any bypass distortion that narrows the input's shorter phase fails the runt row.
      - moderate
-     - Matched stage pairs in the bypass path. See also case S4.
-     - Not built yet. The glitch bench at 20 % and 80 % duty is later work.
+     - A bypass stage skewed by the input's RC average (case S4) in place of the matched stage pairs.
+     - The glitch bench's runt_bypass at 20 % and 80 % duty and every corner.
 
 2. Cases of the second review
 =============================
@@ -122,8 +122,8 @@ table gives each case that held, with the same columns.
    * - S4
      - A bypass path that lengthens the high time by any amount fails the shortest-phase row at 20 % or at 80 % duty.
      - moderate
-     - The bypass path must lengthen whichever phase is shorter by 1 to 2 ps. This rule stands in the input buffer's description.
-     - Not built yet. The glitch bench at both duties and every corner is later work.
+     - The second bypass stage takes a 0.5 ns RC average of CLK_IN, whose level switches in pull-up legs at low duty and pull-down legs at high duty, so the shorter phase is lengthened at both duties.
+     - The glitch bench's runt_bypass at 20 % and 80 % duty and every corner, and its printed lengthening. The lengthening is 1.64 to 1.89 ps at tt, 2.38 to 2.42 ps at ss and 0.99 to 1.47 ps at ff with the toggle flop stopped, so the 1 to 2 ps window is met at tt only, listed in signoff/pending (bypass_lengthening).
 
 3. Findings of the review of the first loop
 ===========================================

@@ -31,6 +31,9 @@ CORNERS = ["tt", "ss", "ff"]
 DOUBLED_WIRE = "0.3e-15"
 WIRE_LOAD = "{cwire*kc}"
 
+# swept parameters of the rows a bench feeds
+AT = {"glitch": {"din": "0.2,0.8"}}
+
 # ----------------------------------------------------------------------------
 # Variants
 # ----------------------------------------------------------------------------
@@ -73,6 +76,8 @@ def run_one(variant, bench, corner):
     command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner]
     if variant == "every":
         command += ["--at", f"cwire={DOUBLED_WIRE}"]
+    command += [item for name, values in AT.get(bench, {}).items()
+                for item in ("--at", f"{name}={values}")]
     log = STUDY / "logs" / f"{config.stem}.log"
     log.parent.mkdir(parents=True, exist_ok=True)
     with log.open("w") as output:
@@ -144,10 +149,14 @@ def limit_text(row):
 
 
 def values_by_row(records):
+    """Figures keyed by row and place, the doubled wire load left out of the
+    place so that it matches the sign-off run's."""
     found = {}
     for record in records:
         try:
-            found[(record["row"], record["where"])] = float(record["value"])
+            where = " ".join(word for word in record["where"].split()
+                             if not word.startswith("cwire="))
+            found[(record["row"], where)] = float(record["value"])
         except (KeyError, ValueError):
             raise SystemExit(f"unreadable figure record {record}") from None
     return found

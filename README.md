@@ -109,15 +109,16 @@ those rows and changes nothing else, ended SIGNOFF OPEN with the fault
 caught and exited 0, in 55.7 minutes and 180.7 CPU-minutes, under the 200
 allowed.
 
-The core holds 1,804 transistors (`python3 -m galdutylock.netlist`). The
+The core holds 1,810 transistors (`python3 -m galdutylock.netlist`). The
 block benches' figures are in section 4 of the galdutylock duty-cycle
 corrector datasheet in `doc/`. The findings of the plan's reviews, with the
 test or run that covers each, are in the galdutylock design review record,
 and the design failures met on the way are in galdutylock design failures
-and fixes, both in `doc/`. Not built yet are the glitch, mismatch, noise and
-logic benches, the logic's flow, the second circuit fault, the logic and
-layout faults, the wire-load study and the corner crossings, each listed with
-its reason in `signoff/pending`.
+and fixes, both in `doc/`. Not built yet are the noise bench, the logic's
+OpenROAD flow and the corner crossings, each listed with its reason in
+`signoff/pending`. Nothing analog is drawn on ASAP7, so the design has no
+layout and no layout fault. The wire-load study stands in for layout, and
+its loop bench runs are not made yet.
 
 ## 3. Tools
 
@@ -126,7 +127,8 @@ the project does not write or wrap. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. The machine image also provides ngspice 45 with
 the XSPICE d_cosim model, Icarus Verilog 13 and the ASAP7 kit under
 `$PDK_ROOT`. Python 3 runs the measurement scripts and tests, with numpy,
-matplotlib and pytest from PyPI.
+matplotlib, pytest and cocotb from PyPI. cocotb drives the control logic in
+Icarus in the logic bench.
 
 ## 4. Use
 
@@ -137,11 +139,17 @@ make lock    # builds the logic and runs the closed loop at the typical corner
 make test    # the project's own tests (what CI runs before the sign-off)
 ```
 
-Both install numpy, matplotlib and pytest from `requirements.txt` into
-`build/venv` on first use. `make check` runs the whole sign-off. `make line`
-and `make model` run those benches at one corner (`CORNER=ss`), and `make
+Both install numpy, matplotlib, pytest and cocotb from `requirements.txt`
+into `build/venv` on first use. `make check` runs the whole sign-off. `make
+line`, `make glitch`, `make mismatch` and `make model` run those benches at
+one corner (`CORNER=ss`), `make logic_bench` runs the logic bench, and `make
 bbpd`, `make tdc`, `make div4`, `make launch` and `make line_quick` the block
-benches. `make loop_full` runs the whole transistor loop through both
+benches. `make wire_loads` runs the line, glitch, mismatch, model and loop
+benches at tt, ss and ff with the coarse line's wire loads doubled and then
+with every wire load doubled (`BENCHES="line model"` picks some, `JOBS=4`
+sets how many run at once), and `python3 tools/wire_load_study.py table
+build/signoff/dcc/spec/values.csv` prints the margin table of the datasheet
+from those runs and a whole sign-off run. `make loop_full` runs the whole transistor loop through both
 searches at one corner (read by no row). Its runs at tt, ss and ff are in
 section 4.3 of the datasheet. `make plots`
 redraws the lock transient from the last `make lock` at tt, and `.ci/run` is
