@@ -279,8 +279,14 @@ lock, loses lock after lock, or ends outside 48.5 to 51.5 % duty or 5 ps of
 static phase offset. Within a unit the model adds the interpolator's bow to
 the straight line between the unit's boundaries, one bow for even and one for
 odd units, each timed at every fourth fine code of unit 0 or 1 and taken
-straight between. The delay is straight in duty between 20 % and 80 %. The
-model has no noise, metastability or mid-pass writes.
+straight between. The delay is straight in duty between 20 % and 80 %. Since
+commit 3d32cd8 the tables time only the unit boundaries within 64 codes of
+the passes of the 1.6 and 3.2 GHz half periods, the span that the sweeps
+reach, and a case whose launched codes leave that span counts as a miss. In
+development runs of 3d32cd8 this took the model bench from 10.5 to 8.0
+CPU-minutes at tt, with 7.3 at ss and 10.8 at ff, and the figures stayed the
+same but for a lock time of 144 cycles at ff. The model has no noise,
+metastability or mid-pass writes.
 
 4.3 Closed loop
 ---------------
@@ -682,6 +688,564 @@ decision after it, so the case shows the logic held in lock and does not
 exercise a relock. The planted fault in `tests/faults/` compares the
 held-code window in 32nds of a code, and the bench catches it (2 failed
 checks in standby_relock).
+
+4.10 Output phases at switch-over
+---------------------------------
+
+The glitch bench holds the input buffer, pulse generator, a short line of
+nine coarse units and four interpolator pairs built from the lines' own
+cells, the output flop with the port's 20 fF, and the divider, with CLK_IN
+from the kit's BUFx4 at 3.2 GHz and the input duty din. The logic's mode
+bits come through 10 ps dac bridges and the kit x1 driver's resistance, and
+a small digital stand-in for the logic passes byp_ack through two flops on
+the real clk_logic before it drops launch_en. A first short run times the
+short line at the corner, and the main run takes the largest code whose two
+passes end before the next input edge, so the corrected clock has its usual
+form. One run for each duty holds a switch-over from bypass to the corrected
+clock and back, a loss of input for three periods while the port is on the
+corrected clock, and a standby entry. Each figure is the shortest CLK_OUT
+high or low time around its event over the least allowed, which is 40 % of
+the period, or the input's shorter phase where byp_en is high at any instant
+of that output phase. The table below gives the figures of development runs
+on the circuits of commit a6dbc28.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and input duty
+     - Switch-over
+     - Loss of input
+     - Standby entry
+     - CPU time (minutes)
+   * - tt, 20 %
+     - 1.029
+     - 1.217
+     - 1.031
+     - 2.7
+   * - tt, 80 %
+     - 1.079
+     - 1.211
+     - 1.026
+     - 2.7
+   * - ss, 20 %
+     - 1.033
+     - 1.226
+     - 1.035
+     - 2.8
+   * - ss, 80 %
+     - 1.098
+     - 1.243
+     - 1.043
+     - 2.8
+   * - ff, 20 %
+     - 1.021
+     - 1.239
+     - 1.022
+     - 4.6
+   * - ff, 80 %
+     - 1.057
+     - 1.230
+     - 1.015
+     - 6.1
+
+Every ratio is at least 1, the limit. The bypass path's second stage takes a
+0.5 ns RC average of CLK_IN, which switches in pull-up legs at low duty and
+pull-down legs at high duty, so the input's shorter phase is lengthened at
+both duties. The table below gives that lengthening at CLK_OUT in the same
+runs, with the toggle flop stopped after standby and with it toggling as near
+lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lengthening of the shorter phase (ps)
+     - tt
+     - ss
+     - ff
+   * - 20 % duty, flop stopped
+     - 1.89
+     - 2.42
+     - 1.47
+   * - 80 % duty, flop stopped
+     - 1.64
+     - 2.38
+     - 0.99
+   * - 20 % duty, flop toggling
+     - 2.04
+     - 2.40
+     - 1.46
+   * - 80 % duty, flop toggling
+     - 4.72
+     - 5.35
+     - 3.53
+
+The planned window of 1 to 2 ps holds at tt only, since the skew scales with
+the corner's delay. With the flop toggling, the port stage's AND-OR gate
+couples the flop's state into the bypass edges, which lengthens the 80 % low
+time by a further 3 ps. Both are listed in `signoff/pending`. The average
+settles within 2.6 ns of the input starting or changing duty, and the bench
+waits four time constants and fails a run whose average moves by more than
+20 mV in a read bypass window. The planted fault takes the average one
+inversion early, so the skew lengthens the longer phase, and the bench
+reads a switch-over ratio of 0.962 at tt and 20 % duty.
+
+4.11 Duty under mismatch
+------------------------
+
+The mismatch bench draws a threshold offset of 15 mV sigma for every
+transistor of the input buffer, pulse generator, coarse and fine line, pass
+select and output flop from each of 20 fixed seeds, and sets it as the
+BSIM-CMG instance parameter delvtrand in a flattened netlist. Each sample
+runs its own duty calibration at 3.2 GHz and 20 % input duty: it times two
+passes at codes 10 either side of the nominal crossing, finds the fall code at
+which two passes fill the period, and takes the whole code nearest it, as the
+duty search ends within a step. The duty is pass 1 at that code over the
+period, since in lock the rise code puts the output's rising edge on the next
+input edge. The table below gives the figures of development runs on the
+input buffer as it stood while its bypass path was built, before commit
+a6dbc28. The figures move by up to 0.2 % with any edit of the blocks, since
+the draws follow the netlist's order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Lowest and highest duty (%)
+     - 49.31, 49.80
+     - 49.08, 50.11
+     - 49.44, 49.91
+     - 47.5 to 52.5
+   * - Mean and sigma (%)
+     - 49.50, 0.15
+     - 49.64, 0.27
+     - 49.62, 0.13
+     -
+   * - Calibrated fall codes
+     - 111 to 116
+     - 31 to 40
+     - 194 to 204
+     -
+   * - Samples
+     - 20
+     - 20
+     - 20
+     - 20 at least
+   * - CPU time (minutes)
+     - 9.9
+     - 9.4
+     - 13.6
+     - 12 planned
+
+The sigma of 0.13 to 0.27 % agrees with the plan's 0.25 %. The nominal duty
+lies 0.4 % below 50 %, because the launch pass runs about 3 ps shorter than
+the relaunch pass when CLK_IN is low as pass 1 ends. The bench takes the
+duty search's ideal end point and has no detector, so its nominal duty lies
+below the loop bench's.
+
+4.12 Margins with doubled wire loads
+------------------------------------
+
+Nothing analog is drawn on ASAP7, so the study below stands in for layout.
+`make wire_loads` runs the line, glitch, mismatch, model and loop benches at
+tt, ss and ff, first with the coarse line's wire loads doubled (a copy of
+its netlist with 2·cwire on each of its 118 local nets), then with every
+wire load doubled (cwire of 0.3 fF on every local net). The line and model
+runs had the circuits of commit 3d32cd8 with the input buffer's bypass
+chain as it stood while case S4 was built, which is off the pass path. The
+glitch and mismatch runs had the circuits of commit a6dbc28. The loop bench
+was not run with doubled wire loads, and the mismatch bench with every wire
+load doubled ran at tt only, for want of CPU time. The table below gives each
+row's margin inside its limit, in the row's unit, at 0.15 fF and with each
+doubling, the coarse line first. The 0.15 fF column takes the line rows from
+the sign-off run of 7b12899 (section 4.1, whose pass path the bypass change
+does not touch), the model rows from the development runs of 3d32cd8
+(section 4.2), and the glitch and mismatch rows from the development runs of
+sections 4.10 and 4.11. A negative margin is a missed row, and "no figure"
+is a run that gave none. The table is printed by `python3
+tools/wire_load_study.py table` from those figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Where
+     - Limit
+     - 0.15 fF
+     - Coarse line at 0.3 fF
+     - Every net at 0.3 fF
+   * - half_period_min
+     - ff
+     - at most 140.6 ps
+     - 63.5
+     - 61.51
+     - 56.1
+   * - half_period_min
+     - ss
+     - at most 140.6 ps
+     - 13.52
+     - 8.061
+     - no figure
+   * - half_period_min
+     - tt
+     - at most 140.6 ps
+     - 44.33
+     - 41.15
+     - 33.07
+   * - half_period_max
+     - ff
+     - at least 343.8 ps
+     - 17.28
+     - 52.8
+     - 57.85
+   * - half_period_max
+     - ss
+     - at least 343.8 ps
+     - 277.9
+     - 386.4
+     - no figure
+   * - half_period_max
+     - tt
+     - at least 343.8 ps
+     - 114.7
+     - 177.7
+     - 186.4
+   * - rise_delay_max
+     - ff
+     - at least 687.5 ps
+     - 37.1
+     - 108.1
+     - 119.3
+   * - rise_delay_max
+     - ss
+     - at least 687.5 ps
+     - 561.9
+     - 779
+     - no figure
+   * - rise_delay_max
+     - tt
+     - at least 687.5 ps
+     - 233.1
+     - 359
+     - 377.7
+   * - fine_step
+     - ff
+     - at most 2.5 ps
+     - 1.55
+     - 1.607
+     - 1.493
+   * - fine_step
+     - ss
+     - at most 2.5 ps
+     - 1.33
+     - 0.9592
+     - no figure
+   * - fine_step
+     - tt
+     - at most 2.5 ps
+     - 1.53
+     - 1.403
+     - 1.186
+   * - monotonic
+     - ff
+     - at least 0 ps
+     - 0.08
+     - 0.2138
+     - 0.08153
+   * - monotonic
+     - ss
+     - at least 0 ps
+     - 0.39
+     - -0.3942
+     - no figure
+   * - monotonic
+     - tt
+     - at least 0 ps
+     - 0.29
+     - -0.05326
+     - 0.2457
+   * - duty_mismatch_low
+     - ff
+     - at least 47.5 %
+     - 1.936
+     - 1.918
+     - no figure
+   * - duty_mismatch_low
+     - ss
+     - at least 47.5 %
+     - 1.577
+     - 2.519
+     - no figure
+   * - duty_mismatch_low
+     - tt
+     - at least 47.5 %
+     - 1.813
+     - 1.745
+     - 1.617
+   * - duty_mismatch_high
+     - ff
+     - at most 52.5 %
+     - 2.591
+     - 2.529
+     - no figure
+   * - duty_mismatch_high
+     - ss
+     - at most 52.5 %
+     - 2.389
+     - 1.645
+     - no figure
+   * - duty_mismatch_high
+     - tt
+     - at most 52.5 %
+     - 2.703
+     - 2.636
+     - 2.7
+   * - mismatch_samples
+     - ff
+     - at least 20
+     - 0
+     - 0
+     - no figure
+   * - mismatch_samples
+     - ss
+     - at least 20
+     - 0
+     - 0
+     - no figure
+   * - mismatch_samples
+     - tt
+     - at least 20
+     - 0
+     - 0
+     - 0
+   * - runt_bypass
+     - ff din=0.2
+     - at least 1
+     - 0.02073
+     - 0.02117
+     - 0.0204
+   * - runt_bypass
+     - ff din=0.8
+     - at least 1
+     - 0.05718
+     - 0.05682
+     - 0.06034
+   * - runt_bypass
+     - ss din=0.2
+     - at least 1
+     - 0.03309
+     - 0.03287
+     - no figure
+   * - runt_bypass
+     - ss din=0.8
+     - at least 1
+     - 0.09829
+     - 0.1005
+     - no figure
+   * - runt_bypass
+     - tt din=0.2
+     - at least 1
+     - 0.02933
+     - 0.02847
+     - 0.02909
+   * - runt_bypass
+     - tt din=0.8
+     - at least 1
+     - 0.07916
+     - 0.07889
+     - 0.08713
+   * - runt_loss
+     - ff din=0.2
+     - at least 1
+     - 0.2388
+     - 0.2199
+     - 0.2285
+   * - runt_loss
+     - ff din=0.8
+     - at least 1
+     - 0.2295
+     - 0.2153
+     - 0.2239
+   * - runt_loss
+     - ss din=0.2
+     - at least 1
+     - 0.2257
+     - 0.2346
+     - no figure
+   * - runt_loss
+     - ss din=0.8
+     - at least 1
+     - 0.2427
+     - 0.2322
+     - no figure
+   * - runt_loss
+     - tt din=0.2
+     - at least 1
+     - 0.217
+     - 0.2304
+     - 0.2264
+   * - runt_loss
+     - tt din=0.8
+     - at least 1
+     - 0.2111
+     - 0.2238
+     - 0.2307
+   * - runt_standby
+     - ff din=0.2
+     - at least 1
+     - 0.0223
+     - 0.02358
+     - 0.02155
+   * - runt_standby
+     - ff din=0.8
+     - at least 1
+     - 0.01475
+     - 0.01279
+     - 0.01646
+   * - runt_standby
+     - ss din=0.2
+     - at least 1
+     - 0.03483
+     - 0.03459
+     - no figure
+   * - runt_standby
+     - ss din=0.8
+     - at least 1
+     - 0.04252
+     - 0.04249
+     - no figure
+   * - runt_standby
+     - tt din=0.2
+     - at least 1
+     - 0.03047
+     - 0.02997
+     - 0.02899
+   * - runt_standby
+     - tt din=0.8
+     - at least 1
+     - 0.02598
+     - 0.02612
+     - 0.02758
+   * - lock_range
+     - ff
+     - at most 0
+     - 0
+     - 0
+     - 0
+   * - lock_range
+     - ss
+     - at most 0
+     - 0
+     - 0
+     - no figure
+   * - lock_range
+     - tt
+     - at most 0
+     - 0
+     - no figure
+     - no figure
+   * - lock_range_cases
+     - ff
+     - at least 35
+     - 10
+     - 10
+     - 10
+   * - lock_range_cases
+     - ss
+     - at least 35
+     - 10
+     - 10
+     - no figure
+   * - lock_range_cases
+     - tt
+     - at least 35
+     - 10
+     - no figure
+     - no figure
+   * - lock_time
+     - ff
+     - at most 600 cycles
+     - 456
+     - 460
+     - 456
+   * - lock_time
+     - ss
+     - at most 600 cycles
+     - 460
+     - 460
+     - no figure
+   * - lock_time
+     - tt
+     - at most 600 cycles
+     - 460
+     - no figure
+     - no figure
+   * - relock_time
+     - ff
+     - at most 80 cycles
+     - 20
+     - 20
+     - 28
+   * - relock_time
+     - ss
+     - at most 80 cycles
+     - 20
+     - 28
+     - no figure
+   * - relock_time
+     - tt
+     - at most 80 cycles
+     - 20
+     - no figure
+     - no figure
+   * - wide_duty
+     - ff
+     - at most 0
+     - 0
+     - 0
+     - 0
+   * - wide_duty
+     - ss
+     - at most 0
+     - 0
+     - 0
+     - no figure
+   * - wide_duty
+     - tt
+     - at most 0
+     - 0
+     - no figure
+     - no figure
+   * - write_disturbance
+     - ff
+     - at most 1
+     - 0.69
+     - 0.666
+     - 0.7684
+   * - write_disturbance
+     - ss
+     - at most 1
+     - 0.84
+     - 0.9287
+     - no figure
+   * - write_disturbance
+     - tt
+     - at most 1
+     - 1
+     - 0.8134
+     - 0.8692
+
+Doubling the coarse line's wire loads makes the unit-boundary step negative
+at tt and ss, so the row monotonic is missed there, and the block tables at
+tt found two rising evt edges in one fine period, so the model bench gave no
+figure. With every wire load doubled, pass 2 is lost at the shortest codes at
+ss in the line and glitch benches, and the model bench at tt found two evt
+edges and at ss a lost pass 2. Every other row holds its limit with doubled
+wire loads. The failures are listed in `signoff/pending` and in galdutylock
+design failures and fixes, section 1.22, and are not mended.
 
 5. Not built yet
 ================

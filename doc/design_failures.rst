@@ -225,12 +225,13 @@ corner.
 
 1.22 Coarse line at doubled wire loads
 --------------------------------------
-With the coarse line's wire loads doubled (make wire_loads, runs of
-a6dbc28's circuits) the unit-boundary step of the line bench fell to
+With the coarse line's wire loads doubled (make wire_loads, line and model
+runs of 3d32cd8's circuits) the unit-boundary step of the line bench fell to
 -0.05 ps at tt and -0.39 ps at ss, and the block tables at tt found two
 rising evt edges in one pass of the fine periods, so the model bench gave
-no figure there. With every wire load doubled the line bench at ss lost
-pass 2 at the shortest codes. The waveforms of these runs were not read, so
+no figure there. With every wire load doubled the line and glitch benches
+at ss lost pass 2 at the shortest codes, and the block tables found two evt
+edges at tt and a lost pass 2 at ss. The waveforms of these runs were not read, so
 the causes are not found. Neither is mended, and both are listed in
 `signoff/pending`.
 

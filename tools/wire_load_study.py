@@ -7,9 +7,11 @@ first with the coarse line's wire loads doubled, then with every wire load
 doubled (0.3 fF a local net), and writes each row's margin.
 
     python3 tools/wire_load_study.py run [-j JOBS] [BENCH ...]
+    python3 tools/wire_load_study.py collect
     python3 tools/wire_load_study.py table REPORT
 
-run leaves build/wire_load/figures.json. table reads it with the report.json
+run leaves build/wire_load/figures.json, and collect rebuilds it from the
+run folders after runs that were stopped. table reads it with the report.json
 of a whole sign-off run at 0.15 fF and prints the datasheet's margin table.
 """
 import argparse
@@ -143,9 +145,10 @@ def margin(row, value):
 
 
 def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
     if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}"
-    return f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    return (f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}") + unit
 
 
 def values_by_row(records):
@@ -189,17 +192,40 @@ def margin_table(report):
     return 0
 
 
+def collect():
+    """figures.json rebuilt from the run folders that exist, after runs that
+    were stopped before the study wrote it."""
+    results = []
+    for variant in ("coarse", "every"):
+        for bench in BENCHES:
+            for corner in CORNERS:
+                stem = f"wire_{variant}_{bench}_{corner}"
+                folder = ROOT / "build" / "signoff" / f"{stem}.sim.{bench}"
+                if folder.is_dir():
+                    results.append({"variant": variant, "bench": bench, "corner": corner,
+                                    "status": None, "log": f"build/wire_load/logs/{stem}.log",
+                                    "values": read_values(folder)})
+    (STUDY / "figures.json").write_text(json.dumps(results, indent=1))
+    for result in results:
+        print(f"{result['variant']:7} {result['bench']:9} {result['corner']} "
+              f"{len(result['values'])} figures")
+    return 0
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="command", required=True)
     runs = commands.add_parser("run")
     runs.add_argument("-j", "--jobs", type=int, default=4)
     runs.add_argument("benches", nargs="*", choices=BENCHES, default=BENCHES)
+    commands.add_parser("collect")
     table = commands.add_parser("table")
     table.add_argument("report", type=Path)
     arguments = parser.parse_args(argv[1:])
     if arguments.command == "run":
         return run(arguments.jobs, arguments.benches)
+    if arguments.command == "collect":
+        return collect()
     return margin_table(arguments.report)
 
 

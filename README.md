@@ -66,6 +66,20 @@ HOME.
 | Analog power in lock | 511.2 µW | | | 1000 µW at most, tt | loop bench, transistor run |
 | Model against transistors on the tracker's correction | 42.9 %, unmet | 43.0 %, unmet | none | 20 % at most | loop bench, model and transistor run |
 
+The table below gives the rows that the glitch, mismatch and logic benches
+print, from their development runs named in sections 4.9 to 4.11 of the
+datasheet (glitch bench on the circuits of a6dbc28, mismatch bench on an
+input buffer whose bypass chain was then being built, logic bench on
+3d32cd8).
+
+| Figure | tt | ss | ff | Limit | Run |
+| --- | --- | --- | --- | --- | --- |
+| Shortest output phase at switch-over, 20 % and 80 % duty, over the least allowed | 1.029, 1.079 | 1.033, 1.098 | 1.021, 1.057 | 1 at least | glitch bench |
+| Same at loss of input | 1.217, 1.211 | 1.226, 1.243 | 1.239, 1.230 | 1 at least | glitch bench |
+| Same at standby entry | 1.031, 1.026 | 1.035, 1.043 | 1.022, 1.015 | 1 at least | glitch bench |
+| Lowest and highest duty over 20 mismatch samples | 49.31, 49.80 % | 49.08, 50.11 % | 49.44, 49.91 % | 47.5 to 52.5 % | mismatch bench |
+| Logic bench failed checks and cases (model) | 0 of 15 | | | 0, and 8 cases at least | logic bench |
+
 The line has 32 codes a unit, so no two codes give the same delay, and the
 code register makes a unit-boundary step in two logic cycles while launches
 run. The settling run has the coarse line, fine line and pass select as an
@@ -108,6 +122,17 @@ SIGNOFF FAIL, since the transistor run's loss of lock at ff was not yet in
 those rows and changes nothing else, ended SIGNOFF OPEN with the fault
 caught and exited 0, in 55.7 minutes and 180.7 CPU-minutes, under the 200
 allowed.
+
+The glitch, mismatch and logic benches and two more planted faults came
+after that run. The clean-clone run of commit a6dbc28, which added them,
+ended in SIGNOFF ERROR, because the line bench at ff passed its 30-minute
+wall-clock time-out on a machine that was also running the wire-load study.
+Every other item that its spec stage failed was already in
+`signoff/pending`, and the run was stopped before its faults were judged.
+Commit 83b336c gives the line, model and mismatch benches 45 minutes and
+the glitch bench 30. Adding the development runs' CPU times, the whole
+sign-off comes to about 240 CPU-minutes, over the 200 allowed, and this is
+listed in `signoff/pending`.
 
 The core holds 1,810 transistors (`python3 -m galdutylock.netlist`). The
 block benches' figures are in section 4 of the galdutylock duty-cycle
