@@ -564,6 +564,31 @@ both benches cost at ff up to twice their tt time and pass their caps
 there. The pass delays move by about 0.5 ps between 2.5 and 2.0 ps, both
 passes together, and the duty by under 0.01 %.
 
+2.37 Transistor run at ff below the settled codes
+-------------------------------------------------
+Development runs of the loop bench at ff found two causes for section 2.34.
+First, the pass delays depend on the maximum time step, and a deck that
+stops with "timestep too small" reruns at 2.0 and then 1.0 ps. At ff the
+pair of passes near lock read 2.4 ps longer at 2.5 ps than at 2.0 ps, and
+2.7 ps longer at 2.0 ps than at 1.0 ps. With the fall code at 201 the
+tracking lock lay at rise code 204.5 at a 1.0 ps step and 197.5 at 2.0 ps,
+and with the fall code at 203 at 195.5 at 2.0 ps and 189.5 at 2.5 ps. In the sign-off run of 7b12899 the
+tables' code deck and the transistor run both ran at 2.0 ps, while the full
+transistor loop's lock at 204 matches a 1.0 ps step. Second, the output
+replica's two passes depend on the port multiplexer's selection. With the
+port on the corrected clock, as in lock, the whole core at fixed codes ran
+its two passes 1.2 ps longer than the bypass tables at ff, 0.28 ps longer
+at tt and 2.0 ps shorter at ss, while the core in bypass agreed with the
+tables within 0.1 ps at ff. The settling run's line is fitted to the bypass
+tables, so its settled codes lie above the transistor loop's lock at ff.
+Started six steps below the settled codes, the transistor run held lock at
+ff (duty 50.56 %, static phase offset 0.20 ps, period jitter 0.70 ps). A
+bench change that runs the whole core at the model's lock codes on the
+corrected clock, moves the settling run's line by the core's departure from
+the tables, and gives the transistor run that calibration's step held lock
+at every corner in development runs. It is not yet committed or run through
+the sign-off, so the loop rows at ff stay in `signoff/pending`.
+
 3. Logic
 ========
 
