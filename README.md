@@ -130,7 +130,10 @@ wall-clock time-out on a machine that was also running the wire-load study.
 Every other item that its spec stage failed was already in
 `signoff/pending`, and the run was stopped before its faults were judged.
 Commit 83b336c gives the line, model and mismatch benches 45 minutes and
-the glitch bench 30. Adding the development runs' CPU times, the whole
+the glitch bench 30. In its clean-clone run the sign-off's spec stage ended
+OPEN after 2642 s, with every failed item in `signoff/pending`, and its
+fault stage had not ended when this was written, so that run's verdict and
+CPU time are not recorded here. Adding the development runs' CPU times, the whole
 sign-off comes to about 240 CPU-minutes, over the 200 allowed, and this is
 listed in `signoff/pending`.
 
