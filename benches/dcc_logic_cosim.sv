@@ -37,7 +37,7 @@
 //
 // Plusargs set the registers, since the deck has no register bus:
 // +preset_enable=N +preset_fall=N +preset_rise=N +start_step=N +insertion=N
-// +preset_lock=N +preset_offset=N (N from -64 to 63)
+// +preset_track=N +preset_offset=N (N from -64 to 63)
 
 `timescale 1ps/1ps
 
@@ -141,7 +141,7 @@ module dcc_logic_cosim (
   // them. Icarus evaluates a forced variable expression only once.
   int         value;
   logic       enable_value;
-  logic       lock_value;
+  logic       track_value;
   logic [9:0] fall_value;
   logic [9:0] rise_value;
   logic [6:0] offset_value;
@@ -149,7 +149,7 @@ module dcc_logic_cosim (
   logic [9:0] insertion_value;
 
   wire       enable_net    = enable_value;
-  wire       lock_net      = lock_value;
+  wire       track_net     = track_value;
   wire [9:0] fall_net      = fall_value;
   wire [9:0] rise_net      = rise_value;
   wire [6:0] offset_net    = offset_value;
@@ -169,9 +169,9 @@ module dcc_logic_cosim (
       rise_value = value[9:0];
       force core.preset_rise = rise_net;
     end
-    if ($value$plusargs("preset_lock=%d", value)) begin
-      lock_value = value[0];
-      force core.preset_lock = lock_net;
+    if ($value$plusargs("preset_track=%d", value)) begin
+      track_value = value[0];
+      force core.preset_track = track_net;
     end
     // An offset outside the register's range is clamped and reported, so
     // that the run log shows the rise code the tracker really starts from.

@@ -44,6 +44,14 @@ CASES = (
     "input_loss",
     "reset_mid_search",
     "registers",
+    "first_period_bias",
+    "tracking_frequency_change",
+    "standby_held_window",
+    "standby_held_window_end",
+    "standby_before_lock",
+    "tdc_two_edges",
+    "seed_below_zero",
+    "standby_after_switch",
 )
 
 # outputs of dcc_logic, every one checked on every clock edge
@@ -163,20 +171,28 @@ def nearest_edge_error(error_ps, period_ps):
 
 @dataclass
 class Plant:
-    """Line, detector and TDC of the model around the logic, one input clock."""
-    tables:    object
-    period_ps: float
-    duty:      float
-    pd_early:  int = 0
+    """Line, detector and TDC of the model around the logic, one input clock.
+
+    first_bias_ps moves the output of the first period after a write made
+    with launches paused, later for a positive value. The launch path's
+    memory of the last q_rep edge made that period 1.47 ps early at ss.
+    """
+    tables:        object
+    period_ps:     float
+    duty:          float
+    pd_early:      int = 0
+    first_bias_ps: float = 0.0
 
     def error_ps(self, fall, rise, duty_mode):
         raw = model.phase_error_ps(self.tables, self.period_ps, self.duty, fall, rise, duty_mode)
         return nearest_edge_error(raw, self.period_ps)
 
-    def decide(self, fall, rise, duty_mode, launching):
+    def decide(self, fall, rise, duty_mode, launching, after_pause=False):
         """pd_early for the next logic edge; held while no pulse is launched."""
         if launching:
             error = self.error_ps(fall, rise, duty_mode)
+            if after_pause:
+                error += self.first_bias_ps
             self.pd_early = model.detector_early(self.tables, error, self.duty)
         return self.pd_early
 

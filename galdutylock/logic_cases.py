@@ -18,11 +18,12 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from galdutylock import chain, model
 from galdutylock.logic_bench import (OUTPUTS, RESULTS_VARIABLE, BenchError, CodeError, Plant,
-                                     decode_code, load_tables, unknown_bits)
+                                     decode_code, load_tables, ring_to_tq, unknown_bits)
 
 TABLES = load_tables()
 PARAMETERS = model.Parameters.from_rtl()
 INSERTION = model.insertion_code(TABLES, PARAMETERS)
+STATE_NAMES = model.STATE_NAMES
 
 # register map of dcc_registers
 CONTROL           = 0
@@ -46,6 +47,26 @@ PERIOD_STEP_PS = 12.0
 
 INPUT_GAP_PS = 50000
 
+# The first period after a paused write ran 1.47 ps early at ss, against
+# 0.66 ps for the next, because the launch path remembers the last q_rep edge.
+FIRST_PERIOD_BIAS_PS = -1.47
+
+# a seed this far from the held fall code keeps the held codes but not the lock
+HELD_DISTANCES = range(PARAMETERS.hold_window - 14, PARAMETERS.hold_window - 4)
+
+# A lock near code 0, 205 ps at tt, and a shorter period whose seed falls
+# inside the held-code window while its lock lies below code 0.
+NEAR_ZERO_PS = 205.0
+BELOW_ZERO_PS = 185.0
+
+# states before lock in which standby is requested
+STATES_BEFORE_LOCK = ("WAIT_BYPASS", "TDC_CLEAR", "TDC_ARM", "TDC_EVALUATE", "DUTY_SEARCH",
+                      "PHASE_SEARCH", "ACQUIRE")
+STANDBY_LIMIT = 12
+
+# a bypass handshake slower than the model's, in logic cycles
+SLOW_HANDSHAKE = 3
+
 SHORTEST_PS = TABLES.pass_ps(0, "launch", 0.5) + TABLES.pass_ps(0, "relaunch", 0.5)
 LONGEST_PS = (TABLES.pass_ps(chain.CODE_MAX, "launch", 0.5)
               + TABLES.pass_ps(chain.CODE_MAX, "relaunch", 0.5))
@@ -68,6 +89,9 @@ class Sample:
     byp_req:      int = 0
     lock:         int = 0
     out_of_range: int = 0
+    state:        str = ""
+    pausing:      int = 0
+    paused_write: int = 0
     garbled:      str = ""
 
 
@@ -92,7 +116,8 @@ def reset_state(sample):
 def describe(sample):
     if sample is None:
         return "no sample"
-    return (f"cycle {sample.cycle} fall {sample.fall} rise {sample.rise} lock {sample.lock} "
+    return (f"cycle {sample.cycle} {sample.state or 'state unread'} fall {sample.fall} "
+            f"rise {sample.rise} lock {sample.lock} "
             f"bypass {sample.byp_req} launch {sample.launch_en} range {sample.out_of_range}"
             + (f" garbled {sample.garbled}" if sample.garbled else ""))
 
@@ -110,7 +135,8 @@ class Bench:
         self.cycle = 0
         self.checks = []
         self.writes = []
-        self.acknowledge = [1] * model.HANDSHAKE_CYCLES
+        self.handshake = model.HANDSHAKE_CYCLES
+        self.acknowledge = [1] * self.handshake
         self.history = []
         self.forced = []
         self.ack_hold = 0
@@ -125,6 +151,8 @@ class Bench:
         self.tasks = []
         self.tdc_period = None
         self.tdc_word = None
+        self.previous_pausing = 0
+        self.biased = 0
 
     def check(self, name, passed, detail=""):
         self.checks.append([name, bool(passed), detail])
@@ -167,6 +195,15 @@ class Bench:
         words = {name: int(text, 2) for name, text in values.items()}
         sample = Sample(self.cycle, **{name: words[name] for name in (
             "duty_mode", "launch_en", "tdc_mode", "tdc_arm", "byp_req", "lock", "out_of_range")})
+
+        # sequencer state and pausing, read inside the logic
+        state = str(self.dut.sequencer.state.value)
+        pausing = str(self.dut.sequencer.pausing.value)
+        if unknown_bits(state) or unknown_bits(pausing) or int(state, 2) >= len(STATE_NAMES):
+            sample.garbled = f"sequencer state {state} pausing {pausing}"
+            return sample
+        sample.state = STATE_NAMES[int(state, 2)]
+        sample.pausing = int(pausing, 2)
         try:
             sample.fall = decode_code(words["fall_ta"], words["fall_tb"], words["fall_w"])
             sample.rise = decode_code(words["rise_ta"], words["rise_tb"], words["rise_w"])
@@ -227,11 +264,12 @@ class Bench:
         self.dut.rst.value = 1
         self.plant.pd_early = 0
         self.ack_hold = ack_hold
-        self.acknowledge = [1] * model.HANDSHAKE_CYCLES
+        self.acknowledge = [1] * self.handshake
         self.history = []
         self.forced = []
         self.writes = []
         self.reset_samples = []
+        self.previous_pausing = 0
         for _ in range(cycles):
             await RisingEdge(self.dut.clk)
             await ReadOnly()
@@ -249,6 +287,8 @@ class Bench:
         await ReadOnly()
         self.count_cycle()
         sample = self.read()
+        sample.paused_write = self.previous_pausing
+        self.previous_pausing = sample.pausing
         self.last = sample
         if sample.garbled:
             self.garbled += 1
@@ -263,9 +303,10 @@ class Bench:
         elif not seen.garbled:
             launching = seen.launch_en and not seen.tdc_mode and seen.fall is not None \
                 and seen.rise is not None
-            self.plant.decide(seen.fall, seen.rise, seen.duty_mode, launching)
+            self.plant.decide(seen.fall, seen.rise, seen.duty_mode, launching, seen.paused_write)
+            self.biased += bool(launching and seen.paused_write and self.plant.first_bias_ps)
 
-        # byp_ack follows byp_req by HANDSHAKE_CYCLES logic cycles
+        # byp_ack follows byp_req by the handshake's logic cycles
         self.acknowledge = self.acknowledge[1:] + [sample.byp_req]
         if self.ack_hold:
             self.ack_hold -= 1
@@ -313,11 +354,13 @@ class Bench:
     # Common checks
     # ------------------------------------------------------------------------
 
-    async def until_lock(self, label, limit=LOCK_LIMIT, input_limit=600, model_cycles=None):
-        """Cycles to lock, checked against input_limit input cycles."""
-        cycles = await self.run_until(lambda s: s.lock or s.out_of_range, limit)
+    async def until_lock(self, label, limit=LOCK_LIMIT, input_limit=600, model_cycles=None,
+                         spent=0):
+        """Cycles to lock, checked against input_limit input cycles with the
+        spent cycles already run since the start counted in."""
+        cycles = await self.run_until(lambda s: s.lock or s.out_of_range, limit - spent)
         locked = cycles is not None and self.last.lock and not self.last.out_of_range
-        inputs = None if cycles is None else model.INPUT_PER_LOGIC * cycles
+        inputs = None if cycles is None else model.INPUT_PER_LOGIC * (cycles + spent)
         beside = "" if model_cycles is None else \
             f", the model's {model.INPUT_PER_LOGIC * model_cycles}"
         detail = f"{inputs} input cycles{beside}" if locked else \
@@ -646,9 +689,9 @@ async def reset_mid_search(dut):
     bench.finish()
 
 
-REGISTERS = ("preset_enable", "standby_request", "preset_lock", "preset_fall", "preset_rise",
+REGISTERS = ("preset_enable", "standby_request", "preset_track", "preset_fall", "preset_rise",
              "start_step", "insertion", "preset_offset")
-RESET_VALUES = {"preset_enable": 0, "standby_request": 0, "preset_lock": 0, "preset_fall": 0,
+RESET_VALUES = {"preset_enable": 0, "standby_request": 0, "preset_track": 0, "preset_fall": 0,
                 "preset_rise": 0, "start_step": PARAMETERS.start_step, "insertion": 0,
                 "preset_offset": 0}
 
@@ -674,11 +717,11 @@ async def registers(dut):
         [(FALL_PRESET, 0x2A5, {"preset_fall": 0x2A5}), (RISE_PRESET, 0x15A, {"preset_rise": 0x15A}),
          (STEP, 0x3A5, {"start_step": 0xA5}), (INSERTION_ADDRESS, 0x35A, {"insertion": 0x35A}),
          (OFFSET, 0x3D5, {"preset_offset": 0x55}),
-         (CONTROL, 0b101, {"preset_enable": 1, "standby_request": 0, "preset_lock": 1})],
+         (CONTROL, 0b101, {"preset_enable": 1, "standby_request": 0, "preset_track": 1})],
         [(FALL_PRESET, 0x15A, {"preset_fall": 0x15A}), (RISE_PRESET, 0x2A5, {"preset_rise": 0x2A5}),
          (STEP, 0x05A, {"start_step": 0x5A}), (INSERTION_ADDRESS, 0x0A5, {"insertion": 0x0A5}),
          (OFFSET, 0x02A, {"preset_offset": 0x2A}),
-         (CONTROL, 0b010, {"preset_enable": 0, "standby_request": 1, "preset_lock": 0})],
+         (CONTROL, 0b010, {"preset_enable": 0, "standby_request": 1, "preset_track": 0})],
     )
     for number, writes in enumerate(rounds, 1):
         wrong = []
@@ -707,26 +750,39 @@ async def registers(dut):
                                              for s in waiting), describe(waiting[-1]))
     await bench.run_until(lambda s: s.duty_mode, 8)
     first = bench.last
+    settled = await bench.step()
     second = await bench.step()
     bench.check("presets_act", first.duty_mode and (first.fall, first.rise) == (230, 220),
                 f"search started at fall {first.fall} rise {first.rise}, presets 230 220")
     bench.check("start_step_acts", first.fall is not None and second.fall is not None
-                and abs(second.fall - first.fall) == 4,
-                f"first search move {first.fall} to {second.fall}, start step 4")
+                and settled.fall == first.fall and abs(second.fall - first.fall) == 4,
+                f"search codes {first.fall}, {settled.fall} after the settle cycle, then "
+                f"{second.fall}, start step 4")
     if await bench.until_lock("preset_search_lock_time"):
         bench.check_codes("preset_search_codes", model_lock(bench))
 
-    # preset lock with a negative offset
+    # preset tracking with a negative offset, in bypass until the logic locks
     await bench.reset(insertion=None, ack_hold=8)
     fall, rise = model_lock(bench)
     for address, data in ((FALL_PRESET, fall), (RISE_PRESET, rise), (OFFSET, -3 & 0x7F),
                           (CONTROL, 0b101)):
         bench.write(address, data)
     await bench.run(8)
-    started = await bench.run_until(lambda s: s.lock, 6)
-    bench.check("preset_lock_and_offset_act", started is not None and not bench.last.byp_req
-                and (bench.last.fall, bench.last.rise) == (fall, rise - 3),
-                f"{describe(bench.last)}, presets {fall} {rise} offset -3")
+    started = await bench.run_until(lambda s: s.launch_en and not s.tdc_mode, 6)
+    first = bench.last
+    bench.check("preset_track_and_offset_act", started is not None and first.byp_req
+                and not first.lock and (first.fall, first.rise) == (fall, rise - 3),
+                f"{describe(first)}, presets {fall} {rise} offset -3")
+    before = []
+    for _ in range(RELOCK_LIMIT):
+        before.append(await bench.step())
+        if before[-1].lock:
+            break
+    bench.check("preset_track_lock", before[-1].lock and all(s.byp_req for s in before[:-1]),
+                f"lock after {len(before)} logic cycles, bypass kept until lock"
+                if before[-1].lock else f"no lock, {describe(before[-1])}")
+    bench.check("no_search", not any(s.duty_mode or s.tdc_mode for s in before),
+                f"search or TDC at {sum(s.duty_mode or s.tdc_mode for s in before)} cycles")
     await bench.lock_window(label="preset_", cycles=32)
     bench.check_codes("preset_tracked_codes", (fall, rise), "presets")
 
@@ -739,9 +795,344 @@ async def registers(dut):
 
     # standby request acts and its exit reruns the TDC
     bench.write(CONTROL, 0b010)
-    entered = await bench.run_until(lambda s: s.byp_req and not s.launch_en, 8)
+    entered = await bench.run_until(lambda s: s.byp_req and not s.launch_en, 12)
     bench.check("standby_request_acts", entered is not None, describe(bench.last))
     bench.write(CONTROL, 0)
     rerun = await bench.run_until(lambda s: s.tdc_mode, 6)
     bench.check("standby_exit_reruns_tdc", rerun is not None, describe(bench.last))
+    bench.finish()
+
+
+@cocotb.test()
+async def first_period_bias(dut):
+    """Every first period after a paused write runs 1.47 ps early, as at ss.
+    The searches decide on settled periods, so lock lands within one code of
+    the unbiased model."""
+    bench = Bench(dut, "first_period_bias", budget=LOCK_LIMIT + WINDOW + 8, frequency_ghz=3.2)
+    bench.plant.first_bias_ps = FIRST_PERIOD_BIAS_PS
+    await bench.start()
+    fall, rise, cycles = model.lock_codes(TABLES, bench.plant.period_ps, bench.plant.duty)
+    loop = model.Loop(TABLES, bench.plant.period_ps, bench.plant.duty)
+    while loop.logic.state != model.ACQUIRE and loop.cycle < LOCK_LIMIT:
+        loop.step()
+    ended = (loop.logic.fall_code, loop.logic.rise_code)
+
+    # where the searches end, then where tracking locks
+    # The output phase follows the sum of the codes, and a bias read by the
+    # searches shows there first: at tt 1.47 ps is under 3 rise steps.
+    reached = await bench.run_until(lambda s: s.state == "ACQUIRE" or s.out_of_range, LOCK_LIMIT)
+    sample = bench.last
+    bench.check("search_end_unbiased", reached is not None and abs(sample.fall - ended[0]) <= 1
+                and abs(sample.fall + sample.rise - sum(ended)) <= 1,
+                f"searches ended at fall {sample.fall} rise {sample.rise}, the unbiased "
+                f"model's {ended[0]} {ended[1]}")
+    if await bench.until_lock("lock_time", model_cycles=cycles, spent=reached or 0):
+        sample = bench.last
+        bench.check("lock_codes_unbiased",
+                    abs(sample.fall - fall) <= 1 and abs(sample.rise - rise) <= 1,
+                    f"fall {sample.fall} rise {sample.rise}, the unbiased model's {fall} {rise}")
+        await bench.lock_window()
+    bench.check("bias_applied", bench.biased > 0,
+                f"{bench.biased} decisions read a first period after a paused write")
+    bench.finish()
+
+
+async def until_settled(bench, limit=LOCK_LIMIT):
+    """Samples to the first lock or out-of-range, at most limit."""
+    samples = []
+    for _ in range(limit):
+        samples.append(await bench.step())
+        if samples[-1].lock or samples[-1].out_of_range:
+            break
+    return samples
+
+
+@cocotb.test()
+async def tracking_frequency_change(dut):
+    """3.2 GHz moves to 1.6 GHz in tracking before lock: sixteen equal decisions
+    rerun the TDC, and the logic locks at 1.6 GHz."""
+    bench = Bench(dut, "tracking_frequency_change", budget=2 * LOCK_LIMIT + WINDOW + 8,
+                  frequency_ghz=3.2)
+    await bench.start()
+    reached = await bench.run_until(lambda s: s.state == "ACQUIRE" or s.lock, LOCK_LIMIT)
+    bench.check("tracking_reached", reached is not None and not bench.last.lock,
+                describe(bench.last))
+    bench.set_period(1000.0 / 1.6)
+    samples = await until_settled(bench)
+    armed = next((s.cycle for s in samples if s.tdc_arm), None)
+    early = [s.cycle for s in samples if s.lock and (armed is None or s.cycle < armed)]
+    walk = None if armed is None else armed - samples[0].cycle
+    bench.check("reseeded", armed is not None and not early and walk <= PARAMETERS.reseed_limit + 8,
+                f"TDC armed {walk} logic cycles after the change, lock before it at "
+                f"{len(early)} cycles")
+    locked = samples[-1].lock and not samples[-1].out_of_range
+    bench.check("lock_time_1g6", locked,
+                f"{model.INPUT_PER_LOGIC * len(samples)} input cycles from the change" if locked
+                else f"no lock, {describe(samples[-1])}")
+    if locked:
+        bench.check_codes("lock_codes_1g6", model_lock(bench))
+        await bench.lock_window()
+    bench.finish()
+
+
+def held_window_period(held_fall, period_ps):
+    """A period near period_ps whose seed lies HELD_DISTANCES from held_fall."""
+    for index in range(4000):
+        for sign in (-1, 1):
+            period = period_ps + sign * 0.05 * index
+            if abs(seed_at(period) - held_fall) in HELD_DISTANCES:
+                return period
+    return None
+
+
+@cocotb.test()
+async def standby_held_window(dut):
+    """A standby exit at another frequency whose seed lies inside the held-code
+    window: tracking starts from the held codes, reseeds before lock and locks
+    at the new frequency."""
+    bench = Bench(dut, "standby_held_window",
+                  budget=LOCK_LIMIT + 16 + 40 + 24 + LOCK_LIMIT + WINDOW, frequency_ghz=2.4)
+    await bench.start()
+    if not await bench.until_lock("lock_time"):
+        bench.finish()
+        return
+    await bench.run(16)
+    held = (bench.last.fall, bench.last.rise)
+    period = held_window_period(held[0], bench.plant.period_ps)
+    bench.check("period_found", period is not None,
+                f"seed {seed_at(period) - held[0]} codes from the held fall code {held[0]} at "
+                f"{period:.2f} ps" if period else
+                f"no period within 200 ps puts the seed {list(HELD_DISTANCES)} codes from "
+                f"{held[0]}")
+    if period is None:
+        bench.finish()
+        return
+
+    bench.write(CONTROL, 0b010)
+    await bench.run_until(lambda s: not s.launch_en, 40)
+    bench.set_period(period)
+    await bench.run(16)
+    bench.write(CONTROL, 0)
+    await bench.step()
+    samples = await until_settled(bench)
+    tracking = [s for s in samples if s.state == "ACQUIRE"]
+    arms = [s.cycle for s, before in zip(samples[1:], samples) if s.tdc_arm and not before.tdc_arm]
+    bench.check("held_codes_kept", tracking and (tracking[0].fall, tracking[0].rise) == held,
+                f"tracking from {(tracking[0].fall, tracking[0].rise) if tracking else None}, "
+                f"held {held}, seed {seed_at(period)} at {1000.0 / period:.4f} GHz")
+    bench.check("reseeded_before_lock", len(arms) >= 2 and any(s.duty_mode for s in samples)
+                and not any(s.lock for s in samples if s.cycle < arms[-1]),
+                f"{len(arms)} TDC runs, duty search at {sum(s.duty_mode for s in samples)} cycles")
+    locked = samples[-1].lock and not samples[-1].out_of_range
+    bench.check("lock_time", locked and len(samples) <= LOCK_LIMIT,
+                f"{model.INPUT_PER_LOGIC * len(samples)} input cycles from the standby exit"
+                if locked else f"no lock, {describe(samples[-1])}")
+    if locked:
+        bench.check_codes("lock_codes", model_lock(bench))
+        await bench.lock_window()
+    bench.finish()
+
+
+@cocotb.test()
+async def standby_held_window_end(dut):
+    """A standby exit inside the held-code window whose lock lies below code 0:
+    tracking from the held codes runs the rise code into code 0, which reruns
+    the TDC, and the seed clamped at code 0 ends in out-of-range, never in a
+    lock held at the end of the line."""
+    bench = Bench(dut, "standby_held_window_end",
+                  budget=LOCK_LIMIT + 16 + 40 + 24 + LOCK_LIMIT + 8,
+                  frequency_ghz=1000.0 / NEAR_ZERO_PS)
+    await bench.start()
+    if not await bench.until_lock("lock_time"):
+        bench.finish()
+        return
+    await bench.run(16)
+    held = (bench.last.fall, bench.last.rise)
+    distance = seed_at(BELOW_ZERO_PS) - held[0]
+    bench.check("seed_in_window", abs(distance) <= PARAMETERS.hold_window
+                and -PARAMETERS.hold_window <= seed_at(BELOW_ZERO_PS) < 0
+                and model.balance_code(TABLES, BELOW_ZERO_PS, 0.5) is None,
+                f"seed {seed_at(BELOW_ZERO_PS)} at {BELOW_ZERO_PS} ps, {distance} codes from the "
+                f"held fall code {held[0]}")
+
+    bench.write(CONTROL, 0b010)
+    await bench.run_until(lambda s: not s.launch_en, 40)
+    bench.set_period(BELOW_ZERO_PS)
+    await bench.run(16)
+    bench.write(CONTROL, 0)
+    await bench.step()
+    samples = await until_settled(bench)
+    tracking = [s for s in samples if s.state == "ACQUIRE"]
+    arms = [s.cycle for s, before in zip(samples[1:], samples) if s.tdc_arm and not before.tdc_arm]
+    bench.check("held_codes_kept", tracking and (tracking[0].fall, tracking[0].rise) == held,
+                f"tracking from {(tracking[0].fall, tracking[0].rise) if tracking else None}, "
+                f"held {held}")
+    bench.check("rise_end_reruns_tdc", tracking and min(s.rise for s in tracking) == 0
+                and len(arms) >= 2 and arms[-1] > tracking[-1].cycle,
+                f"lowest rise code in tracking {min((s.rise for s in tracking), default=None)}, "
+                f"{len(arms)} TDC runs")
+    last = samples[-1]
+    bench.check("out_of_range", last.out_of_range and not any(s.lock for s in samples),
+                describe(last))
+    after = await bench.run(16)
+    bench.check("bypass_kept", all(s.byp_req and s.out_of_range and not s.lock for s in after),
+                describe(after[-1]))
+    bench.finish()
+
+
+async def request_standby(bench, state):
+    """Run to a sample in state, then raise standby_request for the next edge."""
+    reached = await bench.run_until(lambda s: s.state == state, LOCK_LIMIT)
+    bench.dut.registers.standby_request.value = 1
+    return reached
+
+
+@cocotb.test()
+async def standby_before_lock(dut):
+    """Standby requested in each state before lock completes after byp_ack, and
+    its exit locks; a request that drops during the wait returns to the state
+    it left."""
+    cases = len(STATES_BEFORE_LOCK) + 3
+    bench = Bench(dut, "standby_before_lock", budget=cases * (2 * LOCK_LIMIT + STANDBY_LIMIT + 8))
+    await bench.start()
+    expected = model_lock(bench)
+    for number, state in enumerate(STATES_BEFORE_LOCK):
+        if number:
+            await bench.reset()
+        reached = await request_standby(bench, state)
+        entry = []
+        for _ in range(STANDBY_LIMIT):
+            entry.append(await bench.step())
+            if entry[-1].state == "STANDBY":
+                break
+        held = entry[-1]
+        stopped = held.state == "STANDBY" and held.byp_req and not held.launch_en and not held.lock
+        bench.check(f"standby_from_{state.lower()}", reached is not None and stopped,
+                    f"{len(entry)} logic cycles from the request, {describe(held)}")
+        bench.write(CONTROL, 0)
+        samples = await until_settled(bench)
+        locked = samples[-1].lock and not samples[-1].out_of_range
+        near = locked and abs(samples[-1].fall - expected[0]) <= CODE_TOLERANCE \
+            and abs(samples[-1].rise - expected[1]) <= CODE_TOLERANCE
+        bench.check(f"lock_after_{state.lower()}", near,
+                    f"{describe(samples[-1])}, the model's {expected[0]} {expected[1]}")
+
+    # a request dropped before byp_ack answers
+    for state, back in (("DUTY_SEARCH", "DUTY_SEARCH"), ("ACQUIRE", "ACQUIRE"),
+                        ("TRACK", "ACQUIRE")):
+        await bench.reset()
+        await request_standby(bench, state)
+        wait = await bench.step()
+        bench.dut.registers.standby_request.value = 0
+        returned = await bench.step()
+        samples = await until_settled(bench)
+        arms = sum(s.tdc_arm for s in [wait, returned] + samples)
+        locked = samples[-1].lock and not samples[-1].out_of_range
+        bench.check(f"return_to_{state.lower()}",
+                    wait.state == "STANDBY_WAIT" and wait.launch_en and returned.state == back
+                    and locked and arms == 0,
+                    f"{wait.state} then {returned.state}, {arms} TDC cycles, "
+                    f"{describe(samples[-1])}")
+    bench.finish()
+
+
+def two_edge_period():
+    """A period whose TDC front lies on unit 23's forward node, unit 22 sampled too."""
+    for index in range(1601):
+        period = 312.5 + 0.2 * index
+        ring, far, mid = model.tdc_samples(TABLES, period)
+        if ring[24] and ring[23] and not ring[25] and not ring[0]:
+            return period, ring, far, mid
+    return None
+
+
+@cocotb.test()
+async def tdc_two_edges(dut):
+    """Unit 22's tap and unit 23's forward node cross within 0.5 ps, so the front
+    at unit 23 can come with unit 22 sampled empty. The encoder reads the
+    one-sample gap as one edge, and the seed is the gapless one."""
+    found = two_edge_period()
+    period = found[0] if found else 400.0
+    bench = Bench(dut, "tdc_two_edges", budget=LOCK_LIMIT + WINDOW + 8,
+                  frequency_ghz=1000.0 / period)
+    bench.check("period_found", found is not None,
+                f"TDC front on unit 23 at {period:.1f} ps" if found else
+                "no period puts the TDC front on unit 23")
+    if found:
+        _, ring, far, mid = found
+        gapped = list(ring)
+        gapped[23] = 0
+        bench.tdc_period = bench.plant.period_ps
+        bench.tdc_word = (ring_to_tq(gapped), far, mid)
+        whole = model.tdc_encode(ring, far, mid, PARAMETERS.recirc_half_units)
+        split = model.tdc_encode(gapped, far, mid, PARAMETERS.recirc_half_units)
+        bench.check("model_reads_one_edge", whole[1] and split == whole,
+                    f"gapless {whole}, gapped {split} (period_half, valid)")
+    await bench.start()
+    searching = await bench.run_until(lambda s: s.duty_mode or s.out_of_range, 24)
+    seed = seed_at(bench.plant.period_ps)
+    bench.check("seed_of_one_edge", searching is not None and bench.last.duty_mode
+                and bench.last.fall == seed,
+                f"first search code {bench.last.fall}, the gapless seed {seed}, "
+                f"{describe(bench.last)}")
+    if await bench.until_lock("lock_time"):
+        bench.check_codes("lock_codes", model_lock(bench))
+    bench.finish()
+
+
+@cocotb.test()
+async def seed_below_zero(dut):
+    """A seed 5 codes below code 0 clamps at 0 and the duty search locks; one
+    beyond the held-code window sets out-of-range."""
+    bench = Bench(dut, "seed_below_zero", budget=2 * LOCK_LIMIT + 24, frequency_ghz=3.2)
+    period = bench.plant.period_ps
+    insertion = INSERTION + seed_at(period) + 5
+    await bench.start(insertion=insertion)
+    searching = await bench.run_until(lambda s: s.duty_mode or s.out_of_range, 24)
+    bench.check("seed_clamped", searching is not None and bench.last.duty_mode
+                and bench.last.fall == 0 and not bench.last.out_of_range, describe(bench.last))
+    loop = model.Loop(TABLES, period, bench.plant.duty, insertion=insertion)
+    model_cycles = loop.run_until_lock()
+    expected = (loop.logic.fall_code, loop.logic.rise_code)
+    cycles = await bench.until_lock("lock_time", model_cycles=model_cycles, spent=searching or 0)
+    if cycles:
+        bench.check("lock_cycle_of_the_model", (searching or 0) + cycles == model_cycles,
+                    f"lock at logic cycle {(searching or 0) + cycles}, the model's {model_cycles}")
+        bench.check_codes("lock_codes", expected)
+
+    beyond = INSERTION + seed_at(period) + PARAMETERS.hold_window + 1
+    await bench.reset(insertion=beyond)
+    flagged = await bench.run_until(lambda s: s.out_of_range or s.duty_mode, 24)
+    bench.check("out_of_range_beyond", flagged is not None and bench.last.out_of_range
+                and not bench.last.duty_mode,
+                f"seed {PARAMETERS.hold_window + 1} below code 0: {describe(bench.last)}")
+    bench.finish()
+
+
+@cocotb.test()
+async def standby_after_switch(dut):
+    """Standby requested one cycle after lock, with a port three times slower
+    than the model's: the launches stop only once byp_ack has followed the
+    request back to bypass, never on the acknowledge of the last switch."""
+    bench = Bench(dut, "standby_after_switch", budget=LOCK_LIMIT + 2 * STANDBY_LIMIT + 8)
+    bench.handshake = SLOW_HANDSHAKE
+    await bench.start()
+    if not await bench.until_lock("lock_time"):
+        bench.finish()
+        return
+    bench.dut.registers.standby_request.value = 1
+    acknowledge = []
+    samples = []
+    for _ in range(2 * STANDBY_LIMIT):
+        acknowledge.append(int(bench.dut.byp_ack.value))
+        samples.append(await bench.step())
+        if not samples[-1].launch_en:
+            break
+    stopped = not samples[-1].launch_en
+    left = 0 in acknowledge
+    bench.check("port_left_bypass", left, f"byp_ack {acknowledge} after the lock")
+    returned = left and acknowledge[-1] == 1 and acknowledge.index(0) < len(acknowledge) - 1
+    bench.check("launches_stop_in_bypass", stopped and returned,
+                f"launches stopped {len(samples)} logic cycles after the request, byp_ack "
+                f"{acknowledge}" if stopped else f"launches run on, {describe(samples[-1])}")
     bench.finish()

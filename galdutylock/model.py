@@ -74,7 +74,10 @@ class Parameters:
     hold_window:       int
     clear_cycles:      int
     arm_cycles:        int
-    relock_reversals:  int
+    acknowledge_wait:  int
+    lock_reversals:    int
+    lock_spread:       int
+    reseed_limit:      int
     average_decisions: int
     error_bits:        int
     start_step:        int
@@ -90,7 +93,10 @@ class Parameters:
             hold_window=rtl_parameter("HOLD_WINDOW", "dcc_sequencer"),
             clear_cycles=rtl_parameter("CLEAR_CYCLES", "dcc_sequencer"),
             arm_cycles=rtl_parameter("ARM_CYCLES", "dcc_sequencer"),
-            relock_reversals=rtl_parameter("RELOCK_REVERSALS", "dcc_sequencer"),
+            acknowledge_wait=rtl_parameter("ACKNOWLEDGE_WAIT", "dcc_sequencer"),
+            lock_reversals=rtl_parameter("LOCK_REVERSALS", "dcc_sequencer"),
+            lock_spread=rtl_parameter("LOCK_SPREAD", "dcc_sequencer"),
+            reseed_limit=rtl_parameter("RESEED_LIMIT", "dcc_lock_detect", parent="dcc_sequencer"),
             average_decisions=rtl_parameter("AVERAGE_DECISIONS", "dcc_sequencer"),
             error_bits=rtl_parameter("ERROR_BITS", "dcc_track", parent="dcc_track"),
             start_step=rtl_reset_value("start_step", "dcc_registers"),
@@ -120,8 +126,8 @@ def tdc_encode(ring, pass_far, pass_mid, recirc_half_units):
     lap_half_units = 48 + recirc_half_units
     far_lead_half = (97 + recirc_half_units) // 2
 
-    # leading edge, a sample present whose successor is empty
-    marks = [ring[j] and not ring[(j + 1) % 26] for j in range(26)]
+    # leading edge, a sample present whose two successors are empty
+    marks = [ring[j] and not ring[(j + 1) % 26] and not ring[(j + 2) % 26] for j in range(26)]
     leading = 0
     lead_count = 0
     for j in range(26):
@@ -336,14 +342,17 @@ class LockDetect:
         if not decide:
             equal_count_next = 0
         elif self.equal_count != 0 and pd_early == self.last_decision:
-            equal_count_next = self.equal_count if self.equal_count == 15 else self.equal_count + 1
+            equal_count_next = self.equal_count if self.equal_count == 31 else self.equal_count + 1
         else:
             equal_count_next = 1
         self.equal_count_next = equal_count_next
         self.pd_early = pd_early
-        loss = int(bool(decide and equal_count_next >= self.p.equal_limit))
+
+        # loss in lock only, the reseed count before lock only
+        loss = int(bool(decide and self.lock and equal_count_next >= self.p.equal_limit))
+        reseed = int(bool(decide and not self.lock and equal_count_next >= self.p.reseed_limit))
         reversal = int(bool(decide and self.equal_count != 0 and pd_early != self.last_decision))
-        return loss, reversal
+        return loss, reseed, reversal
 
     def commit(self, acquire, release_lock, loss):
         self.equal_count = self.equal_count_next
@@ -410,10 +419,10 @@ class CodeRegister:
 # state numbers as the RTL's enum gives them
 STATE_NAMES = rtl_states()
 try:
-    WAIT_BYPASS, TDC_CLEAR, TDC_ARM, TDC_EVALUATE, DUTY_SEARCH, PHASE_SEARCH, RELOCK, TRACK, \
+    WAIT_BYPASS, TDC_CLEAR, TDC_ARM, TDC_EVALUATE, DUTY_SEARCH, PHASE_SEARCH, ACQUIRE, TRACK, \
         STANDBY_WAIT, STANDBY, FAULT = (STATE_NAMES.index(name) for name in (
             "WAIT_BYPASS", "TDC_CLEAR", "TDC_ARM", "TDC_EVALUATE", "DUTY_SEARCH", "PHASE_SEARCH",
-            "RELOCK", "TRACK", "STANDBY_WAIT", "STANDBY", "FAULT"))
+            "ACQUIRE", "TRACK", "STANDBY_WAIT", "STANDBY", "FAULT"))
 except ValueError as missing:
     raise ModelError(f"dcc_sequencer.sv state enum changed: {missing}") from None
 HOLD, LOAD, SEARCH, TRACKING = range(4)
@@ -423,7 +432,7 @@ HOLD, LOAD, SEARCH, TRACKING = range(4)
 class Registers:
     preset_enable:   int = 0
     standby_request: int = 0
-    preset_lock:     int = 0
+    preset_track:    int = 0
     preset_fall:     int = 0
     preset_rise:     int = 0
     preset_offset:   int = 0
@@ -443,13 +452,16 @@ class Logic:
         self.fall_register = CodeRegister(self.p)
         self.rise_register = CodeRegister(self.p)
         self.state = WAIT_BYPASS
+        self.resume = WAIT_BYPASS
         self.timer = 0
         self.recheck = 0
         self.held_rise = 0
         self.held_locked = 0
-        self.relock_reversals = 0
+        self.reversals = 0
         self.launch_level = 0
+        self.settle = 0
         self.pausing = 0
+        self.paused_write = 0          # the last edge wrote with launches paused
         self.fall_code = 0
         self.rise_code = 0
         self.duty_mode = 0
@@ -466,6 +478,15 @@ class Logic:
         return self.lock_detect.lock
 
     @property
+    def port_corrected(self):
+        """1 while the logic asks for the corrected clock (byp_req low).
+
+        The port follows a handshake later, and the logic reads its answer
+        on byp_ack.
+        """
+        return int(not self.byp_req)
+
+    @property
     def fall_line(self):
         """Fall code that the line's bits time as."""
         return self.fall_register.line_code
@@ -476,12 +497,13 @@ class Logic:
         return self.rise_register.line_code
 
     def seed(self):
+        """Seed code, clamped at 0 down to HOLD_WINDOW below, its range and its match."""
         p = self.p
         seed_wide = p.seed_scaled(self.period_captured) - self.registers.insertion
-        in_range = bool(self.period_captured_valid) and 0 <= seed_wide <= p.code_max
+        in_range = bool(self.period_captured_valid) and -p.hold_window <= seed_wide <= p.code_max
         distance = seed_wide - self.fall_code
         matches = -p.hold_window <= distance <= p.hold_window
-        return seed_wide & 0x3FF, in_range, matches
+        return max(seed_wide, 0) & 0x3FF, in_range, matches
 
     def clock(self, pd_early, byp_ack, period_half, period_valid):
         p = self.p
@@ -492,16 +514,23 @@ class Logic:
         state = self.state
 
         # lock detection
-        lock_loss, lock_reversal = self.lock_detect.evaluate(state in (RELOCK, TRACK), pd_early)
+        lock_loss, lock_reseed, lock_reversal = self.lock_detect.evaluate(
+            state in (ACQUIRE, TRACK), pd_early)
+        spread = self.rise_code - self.fall_code
+        codes_close = -p.lock_spread <= spread <= p.lock_spread
+        rise_at_end = (self.rise_code == 0 and not pd_early) or \
+            (self.rise_code == p.code_max and pd_early)
 
         # next state
         state_next = state
+        resume_next = self.resume
         timer_next = self.timer
         recheck_next = self.recheck
         held_rise_next = self.held_rise
         held_locked_next = self.held_locked
-        relock_reversals_next = self.relock_reversals
+        reversals_next = self.reversals
         launch_level_next = self.launch_level
+        settle_next = self.settle
         out_of_range_next = self.out_of_range
         fall_source = HOLD
         rise_source = HOLD
@@ -520,18 +549,17 @@ class Logic:
 
         if state == WAIT_BYPASS:
             if ack:
-                if r.preset_enable and r.preset_lock and not self.recheck:
-                    # start in lock from reference codes, rise offset by preset_offset
+                if r.preset_enable and r.preset_track and not self.recheck:
+                    # tracking from reference codes, rise offset by preset_offset
                     track_load = 1
                     track_fall_start = r.preset_fall
                     track_rise_start = r.preset_rise
                     track_offset = r.preset_offset
                     fall_source = TRACKING
                     rise_source = TRACKING
-                    lock_acquire = 1
-                    held_locked_next = 1
+                    reversals_next = 0
                     launch_level_next = 1
-                    state_next = TRACK
+                    state_next = ACQUIRE
                 elif r.preset_enable and not self.recheck:
                     fall_source = LOAD
                     rise_source = LOAD
@@ -541,6 +569,7 @@ class Logic:
                     search_load = 1
                     search_start = r.preset_fall
                     launch_level_next = 1
+                    settle_next = 1
                     state_next = DUTY_SEARCH
                 else:
                     launch_level_next = 0
@@ -569,8 +598,8 @@ class Logic:
                     track_load = 1
                     fall_source = TRACKING
                     rise_source = TRACKING
-                    relock_reversals_next = 0
-                    state_next = RELOCK
+                    reversals_next = 0
+                    state_next = ACQUIRE
                 else:
                     if self.recheck and seed_matches:
                         held_rise_next = 1
@@ -584,51 +613,64 @@ class Logic:
                         search_start = seed
                     search_load = 1
                     held_locked_next = 0
+                    settle_next = 1
                     state_next = DUTY_SEARCH
 
+        # searches decide every second cycle, on settled periods
         elif state == DUTY_SEARCH:
-            if self.search.out_of_range:
-                out_of_range_next = 1
-                launch_level_next = 0
-                state_next = FAULT
-            elif self.search.done:
-                search_load = 1
-                search_start = self.rise_code if self.held_rise else self.fall_code
-                rise_source = LOAD
-                rise_load = search_start
-                state_next = PHASE_SEARCH
+            if self.settle:
+                settle_next = 0
             else:
-                search_run = 1
-                fall_source = SEARCH
+                settle_next = 1
+                if self.search.out_of_range:
+                    out_of_range_next = 1
+                    launch_level_next = 0
+                    state_next = FAULT
+                elif self.search.done:
+                    search_load = 1
+                    search_start = self.rise_code if self.held_rise else self.fall_code
+                    rise_source = LOAD
+                    rise_load = search_start
+                    state_next = PHASE_SEARCH
+                else:
+                    search_run = 1
+                    fall_source = SEARCH
 
         elif state == PHASE_SEARCH:
-            if self.search.out_of_range:
-                out_of_range_next = 1
-                launch_level_next = 0
-                state_next = FAULT
-            elif self.search.done:
-                track_load = 1
-                lock_acquire = 1
-                held_locked_next = 1
-                state_next = TRACK
+            if self.settle:
+                settle_next = 0
             else:
-                search_run = 1
-                rise_source = SEARCH
+                settle_next = 1
+                if self.search.out_of_range:
+                    out_of_range_next = 1
+                    launch_level_next = 0
+                    state_next = FAULT
+                elif self.search.done:
+                    track_load = 1
+                    reversals_next = 0
+                    state_next = ACQUIRE
+                else:
+                    search_run = 1
+                    rise_source = SEARCH
 
-        elif state == RELOCK:
-            if lock_loss:
-                recheck_next = 1
+        # tracking before lock, the port in bypass
+        elif state == ACQUIRE:
+            if lock_reseed or rise_at_end:
+                recheck_next = 0
                 held_locked_next = 0
-                state_next = WAIT_BYPASS
+                launch_level_next = 0
+                timer_next = 0
+                state_next = TDC_CLEAR
             else:
                 track_run = 1
                 fall_source = TRACKING
                 rise_source = TRACKING
-                if lock_reversal:
-                    relock_reversals_next = (self.relock_reversals + 1) & 7
-                    if self.relock_reversals == ((p.relock_reversals - 1) & 7):
-                        lock_acquire = 1
-                        state_next = TRACK
+                if lock_reversal and self.reversals != (p.lock_reversals & 7):
+                    reversals_next = (self.reversals + 1) & 7
+                if reversals_next == (p.lock_reversals & 7) and codes_close:
+                    lock_acquire = 1
+                    held_locked_next = 1
+                    state_next = TRACK
 
         elif state == TRACK:
             if lock_loss:
@@ -643,7 +685,13 @@ class Logic:
                 rise_source = TRACKING
 
         elif state == STANDBY_WAIT:
-            if ack:
+            if not r.standby_request:
+                state_next = self.resume
+                settle_next = 1
+                timer_next = 0
+            elif self.timer != (p.acknowledge_wait & 7):
+                timer_next = (self.timer + 1) & 7
+            elif ack:
                 launch_level_next = 0
                 state_next = STANDBY
 
@@ -671,10 +719,23 @@ class Logic:
             lock_acquire = 0
             fall_source = HOLD
             rise_source = HOLD
+            recheck_next = self.recheck
             launch_level_next = self.launch_level
             held_locked_next = self.held_locked
+            reversals_next = self.reversals
+            out_of_range_next = self.out_of_range
+            settle_next = self.settle
             timer_next = 0
-            relock_reversals_next = self.relock_reversals
+            if state in (TDC_ARM, TDC_EVALUATE):
+                resume_next = TDC_CLEAR
+            elif state == TRACK:
+                resume_next = ACQUIRE
+                reversals_next = 0
+            else:
+                resume_next = state
+        clear_ack = (state_next == STANDBY_WAIT and (
+            state != STANDBY_WAIT or self.timer != (p.acknowledge_wait & 7))) or \
+            (state == TRACK and state_next != TRACK)
 
         # search and tracking
         search_next = self.search.evaluate(search_load, search_run, search_start, r.start_step,
@@ -689,6 +750,11 @@ class Logic:
             rise_source, self.rise_code)
         turns_off_next = state_next in (TDC_CLEAR, TDC_ARM, TDC_EVALUATE)
 
+        # launches pause ahead of every search write, none ahead of a phase
+        # search's exit to tracking
+        pausing_next = int((state_next == DUTY_SEARCH or (
+            state_next == PHASE_SEARCH and not self.search.done)) and not settle_next)
+
         # registers
         capture = state == TDC_ARM and state_next != TDC_ARM
         self.search.commit()
@@ -696,14 +762,17 @@ class Logic:
         self.lock_detect.commit(lock_acquire, lock_release, lock_loss)
         self.fall_register.clock(fall_next, turns_off_next, self.pausing)
         self.rise_register.clock(rise_next, turns_off_next, self.pausing)
+        self.paused_write = self.pausing
         self.state = state_next
+        self.resume = resume_next
         self.timer = timer_next
         self.recheck = recheck_next
         self.held_rise = held_rise_next
         self.held_locked = held_locked_next
-        self.relock_reversals = relock_reversals_next
+        self.reversals = reversals_next
         self.launch_level = launch_level_next
-        self.pausing = int(state_next in (DUTY_SEARCH, PHASE_SEARCH))
+        self.settle = settle_next
+        self.pausing = pausing_next
         self.fall_code = fall_next
         self.rise_code = rise_next
         self.duty_mode = int(state_next == DUTY_SEARCH)
@@ -711,7 +780,7 @@ class Logic:
         self.tdc_arm = int(state_next == TDC_ARM)
         self.byp_req = int(state_next != TRACK)
         self.out_of_range = out_of_range_next
-        self.ack_sync = [int(bool(byp_ack)), self.ack_sync[0]]
+        self.ack_sync = [0, 0] if clear_ack else [int(bool(byp_ack)), self.ack_sync[0]]
         if capture:
             self.period_captured = period_half
             self.period_captured_valid = int(bool(period_valid))
@@ -754,9 +823,10 @@ def check_tables(tables, parameters=None):
                                 (tables.lap_ps, tables.pulse_width_ps, tables.strobe_ps))
     if lap <= forward[-1] - forward[0] or not 0 < width < lap:
         raise ModelError(f"lap {lap} ps and pulse width {width} ps do not fit the forward times")
-    offsets = finite("detector offsets", (tables.detector_offset_20_ps, tables.detector_offset_80_ps,
-                                          tables.detector_offset_worst_ps))
-    if max(abs(offsets[0]), abs(offsets[1])) > abs(offsets[2]) + 1e-9:
+    measured = [tables.detector_offset_20_ps] + \
+        ([] if tables.detector_offset_80_ps is None else [tables.detector_offset_80_ps])
+    offsets = finite("detector offsets", measured + [tables.detector_offset_worst_ps])
+    if max(abs(offset) for offset in offsets[:-1]) > abs(offsets[-1]) + 1e-9:
         raise ModelError("a detector offset exceeds its own worst case")
 
 
@@ -853,21 +923,28 @@ def tdc_worst_error(tables, parameters=None):
 # ============================================================================
 # phase error: output rising edge less the input rising edge it meets
 
-def phase_error_ps(tables, period, duty, fall, rise, duty_mode):
-    launch = tables.pass_ps(fall, "launch", duty)
-    relaunch = tables.pass_ps(fall if duty_mode else rise, "relaunch", duty)
+def phase_error_ps(tables, period, duty, fall, rise, duty_mode, port=None):
+    launch = tables.pass_ps(fall, "launch", duty, port)
+    relaunch = tables.pass_ps(fall if duty_mode else rise, "relaunch", duty, port)
     return launch + relaunch - period
 
 
-def output_duty(tables, period, duty, rise):
+def output_duty(tables, period, duty, rise, port=None):
     """High time over period; the low time is pass 2."""
-    return 1.0 - tables.pass_ps(rise, "relaunch", duty) / period
+    return 1.0 - tables.pass_ps(rise, "relaunch", duty, port) / period
 
 
 def detector_offset_ps(tables, duty):
-    """Flip point at the input duty, straight between 20 and 80 % and beyond."""
+    """Flip point at the input duty, straight between 20 and 80 % and beyond.
+
+    Tables that hold the 20 % flip point alone serve at 20 % only.
+    """
     low = tables.detector_offset_20_ps
     high = tables.detector_offset_80_ps
+    if high is None:
+        if abs(duty - 0.2) > 1e-9:
+            raise ModelError(f"the tables hold the detector offset at 20 % duty only, not {duty:.0%}")
+        return low
     return low + (high - low) * (duty - 0.2) / 0.6
 
 
@@ -955,19 +1032,28 @@ class Trace:
     pd_early:       list = field(default_factory=list)
     lock:           list = field(default_factory=list)
     out_of_range:   list = field(default_factory=list)
+    port:           list = field(default_factory=list)
     launched:       list = field(default_factory=list)
+    start_cycles:   int = 0
 
 
 class Loop:
     """The logic closed around the block tables at one input period and duty."""
 
     def __init__(self, tables, period, duty, period_error_half_units=0, insertion=None,
-                 parameters=None):
+                 parameters=None, ports=False):
         self.tables = tables
         self.period = period
         self.duty = duty
         self.p = parameters or Parameters.from_rtl()
         check_tables(tables, self.p)
+
+        # With ports, each cycle's passes take the lock deck's shift of that
+        # cycle's port mode; without, every cycle takes the rows alone.
+        if ports and getattr(tables, "lock_shift_ps", None) is None:
+            raise ModelError("the tables hold no lock deck for the port modes")
+        self.ports = ports
+        self.port_requests = [0] * (HANDSHAKE_CYCLES + 1)
         if insertion is None:
             insertion = insertion_code(tables, self.p)
         self.logic = Logic(self.p, Registers(start_step=self.p.start_step, insertion=insertion))
@@ -984,14 +1070,24 @@ class Loop:
         self.cycle = 0
         self.trace = Trace()
 
+    def port(self):
+        """Port mode of the periods that the logic's present outputs launch.
+
+        The port follows the logic's request a handshake later. Without
+        ports it is None, and the passes come from the rows alone.
+        """
+        if not self.ports:
+            return None
+        return "corrected" if self.port_requests[0] else "bypass"
+
     def codes(self):
         logic = self.logic
         launching = bool(logic.launch_level and not logic.tdc_mode)
-        return logic.fall_line, logic.rise_line, logic.duty_mode, launching
+        return logic.fall_line, logic.rise_line, logic.duty_mode, launching, self.port()
 
     def error(self, codes):
-        fall, rise, duty_mode, _ = codes
-        return phase_error_ps(self.tables, self.period, self.duty, fall, rise, duty_mode)
+        fall, rise, duty_mode, _, port = codes
+        return phase_error_ps(self.tables, self.period, self.duty, fall, rise, duty_mode, port)
 
     def step(self):
         logic = self.logic
@@ -1004,6 +1100,7 @@ class Loop:
         # logic edge
         logic.clock(self.pd_early, self.acknowledge[0], self.period_half, self.period_valid)
         self.acknowledge = self.acknowledge[1:] + [logic.byp_req]
+        self.port_requests = self.port_requests[1:] + [logic.port_corrected]
         self.history = self.history[1:] + [self.codes()]
         self.cycle += 1
 
@@ -1014,7 +1111,8 @@ class Loop:
         trace.fall.append(logic.fall_code)
         trace.rise.append(logic.rise_code)
         trace.phase_error_ps.append(self.error(now))
-        trace.duty.append(output_duty(self.tables, self.period, self.duty, logic.rise_line))
+        trace.duty.append(output_duty(self.tables, self.period, self.duty, logic.rise_line, now[4]))
+        trace.port.append(now[4])
         trace.pd_early.append(self.pd_early)
         trace.lock.append(logic.lock)
         trace.out_of_range.append(logic.out_of_range)
@@ -1037,9 +1135,13 @@ class Loop:
 # Entry points
 # ============================================================================
 
-def lock_codes(tables, period_ps, duty, period_error_half_units=0):
-    """(fall, rise, lock cycle) from reset; the lock cycle counts logic cycles."""
-    loop = Loop(tables, period_ps, duty, period_error_half_units)
+def lock_codes(tables, period_ps, duty, period_error_half_units=0, ports=False):
+    """(fall, rise, lock cycle) from reset; the lock cycle counts logic cycles.
+
+    With ports, each cycle's passes take the lock deck's shift of its port
+    mode, as in Loop.
+    """
+    loop = Loop(tables, period_ps, duty, period_error_half_units, ports=ports)
     cycles = loop.run_until_lock()
     if cycles is None:
         reason = "set out-of-range" if loop.logic.out_of_range else \
@@ -1048,35 +1150,44 @@ def lock_codes(tables, period_ps, duty, period_error_half_units=0):
     return loop.logic.fall_code, loop.logic.rise_code, cycles
 
 
-def run_from_lock(tables, period_ps, duty, fall, rise_reference, rise_offset, logic_cycles):
-    """Trace of the preset_lock start, one entry per logic cycle.
+def run_from_preset(tables, period_ps, duty, fall, rise_reference, rise_offset, logic_cycles):
+    """Trace of the preset-tracking start, one entry per logic cycle.
 
-    The logic starts from reset with preset_enable, preset_lock and the preset
-    codes, and enters tracking in lock at its third clk_logic edge. Entry 0 is
-    that edge (rise at rise_reference + rise_offset), entry k the k-th edge
-    after it. Each entry holds the codes after its edge and the output phase
-    error in ps of the periods that run at them.
+    The logic starts from reset with preset_enable, preset_track and the
+    preset codes, and loads the tracker at fall and rise_reference +
+    rise_offset with the port in bypass; lock and the port's switch follow
+    by the logic's own rules. Entry 0 is the clk_logic edge at which those
+    codes first reach the line, entry k the k-th edge after it. Each entry
+    holds the codes after its edge, the port mode and the output phase error
+    in ps of the periods that run at them, from the tables of that mode.
     """
     if logic_cycles < 1:
         raise ModelError("logic_cycles must be at least 1")
     if not -64 <= rise_offset <= 63:
         raise ModelError(f"rise offset {rise_offset} does not fit the 7-bit preset_offset register")
+    start = (fall, rise_reference + rise_offset)
+    if not 0 <= start[1] <= chain.CODE_MAX:
+        raise ModelError(f"start rise code {start[1]} lies off the line")
+
     # The insertion register stays at its reset value, as in a deck that
-    # sets only the preset plusargs; it acts only if a loss of lock reseeds.
-    loop = Loop(tables, period_ps, duty, insertion=0)
+    # sets only the preset plusargs; it acts only if a reseed runs the TDC.
+    loop = Loop(tables, period_ps, duty, insertion=0, ports=True)
     registers = loop.logic.registers
     registers.preset_enable = 1
-    registers.preset_lock = 1
+    registers.preset_track = 1
     registers.preset_fall = fall
     registers.preset_rise = rise_reference
     registers.preset_offset = rise_offset
     for _ in range(PRESET_LIMIT_CYCLES):
         loop.step()
-        if loop.logic.state == TRACK:
+        if (loop.logic.fall_line, loop.logic.rise_line) == start and loop.codes()[3]:
             break
     else:
-        raise ModelError(f"preset_lock start did not reach tracking in {PRESET_LIMIT_CYCLES} cycles")
-    trace = Trace(**{name: values[-1:] for name, values in vars(loop.trace).items()})
+        raise ModelError(f"the preset-tracking start did not reach codes {start} in "
+                         f"{PRESET_LIMIT_CYCLES} cycles")
+    trace = Trace(**{name: values[-1:] for name, values in vars(loop.trace).items()
+                     if name not in ("launched", "start_cycles")})
+    trace.start_cycles = loop.cycle
     loop.trace = trace
     for _ in range(logic_cycles):
         loop.step()
@@ -1116,9 +1227,9 @@ class ScaledStep:
     def __getattr__(self, name):
         return getattr(self.tables, name)
 
-    def pass_ps(self, code, path, duty):
+    def pass_ps(self, code, path, duty, port=None):
         scaled = self.pivot + self.factor * (code - self.pivot)
-        return self.tables.pass_ps(min(max(scaled, 0), self.tables.codes[-1]), path, duty)
+        return self.tables.pass_ps(min(max(scaled, 0), self.tables.codes[-1]), path, duty, port)
 
 
 # ============================================================================

@@ -41,7 +41,7 @@ module dcc_logic #(
   // configuration
   logic       preset_enable;
   logic       standby_request;
-  logic       preset_lock;
+  logic       preset_track;
   logic [9:0] preset_fall;
   logic [9:0] preset_rise;
   logic [6:0] preset_offset;
@@ -56,7 +56,7 @@ module dcc_logic #(
     .write           (reg_write),
     .preset_enable   (preset_enable),
     .standby_request (standby_request),
-    .preset_lock     (preset_lock),
+    .preset_track    (preset_track),
     .preset_fall     (preset_fall),
     .preset_rise     (preset_rise),
     .start_step      (start_step),
@@ -100,7 +100,7 @@ module dcc_logic #(
     .rst             (rst),
     .preset_enable   (preset_enable),
     .standby_request (standby_request),
-    .preset_lock     (preset_lock),
+    .preset_track    (preset_track),
     .preset_fall     (preset_fall),
     .preset_rise     (preset_rise),
     .preset_offset   (preset_offset),

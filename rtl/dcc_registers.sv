@@ -12,7 +12,7 @@ module dcc_registers (
   input  logic       write,
   output logic       preset_enable,
   output logic       standby_request,
-  output logic       preset_lock,
+  output logic       preset_track,
   output logic [9:0] preset_fall,
   output logic [9:0] preset_rise,
   output logic [7:0] start_step,
@@ -32,7 +32,7 @@ module dcc_registers (
     if (rst) begin
       preset_enable   <= 1'b0;
       standby_request <= 1'b0;
-      preset_lock     <= 1'b0;
+      preset_track    <= 1'b0;
       preset_fall     <= '0;
       preset_rise     <= '0;
       start_step      <= 8'd8;
@@ -43,7 +43,7 @@ module dcc_registers (
         CONTROL: begin
           preset_enable   <= data[0];
           standby_request <= data[1];
-          preset_lock     <= data[2];
+          preset_track    <= data[2];
         end
         FALL_PRESET: preset_fall   <= data;
         RISE_PRESET: preset_rise   <= data;

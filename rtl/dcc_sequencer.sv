@@ -10,7 +10,9 @@ module dcc_sequencer #(
   parameter int HOLD_WINDOW       = 42,
   parameter int CLEAR_CYCLES      = 2,
   parameter int ARM_CYCLES        = 4,
-  parameter int RELOCK_REVERSALS  = 4,
+  parameter int ACKNOWLEDGE_WAIT  = 2,
+  parameter int LOCK_REVERSALS    = 4,
+  parameter int LOCK_SPREAD       = 16,
   parameter int AVERAGE_DECISIONS = 16
 ) (
   input  logic       clk,
@@ -19,7 +21,7 @@ module dcc_sequencer #(
   // configuration
   input  logic       preset_enable,
   input  logic       standby_request,
-  input  logic       preset_lock,
+  input  logic       preset_track,
   input  logic [9:0] preset_fall,
   input  logic [9:0] preset_rise,
   input  logic [6:0] preset_offset,
@@ -57,7 +59,7 @@ module dcc_sequencer #(
     TDC_EVALUATE,
     DUTY_SEARCH,
     PHASE_SEARCH,
-    RELOCK,
+    ACQUIRE,
     TRACK,
     STANDBY_WAIT,
     STANDBY,
@@ -66,6 +68,8 @@ module dcc_sequencer #(
 
   state_t state;
   state_t state_next;
+  state_t resume;
+  state_t resume_next;
 
   logic [2:0]  timer;
   logic [2:0]  timer_next;
@@ -79,6 +83,9 @@ module dcc_sequencer #(
   logic [2:0]  reversals_next;
   logic        launch_level;
   logic        launch_level_next;
+  logic        settle;
+  logic        settle_next;
+  logic        clear_ack;
   logic        out_of_range_next;
   logic [8:0]  period_captured;
   logic        period_captured_valid;
@@ -96,6 +103,9 @@ module dcc_sequencer #(
   // unit of 32 codes takes about two forward units of the TDC, so half a
   // period of period_half half units is near period_half * 4 codes, or 128
   // in 32nds. The 130 held here carries a fitted factor of 134/132.
+  // A seed up to HOLD_WINDOW below code 0, within the TDC's error of a
+  // period that code 0 can still balance, clamps at code 0. The duty search
+  // sets out-of-range if code 0 is indeed too slow.
   logic signed [19:0] seed_scaled;
   logic signed [19:0] seed_wide;
   logic signed [19:0] seed_distance;
@@ -106,8 +116,9 @@ module dcc_sequencer #(
   always_comb begin
     seed_scaled   = (20'(period_captured) * 20'(SEED_SCALE) + 20'sd16) >>> 5;
     seed_wide     = seed_scaled - 20'(insertion);
-    seed_in_range = period_captured_valid && (seed_wide >= 0) && (seed_wide <= 20'(CODE_MAX));
-    seed          = 10'(seed_wide);
+    seed_in_range = period_captured_valid && (seed_wide >= -20'(HOLD_WINDOW)) &&
+                    (seed_wide <= 20'(CODE_MAX));
+    seed          = (seed_wide < 0) ? 10'd0 : 10'(seed_wide);
     seed_distance = seed_wide - 20'(fall_code);
     seed_matches  = (seed_distance <= 20'(HOLD_WINDOW)) && (seed_distance >= -20'(HOLD_WINDOW));
   end
@@ -134,7 +145,18 @@ module dcc_sequencer #(
   logic        lock_acquire;
   logic        lock_release;
   logic        lock_loss;
+  logic        lock_reseed;
   logic        lock_reversal;
+
+  // rise code against the fall code, and the rise code held at an end
+  logic signed [10:0] spread;
+  logic               codes_close;
+  logic               rise_at_end;
+
+  assign spread      = 11'(rise_code) - 11'(fall_code);
+  assign codes_close = (spread <= 11'(LOCK_SPREAD)) && (spread >= -11'(LOCK_SPREAD));
+  assign rise_at_end = (rise_code == 10'd0 && !pd_early) ||
+                       (rise_code == 10'(CODE_MAX) && pd_early);
 
   dcc_search #(.CODE_MAX(CODE_MAX)) search (
     .clk          (clk),
@@ -171,10 +193,11 @@ module dcc_sequencer #(
     .rst          (rst),
     .acquire      (lock_acquire),
     .release_lock (lock_release),
-    .decide       ((state == TRACK) || (state == RELOCK)),
+    .decide       ((state == TRACK) || (state == ACQUIRE)),
     .pd_early     (pd_early),
     .lock         (lock),
     .loss         (lock_loss),
+    .reseed       (lock_reseed),
     .reversal     (lock_reversal)
   );
 
@@ -198,12 +221,14 @@ module dcc_sequencer #(
 
   always_comb begin
     state_next        = state;
+    resume_next       = resume;
     timer_next        = timer;
     recheck_next      = recheck;
     held_rise_next    = held_rise;
     held_locked_next  = held_locked;
     reversals_next    = reversals;
     launch_level_next = launch_level;
+    settle_next       = settle;
     out_of_range_next = out_of_range;
     fall_source       = SOURCE_HOLD;
     rise_source       = SOURCE_HOLD;
@@ -223,18 +248,17 @@ module dcc_sequencer #(
     case (state)
       WAIT_BYPASS: begin
         if (ack) begin
-          if (preset_enable && preset_lock && !recheck) begin
-            // start in lock from reference codes, rise offset by preset_offset
+          if (preset_enable && preset_track && !recheck) begin
+            // tracking from reference codes, rise offset by preset_offset
             track_load        = 1'b1;
             track_fall_start  = preset_fall;
             track_rise_start  = preset_rise;
             track_offset      = preset_offset;
             fall_source       = SOURCE_TRACK;
             rise_source       = SOURCE_TRACK;
-            lock_acquire      = 1'b1;
-            held_locked_next  = 1'b1;
+            reversals_next    = '0;
             launch_level_next = 1'b1;
-            state_next        = TRACK;
+            state_next        = ACQUIRE;
           end else if (preset_enable && !recheck) begin
             fall_source       = SOURCE_LOAD;
             rise_source       = SOURCE_LOAD;
@@ -244,6 +268,7 @@ module dcc_sequencer #(
             search_load       = 1'b1;
             search_start      = preset_fall;
             launch_level_next = 1'b1;
+            settle_next       = 1'b1;
             state_next        = DUTY_SEARCH;
           end else begin
             launch_level_next = 1'b0;
@@ -281,7 +306,7 @@ module dcc_sequencer #(
             fall_source    = SOURCE_TRACK;
             rise_source    = SOURCE_TRACK;
             reversals_next = '0;
-            state_next     = RELOCK;
+            state_next     = ACQUIRE;
           end else begin
             if (recheck && seed_matches) begin
               held_rise_next = 1'b1;
@@ -296,59 +321,80 @@ module dcc_sequencer #(
             end
             search_load      = 1'b1;
             held_locked_next = 1'b0;
+            settle_next      = 1'b1;
             state_next       = DUTY_SEARCH;
           end
         end
       end
 
+      // A search decides on settled periods. The first period after a paused
+      // write runs fast, and its decision reaches the logic one cycle after
+      // the write, so every write is followed by a settle cycle whose
+      // decision is not used, and the search decides every second cycle.
       DUTY_SEARCH: begin
-        if (search_out_of_range) begin
-          out_of_range_next = 1'b1;
-          launch_level_next = 1'b0;
-          state_next        = FAULT;
-        end else if (search_done) begin
-          search_load  = 1'b1;
-          search_start = held_rise ? rise_code : fall_code;
-          rise_source  = SOURCE_LOAD;
-          rise_load    = search_start;
-          state_next   = PHASE_SEARCH;
+        if (settle) begin
+          settle_next = 1'b0;
         end else begin
-          search_run  = 1'b1;
-          fall_source = SOURCE_SEARCH;
+          settle_next = 1'b1;
+          if (search_out_of_range) begin
+            out_of_range_next = 1'b1;
+            launch_level_next = 1'b0;
+            state_next        = FAULT;
+          end else if (search_done) begin
+            search_load  = 1'b1;
+            search_start = held_rise ? rise_code : fall_code;
+            rise_source  = SOURCE_LOAD;
+            rise_load    = search_start;
+            state_next   = PHASE_SEARCH;
+          end else begin
+            search_run  = 1'b1;
+            fall_source = SOURCE_SEARCH;
+          end
         end
       end
 
       PHASE_SEARCH: begin
-        if (search_out_of_range) begin
-          out_of_range_next = 1'b1;
-          launch_level_next = 1'b0;
-          state_next        = FAULT;
-        end else if (search_done) begin
-          track_load       = 1'b1;
-          lock_acquire     = 1'b1;
-          held_locked_next = 1'b1;
-          state_next       = TRACK;
+        if (settle) begin
+          settle_next = 1'b0;
         end else begin
-          search_run  = 1'b1;
-          rise_source = SOURCE_SEARCH;
+          settle_next = 1'b1;
+          if (search_out_of_range) begin
+            out_of_range_next = 1'b1;
+            launch_level_next = 1'b0;
+            state_next        = FAULT;
+          end else if (search_done) begin
+            track_load     = 1'b1;
+            reversals_next = '0;
+            state_next     = ACQUIRE;
+          end else begin
+            search_run  = 1'b1;
+            rise_source = SOURCE_SEARCH;
+          end
         end
       end
 
-      RELOCK: begin
-        if (lock_loss) begin
-          recheck_next     = 1'b1;
-          held_locked_next = 1'b0;
-          state_next       = WAIT_BYPASS;
+      // tracking before lock, the port in bypass
+      // Lock takes LOCK_REVERSALS reversals with the rise code within
+      // LOCK_SPREAD of the fall code. A run of equal decisions or a rise code
+      // held at an end of the line means the input has moved: the TDC runs
+      // again and the codes are reseeded, the held codes dropped.
+      ACQUIRE: begin
+        if (lock_reseed || rise_at_end) begin
+          recheck_next      = 1'b0;
+          held_locked_next  = 1'b0;
+          launch_level_next = 1'b0;
+          timer_next        = '0;
+          state_next        = TDC_CLEAR;
         end else begin
           track_run   = 1'b1;
           fall_source = SOURCE_TRACK;
           rise_source = SOURCE_TRACK;
-          if (lock_reversal) begin
+          if (lock_reversal && reversals != 3'(LOCK_REVERSALS))
             reversals_next = reversals + 3'd1;
-            if (reversals == 3'(RELOCK_REVERSALS - 1)) begin
-              lock_acquire = 1'b1;
-              state_next   = TRACK;
-            end
+          if (reversals_next == 3'(LOCK_REVERSALS) && codes_close) begin
+            lock_acquire     = 1'b1;
+            held_locked_next = 1'b1;
+            state_next       = TRACK;
           end
         end
       end
@@ -367,8 +413,15 @@ module dcc_sequencer #(
         end
       end
 
+      // A request that drops before byp_ack returns to the state it left.
       STANDBY_WAIT: begin
-        if (ack) begin
+        if (!standby_request) begin
+          state_next  = resume;
+          settle_next = 1'b1;
+          timer_next  = '0;
+        end else if (timer != 3'(ACKNOWLEDGE_WAIT)) begin
+          timer_next = timer + 3'd1;
+        end else if (ack) begin
           launch_level_next = 1'b0;
           state_next        = STANDBY;
         end
@@ -391,6 +444,8 @@ module dcc_sequencer #(
     endcase
 
     // standby entry from any state, bypass first
+    // The TDC restarts on a return, and tracking in lock returns before
+    // lock, since the lock flag drops at the request.
     if (standby_request && state != STANDBY_WAIT && state != STANDBY) begin
       state_next        = STANDBY_WAIT;
       lock_release      = 1'b1;
@@ -401,12 +456,32 @@ module dcc_sequencer #(
       lock_acquire      = 1'b0;
       fall_source       = SOURCE_HOLD;
       rise_source       = SOURCE_HOLD;
+      recheck_next      = recheck;
       launch_level_next = launch_level;
       held_locked_next  = held_locked;
       reversals_next    = reversals;
+      out_of_range_next = out_of_range;
+      settle_next       = settle;
       timer_next        = '0;
+      case (state)
+        TDC_ARM, TDC_EVALUATE: resume_next = TDC_CLEAR;
+        TRACK: begin
+          resume_next    = ACQUIRE;
+          reversals_next = '0;
+        end
+        default: resume_next = state;
+      endcase
     end
   end
+
+  // The synchroniser is cleared whenever the port is sent back to bypass,
+  // so that an acknowledge left high from the last switch-over is never
+  // taken. A standby request holds it clear for ACKNOWLEDGE_WAIT more
+  // cycles, so the first byp_ack taken is sampled a handshake round trip
+  // after the request.
+  assign clear_ack = (state_next == STANDBY_WAIT &&
+                      (state != STANDBY_WAIT || timer != 3'(ACKNOWLEDGE_WAIT))) ||
+                     (state == TRACK && state_next != TRACK);
 
   // code selection
   always_comb begin
@@ -427,18 +502,28 @@ module dcc_sequencer #(
   assign turns_off_next = (state_next == TDC_CLEAR) || (state_next == TDC_ARM) ||
                           (state_next == TDC_EVALUATE);
 
+  // launches pause ahead of every search write
+  // A phase search found done leaves for tracking without a write, so no
+  // pause is made ahead of that edge.
+  logic pausing_next;
+
+  assign pausing_next = (state_next == DUTY_SEARCH ||
+                         (state_next == PHASE_SEARCH && !search_done)) && !settle_next;
+
   // ---------------------------------------------------------------------------
   // Registers
   // ---------------------------------------------------------------------------
   always_ff @(posedge clk or posedge rst) begin
     if (rst) begin
       state                 <= WAIT_BYPASS;
+      resume                <= WAIT_BYPASS;
       timer                 <= '0;
       recheck               <= 1'b0;
       held_rise             <= 1'b0;
       held_locked           <= 1'b0;
       reversals             <= '0;
       launch_level          <= 1'b0;
+      settle                <= 1'b0;
       pausing               <= 1'b0;
       fall_code             <= '0;
       rise_code             <= '0;
@@ -452,13 +537,15 @@ module dcc_sequencer #(
       period_captured_valid <= 1'b0;
     end else begin
       state        <= state_next;
+      resume       <= resume_next;
       timer        <= timer_next;
       recheck      <= recheck_next;
       held_rise    <= held_rise_next;
       held_locked  <= held_locked_next;
       reversals    <= reversals_next;
       launch_level <= launch_level_next;
-      pausing      <= (state_next == DUTY_SEARCH) || (state_next == PHASE_SEARCH);
+      settle       <= settle_next;
+      pausing      <= pausing_next;
       fall_code    <= fall_next;
       rise_code    <= rise_next;
       duty_mode    <= (state_next == DUTY_SEARCH);
@@ -466,7 +553,7 @@ module dcc_sequencer #(
       tdc_arm      <= (state_next == TDC_ARM);
       byp_req      <= (state_next != TRACK);
       out_of_range <= out_of_range_next;
-      ack_sync     <= {ack_sync[0], byp_ack};
+      ack_sync     <= clear_ack ? 2'b00 : {ack_sync[0], byp_ack};
 
       // read the TDC on the edge that drops tdc_arm
       if (state == TDC_ARM && state_next != TDC_ARM) begin
@@ -480,12 +567,12 @@ module dcc_sequencer #(
   // Launch enable
   // ---------------------------------------------------------------------------
   // Timing exception. During a search launch_en drops at the falling edge of
-  // clk and returns at the rising edge, where the next code is written, so
-  // every search write lands with the line empty. pausing is high ahead of
-  // exactly those edges, and the code registers load such a write at once.
-  // The only negedge flop is launch_fall below. launch_en is the XOR of one
-  // rising-edge and one falling-edge flop, so each edge toggles one input and
-  // it cannot glitch.
+  // clk ahead of each search write and returns at the rising edge, where the
+  // code is written, so every search write lands with the line empty.
+  // pausing is high ahead of exactly those edges, and the code registers
+  // load such a write at once. The only negedge flop is launch_fall below.
+  // launch_en is the XOR of one rising-edge and one falling-edge flop, so
+  // each edge toggles one input and it cannot glitch.
   logic launch_rise;
   logic launch_fall;
 

@@ -33,11 +33,13 @@ module dcc_tdc_encode #(
   logic        consistent;
 
   always_comb begin
-    // leading edge, a sample present whose successor is empty
+    // leading edge, a sample present whose two successors are empty
+    // Unit 22's tap and unit 23's forward node cross within 0.5 ps, so a
+    // one-sample gap behind the front is read as part of one edge.
     for (int j = 0; j < 26; j++)
-      lead_mark[j] = ring[j] & !ring[(j + 1) % 26];
+      lead_mark[j] = ring[j] & !ring[(j + 1) % 26] & !ring[(j + 2) % 26];
 
-    leading       = '0;
+    leading    = '0;
     lead_count = '0;
     for (int j = 0; j < 26; j++) begin
       if (lead_mark[j]) begin

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -95,12 +96,12 @@ SEARCH_START = (["+preset_enable=1", "+preset_fall=101", "+preset_rise=64"],
                                           "tdc_arm": 0, "byp_req": 1, "lock": 0,
                                           "out_of_range": 0}))
 
-# in lock on the corrected clock, rise 3 codes below its reference of 64
-LOCK_START = (["+preset_enable=1", "+preset_lock=1", "+preset_fall=101", "+preset_rise=64",
-               "+preset_offset=-3"],
-              expected_levels(101, 61, {"duty_mode": 0, "launch_en": 1, "tdc_mode": 0,
-                                        "tdc_arm": 0, "byp_req": 0, "lock": 1,
-                                        "out_of_range": 0}))
+# tracking before lock in bypass, rise 3 codes below its reference of 64
+TRACK_START = (["+preset_enable=1", "+preset_track=1", "+preset_fall=101", "+preset_rise=64",
+                "+preset_offset=-3"],
+               expected_levels(101, 61, {"duty_mode": 0, "launch_en": 1, "tdc_mode": 0,
+                                         "tdc_arm": 0, "byp_req": 1, "lock": 0,
+                                         "out_of_range": 0}))
 
 
 def cosim_deck(vvp_file, plusargs, expected):
@@ -129,7 +130,7 @@ def cosim_deck(vvp_file, plusargs, expected):
     return "\n".join(lines)
 
 
-@pytest.mark.parametrize("start", [SEARCH_START, LOCK_START], ids=["search", "preset_lock"])
+@pytest.mark.parametrize("start", [SEARCH_START, TRACK_START], ids=["search", "preset_track"])
 def test_cosim_bit_order(start, tmp_path):
     plusargs, expected = start
     ngspice = shutil.which("ngspice")
@@ -151,3 +152,42 @@ def test_cosim_bit_order(start, tmp_path):
     wrong = {node: measured[node] for node in expected
              if abs(measured[node] - 0.7 * expected[node]) > 0.05}
     assert not wrong, f"wrong levels {wrong}\n{log}"
+
+
+# ---------------------------------------------------------------------------
+# Reset of every register
+# ---------------------------------------------------------------------------
+# d_cosim passes an unknown output to the analog side as the undefined level,
+# and a register without a reset can hold one in states that no run reaches.
+FLOP_BLOCK = re.compile(
+    r"always_ff\s*@\((?:pos|neg)edge clk or posedge rst\)\s*begin(.*?)\n  end\n", re.S)
+ASSIGNED = re.compile(r"(\w+)(?:\[[^\]]*\])?\s*<=")
+
+
+def registers_without_reset(text):
+    """Registers assigned in a flop block but not in its reset branch."""
+    missing = []
+    blocks = FLOP_BLOCK.findall(text)
+    for block in blocks:
+        parts = re.split(r"\n    (?:end )?else\b", block, maxsplit=1)
+        if len(parts) != 2 or "if (rst)" not in parts[0]:
+            missing.append("a flop block without a reset branch")
+            continue
+        reset, clocked = parts
+        missing += sorted(set(ASSIGNED.findall(clocked)) - set(ASSIGNED.findall(reset)))
+    return blocks, missing
+
+
+@pytest.mark.parametrize("source", RTL, ids=[source.name for source in RTL])
+def test_every_register_is_reset(source):
+    text = source.read_text()
+    blocks, missing = registers_without_reset(text)
+    assert len(blocks) == text.count("always_ff"), f"{source.name}: a flop block was not parsed"
+    assert not missing, f"{source.name}: no reset for {', '.join(missing)}"
+
+
+def test_a_register_without_reset_is_found():
+    text = (ROOT / "rtl" / "dcc_sequencer.sv").read_text()
+    dropped = text.replace("      settle                <= 1'b0;\n", "", 1)
+    assert dropped != text
+    assert registers_without_reset(dropped)[1] == ["settle"]

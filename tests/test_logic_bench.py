@@ -174,6 +174,28 @@ def test_plant_decides_by_sign_and_holds_without_launches():
     assert error == pytest.approx(expected, abs=0.01)
 
 
+def test_plant_first_period_bias_acts_after_a_pause_only():
+    tables = logic_bench.load_tables(LINEAR)
+    period = 1000.0 / 2.4
+    plant = logic_bench.Plant(tables, period, 0.5, first_bias_ps=-1.47)
+    code = int(model.balance_code(tables, period, 0.5)) + 1
+    error = plant.error_ps(code, code, 1) - model.detector_offset_ps(tables, 0.5)
+    assert 0.0 < error < 1.47
+
+    # late as it stands, early in the first period after a paused write
+    assert plant.decide(code, code, 1, True) == 0
+    assert plant.decide(code, code, 1, True, after_pause=True) == 1
+    assert plant.decide(code, code, 1, True, after_pause=False) == 0
+
+    # a late bias pushes the other way
+    plant.first_bias_ps = +1.47
+    offset = model.detector_offset_ps(tables, 0.5)
+    early = next(code for code in range(code, code - 8, -1)
+                 if -1.47 < plant.error_ps(code, code, 1) - offset < 0)
+    assert plant.decide(early, early, 1, True, after_pause=True) == 0
+    assert plant.decide(early, early, 1, True) == 1
+
+
 def test_plant_sees_two_periods_as_a_small_error():
     tables = logic_bench.load_tables(LINEAR)
     period = 1000.0 / 3.2

@@ -18,7 +18,7 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 HARNESS = ROOT / "tests" / "logic" / "model_compare_tb.sv"
 PACKAGE = ROOT / "tests" / "logic" / "dcc_bench.sv"
 SEQUENCES = ["model_compare_start_up.txt", "model_compare_preset.txt",
-             "model_compare_preset_lock.txt"]
+             "model_compare_preset_track.txt", "model_compare_exits.txt"]
 LINEAR_TABLES = CASES / "model_tables_linear.json"
 MEASURED_TABLES = CASES / "model_tables_tt.json"
 
@@ -45,8 +45,8 @@ def read_sequence(path):
         fields = line.split()
         if registers is None:
             assert fields[0] == "registers" and len(fields) == 8, f"{path}: {line}"
-            enable, lock, fall, rise, offset, step, insertion = (int(field) for field in fields[1:])
-            registers = model.Registers(preset_enable=enable, preset_lock=lock, preset_fall=fall,
+            enable, track, fall, rise, offset, step, insertion = (int(field) for field in fields[1:])
+            registers = model.Registers(preset_enable=enable, preset_track=track, preset_fall=fall,
                                         preset_rise=rise, preset_offset=offset, start_step=step,
                                         insertion=insertion)
             continue
@@ -119,7 +119,10 @@ def test_codes_match_rtl_cycle_by_cycle(sequence, tmp_path):
 
 def test_sequences_cover_the_logic():
     names = set()
-    steps = {"fall moved in tracking": 0, "relock lost": 0, "relock to lock": 0,
+    standby_from = set()
+    returned_to = set()
+    steps = {"fall moved in tracking": 0, "reseed before lock": 0, "tracking to lock": 0,
+             "rise held at code 0": 0, "seed clamped at code 0": 0,
              "loss in lock": 0, "unit crossing up": 0, "unit crossing down": 0,
              "search crossing in one edge": 0}
     for sequence in SEQUENCES:
@@ -128,9 +131,16 @@ def test_sequences_cover_the_logic():
         for before, after in zip(states, states[1:]):
             pair = (model.STATE_NAMES[before[0]], model.STATE_NAMES[after[0]])
             steps["fall moved in tracking"] += pair == ("TRACK", "TRACK") and before[1] != after[1]
-            steps["relock lost"] += pair == ("RELOCK", "WAIT_BYPASS")
-            steps["relock to lock"] += pair == ("RELOCK", "TRACK")
+            steps["reseed before lock"] += pair == ("ACQUIRE", "TDC_CLEAR")
+            steps["tracking to lock"] += pair == ("ACQUIRE", "TRACK")
             steps["loss in lock"] += pair == ("TRACK", "WAIT_BYPASS")
+            steps["rise held at code 0"] += pair == ("ACQUIRE", "TDC_CLEAR") and before[2] == 0
+            steps["seed clamped at code 0"] += pair == ("TDC_EVALUATE", "DUTY_SEARCH") \
+                and after[1] == 0
+            if pair[1] == "STANDBY_WAIT" and pair[0] != "STANDBY_WAIT":
+                standby_from.add(pair[0])
+            if pair[0] == "STANDBY_WAIT" and pair[1] not in ("STANDBY_WAIT", "STANDBY"):
+                returned_to.add(pair[1])
             for code, line, crossing in ((1, 10, 11), (2, 12, 13)):
                 if after[crossing] and not before[crossing]:
                     steps["unit crossing up"] += after[line] > before[line]
@@ -143,15 +153,20 @@ def test_sequences_cover_the_logic():
                     and after[line] == after[code] and not after[crossing])
     assert names == set(model.STATE_NAMES), f"not reached: {set(model.STATE_NAMES) - names}"
     assert all(steps.values()), steps
+    before_lock = {"WAIT_BYPASS", "TDC_CLEAR", "TDC_ARM", "TDC_EVALUATE", "DUTY_SEARCH",
+                   "PHASE_SEARCH", "ACQUIRE"}
+    assert before_lock | {"TRACK"} <= standby_from, f"no standby from {before_lock - standby_from}"
+    assert {"TDC_CLEAR", "DUTY_SEARCH", "PHASE_SEARCH", "ACQUIRE"} <= returned_to, returned_to
 
 
 def test_a_changed_decision_changes_the_codes():
     registers, rows = read_sequence(CASES / SEQUENCES[0])
     first = replay_model(CASES / SEQUENCES[0])
     flipped = list(rows)
+    # the search's first decision, after the load edge and one settle cycle
     index = next(i for i, state in enumerate(first) if model.STATE_NAMES[state[0]] == "DUTY_SEARCH")
-    pd_early, *rest = flipped[index + 1]
-    flipped[index + 1] = (1 - pd_early, *rest)
+    pd_early, *rest = flipped[index + 2]
+    flipped[index + 2] = (1 - pd_early, *rest)
     logic = model.Logic(registers=registers)
     codes = []
     for pd, ack, standby, ring, far, mid in flipped:
@@ -358,15 +373,26 @@ def test_tdc_worst_error_of_the_linear_line(tables):
 
 
 # ----------------------------------------------------------------------------
-# Preset lock and step error
+# Preset tracking and step error
 # ----------------------------------------------------------------------------
 
-def test_preset_lock_corrects_by_single_steps(tables):
+def with_corrected(tables, codes):
+    """The tables with a lock deck that moves no pass in either port mode."""
+    from galdutylock.tables import PORTS
+
+    changed = json.loads(tables.to_json())
+    changed["lock_shift_ps"] = {port: {"launch": 0.0, "relaunch": 0.0} for port in PORTS}
+    changed["lock_codes"] = [int(code) for code in codes]
+    return type(tables).from_json(json.dumps(changed))
+
+
+def test_preset_track_corrects_by_single_steps(tables):
     fall, rise, _ = model.lock_codes(tables, 312.5, 0.2)
-    trace = model.run_from_lock(tables, 312.5, 0.2, fall, rise, 6, 16)
+    tables = with_corrected(tables, (fall, rise))
+    trace = model.run_from_preset(tables, 312.5, 0.2, fall, rise, 6, 16)
     assert len(trace.rise) == 17
     assert trace.rise[0] == rise + 6
-    assert all(trace.lock)
+    assert not any(trace.lock[:7]) and trace.lock[-1]
     assert trace.rise[:7] == [rise + 6 - k for k in range(7)]
     assert trace.phase_error_ps[0] == pytest.approx(6 * STEP_PS + trace.phase_error_ps[6], abs=0.01)
     assert abs(trace.phase_error_ps[-1]) < 2 * STEP_PS + abs(tables.detector_offset_ps)
@@ -380,9 +406,10 @@ def test_unit_crossing_lag_known_answer(tables, direction):
     reference = boundary + 2 if direction > 0 else boundary - 3
     offset = -5 if direction > 0 else 6
     fall = fall_lock + rise_lock - reference
-    trace = model.run_from_lock(tables, period, duty, fall, reference, offset, 6)
+    trace = model.run_from_preset(with_corrected(tables, (fall, reference)), period, duty, fall,
+                                  reference, offset, 6)
     codes = [boundary + direction * (k - 3) for k in range(7)]
-    assert trace.rise == codes and all(trace.lock)
+    assert trace.rise == codes and not any(trace.lock)
 
     # up times as 96 from the crossing edge, down holds 96 one edge longer
     lines = codes[:4] + [boundary] + [code - direction for code in codes[5:]]
@@ -410,9 +437,10 @@ def test_doubled_fine_step_misses_agreement(table_file):
     tables = load_tables(table_file)
     period, duty = 312.5, 0.2
     fall, rise, _ = model.lock_codes(tables, period, duty)
-    measured = model.run_from_lock(tables, period, duty, fall, rise, 6, 16)
-    doubled = model.run_from_lock(model.ScaledStep(tables, 2.0, rise), period, duty, fall, rise, 6, 16)
-    same = model.run_from_lock(model.ScaledStep(tables, 1.0, rise), period, duty, fall, rise, 6, 16)
+    tables = with_corrected(tables, (fall, rise))
+    measured = model.run_from_preset(tables, period, duty, fall, rise, 6, 16)
+    doubled = model.run_from_preset(model.ScaledStep(tables, 2.0, rise), period, duty, fall, rise, 6, 16)
+    same = model.run_from_preset(model.ScaledStep(tables, 1.0, rise), period, duty, fall, rise, 6, 16)
     assert model.step_error_pct(measured.phase_error_ps, same.phase_error_ps) == pytest.approx(0.0, abs=1e-9)
     assert model.step_error_pct(measured.phase_error_ps, doubled.phase_error_ps) > 20.0
     assert model.step_error_pct(doubled.phase_error_ps, measured.phase_error_ps) > 20.0

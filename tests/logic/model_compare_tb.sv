@@ -7,7 +7,7 @@
 // The sequence file holds one line per clk_logic cycle after reset:
 //   pd_early byp_ack standby_request tq(hex, tq[25:0]) pass_far pass_mid
 // and one registers line ahead of them:
-//   registers preset_enable preset_lock preset_fall preset_rise preset_offset
+//   registers preset_enable preset_track preset_fall preset_rise preset_offset
 //             start_step insertion
 // Lines starting with # are skipped. Every input is applied at the falling
 // edge before the rising edge that reads it, and every code is printed after
@@ -40,7 +40,7 @@ module model_compare_tb;
   // Forced from nets, as in the cosimulation wrapper, because Icarus
   // evaluates a forced variable expression only once.
   logic       enable_value = 1'b0;
-  logic       lock_value = 1'b0;
+  logic       track_value = 1'b0;
   logic       standby_value = 1'b0;
   logic [9:0] fall_value = '0;
   logic [9:0] rise_value = '0;
@@ -49,7 +49,7 @@ module model_compare_tb;
   logic [9:0] insertion_value = '0;
 
   wire       enable_net    = enable_value;
-  wire       lock_net      = lock_value;
+  wire       track_net     = track_value;
   wire       standby_net   = standby_value;
   wire [9:0] fall_net      = fall_value;
   wire [9:0] rise_net      = rise_value;
@@ -64,7 +64,7 @@ module model_compare_tb;
   int    cycle = 0;
   string line;
   string word;
-  int    value_enable, value_lock, value_fall, value_rise, value_offset, value_step;
+  int    value_enable, value_track, value_fall, value_rise, value_offset, value_step;
   int    value_insertion;
   int    value_pd, value_ack, value_standby, value_far, value_mid;
   logic [25:0] value_tq;
@@ -103,7 +103,7 @@ module model_compare_tb;
 
     force dut.preset_enable   = enable_net;
     force dut.standby_request = standby_net;
-    force dut.preset_lock     = lock_net;
+    force dut.preset_track    = track_net;
     force dut.preset_fall     = fall_net;
     force dut.preset_rise     = rise_net;
     force dut.preset_offset   = offset_net;
@@ -118,7 +118,7 @@ module model_compare_tb;
       if (comment_or_blank(line)) continue;
 
       if (!registers_read) begin
-        fields = $sscanf(line, "%s %d %d %d %d %d %d %d", word, value_enable, value_lock,
+        fields = $sscanf(line, "%s %d %d %d %d %d %d %d", word, value_enable, value_track,
                          value_fall, value_rise, value_offset, value_step, value_insertion);
         if (fields != 8 || word != "registers") begin
           $display("FAIL registers line expected, read: %s", line);
@@ -126,7 +126,7 @@ module model_compare_tb;
           break;
         end
         enable_value    = value_enable[0];
-        lock_value      = value_lock[0];
+        track_value     = value_track[0];
         offset_value    = value_offset[6:0];
         fall_value      = value_fall[9:0];
         rise_value      = value_rise[9:0];

@@ -18,6 +18,7 @@ module reset_tb;
   logic [25:0] tq = '0;
   logic [1:0]  pass_far = '0;
   logic [1:0]  pass_mid = '0;
+  logic [29:0] sample_bits;
   logic [2:0]  reg_address = '0;
   logic [9:0]  reg_data = '0;
   logic        reg_write = 1'b0;
@@ -31,7 +32,7 @@ module reset_tb;
   logic [118:0] wrapper_outputs;
   dcc_logic_cosim wrapper (
     .control_bits ({clk, wrapper_rst, pd_early, byp_ack}),
-    .sample_bits  (30'd0),
+    .sample_bits  (sample_bits),
     .fall_turn    (wrapper_outputs[23:0]),
     .fall_weight  (wrapper_outputs[55:24]),
     .rise_turn    (wrapper_outputs[79:56]),
@@ -43,7 +44,7 @@ module reset_tb;
   logic [118:0] quiet_outputs;
   dcc_logic_cosim quiet (
     .control_bits ({clk, quiet_rst, pd_early, byp_ack}),
-    .sample_bits  (30'd0),
+    .sample_bits  (sample_bits),
     .fall_turn    (quiet_outputs[23:0]),
     .fall_weight  (quiet_outputs[55:24]),
     .rise_turn    (quiet_outputs[79:56]),
@@ -52,7 +53,23 @@ module reset_tb;
   );
 
   always #(PERIOD / 2) clk = ~clk;
-  always @(negedge clk) pd_early <= ~pd_early;
+
+  // decisions that reverse in runs, so every state up to lock is reached
+  int decision_count = 0;
+  always @(negedge clk) begin
+    decision_count <= decision_count + 1;
+    pd_early       <= decision_count[1];
+  end
+
+  // a valid TDC sample, the pulse front at unit 8, in the wrapper's bit order
+  for (genvar i = 0; i < 26; i++) begin : pack_samples
+    assign sample_bits[29 - i] = tq[i];
+  end
+  assign sample_bits[3:0] = {pass_far[0], pass_far[1], pass_mid[0], pass_mid[1]};
+
+  // states reached by the core
+  logic [15:0] reached = '0;
+  always @(posedge clk) if (!$isunknown(dut.sequencer.state)) reached[dut.sequencer.state] <= 1'b1;
 
   logic [118:0] core_outputs;
   assign core_outputs = {out_of_range, lock, byp_req, tdc_arm, tdc_mode, launch_en, duty_mode,
@@ -63,7 +80,7 @@ module reset_tb;
 
   initial begin
     #1;
-    repeat (60000) begin
+    repeat (200000) begin
       samples++;
       if ($isunknown(core_outputs)) begin
         $display("FAIL %0t: dcc_logic output unknown %b", $time, core_outputs);
@@ -84,8 +101,10 @@ module reset_tb;
       #1;
     end
     $display("samples = %0d", samples);
-    if (!byp_req || launch_en || lock) begin
-      $display("FAIL reset state wrong");
+    $display("states reached = %b", reached);
+    if (!reached[dut.sequencer.DUTY_SEARCH] || !reached[dut.sequencer.PHASE_SEARCH] ||
+        !reached[dut.sequencer.ACQUIRE]) begin
+      $display("FAIL the searches and tracking were not reached");
       failures++;
     end
     if (failures == 0) $display("PASS");
@@ -94,6 +113,7 @@ module reset_tb;
   end
 
   initial begin
+    tq = 26'b111 << 6;
     #300 wrapper_rst = 1'b0;
     #4700 rst = 1'b0;
   end

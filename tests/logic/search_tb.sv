@@ -65,13 +65,15 @@ module search_tb;
   // ---------------------------------------------------------------------------
   int failures = 0;
 
-  // one decision per search cycle, the line on the code
+  // one decision every second search cycle, the line on the code
   real  fall_before;
   real  rise_before;
   real  moved;
   logic decision;
   logic [3:0] state_before;
   logic       done_before;
+  logic       settle_before;
+  int         settles = 0;
   logic       launch_before;
   logic [55:0] fall_bits_before;
   logic [55:0] rise_bits_before;
@@ -130,6 +132,7 @@ module search_tb;
     state_before     = dut.sequencer.state;
     launch_before    = launch_en;
     done_before      = dut.sequencer.search_done | dut.sequencer.search_out_of_range;
+    settle_before    = dut.sequencer.settle;
     code_before      = (state_before == dut.sequencer.DUTY_SEARCH) ? dut.sequencer.fall_code
                                                                    : dut.sequencer.rise_code;
     #1;
@@ -150,7 +153,13 @@ module search_tb;
       code_moved = (state_before == dut.sequencer.DUTY_SEARCH)
                  ? int'(dut.sequencer.fall_code) - code_before
                  : int'(dut.sequencer.rise_code) - code_before;
-      if (!dut.sequencer.search_done) begin
+      if (settle_before) begin
+        settles++;
+        if (code_moved != 0 || moved != 0.0) begin
+          $display("FAIL %0t: code moved by %0d in a settle cycle", $time, code_moved);
+          failures++;
+        end
+      end else if (!dut.sequencer.search_done) begin
         decisions++;
         if ((code_moved == 1 || code_moved == -1) &&
             (code_before + code_moved) / UNIT_CODES != code_before / UNIT_CODES)
@@ -178,13 +187,13 @@ module search_tb;
     end
   end
 
-  // code writes only with launches paused, or single steps in lock
+  // code writes only with launches paused, or single steps in tracking
   localparam int FAST = 37;
   logic        fast = 1'b0;
   logic [55:0] fall_seen;
   logic [55:0] rise_seen;
   logic        launch_seen = 1'b0;
-  logic        lock_seen = 1'b0;
+  logic        tracking_seen = 1'b0;
   int          fast_samples = 0;
 
   always #(FAST) fast = ~fast;
@@ -193,24 +202,25 @@ module search_tb;
     if (!rst) begin
       fast_samples++;
       if ({fall_w, fall_tb, fall_ta} !== fall_seen || {rise_w, rise_tb, rise_ta} !== rise_seen) begin
-        if (launch_seen && !lock_seen) begin
+        if (launch_seen && !tracking_seen) begin
           $display("FAIL %0t: code written while launches run in a search", $time);
           failures++;
         end
-        if (launch_seen && lock_seen &&
+        if (launch_seen && tracking_seen &&
             (decode(fall_seen[11:0], fall_seen[23:12], fall_seen[55:24]) - decode(fall_ta, fall_tb, fall_w) > 1.0 ||
              decode(fall_ta, fall_tb, fall_w) - decode(fall_seen[11:0], fall_seen[23:12], fall_seen[55:24]) > 1.0 ||
              decode(rise_seen[11:0], rise_seen[23:12], rise_seen[55:24]) - decode(rise_ta, rise_tb, rise_w) > 1.0 ||
              decode(rise_ta, rise_tb, rise_w) - decode(rise_seen[11:0], rise_seen[23:12], rise_seen[55:24]) > 1.0)) begin
-          $display("FAIL %0t: code moved over one step in lock", $time);
+          $display("FAIL %0t: code moved over one step in tracking", $time);
           failures++;
         end
       end
     end
-    fall_seen   = {fall_w, fall_tb, fall_ta};
-    rise_seen   = {rise_w, rise_tb, rise_ta};
-    launch_seen = launch_en;
-    lock_seen   = lock;
+    fall_seen     = {fall_w, fall_tb, fall_ta};
+    rise_seen     = {rise_w, rise_tb, rise_ta};
+    launch_seen   = launch_en;
+    tracking_seen = dut.sequencer.state == dut.sequencer.ACQUIRE ||
+                    dut.sequencer.state == dut.sequencer.TRACK;
   end
 
   // ---------------------------------------------------------------------------
@@ -292,6 +302,11 @@ module search_tb;
     end
     $display("runs = %0d", runs);
     $display("search decisions = %0d", decisions);
+    $display("settle cycles = %0d", settles);
+    if (settles < decisions) begin
+      $display("FAIL %0d settle cycles for %0d search decisions", settles, decisions);
+      failures++;
+    end
     $display("fast samples = %0d", fast_samples);
     $display("worst cycles to lock = %0d", worst_cycles);
     $display("single search steps across a unit boundary = %0d", search_crossings);

@@ -218,8 +218,8 @@ module sequencer_tb;
     return UNIT_CODES * (steps / 32) + steps % 32;
   endfunction
 
-  task automatic restart_lock(input logic preset, input logic preset_lock, input int fall_preset,
-                              input int rise_preset, input int offset, input int insertion_steps);
+  task automatic restart_track(input logic preset, input logic preset_track, input int fall_preset,
+                               input int rise_preset, input int offset, input int insertion_steps);
     @(negedge clk);
     rst      = 1'b1;
     ack_hold = 1'b1;
@@ -229,13 +229,13 @@ module sequencer_tb;
     write_register(3'd1, 10'(fall_preset));
     write_register(3'd2, 10'(rise_preset));
     write_register(3'd5, 10'(offset) & 10'h7f);
-    write_register(3'd0, {7'd0, preset_lock, 1'b0, preset});
+    write_register(3'd0, {7'd0, preset_track, 1'b0, preset});
     ack_hold = 1'b0;
   endtask
 
   task automatic restart(input logic preset, input int fall_preset, input int rise_preset,
                          input int insertion_steps);
-    restart_lock(preset, 1'b0, fall_preset, rise_preset, 0, insertion_steps);
+    restart_track(preset, 1'b0, fall_preset, rise_preset, 0, insertion_steps);
   endtask
 
   // standby at the present input, then exit at new_period_ps
@@ -481,7 +481,7 @@ module sequencer_tb;
     end
     tdc_error_units = 0.0;
 
-    // relock at 2.4 GHz, then loss of lock during a relock reseeds
+    // relock at 2.4 GHz, then sixteen equal decisions before lock reseed
     expect_reseed("3.2 to 2.4 GHz", 416.7);
     expect_relock("relock 2.4 GHz", 416.7);
     write_register(3'd0, 10'b10);
@@ -490,26 +490,32 @@ module sequencer_tb;
     runs_before = tdc_runs;
     searches_before = searches;
     write_register(3'd0, 10'b00);
-    wait (dut.sequencer.state == dut.sequencer.RELOCK);
+    wait (dut.sequencer.state == dut.sequencer.ACQUIRE);
     @(negedge clk);
     phase_step = 1'b1;
-    wait (dut.sequencer.state == dut.sequencer.WAIT_BYPASS);
+    cycles = 0;
+    while (dut.sequencer.state == dut.sequencer.ACQUIRE) begin
+      @(posedge clk);
+      #1;
+      cycles++;
+    end
     @(negedge clk);
     phase_step = 1'b0;
-    if (lock) begin
-      $display("FAIL loss in relock: lock declared");
+    if (lock || cycles != 16 || dut.sequencer.state != dut.sequencer.TDC_CLEAR) begin
+      $display("FAIL reseed before lock: lock %b, left tracking after %0d decisions", lock,
+               cycles);
       failures++;
     end
-    wait_lock("loss in relock", cycles);
-    $display("loss in relock: %0d TDC runs, %0d searches", tdc_runs - runs_before,
+    wait_lock("reseed before lock", cycles);
+    $display("reseed before lock: %0d TDC runs, %0d searches", tdc_runs - runs_before,
              searches - searches_before);
     if (tdc_runs != runs_before + 2 || searches != searches_before + 1) begin
-      $display("FAIL loss in relock: the TDC and the searches not rerun");
+      $display("FAIL reseed before lock: the TDC and the searches not rerun");
       failures++;
     end
-    check_codes("loss in relock 2.4 GHz");
+    check_codes("reseed before lock 2.4 GHz");
 
-    // start in lock from presets with a rise offset
+    // tracking from presets with a rise offset, lock by the logic's own rule
     foreach (preset_offsets[o]) begin
       period_ps = 416.7;
       target_sum    = (period_ps - 2.0 * INSERTION) / STEP_PS;
@@ -517,17 +523,17 @@ module sequencer_tb;
       preset_rise_code = code_at($rtoi(target_sum - position(preset_fall_code) + 0.5));
       runs_before     = tdc_runs;
       searches_before = searches;
-      restart_lock(1'b1, 1'b1, preset_fall_code, preset_rise_code, preset_offsets[o],
-                   INSERTION_STEPS);
+      restart_track(1'b1, 1'b1, preset_fall_code, preset_rise_code, preset_offsets[o],
+                    INSERTION_STEPS);
       @(posedge byp_ack);
       repeat (3) @(posedge clk);
       #2;
-      $display("preset lock, offset %0d: lock %b byp_req %b launch_en %b, fall %0d rise %0d",
+      $display("preset track, offset %0d: lock %b byp_req %b launch_en %b, fall %0d rise %0d",
                preset_offsets[o], lock, byp_req, launch_en, dut.sequencer.fall_code,
                dut.sequencer.rise_code);
-      if (!lock || byp_req || !launch_en || dut.sequencer.fall_code != 10'(preset_fall_code) ||
+      if (lock || !byp_req || !launch_en || dut.sequencer.fall_code != 10'(preset_fall_code) ||
           dut.sequencer.rise_code != 10'(preset_rise_code + preset_offsets[o])) begin
-        $display("FAIL preset lock, offset %0d: not started in lock at the offset code",
+        $display("FAIL preset track, offset %0d: not tracking in bypass at the offset code",
                  preset_offsets[o]);
         failures++;
       end
@@ -537,18 +543,20 @@ module sequencer_tb;
         corrected = int'(dut.sequencer.rise_code) - preset_rise_code;
         if (k <= (preset_offsets[o] > 0 ? preset_offsets[o] : -preset_offsets[o]) &&
             corrected != preset_offsets[o] - k * (preset_offsets[o] > 0 ? 1 : -1)) begin
-          $display("FAIL preset lock, offset %0d: rise %0d off after %0d decisions",
+          $display("FAIL preset track, offset %0d: rise %0d off after %0d decisions",
                    preset_offsets[o], corrected, k);
           failures++;
         end
       end
       repeat (100) @(posedge clk);
-      if (!lock || tdc_runs != runs_before || searches != searches_before) begin
-        $display("FAIL preset lock, offset %0d: lock %b, %0d TDC runs, %0d searches",
-                 preset_offsets[o], lock, tdc_runs - runs_before, searches - searches_before);
+      #2;
+      if (!lock || byp_req || tdc_runs != runs_before || searches != searches_before) begin
+        $display("FAIL preset track, offset %0d: lock %b byp_req %b, %0d TDC runs, %0d searches",
+                 preset_offsets[o], lock, byp_req, tdc_runs - runs_before,
+                 searches - searches_before);
         failures++;
       end
-      check_codes($sformatf("preset lock, offset %0d", preset_offsets[o]));
+      check_codes($sformatf("preset track, offset %0d", preset_offsets[o]));
     end
 
     // faults

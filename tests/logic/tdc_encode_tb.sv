@@ -32,6 +32,8 @@ module tdc_encode_tb;
   real tolerance;
   logic ambiguous;
   logic recirculating;
+  logic [8:0] gapless_half;
+  logic       gapless_valid;
 
   initial begin
     foreach (units[u]) begin
@@ -74,6 +76,34 @@ module tdc_encode_tb;
     tq = 26'b0 | (26'b111 << 2) | (26'b111 << 15);
     #1;
     if (valid) begin $display("FAIL two pulses read valid"); failures++; end
+
+    // one-sample gap behind the front, as unit 22's tap against unit 23's node
+    tq = 26'b11111 << 19; pass_far = 2'd1; pass_mid = 2'd2;
+    #1;
+    gapless_half  = period_half;
+    gapless_valid = valid;
+    tq = (26'b111 << 19) | (26'b1 << 23);
+    #1;
+    if (!gapless_valid || !valid || period_half != gapless_half) begin
+      $display("FAIL gap behind the front at unit 23 gives %0d valid %b, gapless %0d valid %b",
+               period_half, valid, gapless_half, gapless_valid);
+      failures++;
+    end
+    tq = 26'b11111 << 6; pass_far = 2'd0; pass_mid = 2'd0;
+    #1;
+    gapless_half = period_half;
+    tq = (26'b111 << 6) | (26'b1 << 10);
+    #1;
+    if (!valid || period_half != gapless_half) begin
+      $display("FAIL gap behind the front at unit 10 gives %0d valid %b, gapless %0d",
+               period_half, valid, gapless_half);
+      failures++;
+    end
+
+    // a two-sample gap is two pulses
+    tq = (26'b111 << 6) | (26'b1 << 11);
+    #1;
+    if (valid) begin $display("FAIL two-sample gap reads valid"); failures++; end
 
     // counters two apart
     tq = 26'b111 << 6; pass_far = 2'd0; pass_mid = 2'd2;
