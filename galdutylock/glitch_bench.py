@@ -16,11 +16,12 @@ instant of the output phase. The windows are:
 
   bypass   from one period before each byp_req edge of the read switch-overs
            to two periods after the handshake ends (byp_en rising, or
-           corr_en rising)
+           corr_en rising), and the bypass spans with the toggle flop
+           running at the shortest code and at the fill code
   loss     from one period before the last CLK_IN edge ahead of the gap to
            four periods after the first edge behind it
-  standby  from one period before byp_req rises to two periods after
-           launch_en falls
+  standby  from one period before byp_req rises, just after a switch to
+           the corrected clock, to two periods after launch_en falls
 
 A phase that overlaps a window by any amount is judged in it.
 """
@@ -37,10 +38,6 @@ from galdutylock.spice import SpiceError, corner_from_environment, includes, run
 
 PERIOD_PS = 312.5
 EDGE_PS = chain.EDGE_PS
-
-# Maximum time steps, tried in turn after "timestep too small". A 5 ps
-# step cost more CPU than 2.5 ps and moved the lengthening by 0.05 ps.
-STEPS_PS = (2.5, 2.0, 1.5, 1.0)
 
 # ----------------------------------------------------------------------------
 # Short line
@@ -171,10 +168,10 @@ def core_lines(core):
     return kept, wires
 
 
-def deck(corner, stimulus, name, core=None, step=None):
+def deck(corner, stimulus, name, duty, core=None):
     """Deck text and d_source vectors of one run called name."""
     core = core or chain.read_core()
-    step = step or STEPS_PS[0]
+    step = chain.corner_step(corner)
     stimulus.check()
     kept, wires = core_lines(core)
     turns = " ".join(TURNS_A + TURNS_B + WEIGHTS)
@@ -192,7 +189,7 @@ def deck(corner, stimulus, name, core=None, step=None):
              "Vbench bench_supply 0 {vdd}",
              "",
              "* CLK_IN through the kit buffer, 10 ps source edges",
-             chain.clock_source(stimulus),
+             clock_source(stimulus, duty),
              "Xdriver 0 bench_supply clock_source clk_in BUFx4_ASAP7_75t_R",
              "",
              "* logic outputs from the vector file, every bridge timing set",
@@ -202,16 +199,19 @@ def deck(corner, stimulus, name, core=None, step=None):
              chain.wrap("Avectors [", driven.split(), "] glitch_vectors"),
              "",
              "* standby wait of the logic",
-             "* byp_ack passes two flops on clk_logic, and launch_en drops at the",
-             "* next clk_logic edge, as in the sequencer.",
+             "* The request clears the byp_ack synchroniser until the next clk_logic",
+             "* edge, byp_ack then passes two flops on clk_logic, and launch_en drops",
+             "* at the following edge, as in the sequencer.",
              ".model glitch_adc adc_bridge(in_low={vdd/2} in_high={vdd/2}",
              "+ rise_delay=1e-12 fall_delay=1e-12)",
              ".model glitch_flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12",
              "+ rise_delay=1e-12 fall_delay=1e-12 ic=0)",
              ".model glitch_and d_and(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)",
              "Aread [byp_ack clk_logic] [ack_d logic_clock_d] glitch_adc",
-             "Async1 ack_d logic_clock_d NULL NULL ack_sync1 NULL glitch_flop",
-             "Async2 ack_sync1 logic_clock_d NULL NULL ack_sync2 NULL glitch_flop",
+             "Aarm standby_d logic_clock_d NULL NULL armed armed_b glitch_flop",
+             "Aclear [standby_d armed_b] clear glitch_and",
+             "Async1 ack_d logic_clock_d NULL clear ack_sync1 NULL glitch_flop",
+             "Async2 ack_sync1 logic_clock_d NULL clear ack_sync2 NULL glitch_flop",
              "Await [standby_d ack_sync2] stop_next glitch_and",
              "Astop stop_next logic_clock_d NULL NULL stop stop_b glitch_flop",
              "Alaunch [launch_en_d stop_b] launch_gated glitch_and",
@@ -247,6 +247,10 @@ def deck(corner, stimulus, name, core=None, step=None):
                                                        "strobe_load")]
     lines += ["Cport clk_out 0 {20f*kc}",
               "",
+              "* The bypass chain's RC average starts at the input's duty, so that the",
+              "* run need not wait four time constants; the bench checks its drift.",
+              f".ic v(xinbuf.average)={duty * corner.vdd:.4f}",
+              "",
               ".option klu method=trap abstol=1e-10 vntol=1e-5",
               ".control",
               "set num_threads=1",
@@ -261,28 +265,17 @@ def deck(corner, stimulus, name, core=None, step=None):
     return "\n".join(lines), vectors
 
 
-def simulate(corner, stimulus, name):
-    """Run one glitch deck and return its waveform columns and log."""
-    def build(step):
-        text, vectors = deck(corner, stimulus, name, step=step)
-        work = corner.folder / name
-        work.mkdir(parents=True, exist_ok=True)
-        (work / f"{name}_vectors.txt").write_text(vectors)
-        return text
-
-    log = None
-    for step in STEPS_PS:
-        try:
-            log = run(build(step), corner.folder, name)
-            break
-        except SpiceError:
-            path = corner.folder / name / f"{name}.log"
-            if step == STEPS_PS[-1] or not path.is_file() or \
-                    "Timestep too small" not in path.read_text():
-                raise
+def simulate(corner, stimulus, name, duty):
+    """Run one glitch deck at the corner's one step and return its waveform
+    columns and log. A run that stops with "timestep too small" fails."""
+    text, vectors = deck(corner, stimulus, name, duty)
+    work = corner.folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    (work / f"{name}_vectors.txt").write_text(vectors)
+    log = run(text, corner.folder, name)
     columns = chain.read_waves(corner.folder / name / f"{name}_waves.txt", PROBES)
     if "glitch run finished" not in log or "No. of Data Rows" not in log or \
-            columns["time"][-1] < stimulus.stop_ps - STEPS_PS[0]:
+            columns["time"][-1] < stimulus.stop_ps - chain.corner_step(corner):
         raise SpiceError(f"{name}: the transient analysis did not reach its end")
     return columns, log
 
@@ -428,55 +421,68 @@ REQUEST_LAG = 0.3
 FILL_MARGIN_PS = 2.0
 
 # The bypass chain's RC average (50 kohm, 10 fF) has a time constant of
-# 0.5 ns at tt, 0.66 ns at ss and 0.36 ns at ff. After a 0.94 ns gap it has
-# drifted by up to 0.12 V and takes 2.6 time constants to return within
-# 10 mV; from the start it takes 4. The run checks that it has settled.
+# 0.5 ns at tt, 0.66 ns at ss and 0.36 ns at ff. It starts at the input's
+# duty. After a 0.94 ns gap it has drifted by up to 0.12 V and takes 2.6
+# time constants to return within 10 mV. The run checks that it has settled
+# in every bypass span that it reads.
 AVERAGE_TAU_PS = 500.0
 GAP_SETTLE_TAUS = 2.6
-START_SETTLE_TAUS = 4.0
 
-# Periods, counted by CLK_IN rising edges from the first. The first switch
-# to the corrected clock comes before the average has settled and is not
-# read. Loss of input follows the read switch-overs, and standby follows
-# it, so that the logic's acknowledge flops have long read byp_ack low when
-# standby starts.
-START_SWITCH = 1
-FIRST_BYPASS = 5
-TO_CORRECTED_AFTER = 5
+# Periods, counted by CLK_IN rising edges from the first. The port starts in
+# bypass with the line at its shortest code, as in calibration, so that the
+# flop's state moves inside the input's shorter phase. Launches then pause
+# for the fill code, the port switches to the corrected clock, the input
+# stops, and after it returns the port switches to bypass and back, and
+# standby is requested one logic cycle after that switch.
+SHORT_READ = 2
+PAUSE = 5
+TO_CORRECTED_AFTER = 3
 GAP_AFTER = 6
 GAP_PERIODS = 3
-RESUME_PERIODS = 3
+RESUME_PERIODS = 4
+BYPASS_PERIODS = 6
 # The handshake to bypass takes up to three periods to give its first
 # bypass phase.
 BYPASS_DELAY = 3
-# byp_ack within 3 periods of byp_req, launch_en 2 to 3 logic cycles of 4
-# periods later, then 3 periods watched
-STANDBY_PERIODS = 3 + 12 + 3
 LOGIC_PERIODS = 4
+# The switch to the corrected clock ends 3.4 periods after byp_req falls at
+# tt and 80 % duty, so standby follows one period after that, well inside
+# the two logic cycles in which a synchroniser left uncleared still shows
+# the last byp_ack.
+STANDBY_AFTER = LOGIC_PERIODS + 1
+# byp_ack within 5 periods of byp_req, read at the next clk_logic edge,
+# launch_en two logic cycles later, then 3 periods watched
+STANDBY_PERIODS = 5 + 3 * LOGIC_PERIODS + 3
 
 # calibration run, periods long enough for two passes at the greatest code
-# at the slow corner (about 550 ps)
-CALIBRATION_PERIOD_PS = 650.0
+# at the slow corner (557 ps, and about 650 ps with every wire load doubled)
+CALIBRATION_PERIOD_PS = 800.0
 
 
 @dataclass(frozen=True)
 class Plan:
-    """Scheduled instants of one main run, ps."""
+    """Scheduled instants of one main run, ps.
+
+    short holds the (start, end) span in which the flop runs at CODE_MIN
+    under bypass; to_corrected holds both switches to the corrected clock.
+    """
     stimulus: chain.Stimulus
+    short: tuple
+    to_corrected: tuple
     to_bypass: float
-    to_corrected: float
     standby: float
 
 
 def clock_edges(count, duty, gap_first):
-    """CLK_IN source edges of count periods with GAP_PERIODS stopped.
+    """CLK_IN source edges of count periods with GAP_PERIODS stopped, after
+    one period ahead of the first launch.
 
     The stopped input holds its longer level, low at a duty under one half
     and high above, from the last edge of period gap_first - 1 to the
     first edge of period gap_first + GAP_PERIODS.
     """
     rising, falling = [], []
-    for k in range(count):
+    for k in range(-1, count):
         if gap_first <= k < gap_first + GAP_PERIODS:
             continue
         rising.append(FIRST_EDGE_PS + k * PERIOD_PS)
@@ -486,6 +492,28 @@ def clock_edges(count, duty, gap_first):
     return rising, falling
 
 
+def clock_source(stimulus, duty):
+    """CLK_IN source, at the input's duty from time zero.
+
+    The run starts with the bypass average at the input's duty, so the
+    input runs at that duty from the start too: above one half it starts
+    high and falls one low phase ahead of its first rising edge. Launches
+    are enabled only before the first launch, so the edges ahead of it
+    launch nothing.
+    """
+    points = ["0 0"]
+    if duty > 0.5:
+        fall = stimulus.rising[0] - (1.0 - duty) * PERIOD_PS
+        if fall < EDGE_PS + 1.0:
+            raise SpiceError(f"CLK_IN's first rising edge at {stimulus.rising[0]:.1f} ps leaves "
+                             "no room for the low phase ahead of it")
+        points = ["0 {vdd}", f"{fall:.3f}p {{vdd}}", f"{fall + EDGE_PS:.3f}p 0"]
+    for rise, fall in zip(stimulus.rising, stimulus.falling):
+        points += [f"{rise:.3f}p 0", f"{rise + EDGE_PS:.3f}p {{vdd}}",
+                   f"{fall:.3f}p {{vdd}}", f"{fall + EDGE_PS:.3f}p 0"]
+    return chain.wrap("Vclock clock_source 0 pwl(", points, ")")
+
+
 def main_plan(duty, corner, code):
     """Edges and writes of the main run."""
     tau = AVERAGE_TAU_PS * corner.kr * corner.kc
@@ -493,29 +521,34 @@ def main_plan(duty, corner, code):
     def edge(k):
         return FIRST_EDGE_PS + k * PERIOD_PS
 
-    to_bypass = FIRST_BYPASS
-    while edge(to_bypass + BYPASS_DELAY - 1) < edge(0) + START_SETTLE_TAUS * tau:
-        to_bypass += 1
-    to_corrected = to_bypass + TO_CORRECTED_AFTER
-    gap_first = to_corrected + GAP_AFTER
-    resume = gap_first + GAP_PERIODS
-    standby = resume + RESUME_PERIODS
-    while edge(standby + BYPASS_DELAY - 1) < edge(resume) + GAP_SETTLE_TAUS * tau:
-        standby += 1
-    count = standby + STANDBY_PERIODS + 1
-    rising, falling = clock_edges(count, duty, gap_first)
-
     def instant(k):
         return edge(k + REQUEST_LAG)
 
+    # launches pause for one period around the code write, as in a search
+    first_corrected = PAUSE + 3 + TO_CORRECTED_AFTER
+    gap_first = first_corrected + GAP_AFTER
+    resume = gap_first + GAP_PERIODS
+    to_bypass = resume + RESUME_PERIODS
+    while edge(to_bypass + BYPASS_DELAY - 1) < edge(resume) + GAP_SETTLE_TAUS * tau:
+        to_bypass += 1
+    second_corrected = to_bypass + BYPASS_PERIODS
+    standby = second_corrected + STANDBY_AFTER
+    count = standby + STANDBY_PERIODS + 1
+    rising, falling = clock_edges(count, duty, gap_first)
+
     writes = chain.startup_writes(FIRST_EDGE_PS)
-    writes += [(0.0, encode(code)),
-               (instant(START_SWITCH), {"byp_req": 0}),
+    writes += [(0.0, encode(CODE_MIN)),
+               (instant(PAUSE), {"launch_en": 0}),
+               (instant(PAUSE + 1), encode(code)),
+               (instant(PAUSE + 2), {"launch_en": 1}),
+               (instant(first_corrected), {"byp_req": 0}),
                (instant(to_bypass), {"byp_req": 1}),
-               (instant(to_corrected), {"byp_req": 0}),
+               (instant(second_corrected), {"byp_req": 0}),
                (instant(standby), {"byp_req": 1, "standby": 1})]
     return Plan(chain.Stimulus(rising, falling, edge(count), writes),
-                instant(to_bypass), instant(to_corrected), instant(standby))
+                (edge(SHORT_READ), instant(PAUSE)),
+                (instant(first_corrected), instant(second_corrected)),
+                instant(to_bypass), instant(standby))
 
 
 def calibration_stimulus(duty):
@@ -593,13 +626,35 @@ def toggles_after(output, instant, end, count, what):
                            f"{count} expected")
 
 
+# 20 mV of the bypass average moves the skew by about 0.15 ps.
+AVERAGE_DRIFT_V = 0.02
+
+
+def average_drift(columns, start, end, period):
+    """Change of the bypass average over a read bypass span, V."""
+    return abs(period_mean(columns, "xinbuf.average", start + period, period) -
+               period_mean(columns, "xinbuf.average", end, period))
+
+
+def settled(drift, ratio, where):
+    """Raise where the average moved in a span whose shortest phase passes.
+
+    An average still moving can lengthen the input's shorter phase and hide
+    a runt, so such a span gives no passing figure. A span that fails keeps
+    its figure whatever the average did.
+    """
+    if drift > AVERAGE_DRIFT_V and ratio >= 1.0:
+        raise MeasureError(f"the bypass average moved {1e3 * drift:.1f} mV in {where}; "
+                           "the bench waits too little")
+
+
 def measure_glitch(corner, duty):
     figures = {"din": duty}
     half = corner.vdd / 2
 
     # calibration run: both passes at CODE_MIN and CODE_MAX
     stimulus = calibration_stimulus(duty)
-    columns, _ = simulate(corner, stimulus, "glitch_calibration")
+    columns, _ = simulate(corner, stimulus, "glitch_calibration", duty)
     first, second = chain.pass_delays(edges(columns, "clk_in", 1, half),
                                       edges(columns, "q_rep", -1, half),
                                       edges(columns, "q_rep", 1, half), 2)
@@ -609,7 +664,7 @@ def measure_glitch(corner, duty):
 
     # main run
     plan = main_plan(duty, corner, code)
-    columns, _ = simulate(corner, plan.stimulus, "glitch_cases")
+    columns, _ = simulate(corner, plan.stimulus, "glitch_cases", duty)
     period, input_short = input_timing(edges(columns, "clk_in", 1, half),
                                        edges(columns, "clk_in", -1, half))
     if abs(period - PERIOD_PS) > 1.0:
@@ -622,52 +677,66 @@ def measure_glitch(corner, duty):
     request_fall = edges(columns, "byp_req", -1, half)
     byp_en_rise = edges(columns, "byp_en", 1, half)
     corr_en_rise = edges(columns, "corr_en", 1, half)
+    state_edges = np.sort(np.concatenate([edges(columns, "q_rep", 1, half),
+                                          edges(columns, "q_rep", -1, half)]))
     figures.update(period_ps=period, input_short_ps=input_short)
-
-    # switch-over to bypass and back to the corrected clock
     limit = 8 * period
-    to_bypass = nearest(request_rise, plan.to_bypass, 0.5 * period, "byp_req rising")
-    in_bypass = first_after(byp_en_rise, to_bypass, limit, "no byp_en rising")
-    to_corrected = nearest(request_fall, plan.to_corrected, 0.5 * period, "byp_req falling")
-    in_corrected = first_after(corr_en_rise, to_corrected, limit, "no corr_en rising")
-    toggles_after(output, in_bypass, to_corrected, 2, "the switch to bypass")
-    toggles_after(output, in_corrected, in_corrected + 2 * period, 2,
-                  "the switch to the corrected clock")
-    ratios = []
-    for request, done in ((to_bypass, in_bypass), (to_corrected, in_corrected)):
-        ratio, phase = shortest(output, (request - period, done + 2 * period), bypass,
-                                period, input_short)
-        ratios.append((ratio, phase))
-    figures["to_bypass_ratio"] = ratios[0][0]
-    figures["to_corrected_ratio"] = ratios[1][0]
-    ratio, phase = min(ratios, key=lambda item: item[0])
-    figures["bypass_ratio"] = ratio
-    figures["shortest_bypass_ps"] = phase.width
-
-    # average settled before the first bypass phase that is read
-    drift = abs(period_mean(columns, "xinbuf.average", in_bypass, period) -
-                period_mean(columns, "xinbuf.average", to_corrected, period))
-    figures["average_drift_mv"] = 1e3 * drift
-    # 20 mV moves the skew by about 0.15 ps
-    if drift > 0.02:
-        raise MeasureError(f"the bypass average moved {1e3 * drift:.1f} mV during the "
-                           "read bypass window; the bench waits too little")
-
-    # bypass lengthening of the input's shorter phase
     short_high = duty < 0.5
-    gain, count = lengthening(inputs, output, short_high, in_bypass + period, to_corrected,
+
+    # flop toggling at the shortest code under bypass
+    start, end = plan.short
+    toggles = state_edges[(state_edges > start) & (state_edges < end)]
+    if len(toggles) < 4:
+        raise MeasureError(f"the toggle flop moved {len(toggles)} times under bypass at "
+                           "the shortest code, 4 or more expected")
+    if not any(on <= start and off >= end for on, off in bypass):
+        raise MeasureError("the port left bypass during the shortest-code span")
+    drift = average_drift(columns, start, end, period)
+    short_ratio, short_phase = shortest(output, (start, end), bypass, period, input_short)
+    settled(drift, short_ratio, "the shortest-code span")
+    figures["short_average_drift_mv"] = 1e3 * drift
+    figures["short_code_ratio"] = short_ratio
+    gain, count = lengthening(inputs, output, short_high, start, end, 0.4 * period)
+    figures["short_lengthening_ps"] = gain
+    figures["short_lengthening_phases"] = count
+
+    # switch-overs, to the corrected clock twice and to bypass between them
+    switches = []
+    for instant in plan.to_corrected:
+        request = nearest(request_fall, instant, 0.5 * period, "byp_req falling")
+        switches.append((request, first_after(corr_en_rise, request, limit, "no corr_en rising")))
+    request = nearest(request_rise, plan.to_bypass, 0.5 * period, "byp_req rising")
+    switches.append((request, first_after(byp_en_rise, request, limit, "no byp_en rising")))
+    (first_request, first_done), (second_request, second_done), (to_bypass, in_bypass) = switches
+    toggles_after(output, first_done, first_done + 2 * period, 2,
+                  "the switch to the corrected clock")
+    toggles_after(output, in_bypass, second_request, 2, "the switch to bypass")
+    ratios = [shortest(output, (request - period, done + 2 * period), bypass, period,
+                       input_short) for request, done in switches]
+    figures["to_corrected_ratio"] = min(ratios[0][0], ratios[1][0])
+    figures["to_bypass_ratio"] = ratios[2][0]
+
+    # flop toggling at the fill code under bypass, after the average settled
+    drift = average_drift(columns, in_bypass, second_request, period)
+    settled(drift, ratios[2][0], "the bypass span after the gap")
+    figures["average_drift_mv"] = 1e3 * drift
+    gain, count = lengthening(inputs, output, short_high, in_bypass + period, second_request,
                               0.4 * period)
     figures["bypass_lengthening_ps"] = gain
     figures["bypass_lengthening_phases"] = count
+    ratio, phase = min(ratios + [(short_ratio, short_phase)], key=lambda item: item[0])
+    figures["bypass_ratio"] = ratio
+    figures["shortest_bypass_ps"] = phase.width
 
-    # loss of input
+    # loss of input on the corrected clock
     gap = [p for p in inputs if p.width > period]
     if len(gap) != 1:
         raise MeasureError(f"{len(gap)} input phases longer than a period, one gap expected")
     lost, resumed = gap[0].start, gap[0].end
-
-    # corrected clock between the switch and the loss
-    steady = [p for p in output if p.start > in_corrected and p.end < lost]
+    if not first_done < lost < resumed < to_bypass:
+        raise MeasureError("the input gap does not lie between the first switch to the "
+                           "corrected clock and the switch to bypass")
+    steady = [p for p in output if p.start > first_done and p.end < lost]
     highs = [p.width for p in steady if p.high]
     if not highs:
         raise MeasureError("no corrected output phase between the switch and the loss")
@@ -678,8 +747,13 @@ def measure_glitch(corner, duty):
     figures["loss_ratio"] = ratio
     figures["shortest_loss_ps"] = phase.width
 
-    # standby entry: bypass acknowledged before the launches stop
+    # standby one logic cycle after the second switch to the corrected clock:
+    # bypass acknowledged before the launches stop
     standby = nearest(request_rise, plan.standby, 0.5 * period, "byp_req rising")
+    if not second_done < standby:
+        raise MeasureError(f"standby at {standby:.1f} ps came before the switch to the "
+                           f"corrected clock ended at {second_done:.1f} ps")
+    figures["switch_to_standby_ps"] = standby - second_done
     acknowledged = first_after(edges(columns, "byp_ack", 1, half), standby, limit,
                                "no byp_ack rising")
     stopped = first_after(edges(columns, "launch_en", -1, half), standby,
@@ -695,8 +769,7 @@ def measure_glitch(corner, duty):
     figures["ack_to_stop_ps"] = stopped - acknowledged
 
     # bypass lengthening again once the replica has stopped
-    replica = np.concatenate([edges(columns, "q_rep", 1, half), edges(columns, "q_rep", -1, half)])
-    quiet = max(stopped, float(np.max(replica))) + 0.5 * period
+    quiet = max(stopped, float(np.max(state_edges))) + 0.5 * period
     gain, _ = lengthening(inputs, output, short_high, quiet, stop, 0.4 * period)
     figures["idle_lengthening_ps"] = gain
 

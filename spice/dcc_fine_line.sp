@@ -28,6 +28,17 @@ Nbep sum weight_bar b_upper vdd pmos_slvt nfin=1 l=46n
 Nben sum weight b_lower vss nmos_slvt nfin=1 l=46n
 Nbn b_lower cb vss vss nmos_slvt nfin=1 l=46n
 
+* holds of the disabled leg, 1 fin: its stack nodes sit at the rails
+* A disabled leg's stack nodes floated at whatever the last ca or cb pulse
+* left, and shared that charge with sum when a pass switch enabled the leg.
+* Pass 2 then moved with pass 1's code by up to 0.85 ps at ss with the
+* coarse line's wire loads doubled, which took the unit-boundary step
+* below zero.
+Nhold_a_lower a_lower weight     vss vss nmos_slvt nfin=1 l=20n
+Nhold_a_upper a_upper weight_bar vdd vdd pmos_slvt nfin=1 l=20n
+Nhold_b_lower b_lower weight_bar vss vss nmos_slvt nfin=1 l=20n
+Nhold_b_upper b_upper weight     vdd vdd pmos_slvt nfin=1 l=20n
+
 Cw_weight_bar weight_bar vss {cwire*kc}
 Cw_a_upper    a_upper    vss {cwire*kc}
 Cw_a_lower    a_lower    vss {cwire*kc}

@@ -219,7 +219,8 @@ def test_lengthening_known_answer(extra):
     inputs, output = bypass_pair(extra)
     gain, count = glitch.lengthening(inputs, output, True, 0.0, 2000.0, 125.0)
     assert gain == pytest.approx(extra)
-    assert count == 4
+    # four periods and the one ahead of the first launch
+    assert count == 5
     gain, _ = glitch.lengthening(inputs, output, False, 0.0, 2000.0, 125.0)
     assert gain == pytest.approx(-extra)
 
@@ -258,26 +259,78 @@ def test_fill_code_out_of_reach_raises(low, top):
 def test_main_plan_order_and_gap(duty):
     plan = glitch.main_plan(duty, corner(), 30)
     plan.stimulus.check()
-    assert plan.to_bypass < plan.to_corrected < plan.standby < plan.stimulus.stop_ps
+    first, second = plan.to_corrected
+    assert plan.short[0] < plan.short[1] < first < plan.to_bypass < second < plan.standby
+    assert plan.standby < plan.stimulus.stop_ps
     found = glitch.phases(plan.stimulus.rising, plan.stimulus.falling)
     gaps = [p for p in found if p.width > PERIOD]
     assert len(gaps) == 1
     assert gaps[0].high == (duty > 0.5)
     assert gaps[0].width == pytest.approx((glitch.GAP_PERIODS + 0.8) * PERIOD)
-    assert plan.to_corrected < gaps[0].start < gaps[0].end < plan.standby
+    assert first < gaps[0].start < gaps[0].end < plan.to_bypass
 
-    # standby raises byp_req and arms the logic's wait together
+    # standby raises byp_req and arms the logic's wait just after the second
+    # switch to the corrected clock, within two logic cycles of it
     writes = dict(plan.stimulus.writes)
     assert writes[plan.standby] == {"byp_req": 1, "standby": 1}
+    assert plan.standby - second == pytest.approx(glitch.STANDBY_AFTER * PERIOD)
+    assert plan.standby - second < 2 * glitch.LOGIC_PERIODS * PERIOD
     assert plan.stimulus.stop_ps - plan.standby > glitch.STANDBY_PERIODS * PERIOD
+
+
+def test_main_plan_starts_at_the_shortest_code_and_pauses_for_the_fill_code():
+    plan = glitch.main_plan(0.2, corner(), 30)
+    writes = sorted(plan.stimulus.writes, key=lambda item: item[0])
+    codes = [(instant, levels) for instant, levels in writes if "ta0" in levels]
+    assert codes[0] == (0.0, glitch.encode(glitch.CODE_MIN))
+    assert codes[1][1] == glitch.encode(30)
+    launch = [(instant, levels["launch_en"]) for instant, levels in writes
+              if "launch_en" in levels]
+    paused = [instant for instant, level in launch if level == 0]
+    resumed = [instant for instant, level in launch if level == 1]
+    assert len(paused) == 1 and paused[0] < codes[1][0] < resumed[-1] < plan.to_corrected[0]
+    assert plan.short[1] <= paused[0]
+
+
+@pytest.mark.parametrize("scale", [1.0, 1.6])
+def test_main_plan_waits_for_the_average_after_the_gap(scale):
+    plan = glitch.main_plan(0.2, corner("ss", scale), 30)
+    found = glitch.phases(plan.stimulus.rising, plan.stimulus.falling)
+    gap = [p for p in found if p.width > PERIOD][0]
+    tau = glitch.AVERAGE_TAU_PS * scale * scale
+    first_bypass = plan.to_bypass + (glitch.BYPASS_DELAY - 1 - glitch.REQUEST_LAG) * PERIOD
+    assert first_bypass >= gap.end + glitch.GAP_SETTLE_TAUS * tau
 
 
 def test_main_plan_waits_longer_for_a_slower_average():
     fast = glitch.main_plan(0.2, corner("ff", 0.85), 30)
-    slow = glitch.main_plan(0.2, corner("ss", 1.15), 30)
-    tau = glitch.AVERAGE_TAU_PS * 1.15 * 1.15
+    slow = glitch.main_plan(0.2, corner("ss", 1.6), 30)
     assert slow.to_bypass > fast.to_bypass
-    assert slow.to_bypass + 2 * PERIOD >= glitch.FIRST_EDGE_PS + glitch.START_SETTLE_TAUS * tau
+
+
+def test_clock_edges_start_one_period_ahead_of_the_first_launch():
+    rising, falling = glitch.clock_edges(6, 0.2, 10)
+    assert rising[0] == pytest.approx(glitch.FIRST_EDGE_PS - PERIOD)
+    assert rising[1] == pytest.approx(glitch.FIRST_EDGE_PS)
+    assert len(rising) == len(falling) == 7
+
+
+@pytest.mark.parametrize("duty, start", [(0.2, "0 0"), (0.8, "0 {vdd}")])
+def test_clock_source_starts_at_the_duty(duty, start):
+    rising, falling = glitch.clock_edges(6, duty, 10)
+    text = glitch.clock_source(chain.Stimulus(rising, falling, 5000.0), duty)
+    points = text.replace("\n+", " ").split("pwl(")[1].rstrip(")").split()
+    assert " ".join(points[:2]) == start
+    levels = [float(word.rstrip("p")) for word in points[0::2]]
+    assert levels == sorted(levels)
+    if duty > 0.5:
+        # the first fall lies one low phase ahead of the first rising edge
+        assert float(points[2].rstrip("p")) == pytest.approx(rising[0] - 0.2 * PERIOD)
+
+
+def test_clock_source_needs_room_ahead_of_the_first_edge():
+    with pytest.raises(Exception):
+        glitch.clock_source(chain.Stimulus([40.0], [290.0], 500.0), 0.8)
 
 
 def test_calibration_stimulus_writes_both_codes():
@@ -299,8 +352,9 @@ TIMINGS = {
 }
 
 
-def glitch_deck():
-    text, vectors = glitch.deck(corner(), glitch.main_plan(0.2, corner(), 30).stimulus, "case")
+def glitch_deck(duty=0.2):
+    text, vectors = glitch.deck(corner(), glitch.main_plan(duty, corner(), 30).stimulus, "case",
+                                duty)
     return chain.logical_lines(text), vectors
 
 
@@ -338,6 +392,37 @@ def test_deck_keeps_the_core_blocks():
     assert "Cw_ck_byp" in names and "Cw_q_rep" in names
 
 
+def test_deck_runs_at_the_corner_step():
+    lines, _ = glitch_deck()
+    tran = [line for line in lines if line.startswith("tran ")]
+    assert len(tran) == 1
+    assert tran[0].split()[4] == f"{chain.corner_step(corner())}p"
+
+
+def test_deck_rejects_a_corner_with_no_step():
+    with pytest.raises(Exception, match="no time step"):
+        glitch.deck(corner("nokit"), glitch.main_plan(0.2, corner(), 30).stimulus, "case", 0.2)
+
+
+@pytest.mark.parametrize("duty", [0.2, 0.8])
+def test_deck_starts_the_average_at_the_duty(duty):
+    lines, _ = glitch_deck(duty)
+    assert f".ic v(xinbuf.average)={duty * 0.7:.4f}" in lines
+
+
+def test_deck_standby_wait_clears_its_synchroniser_at_the_request():
+    lines, _ = glitch_deck()
+    instances = {line.split()[0]: line.split() for line in lines if line.startswith("A")}
+    # the request arms a flop on clk_logic, and until it is armed the
+    # acknowledge flops are held clear
+    assert instances["Aarm"][1:3] == ["standby_d", "logic_clock_d"]
+    assert "standby_d" in " ".join(instances["Aclear"]) and "armed_b" in " ".join(instances["Aclear"])
+    for name in ("Async1", "Async2"):
+        assert instances[name][4] == "clear"
+    assert instances["Await"][1:3] == ["[standby_d", "ack_sync2]"]
+    assert instances["Alaunch"][1:3] == ["[launch_en_d", "stop_b]"]
+
+
 # ----------------------------------------------------------------------------
 # Standby order and a stopped output
 # ----------------------------------------------------------------------------
@@ -362,3 +447,37 @@ def test_toggles_after_counts_output_phases():
     glitch.toggles_after(output, -1.0, 1000.0, 4, "the start")
     with pytest.raises(MeasureError):
         glitch.toggles_after(output, 200.0, 1000.0, 2, "a stuck output")
+
+
+# ----------------------------------------------------------------------------
+# Bypass average
+# ----------------------------------------------------------------------------
+
+
+def average_columns(level_at):
+    time = np.arange(0.0, 4000.0, 1.0)
+    return {"time": time, "xinbuf.average": level_at(time)}
+
+
+def test_average_drift_known_answer():
+    columns = average_columns(lambda time: 0.14 + 0.01 * time / 4000.0)
+    drift = glitch.average_drift(columns, 500.0, 3500.0, PERIOD)
+    # means over the first period after the start and the last before the end
+    assert drift == pytest.approx(0.01 * (3343.75 - 656.25) / 4000.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("drift, ratio", [(0.021, 1.0), (0.021, 1.3)])
+def test_settled_refuses_a_passing_span_with_a_moving_average(drift, ratio):
+    with pytest.raises(MeasureError):
+        glitch.settled(drift, ratio, "a span")
+
+
+@pytest.mark.parametrize("drift, ratio", [(0.019, 1.3), (0.05, 0.97), (0.0, 0.5)])
+def test_settled_keeps_a_settled_or_failing_span(drift, ratio):
+    glitch.settled(drift, ratio, "a span")
+
+
+def test_average_drift_without_samples_raises():
+    columns = average_columns(lambda time: 0.14 + 0.0 * time)
+    with pytest.raises(MeasureError):
+        glitch.average_drift(columns, 5000.0, 9000.0, PERIOD)

@@ -40,3 +40,27 @@ def test_counter_counts_hierarchy(tmp_path):
     cells = netlist.subcircuits([deck])
     assert netlist.transistors(cells, "top") == 3
     assert len(netlist.multiplied_instances(cells)) == 1
+
+
+def stage_gates(cells):
+    """Input pins of each gate instance in the output multiplexer stage."""
+    _, _, lines = cells["dcc_outflop_stage"]
+    gates = {}
+    for line in lines:
+        words = [w for w in line.split() if "=" not in w]
+        # instance, input pins, output, vdd, vss, cell
+        gates[words[0]] = (words[-1], words[1:-4])
+    return gates
+
+
+def test_flop_state_is_gated_off_the_bypass_leg(cells):
+    # the state (pin q) and ck each enter a nand of their own enable, and
+    # only those two nands meet in the multiplexer
+    gates = stage_gates(cells)
+    inputs = {name: pins for name, (cell, pins) in gates.items() if cell.endswith("nand2")}
+    legs = {tuple(sorted(pins)) for pins in inputs.values()}
+    assert ("byp_en", "ck") in legs
+    assert ("corr_en", "q") in legs
+    assert not any(cell.endswith("aoi22") for cell, _ in gates.values())
+    users_of_state = [name for name, pins in inputs.items() if "q" in pins]
+    assert len(users_of_state) == 1
