@@ -128,6 +128,21 @@ def top_level(line):
 
 EDGE_PS = 10.0
 
+# One maximum time step a corner for every deck, with no fallback: with trap
+# the pass error falls as the square of the step, so decks at different steps
+# describe different lines. At ff the kit's BUFx4 clock driver stops with
+# "timestep too small" at every step from 1.5 ps up.
+CORNER_STEPS_PS = {"tt": 2.5, "ss": 2.5, "ff": 1.25}
+
+
+def corner_step(corner):
+    """Maximum time step of every deck at this corner, ps."""
+    name = getattr(corner, "name", corner)
+    if name not in CORNER_STEPS_PS:
+        raise SpiceError(f"no time step is set for corner {name!r}")
+    return CORNER_STEPS_PS[name]
+
+
 # Maximum time steps, tried in turn. At 2.5 ps a run now and then stops with
 # "timestep too small" at a clock edge; the same deck then runs at 2 ps.
 STEPS_PS = (2.5, 2.0, 1.0)
@@ -578,3 +593,110 @@ class Waves:
             raise SpiceError(f"{node} was not probed")
         found = measure.crossings(self.columns["time"], self.columns[node], self.half, direction)
         return found[found > SETTLED_PS]
+
+
+# ----------------------------------------------------------------------------
+# Settled state
+# ----------------------------------------------------------------------------
+# A run can start from the node voltages of an earlier run at the instant
+# where a following period's codes would be written, just after its last
+# pass (.ic with uic). It so skips the 500 ps start from zero that the slow
+# corner's toggle flop needs. ngspice takes no .ic on device-internal nodes
+# (named with #), which start at zero and kick their terminals by up to
+# 0.4 V for a few ps. The first period after such a start must not be read:
+# its pass 2 ran about 6 ps slow at ss (mismatch bench), and its pass 1
+# 0.46 ps slow at tt after the line bench's passes at the greatest code.
+
+
+def read_raw(path):
+    """Variable names, variable types and data of a binary ngspice raw file."""
+    if not path.is_file():
+        raise SpiceError(f"{path} was not written")
+    content = path.read_bytes()
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise SpiceError(f"{path} is not a binary raw file")
+    count = points = None
+    names, types, listing = [], [], False
+    for line in content[:marker].decode("ascii", errors="replace").splitlines():
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Flags:") and "real" not in line:
+            raise SpiceError(f"{path} holds complex data")
+        elif line.startswith("Variables:"):
+            listing = True
+        elif listing and line.strip():
+            words = line.split()
+            if len(words) < 3 or words[0] != str(len(names)):
+                raise SpiceError(f"{path}: garbled variable line {line!r}")
+            names.append(words[1])
+            types.append(words[2])
+    if count is None or points is None or len(names) != count or not count:
+        raise SpiceError(f"{path}: header lists {len(names)} variables, {count} stated")
+    data = content[marker + len(b"Binary:\n"):]
+    if len(data) != 8 * count * points:
+        raise SpiceError(f"{path} holds {len(data)} data bytes, {8 * count * points} expected")
+    return names, types, np.frombuffer(data, dtype="<f8").reshape(points, count)
+
+
+def node_voltages(names, types, values, instant_ps):
+    """Node voltages at an instant, straight between time points.
+
+    Device-internal nodes (named with #) are left out.
+    """
+    if not names or names[0] != "time":
+        raise SpiceError("the raw file's first variable is not time")
+    time = values[:, 0] * 1e12
+    if len(time) < 2 or np.any(np.diff(time) <= 0) or not np.all(np.isfinite(values)):
+        raise SpiceError("the raw file's time is not increasing or its data is not finite")
+    if not time[0] <= instant_ps <= time[-1]:
+        raise SpiceError(f"{instant_ps} ps lies outside the raw file's {time[0]} to {time[-1]} ps")
+    state = {}
+    for index, (name, kind) in enumerate(zip(names, types)):
+        if kind != "voltage" or "#" in name:
+            continue
+        match = re.fullmatch(r"v\((.+)\)", name)
+        state[match.group(1) if match else name] = float(np.interp(instant_ps, time,
+                                                                   values[:, index]))
+    if not state:
+        raise SpiceError("the raw file holds no node voltages")
+    return state
+
+
+def initial_conditions(state):
+    """.ic lines for a map of node voltages."""
+    words = [f"v({node})={value:.6e}" for node, value in sorted(state.items())]
+    return wrap(".ic", words, "")
+
+
+def state_instant(waves, timing):
+    """Where the layout would write the next codes after the last pass."""
+    rising = waves.edges("q_rep", 1)
+    if not len(rising):
+        raise measure.MeasureError("q_rep never rises in the run")
+    instant = rising[-1] + TAIL * timing.launch_zero
+    if instant > waves.columns["time"][-1] - 1.0:
+        raise measure.MeasureError(f"the run stops before {instant:.1f} ps")
+    return instant
+
+
+def settled_state(corner, run_name, waves, timing):
+    """.ic lines from the raw file of a run, after its last pass."""
+    raw = corner.folder / run_name / f"{run_name}.raw"
+    try:
+        return initial_conditions(node_voltages(*read_raw(raw), state_instant(waves, timing)))
+    finally:
+        raw.unlink(missing_ok=True)
+
+
+class SettledWaves(Waves):
+    """Waveforms of a run started from a settled state, of which only the
+    first picosecond is skipped."""
+
+    def edges(self, node, direction):
+        if node not in self.columns:
+            raise SpiceError(f"{node} was not probed")
+        found = measure.crossings(self.columns["time"], self.columns[node], self.half, direction)
+        return found[found > 1.0]

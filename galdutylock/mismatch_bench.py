@@ -16,7 +16,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from galdutylock import chain, measure
+from galdutylock import chain
 from galdutylock.measure import MeasureError
 from galdutylock.spice import SpiceError, corner_from_environment
 
@@ -40,10 +40,14 @@ BLOCKS  = ("dcc_inbuf", "dcc_pulsegen", "dcc_coarse_line", "dcc_fine_line",
 PERIOD_PS  = 312.5
 INPUT_DUTY = 0.2
 
-# Codes timed either side of the nominal crossing. A crossing outside them
-# is timed again on the next bracket in its direction, at most RERUNS times.
-HALF_SPAN         = 10
+# The nominal circuit times two codes either side of its estimated
+# crossing, and a crossing outside them is timed again on the next bracket
+# in its direction. Each sample reads one period at the nominal code and
+# takes its crossing from its own two passes there and the nominal slopes;
+# a crossing more than REACH codes away is timed again at its own code.
+# Either rerun happens at most RERUNS times.
 NOMINAL_HALF_SPAN = 12
+REACH             = 6
 RERUNS            = 2
 
 # The layout places each run's end and writes from straight-line pass
@@ -300,111 +304,14 @@ def with_offsets(lines, offsets):
 # ----------------------------------------------------------------------------
 # Settled state
 # ----------------------------------------------------------------------------
-# Every sample starts from the node voltages of the nominal run at the
-# instant where a following period's codes would be written, just after its
-# last pass (.ic with uic), and the nominal run itself from those of the
-# timing run. Each so skips the 500 ps start from zero that the slow
-# corner's toggle flop needs, and its first pass follows a pass as in lock.
-# ngspice takes no .ic on device-internal nodes (named with #), which start
-# at zero and kick their terminals by up to 0.4 V for a few ps. At tt, seed
-# 1 and the nominal circuit timed at codes 107, 107 and 123 from a settled
-# state and from zero agreed within 0.02 ps on every pass. At ff, seeds 1
-# and 2 moved by less than 0.005 % of duty when the nominal run too started
-# from a settled state.
-
-
-def read_raw(path):
-    """Variable names, variable types and data of a binary ngspice raw file."""
-    if not path.is_file():
-        raise SpiceError(f"{path} was not written")
-    content = path.read_bytes()
-    marker = content.find(b"Binary:\n")
-    if marker < 0:
-        raise SpiceError(f"{path} is not a binary raw file")
-    count = points = None
-    names, types, listing = [], [], False
-    for line in content[:marker].decode("ascii", errors="replace").splitlines():
-        if line.startswith("No. Variables:"):
-            count = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            points = int(line.split(":")[1])
-        elif line.startswith("Flags:") and "real" not in line:
-            raise SpiceError(f"{path} holds complex data")
-        elif line.startswith("Variables:"):
-            listing = True
-        elif listing and line.strip():
-            words = line.split()
-            if len(words) < 3 or words[0] != str(len(names)):
-                raise SpiceError(f"{path}: garbled variable line {line!r}")
-            names.append(words[1])
-            types.append(words[2])
-    if count is None or points is None or len(names) != count or not count:
-        raise SpiceError(f"{path}: header lists {len(names)} variables, {count} stated")
-    data = content[marker + len(b"Binary:\n"):]
-    if len(data) != 8 * count * points:
-        raise SpiceError(f"{path} holds {len(data)} data bytes, {8 * count * points} expected")
-    return names, types, np.frombuffer(data, dtype="<f8").reshape(points, count)
-
-
-def node_voltages(names, types, values, instant_ps):
-    """Node voltages at an instant, straight between time points.
-
-    Device-internal nodes (named with #) are left out.
-    """
-    if not names or names[0] != "time":
-        raise SpiceError("the raw file's first variable is not time")
-    time = values[:, 0] * 1e12
-    if len(time) < 2 or np.any(np.diff(time) <= 0) or not np.all(np.isfinite(values)):
-        raise SpiceError("the raw file's time is not increasing or its data is not finite")
-    if not time[0] <= instant_ps <= time[-1]:
-        raise SpiceError(f"{instant_ps} ps lies outside the raw file's {time[0]} to {time[-1]} ps")
-    state = {}
-    for index, (name, kind) in enumerate(zip(names, types)):
-        if kind != "voltage" or "#" in name:
-            continue
-        match = re.fullmatch(r"v\((.+)\)", name)
-        state[match.group(1) if match else name] = float(np.interp(instant_ps, time,
-                                                                   values[:, index]))
-    if not state:
-        raise SpiceError("the raw file holds no node voltages")
-    return state
-
-
-def initial_conditions(state):
-    """.ic lines for a map of node voltages."""
-    words = [f"v({node})={value:.6e}" for node, value in sorted(state.items())]
-    return chain.wrap(".ic", words, "")
-
-
-def state_instant(waves, timing):
-    """Where the layout would write the next codes after the last pass."""
-    rising = waves.edges("q_rep", 1)
-    if not len(rising):
-        raise MeasureError("q_rep never rises in the run")
-    instant = rising[-1] + chain.TAIL * timing.launch_zero
-    if instant > waves.columns["time"][-1] - 1.0:
-        raise MeasureError(f"the run stops before {instant:.1f} ps")
-    return instant
-
-
-def settled_state(corner, run_name, waves, timing):
-    """.ic lines from the raw file of a run, after its last pass."""
-    raw = corner.folder / run_name / f"{run_name}.raw"
-    try:
-        return initial_conditions(node_voltages(*read_raw(raw), state_instant(waves, timing)))
-    finally:
-        raw.unlink(missing_ok=True)
-
-
-class SettledWaves(chain.Waves):
-    """Waveforms of a run started from a settled state, of which only the
-    first picosecond is skipped."""
-
-    def edges(self, node, direction):
-        if node not in self.columns:
-            raise SpiceError(f"{node} was not probed")
-        found = measure.crossings(self.columns["time"], self.columns[node], self.half, direction)
-        return found[found > 1.0]
+# Every sample starts from the node voltages of the nominal run just after
+# its last pass, and the nominal run itself from those of the timing run
+# (chain.settled_state). The first period after such a start is not read:
+# at ss its pass 2 ran about 6 ps slow (seed 14 at code 38, 158.3 ps against
+# 152.2 ps in the two periods after it, which agreed within 0.06 ps), and
+# neither 200 ps more before the first edge nor a state taken 120 ps after
+# the last pass changed that. Each run therefore starts with a lead period
+# at its first codes.
 
 
 # ----------------------------------------------------------------------------
@@ -416,8 +323,10 @@ class SettledWaves(chain.Waves):
 # 1 at that code and the rise code puts the rising edge on the next input
 # edge, so the duty is pass 1 over the period. The search ends on a whole
 # code within one step of the crossing; the bench takes the whole code
-# nearest the crossing. Both passes are read straight between the timed
-# codes, so a bow common to the two passes moves the code but not the duty.
+# nearest the crossing. Both passes are read straight in code from the
+# timed codes, so a bow common to the two passes moves the code but not
+# the duty: the duty is about half of one period plus half the difference
+# of the two passes, whatever the slope.
 
 
 class BracketError(MeasureError):
@@ -492,66 +401,115 @@ class Sample:
     runs: int
 
 
-class Runs:
-    """ngspice runs of one corner.
+@dataclass(frozen=True)
+class Slopes:
+    """Nominal pass-1 and two-pass slopes near the nominal crossing, ps a code."""
+    launch: float
+    total: float
 
-    Once a run needs the second maximum step (after "timestep too small"),
-    later runs start at that step and spend no run on a step that fails,
-    as 6 of 20 samples did at ff. The last step, 2.5 times as costly, serves
-    only the run that needs it. The step moves both passes alike: with 14
-    of 26 runs at 1 ps in place of 2.5 ps at ff, the largest code moved from
-    205 to 209 and the mean duty by 0.003 %.
+    def __post_init__(self):
+        if not (np.isfinite(self.launch) and np.isfinite(self.total)) or self.launch <= 0 \
+                or self.total <= self.launch:
+            raise MeasureError(f"nominal slopes {self.launch} and {self.total} ps a code "
+                               "are not those of a line")
+
+
+def nominal_slopes(codes, launch, relaunch):
+    """Chord slopes of pass 1 and of both passes between the lowest and the
+    highest timed code."""
+    codes, launch, relaunch = passes_in_order(codes, launch, relaunch)
+    span = codes[-1] - codes[0]
+    return Slopes(launch=float(launch[-1] - launch[0]) / span,
+                  total=float(launch[-1] + relaunch[-1] - launch[0] - relaunch[0]) / span)
+
+
+def calibrated_at(code, launch, relaunch, slopes, period=PERIOD_PS):
+    """Calibrated fall code, output duty in percent and the crossing, from
+    both passes of a sample at one code and the nominal slopes.
+
+    The sample's own two passes set how far its crossing lies from the
+    timed code; the nominal slope only converts that time into codes, a
+    few codes at most, so a slope error of 10 % moves the crossing by a
+    tenth of that distance.
     """
-
-    def __init__(self, corner):
-        self.corner = corner
-        self.steps = chain.STEPS_PS
-        self.used = []
-
-    def simulate(self, stimulus, name, core, extra="", commands=()):
-        waves, _ = chain.simulate(self.corner, stimulus, PROBES, name, extra=extra, core=core,
-                                  commands=commands, steps=self.steps)
-        deck = (self.corner.folder / name / f"{name}.sp").read_text()
-        used = re.search(r"^tran \S+ \S+ 0 ([\d.]+)p", deck, re.MULTILINE)
-        if not used:
-            raise SpiceError(f"{name}: the deck holds no transient line")
-        self.used.append(float(used.group(1)))
-        if self.used[-1] > chain.STEPS_PS[-1]:
-            self.steps = tuple(step for step in self.steps if step <= self.used[-1])
-        return waves
+    if isinstance(code, bool) or code != int(code) or code < 0:
+        raise MeasureError(f"code {code} is not a whole number of 0 or more")
+    if not (np.isfinite(launch) and np.isfinite(relaunch)) or launch <= 0 or relaunch <= 0:
+        raise MeasureError(f"passes {launch} and {relaunch} ps are not positive delays")
+    at = code + (period - launch - relaunch) / slopes.total
+    calibrated_code = int(np.floor(at + 0.5))
+    duty = 100.0 * (launch + slopes.launch * (calibrated_code - code)) / period
+    return calibrated_code, duty, at
 
 
-def calibrate_sample(runs, timing, core, name, centre, half, conditions, seed=None,
-                     commands=()):
-    """Two codes timed around centre, one period each, then calibrated.
+def read_at_code(corner, timing, core, name, code, conditions, commands=()):
+    """Both passes at one code, in the period after a lead period at the
+    same code, started from the settled state in conditions (.ic lines),
+    with CLK_IN high for 20 % of 312.5 ps; returns the passes, the
+    waveforms and the run's stop time."""
+    periods = [chain.Period(code, code)] * 2
+    stimulus = chain.layout(periods, timing, high=INPUT_DUTY * PERIOD_PS, settled=True)
+    stimulus.stop_ps += LATE_PS
+    waves, _ = chain.simulate(corner, stimulus, PROBES, name, extra=conditions, core=core,
+                              commands=commands, steps=(chain.corner_step(corner),))
+    waves = chain.SettledWaves(waves.columns, waves.half)
+    launch, relaunch = chain.read_passes(waves, len(periods))
+    check_input_low(waves, launch)
+    return float(launch[-1]), float(relaunch[-1]), waves, stimulus.stop_ps
 
-    The run starts from the settled state in conditions (.ic lines). Each
-    timed period is longer than 312.5 ps so that passes do not overlap, with
-    CLK_IN high for 20 % of 312.5 ps. Returns the sample, the last run's
-    waveforms and its name.
-    """
+
+def calibrate_nominal(corner, timing, core, centre, conditions):
+    """Two codes timed either side of centre, one period each after a lead
+    period at the lower one, then calibrated; a crossing outside them moves
+    the pair, at most RERUNS times. Returns the sample, its slopes, the last run's waveforms and
+    name, and the simulated time."""
+    simulated = 0.0
     for attempt in range(RERUNS + 1):
-        codes = (centre - half, centre + half)
+        codes = (centre - NOMINAL_HALF_SPAN, centre + NOMINAL_HALF_SPAN)
         if codes[0] < 0 or codes[1] > chain.CODE_MAX:
-            raise MeasureError(f"{name}: codes {codes} leave the line's range")
-        periods = [chain.Period(code, code) for code in codes]
+            raise MeasureError(f"nominal: codes {codes} leave the line's range")
+        periods = [chain.Period(code, code) for code in (codes[0],) + codes]
         stimulus = chain.layout(periods, timing, high=INPUT_DUTY * PERIOD_PS, settled=True)
         stimulus.stop_ps += LATE_PS
-        run_name = name if attempt == 0 else f"{name}_{attempt}"
-        waves = runs.simulate(stimulus, run_name, core, conditions,
-                              [command.format(run=run_name) for command in commands])
-        waves = SettledWaves(waves.columns, waves.half)
+        simulated += stimulus.stop_ps
+        name = "nominal" if attempt == 0 else f"nominal_{attempt}"
+        waves, _ = chain.simulate(corner, stimulus, PROBES, name, extra=conditions, core=core,
+                                  commands=[f"write {name}.raw"],
+                                  steps=(chain.corner_step(corner),))
+        waves = chain.SettledWaves(waves.columns, waves.half)
         launch, relaunch = chain.read_passes(waves, len(periods))
         check_input_low(waves, launch)
+        launch, relaunch = launch[1:], relaunch[1:]
         try:
             code, duty, at = calibrated(codes, launch, relaunch)
         except BracketError as outside:
             if attempt == RERUNS:
-                raise MeasureError(f"{name}: {outside}, after {RERUNS} reruns") from None
-            centre += 2 * half * outside.side
+                raise MeasureError(f"nominal: {outside}, after {RERUNS} reruns") from None
+            centre += 2 * NOMINAL_HALF_SPAN * outside.side
             continue
-        return Sample(seed, code, duty, at, codes, attempt + 1), waves, run_name
-    raise MeasureError(f"{name}: no bracket")
+        sample = Sample(None, code, duty, at, codes, attempt + 1)
+        return sample, nominal_slopes(codes, launch, relaunch), waves, name, simulated
+    raise MeasureError("nominal: no bracket")
+
+
+def calibrate_sample(corner, timing, core, seed, centre, slopes, conditions):
+    """One period read at centre, calibrated with the nominal slopes; a crossing
+    more than REACH codes away is timed again at its nearest code, at most
+    RERUNS times. Returns the sample and the simulated time."""
+    simulated = 0.0
+    for attempt in range(RERUNS + 1):
+        if not 0 <= centre <= chain.CODE_MAX:
+            raise MeasureError(f"seed {seed}: code {centre} leaves the line's range")
+        name = f"seed_{seed}" if attempt == 0 else f"seed_{seed}_{attempt}"
+        launch, relaunch, _, stop = read_at_code(corner, timing, core, name, centre,
+                                                 conditions)
+        simulated += stop
+        code, duty, at = calibrated_at(centre, launch, relaunch, slopes)
+        if abs(at - centre) <= REACH:
+            return Sample(seed, code, duty, at, (centre,), attempt + 1), simulated
+        centre = code
+    raise MeasureError(f"seed {seed}: crossing {at:.1f} still more than {REACH} codes from "
+                       f"the timed code after {RERUNS} reruns")
 
 
 # ----------------------------------------------------------------------------
@@ -570,31 +528,33 @@ def measure_mismatch(corner):
     core = chain.read_core()
     lines, transistors = flatten(core.body, read_subcircuits(corner.netlist.read_text()))
     nominal_core = replace(core, body=lines)
-    runs = Runs(corner)
+    step = chain.corner_step(corner)
 
     # nominal timing from zero
     stimulus = chain.ends_stimulus(TIMING_CODE, TIMING_PASS_PS)
-    waves = runs.simulate(stimulus, "nominal_timing", nominal_core,
-                          commands=["write nominal_timing.raw"])
+    waves, _ = chain.simulate(corner, stimulus, PROBES, "nominal_timing", core=nominal_core,
+                              commands=["write nominal_timing.raw"], steps=(step,))
     timing, _, _ = chain.ends_timing(stimulus, waves, TIMING_CODE)
-    conditions = settled_state(corner, "nominal_timing", waves, timing)
+    conditions = chain.settled_state(corner, "nominal_timing", waves, timing)
+    simulated = stimulus.stop_ps
 
     # nominal calibration, whose last pass gives the samples' start
-    nominal, waves, run_name = calibrate_sample(
-        runs, timing, nominal_core, "nominal", nominal_estimate(timing), NOMINAL_HALF_SPAN,
-        conditions, commands=["write {run}.raw"])
-    conditions = settled_state(corner, run_name, waves, timing)
+    nominal, slopes, waves, run_name, spent = calibrate_nominal(
+        corner, timing, nominal_core, nominal_estimate(timing), conditions)
+    conditions = chain.settled_state(corner, run_name, waves, timing)
     (corner.folder / "settled_state.ic").write_text(conditions + "\n")
     for written in corner.folder.glob("nominal*/*.raw"):
         written.unlink()
+    simulated += spent
 
     # one run folder a seed
     samples = []
     for seed in SEEDS:
         seeded = replace(core, body=with_offsets(lines, draw(seed, transistors)))
-        sample, _, _ = calibrate_sample(runs, timing, seeded, f"seed_{seed}", nominal.code,
-                                        HALF_SPAN, conditions, seed)
+        sample, spent = calibrate_sample(corner, timing, seeded, seed, nominal.code, slopes,
+                                         conditions)
         samples.append(sample)
+        simulated += spent
 
     duties = np.array([s.duty_pct for s in samples])
     codes = np.array([s.code for s in samples])
@@ -606,12 +566,14 @@ def measure_mismatch(corner):
                "nominal_code":     nominal.code,
                "nominal_crossing": nominal.crossing,
                "nominal_duty_pct": nominal.duty_pct,
+               "launch_slope_ps":  slopes.launch,
+               "total_slope_ps":   slopes.total,
                "code_min":         int(np.min(codes)),
                "code_max":         int(np.max(codes)),
                "transistors":      len(transistors),
                "sigma_mv":         1e3 * SIGMA_V,
-               "step_max_ps":      max(runs.used),
-               "step_min_ps":      min(runs.used),
+               "step_ps":          step,
+               "simulated_ns":     simulated / 1000.0,
                "reruns":           sum(s.runs - 1 for s in samples)}
     return figures, samples
 

@@ -186,6 +186,121 @@ def test_write_disturbance_needs_eight_instants():
 
 
 # ----------------------------------------------------------------------------
+# Unit boundaries from the pass at the greatest code
+# ----------------------------------------------------------------------------
+# Known line: the turn node of unit k is crossed at 10 + 8k ps, each merge
+# stage takes 7 ps, chain A is entered 5 ps after tap 22 and chain B 5 ps
+# after forward node 23, and cb lies two stages below merge_b1. A pass turned
+# at unit k is then 15 ps a unit longer than one turned at unit k - 2.
+
+FORWARD, RETURN = 8.0, 7.0
+
+
+def known_arrivals():
+    units = np.arange(chain.UNITS)
+    turn = 10.0 + FORWARD * units
+    top_a, top_b = turn[22] + 5.0, turn[23] + 5.0
+    merge = np.where(units % 2 == 0, top_a + RETURN * (22 - units), top_b + RETURN * (23 - units))
+    ends = [top_a + RETURN * 22, top_b + RETURN * 24]
+    return turn, merge, ends
+
+
+def test_turn_back_known_answer():
+    turn, merge, ends = known_arrivals()
+    found = line_bench.turn_back(turn, merge, ends)
+    units = np.arange(chain.UNITS)
+    expected = np.where(units % 2 == 0, 10.0 + (FORWARD + RETURN) * units,
+                        10.0 + FORWARD * units + RETURN * (units + 1))
+    assert found == pytest.approx(expected)
+    assert found[7] - found[5] == pytest.approx(2 * (FORWARD + RETURN))
+
+
+def test_boundary_passes_known_answer():
+    turn, merge, ends = known_arrivals()
+    launch_turn = line_bench.turn_back(turn, merge, ends)
+    relaunch_turn = launch_turn + 3.0
+    launch, relaunch = line_bench.boundary_passes(120.0, 150.0, launch_turn, relaunch_turn)
+    assert launch == pytest.approx([120.0 + 15.0 * (k - 1) for k in range(3, 23, 2)])
+    assert relaunch == pytest.approx([150.0 + 15.0 * (k - 2) for k in range(4, 23, 2)])
+
+
+def test_boundaries_of_a_straight_line():
+    # 15 ps a unit on the launch path, relaunch 4 ps longer everywhere
+    def launch_delay(code):
+        return 100.0 + 15.0 * np.asarray(code) / 32
+
+    turn, merge, ends = known_arrivals()
+    turns = line_bench.turn_back(turn, merge, ends)
+    fine_launch = launch_delay(np.arange(33))
+    fine_relaunch = launch_delay(np.arange(32, 65)) + 4.0
+    launch, relaunch = line_bench.boundary_passes(fine_launch[32], fine_relaunch[32], turns,
+                                                  turns + 1.0)
+    delays = line_bench.boundary_delays(fine_launch, fine_relaunch, launch, relaunch,
+                                        launch_delay(735), launch_delay(735) + 4.0)
+    assert np.diff(delays[:-1]) == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "turn order", "merge order", "end early"])
+def test_turn_back_garbled_raises(damage):
+    turn, merge, ends = known_arrivals()
+    if damage == "short":
+        turn, merge = turn[:-1], merge[:-1]
+    elif damage == "nan":
+        merge[4] = np.nan
+    elif damage == "turn order":
+        turn[6], turn[8] = turn[8], turn[6]
+    elif damage == "merge order":
+        merge[3], merge[5] = merge[5], merge[3]
+    else:
+        ends = [ends[0], merge[1] - 1.0]
+    with pytest.raises(MeasureError):
+        line_bench.turn_back(turn, merge, ends)
+
+
+def test_boundary_passes_wrong_count_raises():
+    with pytest.raises(MeasureError):
+        line_bench.boundary_passes(120.0, 150.0, np.arange(23.0), np.arange(24.0))
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_leading_edge_either_polarity(polarity):
+    time = np.arange(0.0, 400.0, 0.5)
+    pulse = (time > 100.0) & (time < 150.0) | (time > 250.2) & (time < 300.0)
+    signal = np.where(pulse, 0.7, 0.0) if polarity > 0 else np.where(pulse, 0.0, 0.7)
+    assert line_bench.leading_edge(time, signal, 0.35, 20.0, 240.0) == \
+        pytest.approx(100.25, abs=0.01)
+    assert line_bench.leading_edge(time, signal, 0.35, 200.0, 390.0) == \
+        pytest.approx(250.25, abs=0.3)
+
+
+def test_leading_edge_reads_the_idle_level_before_the_pass():
+    # the second window opens while the first pulse is still high there
+    time = np.arange(0.0, 400.0, 0.5)
+    signal = np.where((time > 100.0) & (time < 210.0) | (time > 250.2) & (time < 300.0),
+                      0.7, 0.0)
+    assert line_bench.leading_edge(time, signal, 0.35, 200.0, 390.0, idle=20.0) == \
+        pytest.approx(250.25, abs=0.3)
+    assert line_bench.leading_edge(time, signal, 0.35, 200.0, 390.0) == \
+        pytest.approx(209.75, abs=0.3)
+
+
+def test_leading_edge_missing_raises():
+    time = np.arange(0.0, 400.0, 0.5)
+    with pytest.raises(MeasureError):
+        line_bench.leading_edge(time, 0.0 * time, 0.35, 20.0, 240.0)
+    with pytest.raises(MeasureError):
+        line_bench.leading_edge(time, 0.0 * time, 0.35, -5.0, 240.0)
+
+
+def test_unit_probes_name_every_unit():
+    probes = line_bench.unit_probes()
+    assert len(probes) == len(set(probes)) == 2 * chain.UNITS + 1
+    assert {"xcoarse.tap22", "xcoarse.merge_a22", "xcoarse.fwd23", "xcoarse.merge_b23",
+            "xcoarse.merge_b1", "ca", "cb"} <= set(probes)
+    assert not any(p.startswith("xcoarse.fwd") and int(p[11:]) % 2 == 0 for p in probes)
+
+
+# ----------------------------------------------------------------------------
 # Layout and deck
 # ----------------------------------------------------------------------------
 
@@ -194,8 +309,7 @@ TIMING = chain.Timing(launch_zero=127.6, launch_slope=0.478, relaunch_zero=119.9
 
 
 def test_layout_holds_every_case_in_order():
-    periods = line_bench.fine_periods() + line_bench.boundary_periods() \
-        + line_bench.write_periods()
+    periods = line_bench.fine_periods() + line_bench.write_periods()
     stimulus = chain.layout(periods, TIMING)
     stimulus.check()
     assert len(stimulus.rising) == len(periods)

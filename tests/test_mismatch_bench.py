@@ -251,9 +251,9 @@ def test_state_at_an_instant(tmp_path):
     raw_file(path, ["time", "v(xinbuf.ckb)", "v(n.xinbuf.xrc1.nn#di)", "i(vcore)", "q_rep"],
              ["time", "voltage", "voltage", "current", "voltage"],
              [[0.0, 0.0, 0.1, 1e-3, 0.7], [10e-12, 0.7, 0.2, 2e-3, 0.5]])
-    state = mismatch_bench.node_voltages(*mismatch_bench.read_raw(path), 2.5)
+    state = chain.node_voltages(*chain.read_raw(path), 2.5)
     assert state == pytest.approx({"xinbuf.ckb": 0.175, "q_rep": 0.65})
-    text = mismatch_bench.initial_conditions(state)
+    text = chain.initial_conditions(state)
     assert text == ".ic v(q_rep)=6.500000e-01 v(xinbuf.ckb)=1.750000e-01"
 
 
@@ -262,15 +262,15 @@ def test_garbled_raw_fails(tmp_path):
     raw_file(path, ["time", "v(a)"], ["time", "voltage"], [[0.0, 0.0], [1e-12, 0.7]])
     path.write_bytes(path.read_bytes()[:-4])
     with pytest.raises(SpiceError):
-        mismatch_bench.read_raw(path)
+        chain.read_raw(path)
     path.write_text("Title: test\nNo. Variables: 2\n")
     with pytest.raises(SpiceError):
-        mismatch_bench.read_raw(path)
+        chain.read_raw(path)
     with pytest.raises(SpiceError):
-        mismatch_bench.read_raw(tmp_path / "missing.raw")
+        chain.read_raw(tmp_path / "missing.raw")
     raw_file(path, ["time", "v(a)"], ["time", "voltage"], [[0.0, 0.0], [1e-12, 0.7]])
     with pytest.raises(SpiceError):
-        mismatch_bench.node_voltages(*mismatch_bench.read_raw(path), 5.0)
+        chain.node_voltages(*chain.read_raw(path), 5.0)
 
 
 # ----------------------------------------------------------------------------
@@ -299,15 +299,13 @@ def test_state_instant_follows_the_last_pass():
     time = np.arange(0.0, 400.0, 0.5)
     q_rep = np.where((time > 150.0) & (time < 300.0), 0.0, 0.7)
     waves = chain.Waves({"time": time, "q_rep": q_rep}, 0.35)
-    instant = mismatch_bench.state_instant(waves, TIMING)
+    instant = chain.state_instant(waves, TIMING)
     assert instant == pytest.approx(300.0 + chain.TAIL * 96.0, abs=0.5)
     cut = time < 303.0
     with pytest.raises(MeasureError):
-        mismatch_bench.state_instant(chain.Waves({"time": time[cut], "q_rep": q_rep[cut]}, 0.35),
-                                     TIMING)
+        chain.state_instant(chain.Waves({"time": time[cut], "q_rep": q_rep[cut]}, 0.35), TIMING)
     with pytest.raises(MeasureError):
-        mismatch_bench.state_instant(chain.Waves({"time": time, "q_rep": 0.0 * time}, 0.35),
-                                     TIMING)
+        chain.state_instant(chain.Waves({"time": time, "q_rep": 0.0 * time}, 0.35), TIMING)
 
 
 def test_settled_waves_keep_early_edges():
@@ -315,7 +313,7 @@ def test_settled_waves_keep_early_edges():
     clock = np.where((time > 40.0) & (time < 90.0), 0.7, 0.0)
     columns = {"time": time, "clk_in": clock}
     assert len(chain.Waves(columns, 0.35).edges("clk_in", 1)) == 0
-    assert mismatch_bench.SettledWaves(columns, 0.35).edges("clk_in", 1) == \
+    assert chain.SettledWaves(columns, 0.35).edges("clk_in", 1) == \
         pytest.approx([40.25], abs=0.3)
 
 
@@ -338,24 +336,159 @@ def test_timing_from_a_shorter_long_code():
     assert timing.driver == pytest.approx(27.0, abs=0.3)
 
 
-def test_runs_keep_the_smaller_step(tmp_path, monkeypatch):
-    corner = chain_corner(tmp_path)
-    runs = mismatch_bench.Runs(corner)
-    used = iter([2.5, 2.0, 1.0, 2.0])
+# ----------------------------------------------------------------------------
+# One-period calibration of a sample
+# ----------------------------------------------------------------------------
+
+SLOPES = mismatch_bench.Slopes(launch=0.5, total=1.0)
+
+
+def test_nominal_slopes_known_answer():
+    launch, relaunch = passes([99, 123])
+    found = mismatch_bench.nominal_slopes([123, 99], launch[::-1], relaunch[::-1])
+    assert found.launch == pytest.approx(0.5)
+    assert found.total == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("code", [107, 115])
+def test_calibrated_at_either_side(code):
+    launch, relaunch = passes([code])
+    found, duty, at = mismatch_bench.calibrated_at(code, launch[0], relaunch[0], SLOPES)
+    assert at == pytest.approx(111.0)
+    assert found == 111
+    assert duty == pytest.approx(100.0 * 155.5 / 312.5)
+
+
+def test_calibrated_at_agrees_with_the_bracket():
+    launch, relaunch = passes([103, 119])
+    bracket = mismatch_bench.calibrated([103, 119], launch, relaunch, 312.9)
+    launch, relaunch = passes([110])
+    single = mismatch_bench.calibrated_at(110, launch[0], relaunch[0], SLOPES, 312.9)
+    assert single == pytest.approx(bracket)
+
+
+def test_calibrated_at_catches_a_halved_slope():
+    launch, relaunch = passes([107])
+    _, _, at = mismatch_bench.calibrated_at(107, launch[0], relaunch[0],
+                                            mismatch_bench.Slopes(0.25, 0.5))
+    assert at == pytest.approx(115.0)
+
+
+def test_calibrated_at_reads_pass_one():
+    # pass 1 shorter than pass 2 by 3.4 ps gives a duty under 50 %
+    found, duty, _ = mismatch_bench.calibrated_at(112, 154.55, 157.95, SLOPES)
+    assert found == 112
+    assert duty == pytest.approx(100.0 * 154.55 / 312.5)
+    _, swapped, _ = mismatch_bench.calibrated_at(112, 157.95, 154.55, SLOPES)
+    assert swapped > 50.0 > duty
+
+
+@pytest.mark.parametrize("code, launch, relaunch", [
+    (110.5, 155.0, 156.0), (-1, 155.0, 156.0), (True, 155.0, 156.0),
+    (110, float("nan"), 156.0), (110, 155.0, 0.0)])
+def test_calibrated_at_garbled_fails(code, launch, relaunch):
+    with pytest.raises(MeasureError):
+        mismatch_bench.calibrated_at(code, launch, relaunch, SLOPES)
+
+
+@pytest.mark.parametrize("launch, total", [(0.5, 0.5), (0.0, 1.0), (float("nan"), 1.0),
+                                           (0.5, float("inf"))])
+def test_slopes_garbled_fail(launch, total):
+    with pytest.raises(MeasureError):
+        mismatch_bench.Slopes(launch, total)
+
+
+def sample_runs(monkeypatch, crossings):
+    """read_at_code stand-in on the known line shifted so that each run's
+    crossing lies where crossings says; returns the codes timed."""
+    timed = []
+    queue = iter(crossings)
+
+    def run(corner, timing, core, name, code, conditions, commands=()):
+        timed.append(code)
+        shift = next(queue) - 111.0
+        launch, relaunch = passes([code - shift])
+        return float(launch[0]), float(relaunch[0]), None, 400.0
+
+    monkeypatch.setattr(mismatch_bench, "read_at_code", run)
+    return timed
+
+
+def test_sample_within_reach_runs_once(monkeypatch):
+    timed = sample_runs(monkeypatch, [113.2])
+    sample, simulated = mismatch_bench.calibrate_sample(None, TIMING, None, 7, 111, SLOPES, "")
+    assert timed == [111]
+    assert (sample.code, sample.runs, simulated) == (113, 1, 400.0)
+    assert sample.crossing == pytest.approx(113.2)
+
+
+def test_sample_far_off_is_timed_again_at_its_code(monkeypatch):
+    timed = sample_runs(monkeypatch, [121.4, 121.4])
+    sample, simulated = mismatch_bench.calibrate_sample(None, TIMING, None, 7, 111, SLOPES, "")
+    assert timed == [111, 121]
+    assert (sample.code, sample.runs, simulated) == (121, 2, 800.0)
+
+
+def test_sample_never_within_reach_fails(monkeypatch):
+    timed = sample_runs(monkeypatch, [130.0, 150.0, 170.0])
+    with pytest.raises(MeasureError):
+        mismatch_bench.calibrate_sample(None, TIMING, None, 7, 111, SLOPES, "")
+    assert len(timed) == mismatch_bench.RERUNS + 1
+
+
+@pytest.mark.parametrize("name, step", [("tt", 2.5), ("ss", 2.5), ("ff", 1.25)])
+def test_runs_take_the_corner_step_alone(tmp_path, monkeypatch, name, step):
+    corner = Corner(name, 0.7, 25.0, 1.0, 1.0, 1.5e-16, tmp_path / "header.spice",
+                    tmp_path / "cells.spice", tmp_path)
+    asked = []
 
     def simulate(corner, stimulus, probes, name, extra="", core=None, commands=(), steps=()):
-        step = next(used)
-        assert step in steps
-        (corner.folder / name).mkdir(parents=True, exist_ok=True)
-        (corner.folder / name / f"{name}.sp").write_text(f"title\ntran 1p 700.0p 0 {step}p uic\n")
-        return None, ""
+        asked.append(tuple(steps))
+        raise SpiceError("stop here")
 
     monkeypatch.setattr(chain, "simulate", simulate)
-    runs.simulate(None, "first", None)
-    assert runs.steps == chain.STEPS_PS
-    runs.simulate(None, "second", None)
-    assert runs.steps == (2.0, 1.0)
-    runs.simulate(None, "third", None)
-    assert runs.steps == (2.0, 1.0)
-    runs.simulate(None, "fourth", None)
-    assert runs.used == [2.5, 2.0, 1.0, 2.0]
+    with pytest.raises(SpiceError):
+        mismatch_bench.read_at_code(corner, TIMING, None, "seed_1", 111, "")
+    assert asked == [(step,)]
+
+
+def test_read_at_code_skips_the_lead_period(tmp_path, monkeypatch):
+    # the lead period's pass 2 runs 6 ps slow, as after a settled start at ss
+    corner = chain_corner(tmp_path)
+    passes = [(150.0, 158.0), (150.5, 152.0)]
+
+    def simulate(corner, stimulus, probes, name, extra="", core=None, commands=(), steps=()):
+        time = np.arange(0.0, stimulus.stop_ps, 0.25)
+        clock = np.zeros_like(time)
+        q_rep = np.full_like(time, 0.7)
+        for rise, fall, (first, second) in zip(stimulus.rising, stimulus.falling, passes):
+            clock[(time > rise) & (time < fall)] = 0.7
+            q_rep[(time > rise + first) & (time < rise + first + second)] = 0.0
+        return chain.Waves({"time": time, "clk_in": clock, "q_rep": q_rep}, 0.35), ""
+
+    monkeypatch.setattr(chain, "simulate", simulate)
+    launch, relaunch, _, _ = mismatch_bench.read_at_code(corner, TIMING, None, "seed_1", 111, "")
+    assert launch == pytest.approx(150.5, abs=0.3)
+    assert relaunch == pytest.approx(152.0, abs=0.3)
+
+
+def test_nominal_skips_the_lead_period(tmp_path, monkeypatch):
+    corner = chain_corner(tmp_path)
+    low, high = 111 - mismatch_bench.NOMINAL_HALF_SPAN, 111 + mismatch_bench.NOMINAL_HALF_SPAN
+    launch, relaunch = passes([low, low, high])
+    relaunch[0] += 6.0
+
+    def simulate(corner, stimulus, probes, name, extra="", core=None, commands=(), steps=()):
+        time = np.arange(0.0, stimulus.stop_ps, 0.25)
+        clock = np.zeros_like(time)
+        q_rep = np.full_like(time, 0.7)
+        for rise, fall, first, second in zip(stimulus.rising, stimulus.falling, launch, relaunch):
+            clock[(time > rise) & (time < fall)] = 0.7
+            q_rep[(time > rise + first) & (time < rise + first + second)] = 0.0
+        return chain.Waves({"time": time, "clk_in": clock, "q_rep": q_rep}, 0.35), ""
+
+    monkeypatch.setattr(chain, "simulate", simulate)
+    sample, slopes, _, _, _ = mismatch_bench.calibrate_nominal(corner, TIMING, None, 111, "")
+    assert sample.crossing == pytest.approx(111.0, abs=0.05)
+    assert slopes.launch == pytest.approx(0.5, abs=0.01)
+    assert slopes.total == pytest.approx(1.0, abs=0.01)
