@@ -29,37 +29,23 @@ EDGE_PS          = 10.0       # source edges into the kit buffer
 INPUT_PER_LOGIC  = 4          # input cycles a logic cycle
 RESET_PS         = 350.0      # reset held from time 0
 WINDOW_CYCLES    = 16         # input cycles of the in-lock window
-SETTLE_BELOW     = 4          # settling and full-run presets, fine steps below lock
-RISE_OFFSET      = 6          # transistor run's rise code against the settled codes
+RISE_OFFSET      = 10         # transistor run's rise code against the model's lock
+LOCK_CAP         = 24         # logic cycles from the tracking start to lock, at most
+LOCK_MARGIN      = 3          # logic cycles allowed past the model's lock
+PORT_CYCLES      = 1          # logic cycles for the port's switch after lock
+PRESET_BELOW     = 4          # full run's presets, fine steps below lock
 SEARCH_MARGIN    = 4          # logic cycles past the model's lock, full run
-SETTLE_TAIL      = 12         # logic cycles past the model's lock, settling run
-SETTLED_CYCLES   = 4          # last logic cycles that give the settled codes
-START_CYCLES     = 3          # clk_logic edges from reset to the preset-lock start
-CORRECTION_SLACK = 0          # logic cycles past the model's correction, transistor run
-CALIBRATION_PS   = 3000.0     # insertion calibration run
-GUESS_INSERTION  = 60.0       # insertion assumed while calibrating, ps
 CODE_GRID_PS     = 20         # sampling of the code outputs
-STEP_PS          = chain.STEPS_PS[0]  # largest time step, as in the block tables
-EVENT_STEP_PS    = 1.0        # largest time step with the event-model line
 
-# The event line's timers read up to 0.7 ps apart from pass to pass at a
-# 2.5 ps step, about 1 ps long on average, which moved the settling run's
-# lock 5 codes from the model's, so decks with the event line keep 1 ps.
-
-# KLU stalled on the event line's state nodes, at the start of a run and
-# again after 33 ns, so decks with the event line take the sparse solver
-# and a 1e12 ohm shunt on every node, which moves no edge measurably.
 TRANSISTOR_OPTIONS = "method=trap klu abstol=1e-10 vntol=1e-5"
-LINE_OPTIONS       = "method=trap abstol=1e-10 vntol=1e-5 rshunt=1e12"
 
 LOGIC = ROOT / "build" / "logic" / "dcc_logic.vvp"
-SETTLING_CORE = ROOT / "spice" / "settling_core.sp"
-LINE_MODEL = ROOT / "spice" / "behavioural" / "dcc_pass_line_behavioural.sp"
 CORE = ROOT / "spice" / "dcc_core.sp"
 HARNESS = ROOT / "benches" / "loop_harness.sp"
 
 CODE_BITS = [f"ta{j}" for j in range(12)] + [f"tb{j}" for j in range(12)] + [f"w{i}" for i in range(32)]
 CODE_NODES = [f"{code}_{bit}" for code in ("fall", "rise") for bit in CODE_BITS]
+INTERNAL = ["q_rep", "clk_logic"]
 
 
 class LoopError(Exception):
@@ -180,27 +166,28 @@ def code_at(changes, when):
     return held[-1][1:]
 
 
-def tracking_cycles(changes, start_codes, logic_period):
-    """Start times of logic cycles from the preset-lock start, by code changes.
+def tracking_cycles(changes, logic_rising, start_codes):
+    """Start times and codes of the logic cycles from the preset-tracking start.
 
-    The preset codes' first appearance marks the start of tracking. From
-    there the tracker moves the rise code on every logic edge, so each later
-    change of the codes starts a cycle. Cycle 0 is the logic period before
-    the first move, however long the preset held before it.
+    Cycle 0 starts at the clk_logic rising edge after which the start codes
+    first reach the line, and every later clk_logic rising edge starts a
+    cycle. A cycle's codes are those held half a logic cycle after its start.
     """
-    first = next((index for index, entry in enumerate(changes) if entry[1:] == tuple(start_codes)),
-                 None)
+    first = next((entry[0] for entry in changes if entry[1:] == tuple(start_codes)), None)
     if first is None:
         raise measure.MeasureError(f"the codes never take the start {start_codes}")
-    starts = [entry[0] for entry in changes[first + 1:]]
-    if not starts:
-        raise measure.MeasureError("the codes never move from the start")
-    spacing = np.diff(starts)
-    if np.any(np.abs(spacing - logic_period) > 0.25 * logic_period):
-        raise measure.MeasureError("code changes are not one logic cycle apart: "
-                                   f"{np.round(spacing * 1e9, 3).tolist()} ns")
-    codes = [entry[1:] for entry in changes[first:]]
-    return [starts[0] - logic_period] + starts, codes
+    logic_rising = np.asarray(logic_rising, dtype=float)
+    before = logic_rising[logic_rising < first]
+    if len(before) == 0:
+        raise measure.MeasureError("no clk_logic edge before the start codes")
+    starts = logic_rising[logic_rising >= before[-1]]
+    if len(starts) < 3:
+        raise measure.MeasureError(f"{len(starts)} logic cycles from the start, three needed")
+    period = float(np.median(np.diff(starts)))
+    if np.any(np.abs(np.diff(starts) - period) > 0.25 * period):
+        raise measure.MeasureError("clk_logic edges are not one logic period apart")
+    codes = [code_at(changes, start + 0.5 * period) for start in starts]
+    return list(starts), codes
 
 
 def cycle_phase_errors(input_rising, output_rising, starts, period):
@@ -238,6 +225,24 @@ def correction_end(rise):
     return int(turned[0]) if len(turned) else len(rise) - 1
 
 
+def lock_cycle(starts, lock_time):
+    """Index of the logic cycle in which the lock flag rose."""
+    held = [index for index, start in enumerate(starts) if start <= lock_time]
+    if not held:
+        raise measure.MeasureError("lock rose before the tracking start")
+    return held[-1]
+
+
+def dither_centre(values, begin, end):
+    """Mean of values over cycles begin to end, the dither between the
+    correction's turn and lock."""
+    segment = list(values[begin:end + 1])
+    if len(segment) < 2:
+        raise measure.MeasureError(f"cycles {begin} to {end} hold {len(segment)} values, "
+                                   "two or more needed")
+    return float(np.mean(segment))
+
+
 # ============================================================================
 # Figures of a run
 # ============================================================================
@@ -250,6 +255,20 @@ def lock_held(time, lock, level):
         return None, 0
     held = not np.any(falling > rising[0]) and lock[-1] > level
     return float(rising[0]), int(held)
+
+
+def port_corrected(columns, vdd, start, end):
+    """1 if every CLK_OUT falling edge from start to end falls with q_rep,
+    as it does on the corrected clock, else 0."""
+    level = vdd / 2
+    time = columns["time"]
+    output = measure.inside(measure.crossings(time, columns["clk_out"], level, -1), start, end)
+    replica = measure.crossings(time, columns["q_rep"], level, -1)
+    if len(output) == 0:
+        raise measure.MeasureError("CLK_OUT does not fall in the window")
+    near = [np.min(np.abs(replica - edge)) < block_tables.PORT_MATCH_PS * 1e-12
+            for edge in output]
+    return int(all(near))
 
 
 def window_figures(columns, vdd, window_cycles=WINDOW_CYCLES):
@@ -266,6 +285,7 @@ def window_figures(columns, vdd, window_cycles=WINDOW_CYCLES):
         return result
     output_rising = measure.crossings(time, columns["clk_out"], level, +1)
     output_falling = measure.crossings(time, columns["clk_out"], level, -1)
+    result["port_corrected"] = port_corrected(columns, vdd, start, end)
     result["duty_pct"] = measure.duty_pct(output_rising, output_falling, start, end)
     result["spo_ps"] = measure.static_phase_offset(input_rising, output_rising, start, end) * 1e12
     result["pjitter_pp_ps"] = measure.period_jitter_pp(output_rising, start, end) * 1e12
@@ -292,30 +312,32 @@ def logic_model(plusargs):
             f'+ sim_args=["{LOGIC}" {words}]']
 
 
-def loop_deck(title, corner, body, harness, plusargs, stop_ps, options=None, step_ps=STEP_PS):
+def loop_deck(title, corner, plusargs, stop_ps, step_ps):
     """Closed-loop deck: core, harness and logic, CLK_IN, reset and port load.
 
     The run writes loop_waves.txt in the loop figures' four columns,
-    replica.txt with q_rep and codes.txt with the code outputs on a 20 ps grid.
+    internal.txt with q_rep and clk_logic, and codes.txt with the code
+    outputs on a 20 ps grid.
     """
     stop_ps = CODE_GRID_PS * np.ceil(stop_ps / CODE_GRID_PS)
     code_nodes = [f"xloop.{node}_s" for node in CODE_NODES]
-    lines = [title, includes(corner)] + body + [
-        "",
-        "* supplies, core apart from the bench",
-        "Vcore vcore 0 {vdd}",
-        "Vbench vbench 0 {vdd}",
-        ""] + clock_lines() + [
+    internal = [f"xloop.xcore.{node}" if node == "q_rep" else f"xloop.{node}" for node in INTERNAL]
+    lines = [title, includes(corner), f".include {CORE}", f".include {HARNESS}",
+             "",
+             "* supplies, core apart from the bench",
+             "Vcore vcore 0 {vdd}",
+             "Vbench vbench 0 {vdd}",
+             ""] + clock_lines() + [
         "",
         "* reset, high from time 0",
         f"Vreset rst 0 pwl(0 {{vdd}} {RESET_PS:g}p {{vdd}} {RESET_PS + 10:g}p 0)",
         "",
         "* core, logic and port load",
-        f"Xloop clk_in rst clk_out lock out_of_range vcore 0 {harness}",
+        "Xloop clk_in rst clk_out lock out_of_range vcore 0 loop_harness",
         "Cload clk_out 0 {20f*kc}",
         ""] + logic_model(plusargs) + [
         "",
-        ".option " + (options or TRANSISTOR_OPTIONS),
+        ".option " + TRANSISTOR_OPTIONS,
         "* The latches give no operating point, so the run starts from zero with",
         "* reset and hold setting every state. The code outputs are kept on a",
         "* 20 ps grid by linearize, so the print step is 20 ps, and the last",
@@ -323,11 +345,11 @@ def loop_deck(title, corner, body, harness, plusargs, stop_ps, options=None, ste
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        "save clk_in clk_out lock vcore vcore#branch xloop.xcore.q_rep " + " ".join(code_nodes),
+        "save clk_in clk_out lock vcore vcore#branch " + " ".join(internal + code_nodes),
         f"tran {CODE_GRID_PS}p {stop_ps:.0f}p 0 {step_ps:g}p uic",
         "let power = -v(vcore)*i(vcore)",
         "wrdata loop_waves.txt v(clk_in) v(clk_out) v(lock) power",
-        "wrdata replica.txt v(xloop.xcore.q_rep)",
+        "wrdata internal.txt " + " ".join(f"v({node})" for node in internal),
         "linearize " + " ".join(code_nodes),
         "wrdata codes.txt " + " ".join(code_nodes),
         ".endc",
@@ -336,147 +358,29 @@ def loop_deck(title, corner, body, harness, plusargs, stop_ps, options=None, ste
     return "\n".join(lines)
 
 
-def transistor_body():
-    return [f".include {CORE}", f".include {HARNESS}"]
-
-
-def settling_body(fit):
-    return [f".include {LINE_MODEL}", f".include {SETTLING_CORE}", ""] + fit
-
-
 def read_loop(folder, vdd):
-    """Waves, q_rep and codes of a closed-loop run."""
+    """Waves, q_rep, clk_logic and codes of a closed-loop run."""
     columns = read_table(folder / "loop_waves.txt", ["clk_in", "clk_out", "lock", "power"])
-    replica = read_table(folder / "replica.txt", ["q_rep"])
-    if not np.array_equal(replica["time"], columns["time"]):
-        raise measure.MeasureError("replica.txt and loop_waves.txt have different time axes")
-    columns["q_rep"] = replica["q_rep"]
+    internal = read_table(folder / "internal.txt", INTERNAL)
+    if not np.array_equal(internal["time"], columns["time"]):
+        raise measure.MeasureError("internal.txt and loop_waves.txt have different time axes")
+    columns.update({node: internal[node] for node in INTERNAL})
     code_columns = read_table(folder / "codes.txt", CODE_NODES)
     fall, rise = decode_codes(code_columns, vdd)
     changes = code_changes(code_columns["time"], fall, rise)
     return columns, changes
 
 
-# ============================================================================
-# Event-model line fitted to the tables
-# ============================================================================
-
-def line_fit(tables, insertion):
-    """Deck lines that fit the event-model line to the tables.
-
-    insertion holds the transistor blocks' own part of each pass, keyed by
-    path, so that event line plus insertion gives tables.pass_ps at every
-    measured code and its straight lines between them.
-    """
-    codes = [int(code) for code in tables.codes]
-    lines = ["* event-model line fitted to the corner's tables"]
-    for path in ("launch", "relaunch"):
-        delays = [tables.pass_ps(code, path, DUTY) - insertion[path] for code in codes]
-        if min(delays) <= 0:
-            raise LoopError(f"the {path} insertion {insertion[path]:.1f} ps exceeds the table's "
-                            f"pass at code {codes[int(np.argmin(delays))]}")
-        xs = " ".join(f"{code / 1000:.6g}" for code in codes)
-        ys = " ".join(f"{delay / 1000:.9g}" for delay in delays)
-        lines += [f".model pass_line_{path} pwl(x_array=[{xs}]",
-                  f"+ y_array=[{ys}] input_domain=1e-5 fraction=FALSE)"]
-    forward = np.asarray(tables.forward_ps, dtype=float)
-    if len(forward) != 26:
-        raise LoopError(f"{len(forward)} TDC sample times, 26 expected")
-    unit = float(np.mean(np.diff(forward[1:25])))
-    entry = max(float(forward[1] - forward[0]), 1.0)
-    lines += [f".param forward_entry={entry:.4g}p forward_unit={unit:.4g}p"]
-    return lines
-
-
-def calibration_deck(corner, fit, codes, step_ps=EVENT_STEP_PS):
-    """Settling core at fixed fall and rise codes in tracking mode, launches on."""
-    ports = settling_ports()
-    levels = chain.code_inputs(fall=codes[0], rise=codes[1])
-    levels.update({"duty_mode": 0, "tdc_mode": 0, "tdc_arm": 0, "byp_req": 0})
-    lines = ["galdutylock settling core, insertion calibration", includes(corner),
-             f".include {LINE_MODEL}", f".include {SETTLING_CORE}", ""] + fit + [
-        "",
-        "Vcore vcore 0 {vdd}",
-        "Vbench vbench 0 {vdd}",
-        ""] + clock_lines() + [
-        "",
-        "* logic levels held, reset then launches",
-        f"Vrst rst 0 pwl(0 {{vdd}} {RESET_PS:g}p {{vdd}} {RESET_PS + 10:g}p 0)",
-        f"Vlaunch launch_en 0 pwl(0 0 {RESET_PS + 150:g}p 0 {RESET_PS + 160:g}p {{vdd}})"]
-    lines += [f"V{name} {name} 0 {'{vdd}' if level else 0}" for name, level in sorted(levels.items())]
-    lines += ["",
-              "Xcore " + " ".join("vcore" if p == "supply" else "0" if p == "ground" else p
-                                  for p in ports) + " dcc_core_settling",
-              "Cload clk_out 0 {20f*kc}",
-              "",
-              ".option " + LINE_OPTIONS,
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "save clk_in xcore.q_rep",
-              f"tran 1p {CALIBRATION_PS:g}p 0 {step_ps:g}p uic",
-              "wrdata calibration.txt v(clk_in) v(xcore.q_rep)",
-              ".endc",
-              ".end",
-              ""]
-    return "\n".join(lines)
-
-
-def settling_ports():
-    if not SETTLING_CORE.is_file():
-        raise LoopError(f"{SETTLING_CORE} is missing; run make netlists")
-    for line in chain.logical_lines(SETTLING_CORE.read_text()):
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1] == "dcc_core_settling":
-            return words[2:]
-    raise LoopError(f"{SETTLING_CORE} holds no dcc_core_settling")
-
-
-def pass_times(columns, vdd, settle_ps):
-    """Mean launch and relaunch pass, ps, over whole periods after settle_ps."""
-    level = vdd / 2
-    time = columns["time"]
-    input_rising = measure.crossings(time, columns["clk_in"], level, +1)
-    falling = measure.crossings(time, columns["q_rep"], level, -1)
-    rising = measure.crossings(time, columns["q_rep"], level, +1)
-    launch, relaunch = [], []
-    for edge in input_rising[input_rising > settle_ps * 1e-12]:
-        fall = falling[(falling > edge) & (falling < edge + PERIOD_PS * 1e-12)]
-        if len(fall) == 0:
-            continue
-        rise = rising[rising > fall[0]]
-        if len(rise) == 0:
-            continue
-        launch.append(fall[0] - edge)
-        relaunch.append(rise[0] - fall[0])
-    if len(launch) < 3:
-        raise measure.MeasureError(f"{len(launch)} whole passes in the calibration run, 3 needed")
-    return {"launch": float(np.mean(launch)) * 1e12, "relaunch": float(np.mean(relaunch)) * 1e12}
-
-
-def calibrate(corner, tables, codes, cpu):
-    """Insertion of the transistor blocks in each pass, ps, at the fall and
-    rise codes.
-
-    The calibration runs in tracking mode with the port on the corrected
-    clock, as the loop does in lock.
-    """
-    guess = {"launch": GUESS_INSERTION, "relaunch": GUESS_INSERTION}
-    with cpu("calibration"):
-        run(calibration_deck(corner, line_fit(tables, guess), codes), corner.folder, "calibration")
-    columns = read_table(corner.folder / "calibration" / "calibration.txt", ["clk_in", "q_rep"])
-    measured = pass_times(columns, corner.vdd, CALIBRATION_PS / 2)
-    return {path: measured[path] - (tables.pass_ps(code, path, DUTY) - guess[path])
-            for path, code in zip(("launch", "relaunch"), codes)}
-
-
-def settled_codes(changes, stop_s, logic_period_s, cycles=SETTLED_CYCLES):
-    """Fall and rise codes the tracker holds over the run's last cycles: the
-    last fall code and the rise code's median, rounded down."""
-    samples = [code_at(changes, stop_s - (k + 0.5) * logic_period_s) for k in range(cycles)]
-    if any(sample is None or None in sample for sample in samples):
-        raise measure.MeasureError("the run holds no codes over its last cycles")
-    return samples[0][0], int(np.floor(np.median([rise for _, rise in samples])))
+def run_deck(deck, corner, name):
+    """One closed-loop run at the corner's one step; a run that stops fails."""
+    try:
+        run(deck, corner.folder, name)
+    except SpiceError as error:
+        log = corner.folder / name / f"{name}.log"
+        if log.is_file() and "Timestep too small" in log.read_text():
+            raise LoopError(f"{name} stopped with timestep too small at the corner's "
+                            f"{chain.corner_step(corner):g} ps step") from None
+        raise error
 
 
 # ============================================================================
@@ -509,26 +413,46 @@ class CpuLog:
 
 
 # ============================================================================
-# Model
+# Tables and the model
 # ============================================================================
-
-def search_cycles(tables, fall, rise):
-    """Logic cycles from reset to lock in the model, from preset codes."""
-    parameters = model.Parameters.from_rtl()
-    loop = model.Loop(tables, PERIOD_PS, DUTY, insertion=0, parameters=parameters)
-    loop.logic.registers = model.Registers(preset_enable=1, preset_fall=fall, preset_rise=rise,
-                                           start_step=parameters.start_step, insertion=0)
-    cycles = loop.run_until_lock()
-    if cycles is None:
-        raise LoopError(f"the model does not lock from presets {fall} and {rise}")
-    return cycles, parameters.start_step
-
 
 def measure_tables(corner, cpu, around_ps=None, reach=None):
     with cpu("tables"):
         measured = block_tables.measure(corner, around_ps, reach)
     (corner.folder / "tables.json").write_text(measured.to_json())
     return measured
+
+
+def loop_tables(corner, cpu):
+    """Block tables with the lock deck at the model's lock codes on the draft
+    tables, the lock deck's races in races.txt, and its figures."""
+    def lock_codes(draft):
+        fall, rise, _ = model.lock_codes(draft, PERIOD_PS, DUTY)
+        return fall, rise
+
+    with cpu("tables"):
+        tables, deck, _ = block_tables.measure_for_loop(corner, PERIOD_PS, lock_codes)
+    (corner.folder / "tables.json").write_text(tables.to_json())
+    rows = ["# skew_ps early"] + [f"{skew:.4f} {early}" for skew, early in zip(deck.skews_ps,
+                                                                             deck.early)]
+    (corner.folder / "races.txt").write_text("\n".join(rows) + "\n")
+    figures = {"detector_offset_ps": deck.flip_ps,
+               "lock_deck_fall": tables.lock_codes[0], "lock_deck_rise": tables.lock_codes[1]}
+    for port, paths in deck.shift_ps.items():
+        figures.update({f"{port}_shift_{path}_ps": shift for path, shift in paths.items()})
+    return tables, figures
+
+
+def search_cycles(tables, fall, rise):
+    """Logic cycles from reset to lock in the model, from preset codes."""
+    parameters = model.Parameters.from_rtl()
+    loop = model.Loop(tables, PERIOD_PS, DUTY, insertion=0, parameters=parameters, ports=True)
+    loop.logic.registers = model.Registers(preset_enable=1, preset_fall=fall, preset_rise=rise,
+                                           start_step=parameters.start_step, insertion=0)
+    cycles = loop.run_until_lock()
+    if cycles is None:
+        raise LoopError(f"the model does not lock from presets {fall} and {rise}")
+    return cycles, parameters.start_step
 
 
 def check_span(tables, codes, what):
@@ -548,57 +472,13 @@ def visited(changes):
     return [code for _, fall, rise in changes[start:] for code in (fall, rise)]
 
 
-# ============================================================================
-# Runs
-# ============================================================================
-
-def presets_below(lock):
-    """Presets SETTLE_BELOW fine steps under the lock codes, held at code 0."""
-    presets = tuple(max(code - SETTLE_BELOW, 0) for code in lock)
-    if presets != tuple(code - SETTLE_BELOW for code in lock):
-        print(f"loop bench: lock codes {lock} leave less than {SETTLE_BELOW} steps below them, "
-              f"so the presets are {presets}", file=sys.stderr)
-    return presets
-
-
-def settling_run(corner, tables, lock, cpu):
-    """Event-model line from presets below lock through both searches."""
-    fall, rise = presets_below(lock)
-    insertion = calibrate(corner, tables, lock, cpu)
-    cycles, step = search_cycles(tables, fall, rise)
-    stop = RESET_PS + (cycles + SETTLE_TAIL) * INPUT_PER_LOGIC * PERIOD_PS
-    plusargs = {"preset_enable": 1, "preset_fall": fall, "preset_rise": rise, "start_step": step}
-    fit = line_fit(tables, insertion)
-
-    deck = loop_deck("galdutylock settling run, event-model line, 3.2 GHz at 20 % duty", corner,
-                     settling_body(fit), "settling_harness", plusargs, stop, LINE_OPTIONS,
-                     EVENT_STEP_PS)
-    with cpu("settling"):
-        run(deck, corner.folder, "settling")
-    columns, changes = read_loop(corner.folder / "settling", corner.vdd)
-    check_span(tables, visited(changes), "the settling run's codes")
-    lock_time, held = lock_held(columns["time"], columns["lock"], corner.vdd / 2)
-    result = {"settle_locked": held, "settle_insertion_launch_ps": insertion["launch"],
-              "settle_insertion_relaunch_ps": insertion["relaunch"]}
-    if lock_time is not None:
-        codes = code_at(changes, lock_time)
-        settled = settled_codes(changes, columns["time"][-1], INPUT_PER_LOGIC * PERIOD_PS * 1e-12)
-        result.update({"settle_lock_ns": lock_time * 1e9, "settle_fall": codes[0],
-                       "settle_rise": codes[1], "settle_end_fall": settled[0],
-                       "settle_end_rise": settled[1]})
-    return result
-
-
 def rise_offset(rise):
     """RISE_OFFSET, or the same number of steps the other way where a unit
     boundary lies between the offset code and the lock code.
 
     The code register crosses a boundary in two tracking decisions, so a
-    correction across one takes a decision more, and six steps then reach
-    the loss-of-lock count with the first equal decision at lock. The offset
-    is upward because the settling run's settled rise code lies 1 to 4 codes
-    below the transistor loop's lock at tt and ss, and six steps and that
-    gap together would reach the count from below.
+    cycle there holds no new code and the run's cycles would no longer
+    follow its code changes one to one.
     """
     def crosses(offset):
         low, high = sorted((rise, rise + offset))
@@ -612,96 +492,140 @@ def rise_offset(rise):
     return -RISE_OFFSET if not fits(RISE_OFFSET) and fits(-RISE_OFFSET) else RISE_OFFSET
 
 
-def transistor_run(corner, tables, start, cpu):
-    """Whole transistor deck from preset lock with the rise code off."""
-    fall, rise = start
-    offset = rise_offset(rise)
-    predicted = model.run_from_lock(tables, PERIOD_PS, DUTY, fall, rise, offset,
-                                    2 * abs(offset) + 4)
-    correction = correction_end(np.asarray(predicted.rise))
-    stop = RESET_PS + (START_CYCLES + correction + CORRECTION_SLACK) * INPUT_PER_LOGIC * PERIOD_PS \
-        + WINDOW_CYCLES * PERIOD_PS
-    plusargs = {"preset_enable": 1, "preset_lock": 1, "preset_fall": fall, "preset_rise": rise,
-                "preset_offset": offset}
+# ============================================================================
+# Runs
+# ============================================================================
 
-    def deck(step):
-        return loop_deck("galdutylock transistor run from lock, 3.2 GHz at 20 % duty", corner,
-                         transistor_body(), "loop_harness", plusargs, stop, step_ps=step)
+def presets_below(lock):
+    """Presets PRESET_BELOW fine steps under the lock codes, held at code 0."""
+    presets = tuple(max(code - PRESET_BELOW, 0) for code in lock)
+    if presets != tuple(code - PRESET_BELOW for code in lock):
+        print(f"loop bench: lock codes {lock} leave less than {PRESET_BELOW} steps below them, "
+              f"so the presets are {presets}", file=sys.stderr)
+    return presets
+
+
+def transistor_run(corner, tables, lock, cpu):
+    """Whole transistor deck from the preset-tracking start at the model's
+    lock codes with the rise code RISE_OFFSET steps off.
+
+    The run lasts to the model's lock, LOCK_MARGIN logic cycles more, the
+    port's switch and the in-lock window, so a transistor loop that locks
+    later than that fails the bench. A model that needs more than LOCK_CAP
+    logic cycles fails it before the run.
+    """
+    fall, rise = lock
+    offset = rise_offset(rise)
+    check_span(tables, (fall, rise, rise + offset), "the transistor run's start")
+    predicted = model.run_from_preset(tables, PERIOD_PS, DUTY, fall, rise, offset, LOCK_CAP)
+    if 1 not in predicted.lock:
+        raise LoopError(f"the model does not lock within {LOCK_CAP} logic cycles of its start")
+    model_lock = predicted.lock.index(1)
+    cycles = predicted.start_cycles + model_lock + LOCK_MARGIN + PORT_CYCLES
+    stop = RESET_PS + cycles * INPUT_PER_LOGIC * PERIOD_PS + WINDOW_CYCLES * PERIOD_PS
+    plusargs = {"preset_enable": 1, "preset_track": 1, "preset_fall": fall, "preset_rise": rise,
+                "preset_offset": offset}
+    deck = loop_deck("galdutylock transistor run from preset tracking, 3.2 GHz at 20 % duty",
+                     corner, plusargs, stop, chain.corner_step(corner))
     with cpu("transistor"):
-        chain.run_stepped(deck, corner.folder, "transistor")
+        run_deck(deck, corner, "transistor")
+
     folder = corner.folder / "transistor"
     columns, changes = read_loop(folder, corner.vdd)
     shutil.copy(folder / "loop_waves.txt", corner.folder / "loop_waves.txt")
+    check_span(tables, visited(changes), "the transistor run's codes")
     result = window_figures(columns, corner.vdd)
-    result.pop("lock_time_ns", None)
-    return result, columns, changes
+    result.update({"transistor_step_ps": chain.corner_step(corner),
+                   "transistor_start_fall": fall, "transistor_start_rise": rise + offset,
+                   "transistor_stop_ns": stop * 1e-3, "model_lock_cycles": model_lock})
+    return result, columns, changes, offset
 
 
-def compare(corner, tables, start, columns, changes):
-    """step_error_pct of the model against the transistor run, and the cycle table.
+def compare(corner, tables, lock, offset, columns, changes, lock_time):
+    """step_error_pct of the model against the transistor run, the lock and
+    flip-point figures, and the cycle table.
 
-    The two runs are aligned by logic cycle from the start of tracking: the
-    transistor run's cycles are found from its own code outputs (the preset
-    codes' first appearance, then one cycle per code change), and entry k of
-    the model's trace is the k-th clk_logic edge from its preset state.
+    The two runs are aligned by logic cycle from the preset-tracking start:
+    the transistor run's cycles are its clk_logic edges from the one after
+    which the start codes reach the line, and entry k of the model's trace
+    is the k-th clk_logic edge from the same codes.
     """
-    fall, rise = start
+    fall, rise = lock
     level = corner.vdd / 2
     time = columns["time"]
     period = PERIOD_PS * 1e-12
-    offset = rise_offset(rise)
-    starts, codes = tracking_cycles(changes, (fall, rise + offset), INPUT_PER_LOGIC * period)
+    starts, codes = tracking_cycles(changes, measure.crossings(time, columns["clk_logic"], level, +1),
+                                    (fall, rise + offset))
     input_rising = measure.crossings(time, columns["clk_in"], level, +1)
     replica = cycle_phase_errors(input_rising, measure.crossings(time, columns["q_rep"], level, +1),
                                  starts, period)
     port = cycle_phase_errors(input_rising, measure.crossings(time, columns["clk_out"], level, +1),
                               starts, period)
     count = len(replica)
-    window_start, _ = measure.window_edges(input_rising, WINDOW_CYCLES)
-    trace = model.run_from_lock(tables, PERIOD_PS, DUTY, fall, rise, offset, count - 1)
+    trace = model.run_from_preset(tables, PERIOD_PS, DUTY, fall, rise, offset, count - 1)
     transistor_rise = [entry[1] for entry in codes[:count]]
-    end = correction_end(np.asarray(transistor_rise))
-    if starts[end] > window_start:
-        print("loop bench: the transistor run's correction ends inside the in-lock window",
-              file=sys.stderr)
+    transistor_end = correction_end(np.asarray(transistor_rise))
+    model_end = correction_end(np.asarray(trace.rise))
+
+    # The response compared is the correction, the cycles in which both runs
+    # still step from the start on the same codes. Where one turns first,
+    # the turn is the dither about its flip point, which the figures
+    # flip_point_ps and lock_code_gap judge apart.
+    end = min(transistor_end, model_end)
 
     # q_rep is the edge the tables time, so it stands for the output here.
     # Both sequences are taken from the detector's flip point, the tables'
     # offset at this duty, so that the initial error is the phase step the
     # tracker corrects and not the static offset; their differences are
-    # unchanged.
-    offset = tables.detector_offset_20_ps
-    transistors = [error * 1e12 - offset for error in replica[:end + 1]]
-    references = [error - offset for error in trace.phase_error_ps[:end + 1]]
+    # unchanged. Cycle 0 holds the first launches after rest, which run up
+    # to 9 ps slow at ss, so the comparison starts at cycle 1.
+    flip = tables.detector_offset_20_ps
+    transistors = [error * 1e12 - flip for error in replica[1:end + 1]]
+    references = [error - flip for error in trace.phase_error_ps[1:end + 1]]
     agreement = model.step_error_pct(references, transistors)
+
+    # dither between the correction's turn and lock, in bypass
+    locked = min(lock_cycle(starts, lock_time), count - 1)
+    if 1 not in trace.lock:
+        raise LoopError(f"the model does not lock within {count} logic cycles of its start")
+    model_locked = trace.lock.index(1)
+    centre = dither_centre([error * 1e12 for error in replica], transistor_end, locked)
+    rise_centre = dither_centre(transistor_rise, transistor_end, locked)
+    model_rise_centre = dither_centre(trace.rise, model_end, model_locked)
+
     rows = ["# cycle start_ns fall rise replica_error_ps port_error_ps "
             "model_fall model_rise model_error_ps compared"]
     for k in range(count):
         rows.append(f"{k} {starts[k] * 1e9:.4f} {codes[k][0]} {codes[k][1]} {replica[k] * 1e12:.4f} "
                     f"{port[k] * 1e12:.4f} {trace.fall[k]} {trace.rise[k]} "
-                    f"{trace.phase_error_ps[k]:.4f} {int(k <= end)}")
+                    f"{trace.phase_error_ps[k]:.4f} {int(1 <= k <= end)}")
     (corner.folder / "loop_cycles.txt").write_text("\n".join(rows) + "\n")
-    return {"step_error_pct": agreement, "correction_cycles": end,
-            "initial_error_ps": references[0]}
+    return {"step_error_pct": agreement, "correction_cycles": transistor_end,
+            "model_correction_cycles": model_end,
+            "initial_error_ps": references[0], "lock_cycles": locked,
+            "model_lock_cycles": model_locked, "flip_point_ps": centre,
+            "detector_offset_gap_ps": abs(centre - flip),
+            "rise_centre": rise_centre, "model_rise_centre": model_rise_centre,
+            "lock_code_gap": abs(rise_centre - model_rise_centre)}
 
 
 def full_run(corner, tables, lock, cpu):
     """Whole transistor deck from presets below lock through both searches."""
     fall, rise = presets_below(lock)
     cycles, step = search_cycles(tables, fall, rise)
-    stop = RESET_PS + (cycles + SEARCH_MARGIN) * INPUT_PER_LOGIC * PERIOD_PS \
+    stop = RESET_PS + (cycles + SEARCH_MARGIN + PORT_CYCLES) * INPUT_PER_LOGIC * PERIOD_PS \
         + WINDOW_CYCLES * PERIOD_PS
     plusargs = {"preset_enable": 1, "preset_fall": fall, "preset_rise": rise, "start_step": step}
-
-    def deck(step):
-        return loop_deck("galdutylock full transistor loop, 3.2 GHz at 20 % duty", corner,
-                         transistor_body(), "loop_harness", plusargs, stop, step_ps=step)
+    deck = loop_deck("galdutylock full transistor loop, 3.2 GHz at 20 % duty", corner, plusargs,
+                     stop, chain.corner_step(corner))
     with cpu("full"):
-        chain.run_stepped(deck, corner.folder, "full")
+        run_deck(deck, corner, "full")
     folder = corner.folder / "full"
     columns, changes = read_loop(folder, corner.vdd)
     shutil.copy(folder / "loop_waves.txt", corner.folder / "loop_waves.txt")
     result = window_figures(columns, corner.vdd)
+    result.update({"full_step_ps": chain.corner_step(corner), "model_search_cycles": cycles,
+                   "full_preset_fall": fall, "full_preset_rise": rise})
     if "lock_time_ns" in result:
         result["full_fall"], result["full_rise"] = code_at(changes, result["lock_time_ns"] * 1e-9)
     return result
@@ -718,29 +642,22 @@ def mode_model(corner, cpu, result):
 
 
 def mode_loop(corner, cpu, result):
-    tables = measure_tables(corner, cpu, PERIOD_PS / 2)
-    fall, rise, _ = model.lock_codes(tables, PERIOD_PS, DUTY)
-    check_span(tables, presets_below((fall, rise)) + (fall, rise), "the model's lock codes")
+    tables, figures = loop_tables(corner, cpu)
+    result.update(figures)
+    fall, rise, _ = model.lock_codes(tables, PERIOD_PS, DUTY, ports=True)
     result.update({"model_fall": fall, "model_rise": rise})
-    result.update(settling_run(corner, tables, (fall, rise), cpu))
-    if result["settle_locked"]:
-        start = (int(result["settle_end_fall"]), int(result["settle_end_rise"]))
-    else:
-        print("loop bench: the settling run did not hold lock, so the transistor run "
-              "starts at the model's lock codes", file=sys.stderr)
-        start = (fall, rise)
-    check_span(tables, (start[0], start[1], start[1] + rise_offset(start[1])),
-               "the transistor run's start")
-    figures_run, columns, changes = transistor_run(corner, tables, start, cpu)
-    check_span(tables, visited(changes), "the transistor run's codes")
+    figures_run, columns, changes, offset = transistor_run(corner, tables, (fall, rise), cpu)
     result.update(figures_run)
     if figures_run["locked"]:
-        result.update(compare(corner, tables, start, columns, changes))
+        with cpu("compare"):
+            result.update(compare(corner, tables, (fall, rise), offset, columns, changes,
+                                  figures_run["lock_time_ns"] * 1e-9))
 
 
 def mode_full(corner, cpu, result):
-    tables = measure_tables(corner, cpu, PERIOD_PS / 2)
-    fall, rise, _ = model.lock_codes(tables, PERIOD_PS, DUTY)
+    tables, figures = loop_tables(corner, cpu)
+    result.update(figures)
+    fall, rise, _ = model.lock_codes(tables, PERIOD_PS, DUTY, ports=True)
     check_span(tables, presets_below((fall, rise)) + (fall, rise), "the model's lock codes")
     result.update({"model_fall": fall, "model_rise": rise})
     result.update(full_run(corner, tables, (fall, rise), cpu))

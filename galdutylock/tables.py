@@ -3,15 +3,16 @@
 # ============================================================================
 """Pass delays against code, TDC ring times and detector offset at one corner.
 
-The model and the two-run loop call measure(corner) at the start of their
-benches. Run as a module, it measures at the signoff corner, writes
-tables.json into SIGNOFF_DIR and prints a few figures.
+The model bench calls measure(corner) and the loop bench measure_for_loop,
+which adds the lock deck on the corrected clock. Every deck runs at the
+corner's one maximum step. Run as a module, it measures at the signoff
+corner, writes tables.json into SIGNOFF_DIR and prints a few figures.
 """
 import json
 import math
 import resource
 import sys
-from dataclasses import asdict, dataclass, fields
+from dataclasses import asdict, dataclass, fields, replace
 
 import numpy as np
 
@@ -20,12 +21,21 @@ from galdutylock.measure import MeasureError
 from galdutylock.spice import SpiceError, corner_from_environment, figures, includes
 
 DUTIES = {"20": 0.2, "80": 0.8}
+LOCK_DUTY = 0.2
+PORTS = ("bypass", "corrected")
 RING_POINTS = 26
 SIBLING_PS = 1.0
 
 
 class TableError(Exception):
     pass
+
+
+def one_step(corner):
+    """The corner's one maximum step, as the only step to try: a deck that
+    stops with "timestep too small" fails, since decks at different steps
+    describe different lines."""
+    return (chain.corner_step(corner),)
 
 
 # ----------------------------------------------------------------------------
@@ -48,6 +58,8 @@ class BlockTables:
     detector_offset_20_ps: float
     detector_offset_80_ps: float
     measured_codes: list = None
+    lock_shift_ps: dict = None
+    lock_codes: list = None
 
     def __post_init__(self):
         if self.measured_codes is None:
@@ -87,10 +99,11 @@ class BlockTables:
                                               zip(forward, forward[1:])) \
                 or any(b <= a for a, b in zip(forward[:-2], forward[2:])):
             raise TableError("forward_ps needs 26 times rising along the ring")
+        offsets = [self.detector_offset_20_ps] + \
+            ([] if self.detector_offset_80_ps is None else [self.detector_offset_80_ps])
         scalars = finite("lap, strobe, pulse width and detector offsets",
-                         (self.lap_ps, self.strobe_ps, self.pulse_width_ps,
-                          self.detector_offset_ps, self.detector_offset_worst_ps,
-                          self.detector_offset_20_ps, self.detector_offset_80_ps))
+                         [self.lap_ps, self.strobe_ps, self.pulse_width_ps,
+                          self.detector_offset_ps, self.detector_offset_worst_ps] + offsets)
         if scalars[0] <= forward[-1] - forward[0] or not 0 < self.pulse_width_ps < self.lap_ps:
             raise TableError("lap and pulse width do not fit the forward times")
         if self.strobe_ps <= 0:
@@ -100,17 +113,36 @@ class BlockTables:
         if low is None or not 0 <= low < high <= chain.CODE_MAX:
             raise TableError("measured_codes must be the lowest and highest code of the "
                              "span whose unit boundaries were all timed")
-        worst = max((self.detector_offset_20_ps, self.detector_offset_80_ps), key=abs)
-        if self.detector_offset_worst_ps != worst:
-            raise TableError("detector_offset_worst_ps is not the larger of the two duties")
+        if self.detector_offset_worst_ps != max(offsets, key=abs):
+            raise TableError("detector_offset_worst_ps is not the larger of the duties measured")
+
+        # each port's shift at the lock codes, measured or not at all
+        shift, lock = self.lock_shift_ps, self.lock_codes
+        if (shift is None) != (lock is None):
+            raise TableError("lock_shift_ps and lock_codes come together")
+        if shift is not None:
+            if not isinstance(shift, dict) or set(shift) != set(PORTS):
+                raise TableError("lock_shift_ps needs the keys bypass and corrected")
+            for port, paths in shift.items():
+                if not isinstance(paths, dict) or set(paths) != {"launch", "relaunch"}:
+                    raise TableError(f"lock_shift_ps[{port}] needs the keys launch and relaunch")
+                finite(f"lock_shift_ps[{port}]", paths.values())
+            if not isinstance(lock, list) or len(lock) != 2 or \
+                    not all(isinstance(c, int) and 0 <= c <= chain.CODE_MAX for c in lock):
+                raise TableError("lock_codes must be the fall and rise codes of the lock deck")
 
     def covers(self, code):
         """True where the code lies in the span whose boundaries were all timed."""
         return self.measured_codes[0] <= code <= self.measured_codes[1]
 
-    def pass_ps(self, code, path, duty):
+    def pass_ps(self, code, path, duty, port=None):
         """path "launch" or "relaunch"; duty as a fraction (0.2 to 0.8, extrapolated
-        linearly outside); code interpolated linearly between measured codes."""
+        linearly outside); code interpolated linearly between measured codes.
+
+        port "bypass" or "corrected" adds the lock deck's shift of the path
+        in that port mode, which holds near the lock codes and at the duty of
+        that deck only. With no port the rows stand alone.
+        """
         rows = {"launch": self.launch_ps, "relaunch": self.relaunch_ps}.get(path)
         if rows is None:
             raise TableError(f"path {path!r} is neither launch nor relaunch")
@@ -118,7 +150,17 @@ class BlockTables:
             raise TableError(f"code {code} or duty {duty} is out of range")
         low = float(np.interp(code, self.codes, rows["20"]))
         high = float(np.interp(code, self.codes, rows["80"]))
-        return low + (high - low) * (duty - DUTIES["20"]) / (DUTIES["80"] - DUTIES["20"])
+        delay = low + (high - low) * (duty - DUTIES["20"]) / (DUTIES["80"] - DUTIES["20"])
+        if port is None:
+            return delay
+        if port not in PORTS:
+            raise TableError(f"port {port!r} is neither bypass nor corrected")
+        if self.lock_shift_ps is None:
+            raise TableError("the tables hold no lock deck")
+        if abs(duty - LOCK_DUTY) > 1e-9:
+            raise TableError(f"the lock deck's shifts hold at {LOCK_DUTY:.0%} duty, "
+                             f"not {duty:.0%}")
+        return delay + self.lock_shift_ps[port][path]
 
     def to_json(self):
         return json.dumps(asdict(self), indent=1)
@@ -130,9 +172,12 @@ class BlockTables:
         except (TypeError, ValueError) as error:
             raise TableError(f"tables are not JSON: {error}") from None
         names = {field.name for field in fields(cls)}
-        # Tables written before the span was recorded timed every boundary.
+        # Tables written before the span was recorded timed every boundary,
+        # and tables before the lock deck hold no corrected clock.
         if isinstance(data, dict):
             data.setdefault("measured_codes", [0, chain.CODE_MAX])
+            data.setdefault("lock_shift_ps", None)
+            data.setdefault("lock_codes", None)
         if not isinstance(data, dict) or set(data) != names:
             found = set(data) if isinstance(data, dict) else set()
             raise TableError(f"tables lack {sorted(names - found)} or hold {sorted(found - names)}")
@@ -339,13 +384,14 @@ def measure_passes(corner, around_ps=None, reach=None):
     times every boundary.
     """
     stimulus = chain.ends_stimulus()
-    waves, _ = chain.simulate(corner, stimulus, PROBES, "tables_ends")
+    waves, _ = chain.simulate(corner, stimulus, PROBES, "tables_ends", steps=one_step(corner))
     timing, _, _ = chain.ends_timing(stimulus, waves)
     ends = parts_of(waves, 2)
 
     window = (0, chain.CODE_MAX) if around_ps is None else window_codes(timing, around_ps, reach)
     periods, steady = code_periods(timing, window)
-    waves, _ = chain.simulate(corner, chain.layout(periods, timing), PROBES, "tables_codes")
+    waves, _ = chain.simulate(corner, chain.layout(periods, timing), PROBES, "tables_codes",
+                              steps=one_step(corner))
     parts = parts_of(waves, len(periods))
 
     # fine bows, after the lead periods
@@ -444,7 +490,8 @@ def ring_times(waves, nodes, launch_edge):
 def measure_ring(corner, timing):
     stimulus = tdc_stimulus(timing)
     nodes = ring_nodes()
-    waves, _ = chain.simulate(corner, stimulus, ["clk_in", "strobe"] + nodes, "tables_tdc")
+    waves, _ = chain.simulate(corner, stimulus, ["clk_in", "strobe"] + nodes, "tables_tdc",
+                              steps=one_step(corner))
     clock = waves.edges("clk_in", 1)
     if len(clock) != 2:
         raise MeasureError(f"{len(clock)} CLK_IN rising edges in the TDC run, 2 expected")
@@ -476,7 +523,7 @@ LAG_PS = 30.0
 RETIMED_PS = 350.0
 
 
-def detector_deck(corner, cases, step=chain.STEPS_PS[0]):
+def detector_deck(corner, cases, step):
     """Deck racing each (duty, skew) case on its own input buffer and detector."""
     start, edge = START_PS, chain.EDGE_PS
     lines = ["galdutylock detector offset", "* generated by galdutylock/tables.py",
@@ -544,7 +591,7 @@ def race(corner, cases, name):
     """For each (duty, skew) case, 1 where q_rep read early, and the skew
     between the input buffer's pins, which the bisection reports."""
     log = chain.run_stepped(lambda step: detector_deck(corner, cases, step), corner.folder,
-                            name)
+                            name, one_step(corner))
     levels = figures(log)
     decisions = []
     for index in range(len(cases)):
@@ -589,6 +636,164 @@ def measure_detector(corner):
 
 
 # ----------------------------------------------------------------------------
+# Lock deck
+# ----------------------------------------------------------------------------
+# The whole core at the lock codes with the port on the corrected clock, as
+# the loop runs after lock. Its passes give each path's shift from the bypass
+# rows there. Its input periods are then stepped so that q_rep meets the next
+# input edge at skews across the detector's flip point, and each race is read
+# at the detector's capture flop, so the flip point comes through the loop's
+# own receivers, detector and loads at the bench's own time step.
+
+LOCK_BYPASS_PERIODS = 4       # at the lock codes in bypass, the first not read
+LOCK_LEAD_PERIODS   = 4       # from the port's request: handshake, then settling
+RACE_COUNT          = 16
+RACE_SPAN_PS        = (-3.5, 4.0)  # period changes about the lock codes' own skew
+CAPTURE_READ        = 0.6     # periods after the raced edge
+RACE_OVERLAP_PS     = 0.5     # early and late reads that may interleave
+PORT_MATCH_PS       = 5.0     # CLK_OUT against q_rep falling on the corrected clock
+CAPTURED            = "xbbpd.captured"
+LOCK_PROBES         = ["clk_in", "q_rep", "clk_out", CAPTURED]
+
+
+@dataclass
+class LockDeck:
+    shift_ps:  dict
+    flip_ps:   float
+    skews_ps:  list
+    early:     list
+
+
+def race_offsets():
+    """Period changes of the races, ps, from the shortest skew to the longest.
+
+    The lock deck's codes meet the flip point on the bypass rows alone, and
+    the passes at lock read 1.2 to 2.3 ps shorter than those rows in bypass
+    and about 1.2 ps longer on the corrected clock than in bypass, so the
+    span reaches further towards longer skews.
+    """
+    return list(np.linspace(RACE_SPAN_PS[0], RACE_SPAN_PS[1], RACE_COUNT))
+
+
+def lock_stimulus(timing, codes, period_ps, duty):
+    """Reset, the lock codes once the start-up pulse has passed their turns,
+    launches, bypass periods, the port's switch to the corrected clock, lead
+    periods, then races at stepped periods. Race k's period is period_ps
+    less its offset, so a longer skew comes from a shorter period."""
+    fall, rise = codes
+    zero = timing.launch_zero
+    highest = max(chain.turn_units(fall) + chain.turn_units(rise))
+    first_write = max(chain.FIRST_EDGE_PS - 40.0, timing.forward * (highest + 2)
+                      + chain.PULSE_REACH * zero + chain.STARTUP_MARGIN_PS)
+    first = max(chain.FIRST_EDGE_PS, first_write + chain.SETTLE * zero - timing.driver)
+    steady = LOCK_BYPASS_PERIODS + LOCK_LEAD_PERIODS
+    periods = [period_ps] * steady + [period_ps - offset for offset in race_offsets()]
+    rising = [first]
+    for period in periods:
+        rising.append(rising[-1] + period)
+    falling = [edge + duty * period for edge, period in zip(rising, periods + [period_ps])]
+    writes = [(first_write, chain.code_inputs(fall, rise))] + chain.startup_writes(first)
+    writes.append((rising[LOCK_BYPASS_PERIODS - 1] + 0.5 * period_ps, {"byp_req": 0}))
+    return chain.Stimulus(rising, falling, rising[-1] + period_ps, writes)
+
+
+def period_reads(clock_rising, q_falling, q_rising, out_falling, periods, corrected, period_ps):
+    """Launch, relaunch and skew of each period in periods, in the port mode
+    given by corrected.
+
+    A period's q_rep edges follow its own input edge, and its skew is q_rep
+    rising less the next input edge. On the corrected clock CLK_OUT falls
+    with q_rep, and in bypass it does not.
+    """
+    clock_rising = np.asarray(clock_rising, dtype=float)
+    launch, relaunch, skew = [], [], []
+    if len(clock_rising) < max(periods) + 2:
+        raise MeasureError(f"{len(clock_rising)} input edges, {max(periods) + 2} needed")
+    for index in periods:
+        start, following = clock_rising[index], clock_rising[index + 1]
+        falls = q_falling[(q_falling > start) & (q_falling < following)]
+        if len(falls) != 1:
+            raise MeasureError(f"period {index} holds {len(falls)} q_rep falling edges, "
+                               "one expected")
+        rises = q_rising[q_rising > falls[0]]
+        if len(rises) == 0 or abs(rises[0] - following) > 0.25 * period_ps:
+            raise MeasureError(f"period {index}: q_rep does not rise near the next input edge")
+        matched = np.any(np.abs(np.asarray(out_falling) - falls[0]) < PORT_MATCH_PS)
+        if matched != corrected:
+            raise MeasureError(f"period {index}: the port is not "
+                               f"{'on the corrected clock' if corrected else 'in bypass'}")
+        launch.append(falls[0] - start)
+        relaunch.append(rises[0] - falls[0])
+        skew.append(rises[0] - following)
+    return np.array(launch), np.array(relaunch), np.array(skew)
+
+
+def race_reads(clock_rising, q_falling, q_rising, out_falling, captured, first, period_ps, half):
+    """Launch, relaunch, skew and early read of each race from period first
+    to the last whole period, all on the corrected clock.
+
+    captured(t) is the capture flop's level, read CAPTURE_READ periods after
+    the raced input edge.
+    """
+    clock_rising = np.asarray(clock_rising, dtype=float)
+    races = list(range(first, len(clock_rising) - 1))
+    if not races:
+        raise MeasureError(f"{len(clock_rising)} input edges, more than {first + 1} needed")
+    launch, relaunch, skew = period_reads(clock_rising, q_falling, q_rising, out_falling, races,
+                                          True, period_ps)
+    early = []
+    for index in races:
+        level = captured(clock_rising[index + 1] + CAPTURE_READ * period_ps)
+        if abs(level - half) < 0.5 * half:
+            raise MeasureError(f"race {index}: the capture flop sits at {level:.3f} V")
+        early.append(int(level > half))
+    return launch, relaunch, skew, early
+
+
+def flip_point(skews, early):
+    """Skew at which the reads turn from early to late: the middle of the
+    latest early read and the earliest late read.
+
+    Reads may interleave by RACE_OVERLAP_PS about the flip; a wider overlap,
+    a late read at the shortest skews or fewer than two reads of either kind
+    raises.
+    """
+    skews = np.asarray(skews, dtype=float)
+    early = np.asarray(early, dtype=int)
+    if len(skews) != len(early) or not np.all(np.isfinite(skews)):
+        raise MeasureError("skews and reads do not pair up")
+    if np.sum(early) < 2 or np.sum(1 - early) < 2:
+        raise MeasureError(f"{int(np.sum(early))} early and {int(np.sum(1 - early))} late reads "
+                           f"over {skews.min():.2f} to {skews.max():.2f} ps, two of each needed")
+    latest_early = float(np.max(skews[early == 1]))
+    earliest_late = float(np.min(skews[early == 0]))
+    if latest_early - earliest_late > RACE_OVERLAP_PS:
+        raise MeasureError(f"early reads up to {latest_early:.2f} ps and late reads from "
+                           f"{earliest_late:.2f} ps do not split at one skew")
+    return (latest_early + earliest_late) / 2
+
+
+def measure_lock(corner, timing, draft, codes, period_ps, duty=LOCK_DUTY):
+    """The lock deck at codes (fall, rise), against the rows of draft."""
+    stimulus = lock_stimulus(timing, codes, period_ps, duty)
+    waves, _ = chain.simulate(corner, stimulus, LOCK_PROBES, "tables_lock", steps=one_step(corner))
+    time, level = waves.columns["time"], waves.columns[CAPTURED]
+    edges = (waves.edges("clk_in", 1), waves.edges("q_rep", -1), waves.edges("q_rep", 1),
+             waves.edges("clk_out", -1))
+    bypass = period_reads(*edges, range(1, LOCK_BYPASS_PERIODS), False, period_ps)
+    launch, relaunch, skew, early = race_reads(
+        *edges, lambda when: float(np.interp(when, time, level)),
+        LOCK_BYPASS_PERIODS + LOCK_LEAD_PERIODS, period_ps, waves.half)
+    rows = {"launch": draft.pass_ps(codes[0], "launch", duty),
+            "relaunch": draft.pass_ps(codes[1], "relaunch", duty)}
+    shift = {"bypass": {"launch": float(np.mean(bypass[0])) - rows["launch"],
+                        "relaunch": float(np.mean(bypass[1])) - rows["relaunch"]},
+             "corrected": {"launch": float(np.mean(launch)) - rows["launch"],
+                           "relaunch": float(np.mean(relaunch)) - rows["relaunch"]}}
+    return LockDeck(shift, flip_point(skew, early), [float(s) for s in skew], early)
+
+
+# ----------------------------------------------------------------------------
 # Measurement
 # ----------------------------------------------------------------------------
 
@@ -617,6 +822,32 @@ def measure_with_checks(corner, around_ps=None, reach=None):
                          detector_offset_20_ps=offset20, detector_offset_80_ps=offset80,
                          measured_codes=window)
     return tables, checks
+
+
+def measure_for_loop(corner, period_ps, lock_codes):
+    """Block tables of the loop bench, the lock deck and the split's checks.
+
+    The bypass rows and the ring come first. lock_codes(draft) gives the
+    lock codes on draft, the same tables with a detector offset of zero,
+    and the lock deck at those codes then gives each port mode's shift
+    from the rows there and the detector offset at the lock deck's duty. No
+    80 % offset is measured.
+    """
+    codes, launch, relaunch, window, timing, checks = measure_passes(corner, period_ps / 2)
+    forward, lap, strobe, width = measure_ring(corner, timing)
+    draft = BlockTables(corner=corner.name, codes=[int(c) for c in codes],
+                        launch_ps=launch, relaunch_ps=relaunch,
+                        forward_ps=[float(v) for v in forward], lap_ps=float(lap),
+                        strobe_ps=float(strobe), pulse_width_ps=width,
+                        detector_offset_ps=0.0, detector_offset_worst_ps=0.0,
+                        detector_offset_20_ps=0.0, detector_offset_80_ps=None,
+                        measured_codes=window)
+    lock = [int(code) for code in lock_codes(draft)]
+    deck = measure_lock(corner, timing, draft, lock, period_ps)
+    tables = replace(draft, detector_offset_ps=deck.flip_ps, detector_offset_worst_ps=deck.flip_ps,
+                     detector_offset_20_ps=deck.flip_ps, lock_shift_ps=deck.shift_ps,
+                     lock_codes=lock)
+    return tables, deck, checks
 
 
 def main():

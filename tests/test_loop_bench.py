@@ -1,13 +1,15 @@
 # ============================================================================
 # test_loop_bench.py          known-answer tests of the loop bench's measures
 # ============================================================================
+import json
 import re
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from galdutylock import chain, loop_bench, measure
+from galdutylock import chain, loop_bench, measure, model
+from galdutylock.tables import BlockTables
 from galdutylock.loop_bench import ROOT
 
 VDD = 0.7
@@ -71,40 +73,45 @@ def test_settled_garbage_fails():
 
 
 # ----------------------------------------------------------------------------
-# Alignment by code changes
+# Alignment by clk_logic edges
 # ----------------------------------------------------------------------------
 
-def tracking_changes(start, moves, preset_at=3e-9, held_cycles=2):
-    """Code changes of a preset-lock start held for held_cycles, then one move a cycle."""
+def tracking_changes(start, moves, preset_at=3e-9, first_edge=2.95e-9):
+    """Code changes of a preset-tracking start, then one move 40 ps after
+    each clk_logic edge, and those edges."""
     fall, rise = start
     changes = [(0.0, 0, 0), (preset_at, fall, rise)]
-    time = preset_at + held_cycles * LOGIC
-    for move in moves:
+    edges = first_edge + LOGIC * np.arange(len(moves) + 3)
+    for edge, move in zip(edges[1:], moves):
         rise += move
-        changes.append((time, fall, rise))
-        time += LOGIC
-    return changes
+        changes.append((edge + 40e-12, fall, rise))
+    return changes, edges
 
 
-def test_cycles_start_at_the_preset_and_follow_each_change():
-    changes = tracking_changes((100, 94), [1, 1, 1, -1, 1])
-    starts, codes = loop_bench.tracking_cycles(changes, (100, 94), LOGIC)
-    first_move = 3e-9 + 2 * LOGIC
-    assert starts[0] == pytest.approx(first_move - LOGIC)
-    assert np.allclose(np.diff(starts), LOGIC)
-    assert [rise for _, rise in codes] == [94, 95, 96, 97, 96, 97]
+def test_cycles_start_at_the_edge_before_the_start_codes():
+    changes, edges = tracking_changes((100, 94), [1, 1, 1, -1, 1])
+    starts, codes = loop_bench.tracking_cycles(changes, np.concatenate([[1.7e-9], edges]),
+                                               (100, 94))
+    assert starts == pytest.approx(list(edges))
+    assert [rise for _, rise in codes] == [94, 95, 96, 97, 96, 97, 97, 97]
 
 
 def test_cycles_need_the_start_codes():
+    changes, edges = tracking_changes((100, 94), [1, 1])
     with pytest.raises(measure.MeasureError):
-        loop_bench.tracking_cycles(tracking_changes((100, 94), [1, 1]), (101, 94), LOGIC)
+        loop_bench.tracking_cycles(changes, edges, (101, 94))
 
 
-def test_cycles_need_one_change_a_logic_cycle():
-    changes = tracking_changes((100, 94), [1, 1, 1])
-    del changes[3]
+def test_cycles_need_a_clock_edge_before_the_start():
+    changes, edges = tracking_changes((100, 94), [1, 1])
     with pytest.raises(measure.MeasureError):
-        loop_bench.tracking_cycles(changes, (100, 94), LOGIC)
+        loop_bench.tracking_cycles(changes, edges[1:], (100, 94))
+
+
+def test_cycles_need_regular_clock_edges():
+    changes, edges = tracking_changes((100, 94), [1, 1, 1])
+    with pytest.raises(measure.MeasureError):
+        loop_bench.tracking_cycles(changes, np.delete(edges, 2), (100, 94))
 
 
 @pytest.mark.parametrize("rise, end", [([94, 95, 96, 97, 98, 99, 100, 99, 100], 6),
@@ -112,6 +119,22 @@ def test_cycles_need_one_change_a_logic_cycle():
                                        ([94, 95, 96], 2)])
 def test_correction_ends_where_the_rise_code_turns(rise, end):
     assert loop_bench.correction_end(np.asarray(rise)) == end
+
+
+def test_lock_cycle_is_the_cycle_holding_the_flag():
+    starts = [1e-9, 2.25e-9, 3.5e-9, 4.75e-9]
+    assert loop_bench.lock_cycle(starts, 3.6e-9) == 2
+    assert loop_bench.lock_cycle(starts, 2.25e-9) == 1
+    with pytest.raises(measure.MeasureError):
+        loop_bench.lock_cycle(starts, 0.9e-9)
+
+
+def test_dither_centre_known_answer():
+    values = [6.0, 4.0, 1.0, -1.0, 0.5, 1.5, -0.5]
+    assert loop_bench.dither_centre(values, 2, 5) == pytest.approx(0.5)
+    assert loop_bench.dither_centre(values, 3, 6) == pytest.approx(0.125)
+    with pytest.raises(measure.MeasureError):
+        loop_bench.dither_centre(values, 6, 6)
 
 
 # ----------------------------------------------------------------------------
@@ -215,12 +238,14 @@ def window_run(lock, output_delay=3e-12):
     inputs = 20e-12 + PERIOD * np.arange(26)
     return {"time": time, "clk_in": clock(time, inputs, 0.2 * PERIOD),
             "clk_out": clock(time, inputs + output_delay, 0.5 * PERIOD),
+            "q_rep": clock(time, inputs + output_delay - 1e-12, 0.5 * PERIOD),
             "lock": lock(time), "power": np.full_like(time, 500e-6)}
 
 
 def test_window_figures_of_a_held_lock():
     result = loop_bench.window_figures(window_run(lambda t: np.where(t > 1e-9, VDD, 0.0)), VDD)
     assert result["locked"] == 1
+    assert result["port_corrected"] == 1
     assert result["lock_time_ns"] == pytest.approx(1.0, abs=0.01)
     assert result["duty_pct"] == pytest.approx(50, abs=0.05)
     assert result["spo_ps"] == pytest.approx(3, abs=0.05)
@@ -239,54 +264,19 @@ def test_lock_rising_inside_the_window_is_no_lock():
     assert loop_bench.window_figures(window_run(late), VDD)["locked"] == 0
 
 
-def test_pass_times_known_answer():
-    time = np.arange(0, 3e-9, 0.2e-12)
-    inputs = 20e-12 + PERIOD * np.arange(10)
-    falling = inputs + 150e-12
-    rising = falling + 160e-12
-    replica = clock(time, rising - PERIOD, PERIOD - 160e-12)
-    columns = {"time": time, "clk_in": clock(time, inputs, 0.2 * PERIOD), "q_rep": replica}
-    passes = loop_bench.pass_times(columns, VDD, 1000.0)
-    assert passes["launch"] == pytest.approx(150, abs=0.05)
-    assert passes["relaunch"] == pytest.approx(160, abs=0.05)
+def test_port_in_bypass_is_read_from_the_falling_edges():
+    columns = window_run(lambda t: np.where(t > 1e-9, VDD, 0.0))
+    inputs = 20e-12 + PERIOD * np.arange(26)
+    columns["q_rep"] = clock(columns["time"], inputs + 3e-12, 0.2 * PERIOD)
+    assert loop_bench.port_corrected(columns, VDD, 2e-9, 7e-9) == 0
+    assert loop_bench.window_figures(columns, VDD)["port_corrected"] == 0
 
 
-# ----------------------------------------------------------------------------
-# Event-model line fit
-# ----------------------------------------------------------------------------
-
-def linear_tables(base=100.0):
-    codes = [32 * k for k in range(23)] + [735]
-
-    def pass_ps(code, path, duty):
-        return base + code * 0.5 + (0.3 if path == "relaunch" else 0.0) + 2.0 * (duty - 0.5)
-
-    forward = [30.0] + [36.0 + 8.0 * k for k in range(24)] + [240.0]
-    return SimpleNamespace(codes=codes, pass_ps=pass_ps, forward_ps=forward)
-
-
-def fitted_points(lines, path):
-    text = " ".join(lines)
-    found = re.search(rf"pass_line_{path} pwl\(x_array=\[([^]]*)\]\s*\+ y_array=\[([^]]*)\]", text)
-    xs = [float(value) for value in found.group(1).split()]
-    ys = [float(value) for value in found.group(2).split()]
-    return np.asarray(xs) * 1000, np.asarray(ys) * 1000
-
-
-def test_fit_takes_out_each_path_insertion():
-    tables = linear_tables()
-    lines = loop_bench.line_fit(tables, {"launch": 60.0, "relaunch": 55.0})
-    for path, insertion in (("launch", 60.0), ("relaunch", 55.0)):
-        codes, delays = fitted_points(lines, path)
-        expected = [tables.pass_ps(code, path, loop_bench.DUTY) - insertion for code in codes]
-        assert list(codes) == tables.codes
-        assert np.allclose(delays, expected, atol=1e-6)
-    assert "forward_unit=8p" in " ".join(lines)
-
-
-def test_fit_refuses_an_insertion_over_the_pass():
-    with pytest.raises(loop_bench.LoopError):
-        loop_bench.line_fit(linear_tables(base=50.0), {"launch": 60.0, "relaunch": 55.0})
+def test_port_needs_output_edges():
+    columns = window_run(lambda t: np.where(t > 1e-9, VDD, 0.0))
+    columns["clk_out"] = np.zeros_like(columns["time"])
+    with pytest.raises(measure.MeasureError):
+        loop_bench.port_corrected(columns, VDD, 2e-9, 7e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -329,21 +319,16 @@ def untimed(text):
     return missing
 
 
-def test_settling_netlists_set_every_bridge_delay():
-    text = (ROOT / "spice" / "settling_core.sp").read_text() + \
-        (ROOT / "spice" / "behavioural" / "dcc_pass_line_behavioural.sp").read_text()
-    assert untimed(text) == []
-    assert {"adc_bridge", "dac_bridge"} <= {kind for kind, _ in xspice_models(text).values()}
-
-
 def test_loop_deck_sets_the_cosim_delay(monkeypatch, tmp_path):
     logic = tmp_path / "dcc_logic.vvp"
     logic.write_text("")
     monkeypatch.setattr(loop_bench, "LOGIC", logic)
     corner = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
-    deck = loop_bench.loop_deck("title", corner, [], "loop_harness", {"preset_enable": 1}, 1000.0)
-    assert untimed(deck) == []
-    assert '"+preset_enable=1"' in deck
+    deck = loop_bench.loop_deck("title", corner, {"preset_enable": 1, "preset_offset": -6},
+                                1000.0, 1.25)
+    assert untimed(deck + (ROOT / "benches" / "loop_harness.sp").read_text()) == []
+    assert '"+preset_enable=1" "+preset_offset=-6"' in deck
+    assert re.search(r"^tran 20p 1000p 0 1.25p uic$", deck, re.MULTILINE)
 
 
 def test_missing_delay_is_caught():
@@ -355,24 +340,11 @@ def test_missing_delay_is_caught():
 # Transistor run's start
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("rise, offset", [(113, 6), (123, -6), (122, -6), (127, -6), (128, 6),
-                                          (700, -6), (697, 6), (730, -6)])
+@pytest.mark.parametrize("rise, offset", [(113, 10), (123, -10), (118, -10), (127, -10),
+                                          (128, 10), (700, -10), (693, 10), (730, -10)])
 def test_rise_offset_keeps_the_correction_inside_a_unit(rise, offset):
-    assert loop_bench.RISE_OFFSET == 6
+    assert loop_bench.RISE_OFFSET == 10
     assert loop_bench.rise_offset(rise) == offset
-
-
-def test_settled_codes_take_the_last_cycles():
-    period = 1.25e-9
-    changes = [(0.0, 100, 90), (5e-9, 100, 95), (10e-9, 101, 96), (11.3e-9, 101, 97),
-               (12.5e-9, 101, 96), (13.8e-9, 101, 97)]
-    assert loop_bench.settled_codes(changes, 15e-9, period) == (101, 96)
-    assert loop_bench.settled_codes(changes, 15e-9, period, cycles=1) == (101, 97)
-
-
-def test_settled_codes_need_codes_over_the_last_cycles():
-    with pytest.raises(measure.MeasureError):
-        loop_bench.settled_codes([(14e-9, 100, 90)], 15e-9, 1.25e-9)
 
 
 def test_codes_outside_the_timed_span_fail():
@@ -387,3 +359,137 @@ def test_codes_outside_the_timed_span_fail():
 def test_visited_skips_the_reset_value_before_the_presets():
     changes = [(0.3e-9, 0, 0), (3e-9, 110, 104), (4e-9, 110, 105), (9e-9, 0, 0)]
     assert loop_bench.visited(changes) == [110, 104, 110, 105, 0, 0]
+
+
+# ----------------------------------------------------------------------------
+# Runs at the corner's one step
+# ----------------------------------------------------------------------------
+
+def test_stopped_run_fails_the_bench(monkeypatch, tmp_path):
+    def stopped(deck, folder, name):
+        (tmp_path / name).mkdir(exist_ok=True)
+        (tmp_path / name / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+        raise loop_bench.SpiceError("aborted")
+    monkeypatch.setattr(loop_bench, "run", stopped)
+    corner = SimpleNamespace(folder=tmp_path, name="ff")
+    with pytest.raises(loop_bench.LoopError, match="1.25 ps"):
+        loop_bench.run_deck("deck", corner, "transistor")
+
+
+def test_other_simulator_errors_pass_through(monkeypatch, tmp_path):
+    def broken(deck, folder, name):
+        raise loop_bench.SpiceError("singular matrix")
+    monkeypatch.setattr(loop_bench, "run", broken)
+    with pytest.raises(loop_bench.SpiceError):
+        loop_bench.run_deck("deck", SimpleNamespace(folder=tmp_path, name="tt"), "transistor")
+
+
+# ----------------------------------------------------------------------------
+# Model plant in the two port modes
+# ----------------------------------------------------------------------------
+
+LINEAR_TABLES = ROOT / "tests" / "cases" / "model_tables_linear.json"
+
+
+def port_tables(shift=None, offset_80=None):
+    """The linear tables of make_model_cases, with a corrected-clock shift."""
+    text = "\n".join(line for line in LINEAR_TABLES.read_text().splitlines()
+                     if not line.startswith("#"))
+    data = json.loads(text)
+    data["detector_offset_80_ps"] = offset_80
+    data["detector_offset_worst_ps"] = max([data["detector_offset_20_ps"]] +
+                                           ([] if offset_80 is None else [offset_80]), key=abs)
+    data["lock_shift_ps"] = None if shift is None else \
+        {"bypass": {"launch": -0.5, "relaunch": -0.75}, "corrected": shift}
+    data["lock_codes"] = None if shift is None else [100, 96]
+    return BlockTables.from_json(json.dumps(data))
+
+
+def test_phase_error_takes_the_port_mode_tables():
+    tables = port_tables({"launch": 0.8, "relaunch": -2.0})
+    rows = model.phase_error_ps(tables, 312.5, 0.2, 100, 96, 0)
+    bypass = model.phase_error_ps(tables, 312.5, 0.2, 100, 96, 0, "bypass")
+    corrected = model.phase_error_ps(tables, 312.5, 0.2, 100, 96, 0, "corrected")
+    assert bypass - rows == pytest.approx(-1.25)
+    assert corrected - rows == pytest.approx(-1.2)
+    assert model.output_duty(tables, 312.5, 0.2, 96, "corrected") - \
+        model.output_duty(tables, 312.5, 0.2, 96) == pytest.approx(2.0 / 312.5)
+
+
+def test_flip_point_at_20_percent_alone_serves_20_percent_only():
+    tables = port_tables({"launch": 0.0, "relaunch": 0.0})
+    assert model.detector_offset_ps(tables, 0.2) == tables.detector_offset_20_ps
+    with pytest.raises(model.ModelError):
+        model.detector_offset_ps(tables, 0.5)
+
+
+def test_ports_need_the_corrected_tables():
+    with pytest.raises(model.ModelError):
+        model.Loop(port_tables(None, offset_80=0.5), 312.5, 0.2, ports=True)
+
+
+@pytest.mark.parametrize("shift", [{"launch": 1.5, "relaunch": 0.5}, {"launch": -0.5, "relaunch": -1.5}])
+def test_loop_errors_follow_the_port_flag(shift):
+    tables = port_tables(shift)
+    loop = model.Loop(tables, 312.5, 0.2, ports=True)
+    assert loop.port() == "bypass"
+    bypass = loop.error(loop.codes())
+    loop.port_requests = [1] * len(loop.port_requests)
+    assert loop.port() == "corrected"
+    assert loop.error(loop.codes()) - bypass == \
+        pytest.approx(shift["launch"] + shift["relaunch"] + 1.25)
+    assert model.Loop(tables, 312.5, 0.2).port() is None
+
+
+def test_port_follows_the_request_a_handshake_later(monkeypatch):
+    loop = model.Loop(port_tables({"launch": 0.5, "relaunch": 0.5}), 312.5, 0.2, ports=True)
+    requests = iter([0, 1, 1, 0, 0])
+    ports = []
+    for _ in range(5):
+        monkeypatch.setattr(type(loop.logic), "port_corrected", property(lambda self, r=next(requests): r))
+        loop.step()
+        ports.append(loop.port())
+    assert ports == ["bypass", "bypass", "corrected", "corrected", "bypass"]
+    assert loop.trace.port == ports
+
+
+# ----------------------------------------------------------------------------
+# Model against a synthetic transistor run
+# ----------------------------------------------------------------------------
+
+def synthetic_run(tables, start, offset, bias_ps, cycles=24):
+    """Waves and code changes of a run that follows the model's trace, its
+    output late by bias_ps in every cycle from cycle 1 on."""
+    trace = model.run_from_preset(tables, 312.5, 0.2, start[0], start[1], offset, cycles)
+    inputs = 20e-12 + PERIOD * np.arange(4 * cycles + 16)
+    starts = inputs[8::4][:cycles + 2] + 40e-12
+    outputs = inputs.copy()
+    for k in range(cycles + 1):
+        late = (bias_ps if k else 0.0) + trace.phase_error_ps[k]
+        chosen = (inputs > starts[k] + 1.5 * PERIOD) & (inputs <= starts[k + 1] + 0.5 * PERIOD)
+        outputs[chosen] += late * 1e-12
+    time = np.arange(0, inputs[-1], 0.25e-12)
+    replica = clock(time, outputs, 0.5 * PERIOD)
+    logic = clock(time, starts, 0.5 * LOGIC)
+    changes = [(0.0, 0, 0)] + [(s + 60e-12, f, r) for s, f, r in zip(starts, trace.fall, trace.rise)]
+    columns = {"time": time, "clk_in": clock(time, inputs, 0.2 * PERIOD), "q_rep": replica,
+               "clk_out": replica, "clk_logic": logic}
+    locked = starts[trace.lock.index(1)] + 100e-12
+    return columns, changes, locked, trace
+
+
+@pytest.mark.parametrize("bias_ps", [0.0, 0.4, -0.4])
+def test_compare_reads_the_model_against_the_run(tmp_path, bias_ps):
+    tables = port_tables({"launch": 0.3, "relaunch": 0.2})
+    fall, rise, _ = model.lock_codes(tables, 312.5, 0.2, ports=True)
+    offset = loop_bench.rise_offset(rise)
+    columns, changes, locked, trace = synthetic_run(tables, (fall, rise), offset, bias_ps)
+    corner = SimpleNamespace(vdd=VDD, folder=tmp_path)
+    result = loop_bench.compare(corner, tables, (fall, rise), offset, columns, changes, locked)
+    initial = trace.phase_error_ps[1] - tables.detector_offset_20_ps
+    assert result["initial_error_ps"] == pytest.approx(initial, abs=0.02)
+    assert result["step_error_pct"] == pytest.approx(100 * abs(bias_ps) / abs(initial), abs=0.5)
+    assert result["correction_cycles"] == result["model_correction_cycles"] >= abs(offset) - 1
+    assert result["lock_code_gap"] == pytest.approx(0.0)
+    assert result["lock_cycles"] == result["model_lock_cycles"] == trace.lock.index(1)
+    assert (tmp_path / "loop_cycles.txt").is_file()

@@ -338,3 +338,172 @@ def test_span_defaults_to_every_code_and_round_trips():
 def test_garbled_span_raises(span):
     with pytest.raises(TableError):
         linear_tables(measured_codes=span)
+
+
+# ----------------------------------------------------------------------------
+# Corrected clock and the 20 % flip point alone
+# ----------------------------------------------------------------------------
+
+
+def corrected_tables(**changes):
+    fields = dict(detector_offset_ps=-0.5, detector_offset_worst_ps=-0.5,
+                  detector_offset_80_ps=None,
+                  lock_shift_ps={"bypass": {"launch": -0.5, "relaunch": -1.0},
+                                 "corrected": {"launch": 1.2, "relaunch": -2.0}},
+                  lock_codes=[100, 96])
+    fields.update(changes)
+    return linear_tables(**fields)
+
+
+def test_each_port_adds_its_own_path_shift():
+    table = corrected_tables()
+    assert table.pass_ps(100, "launch", 0.2, "corrected") == pytest.approx(151.2)
+    assert table.pass_ps(100, "relaunch", 0.2, "corrected") == pytest.approx(113.0)
+    assert table.pass_ps(100, "launch", 0.2, "bypass") == pytest.approx(149.5)
+    assert table.pass_ps(100, "relaunch", 0.2, "bypass") == pytest.approx(114.0)
+    assert table.pass_ps(100, "relaunch", 0.2) == pytest.approx(115.0)
+
+
+@pytest.mark.parametrize("duty, port", [(0.5, "corrected"), (0.2, "locked")])
+def test_port_shifts_hold_at_their_own_duty_only(duty, port):
+    with pytest.raises(TableError):
+        corrected_tables().pass_ps(100, "launch", duty, port)
+
+
+@pytest.mark.parametrize("port", ["bypass", "corrected"])
+def test_tables_without_the_lock_deck_have_no_port_shift(port):
+    with pytest.raises(TableError):
+        linear_tables().pass_ps(100, "launch", 0.2, port)
+
+
+def test_corrected_tables_round_trip():
+    table = corrected_tables()
+    again = BlockTables.from_json(table.to_json())
+    assert again == table
+    assert again.detector_offset_80_ps is None
+
+
+@pytest.mark.parametrize("changes", [
+    {"lock_codes": None},
+    {"lock_shift_ps": None},
+    {"lock_shift_ps": {"corrected": {"launch": 1.0, "relaunch": 1.0}}},
+    {"lock_shift_ps": {"bypass": {"launch": 1.0, "relaunch": 1.0}, "corrected": {"launch": 1.0}}},
+    {"lock_shift_ps": {"bypass": {"launch": 1.0, "relaunch": 1.0},
+                       "corrected": {"launch": 1.0, "relaunch": float("nan")}}},
+    {"lock_codes": [100]},
+    {"lock_codes": [100, 900]},
+    {"detector_offset_worst_ps": 0.5},
+])
+def test_garbled_corrected_fields_raise(changes):
+    with pytest.raises(TableError):
+        corrected_tables(**changes)
+
+
+# ----------------------------------------------------------------------------
+# Lock deck
+# ----------------------------------------------------------------------------
+
+
+def race_edges(skews, launch=150.0, relaunch=160.0, period=312.5, first=2):
+    """Input, q_rep and CLK_OUT edges of a run whose races from period first
+    on end at the given skews, in ps."""
+    clock = [500.0]
+    for index in range(first + len(skews)):
+        skew = skews[index - first] if index >= first else -20.0
+        clock.append(clock[-1] + launch + relaunch - skew)
+    clock = np.array(clock)
+    falling = clock[:-1] + launch
+    rising = falling + relaunch
+    return clock, falling, rising, falling + 1.0
+
+
+def test_race_reads_known_answer():
+    skews = [-2.0, -1.0, 0.5, 1.5]
+    clock, falling, rising, out = race_edges(skews)
+
+    def captured(when):
+        index = np.searchsorted(clock, when) - 1
+        return 0.7 if skews[index - 3] < 0 else 0.0
+
+    launch, relaunch, skew, early = tables.race_reads(clock, falling, rising, out, captured, 2,
+                                                      312.5, 0.35)
+    assert launch == pytest.approx([150.0] * 4)
+    assert relaunch == pytest.approx([160.0] * 4)
+    assert skew == pytest.approx(skews)
+    assert early == [1, 1, 0, 0]
+
+
+def test_race_reads_need_the_corrected_port():
+    clock, falling, rising, out = race_edges([-1.0, 1.0])
+    with pytest.raises(MeasureError):
+        tables.race_reads(clock, falling, rising, falling - 90.0, lambda t: 0.7, 2, 312.5, 0.35)
+
+
+def test_race_reads_refuse_a_capture_mid_rail():
+    clock, falling, rising, out = race_edges([-1.0, 1.0])
+    with pytest.raises(MeasureError):
+        tables.race_reads(clock, falling, rising, out, lambda t: 0.33, 2, 312.5, 0.35)
+
+
+def test_race_reads_need_one_fall_a_race():
+    clock, falling, rising, out = race_edges([-1.0, 1.0])
+    with pytest.raises(MeasureError):
+        tables.race_reads(clock, np.delete(falling, 3), rising, out, lambda t: 0.7, 2, 312.5, 0.35)
+
+
+@pytest.mark.parametrize("flip", [-1.3, 0.4, 2.2])
+def test_flip_point_known_answer(flip):
+    skews = np.linspace(-3.5, 3.5, 15)
+    early = [int(skew < flip) for skew in skews]
+    found = tables.flip_point(skews, early)
+    assert found == pytest.approx(flip, abs=0.25)
+    assert tables.flip_point(skews[::-1], early[::-1]) == pytest.approx(found)
+
+
+def test_flip_point_allows_a_narrow_overlap():
+    assert tables.flip_point([-1.0, -0.5, -0.25, 0.0, 0.5], [1, 1, 0, 1, 0]) == pytest.approx(-0.125)
+
+
+@pytest.mark.parametrize("skews, early", [
+    ([-1.0, -0.5, 0.0, 0.5], [1, 1, 1, 0]),
+    ([-1.0, -0.5, 0.0, 0.5], [0, 0, 1, 1]),
+    ([-2.0, -1.0, 0.0, 1.0, 2.0], [1, 0, 1, 1, 0]),
+    ([-1.0, float("nan"), 0.0, 0.5], [1, 1, 0, 0]),
+    ([-1.0, -0.5, 0.0], [1, 1, 0, 0]),
+])
+def test_flip_point_refuses_an_unsplit_or_garbled_sweep(skews, early):
+    with pytest.raises(MeasureError):
+        tables.flip_point(skews, early)
+
+
+def test_lock_stimulus_writes_codes_then_switches_the_port():
+    stimulus = tables.lock_stimulus(TIMING, (100, 96), 312.5, 0.2)
+    stimulus.check()
+    periods = np.diff(stimulus.rising)
+    steady = tables.LOCK_BYPASS_PERIODS + tables.LOCK_LEAD_PERIODS
+    assert len(periods) == steady + tables.RACE_COUNT
+    assert periods[:steady] == pytest.approx([312.5] * steady)
+    assert periods[steady:] == pytest.approx([312.5 - o for o in tables.race_offsets()])
+    assert np.all(np.diff(periods[steady:]) < 0)
+    highs = np.asarray(stimulus.falling) - np.asarray(stimulus.rising)
+    assert highs[:steady] == pytest.approx([62.5] * steady)
+    writes = dict((instant, levels) for instant, levels in stimulus.writes)
+    codes = [instant for instant, levels in writes.items() if "fall_tb1" in levels]
+    port = [instant for instant, levels in writes.items() if levels.get("byp_req") == 0]
+    launches = [instant for instant, levels in writes.items() if levels.get("launch_en") == 1]
+    assert len(codes) == 1 and len(port) == 1 and len(launches) == 1
+    assert max(codes[0], launches[0]) < stimulus.rising[0]
+    bypass = tables.LOCK_BYPASS_PERIODS
+    assert stimulus.rising[bypass - 1] < port[0] < stimulus.rising[bypass]
+    assert writes[codes[0]]["fall_tb1"] == 1 and writes[codes[0]]["fall_w4"] == 1
+
+
+def test_bypass_reads_need_the_port_in_bypass():
+    clock, falling, rising, out = race_edges([-1.0, 1.0])
+    launch, relaunch, skew = tables.period_reads(clock, falling, rising, falling - 40.0, [2, 3],
+                                                 False, 312.5)
+    assert launch == pytest.approx([150.0, 150.0])
+    assert relaunch == pytest.approx([160.0, 160.0])
+    assert skew == pytest.approx([-1.0, 1.0])
+    with pytest.raises(MeasureError):
+        tables.period_reads(clock, falling, rising, out, [2, 3], False, 312.5)

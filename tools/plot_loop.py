@@ -88,7 +88,7 @@ def main(argv):
     error.plot(cycle, cycles["model_error_ps"], "s--", markersize=4, label="model")
     error.axhline(0, color="0.5", linewidth=0.5)
     error.set_ylabel("phase error (ps)")
-    error.set_xlabel("logic cycle from the preset-lock start (shaded: compared)")
+    error.set_xlabel("logic cycle from the preset-tracking start (shaded: compared)")
     error.legend(fontsize=7)
 
     # lock flag of the transistor run
