@@ -35,7 +35,7 @@ $(LOGIC): benches/dcc_logic_cosim.sv $(RTL)
 netlists: venv
 	$(PYTHON) tools/make_netlists.py
 
-# closed loop at one corner, two-run form
+# closed loop at one corner, the single run from tracking before lock
 lock: logic venv
 	$(WITH_VENV) signoff sim $(CONFIG) loop --corner $(CORNER)
 

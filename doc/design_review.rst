@@ -195,7 +195,7 @@ gives each finding with the same columns.
    * - V2
      - Model and transistors compared along a search path differ by a whole search branch for a 0.25 ps table error.
      - serious
-     - The model is judged on the tracker's response from the same preset_lock start, which moves one code a decision.
+     - The model is judged on the tracker's response from the same start, which moves one code a decision. That start is now the preset-tracking start of Y1, tracking before lock.
      - step_error_pct of the loop bench, and tests/test_model.py, where a model whose fine step is doubled gives 57.7 % against 20 % on the tt table.
    * - V3
      - With 1.48 ps steps at ss and the fall code moving on every rise step, the output dithered by four steps, 8.4 ps against 6 ps.
