@@ -190,8 +190,8 @@ so the duplicate is gone. The smallest step then read 0.29 ps at tt,
 0.39 ps at ss and 0.08 ps at ff, and the swept writes 0, 0.16 and 0.31 steps
 (development line bench runs).
 
-1.20 Searches end below the tracking lock at ss, not fixed
-----------------------------------------------------------
+1.20 Searches end below the tracking lock at ss
+-----------------------------------------------
 In the full transistor loop at ss (make loop_full, development run on the
 circuits of this section) the phase search ended dithering at rise codes 36
 and 37 with the fall code at 37, and lock was declared at 30.5 ns. The
@@ -207,6 +207,13 @@ At tt the same gap is about 2 codes and the full loop held lock. The cause
 in the circuit is not found, and the row lock holds only for the two-run
 form. A search that decides on a later period after each write, or a launch
 path without that memory, are the candidate fixes.
+
+The logic now takes the first fix. After each search write a settle cycle
+passes whose decision is not used, so a search decides every second logic
+cycle on settled periods. A cold start declares lock only after four
+tracking reversals, and loss of lock is counted only in lock. In the full
+transistor loop at ss (development run) the searches then ended at codes 40
+and 39 to 40, within one code of the tracking lock, and the loop held lock.
 
 1.21 Bypass path one-sided
 --------------------------
@@ -234,6 +241,55 @@ at ss lost pass 2 at the shortest codes, and the block tables found two evt
 edges at tt and a lost pass 2 at ss. The waveforms of these runs were not read, so
 the causes are not found. Neither is mended, and both are listed in
 `signoff/pending`.
+
+Development runs later found both causes. Pass 2 was lost because evt stays
+high for 100 to 122 ps at ss with every net at 0.3 fF, and the toggle flop's
+master opened only 24 ps before pass 2's evt, so section 1.24 gives the fix.
+The boundary step fell below zero because pass 2 depends on pass 1's code,
+so section 1.25 gives that fix.
+
+1.23 Toggle flop state in the bypass leg
+----------------------------------------
+The port stage's AOI22 shared its output node between the bypass leg and
+the flop's leg, so in bypass CLK_OUT's falling edge moved 5.9 ps at tt
+between flop states, and the 80 % bypass low time grew by 4.72 ps with the
+flop toggling against 1.64 ps with it stopped. The port and replica stages
+are now two gated NAND legs, ck_byp with byp_en and q with corr_en, into a
+NAND multiplexer and inverters of 24 and 48 fins. The port's edges move
+0.002 and 0.005 ps between flop states (port stage alone into 20 fF, tt).
+The old stage had also added about 2.7 ps to the high time in bypass with
+the state held high, so without it the bypass lengthening at tt fell to
+0.11 ps at 20 % duty and rose to 3.28 ps at 80 %, and a first glitch bench
+run read runt_bypass 0.998 at 20 %. The bypass leg's NAND pull-up went from
+8 to 6 fins, which gives 1.55 and 1.76 ps at tt. The replica's falling edge
+now moves 0.16 ps with the CLK_IN level, against 2.4 ps before (section
+2.25).
+
+1.24 Second pass lost with every net doubled
+--------------------------------------------
+With only the port stage changed, a fine run at ss with 0.3 fF a net lost
+pass 2, since evt stays high for 100 to 122 ps there and the master latch
+opened 24 ps before pass 2's evt. A slave window that opens the master
+while evt is low or a late copy of it is high fixed that run, but the line
+bench's code-0 run still lost pass 2, because the one-fin tag latch took
+44 ps from pb to the tag. The master now reads the tag's complement and the
+tag latch is larger (NOR3 of 2 and 3 fins, NOR2 of 1 and 2 fins), which
+leaves the master ready 42 ps before evt at ss and 0.3 fF. Two-fin copies of
+pa and pb were tried and cost 1.3 ps on the code-0 pass, so they were
+removed. The code-0 pass grew by 0.95 ps at tt, 1.5 ps at ss and 0.15 ps
+at ff.
+
+1.25 Unit-boundary step with the coarse line's loads doubled
+------------------------------------------------------------
+Stronger ca and cb heads of 4 and 5 fins made the boundary step -1.1 and
+-1.73 ps, so they were not kept. The cause is in the interpolator: a
+disabled driver leg floats at its last pulse's charge, so pass 2 depends on
+pass 1's code, a cross term of 0.85 ps at ss with the coarse loads doubled.
+With pass 1 held, the step from code 63 to 64 is +0.40 to +0.47 ps. One-fin
+holds now keep every disabled leg's stack nodes at the rails (128
+transistors, 1,956 in the core), which cut the cross term to 0.43 ps, and
+the boundary step with the coarse loads doubled reads 0.18 ps at tt and
+0.085 ps at ss (line bench, development runs).
 
 2. Benches and tools
 ====================
@@ -435,7 +491,8 @@ mid-period, which at ss lands 20 to 30 ps after q_rep falls, and the fine
 steps of pass 2 varied by 0.4 ps from period to period. The line bench now
 lets CLK_IN fall 0.45 of the code-0 pass after it rises, so CLK_IN is low at
 the end of both passes in every period; the tables take the launch and
-relaunch parts from lock-like periods at 20 % and 80 % duty.
+relaunch parts from lock-like periods at 20 % and 80 % duty. Since the port
+stage's change of section 1.23 the effect is 0.16 ps.
 
 2.26 Detector skew at the pins, not the sources
 -----------------------------------------------
@@ -586,8 +643,114 @@ ff (duty 50.56 %, static phase offset 0.20 ps, period jitter 0.70 ps). A
 bench change that runs the whole core at the model's lock codes on the
 corrected clock, moves the settling run's line by the core's departure from
 the tables, and gives the transistor run that calibration's step held lock
-at every corner in development runs. It is not yet committed or run through
-the sign-off, so the loop rows at ff stay in `signoff/pending`.
+at every corner in development runs. It was not kept, because the loop
+bench became the single run of section 2.39, whose tables are taken in each
+port mode at one time step, and that run holds lock at ff.
+
+2.38 Time step too small at ff in the clock driver
+--------------------------------------------------
+At ff the launch bench stopped with "timestep too small" at every maximum
+step from 1.5 ps up, inside the kit's BUFx4 clock driver. ngspice's charge
+tolerance defaults to 1e-14 C, a hundred to a thousand times the charge of
+an ASAP7 node, so its truncation test never cut a step, and every step ran
+at the maximum step straight across each edge. In a deck of one BUFx4 into
+an inverter at a 20 ps maximum step the simulator took 6.4 and 12.8 ps steps
+across the buffer's 10 ps output edge, and the step that stopped a 2.5 ps run
+landed with the driver's output at 4.7 V on a 0.735 V supply. The kit's
+BSIM-CMG source has no Newton voltage limiting, which likely lets such a
+step land outside the rails. The stop is not special to ff: the same deck
+stopped for 2 of 12 loads with the tt model at -40 °C and 1 of 12 with the
+ff model at 27 °C. With chgtol at 1e-18 C the step follows the edges, the
+ff decks run at 2.5 ps, and the launch bench's two-pass loop reads within
+0.3 ps of a 0.25 ps run at every corner (148.34 ps at ff, 185.36 ps at tt,
+247.20 ps at ss), where the default tolerance reads 0.8 to 2.8 ps long. It
+costs 2.3 to 4 times the CPU of a fixed-step run, which the bench caps do
+not hold, so the benches keep the default tolerance at one maximum step a
+corner, 2.5 ps at tt and ss and 1.25 ps at ff, and every deck at a corner
+carries the same step error. Scratch decks and launch bench runs in a
+development run folder, schematic.
+
+2.39 Block tables in bypass alone
+---------------------------------
+In the first single loop runs the model took its passes from the code
+deck's bypass rows. Those read longer than the loop's own bypass tracking at
+the same codes, by about 1.35 ps at tt and 3 ps at ss, so the model's lock
+codes lay 2 codes from the transistors' and the agreement read 47.9 % at tt
+and 58.4 % at ss. The tables now hold a lock deck, the whole core at the
+model's lock codes, four periods in bypass and then four on the corrected
+clock, which gives each port mode's shift from the bypass rows, and the
+model takes each cycle's passes in that cycle's port mode. The agreement
+then read 37.3 % at tt, 9.5 % at ss and 4.3 % at ff.
+
+2.40 Bypass shift over the initial error at tt
+----------------------------------------------
+In the second runs the bypass shift overcorrected by about 0.45 ps against
+an initial error of 2.3 ps at tt, and the model turned one cycle before the
+transistors. The run now starts with the rise code 10 steps off, and the
+comparison takes only the cycles in which both runs still step on the same
+codes, which gave 9.8 % at tt and 12.1 % at ss. The loop's bypass passes
+still read 0.3 to 0.45 ps longer than the lock deck's at tt, so the model
+runs about 0.35 ps below the transistors along the correction.
+
+2.41 First cycle of the run slow
+--------------------------------
+Cycle 0 of the transistor run holds the first launches after rest, up to
+9 ps slow at ss, so the comparison starts at cycle 1.
+
+2.42 Detector race span too narrow
+----------------------------------
+The lock deck's races first spanned 3.5 ps either side of the expected flip,
+and at ss the flip landed 0.4 ps from the late end. The span is now -3.5 to
++4.0 ps. The flip point itself read 0.03 ps in one run and 0.61 ps in the
+next at tt, and the loop's own flip moved the same way, so the gap between
+them stayed within 0.43 ps. The cause of that scatter is not shown.
+
+2.43 Port mode read from a wide window
+--------------------------------------
+The loop bench tells the corrected clock from bypass by CLK_OUT's falling
+edge against q_rep's. A 31 ps window also took bypass periods at ss, where
+the two fall 27 to 59 ps apart, against 0.2 ps on the corrected clock. The
+window is now 5 ps.
+
+2.44 Line bench started from a saved state
+------------------------------------------
+A line bench whose main run started from the first run's saved state, with
+no lead period, read its first pass 0.46 ps slow at tt (one pass at code 0
+97.19 ps against 96.73 ps, largest fine step 0.962 ps against 0.902 ps), so
+the lead period was kept. The mismatch bench met the same effect at ss,
+where pass 2 of the first period after a saved state ran about 6 ps slow,
+and a wait of 200 ps more before the first edge or a state taken 120 ps
+later did not help. Every mismatch sample therefore reads one period after
+an unread lead period, which costs about what the old bench did. Read
+without the lead period the ss duties came out 0.12 to 0.56 % low.
+
+2.45 Swept-write references after the fine periods
+--------------------------------------------------
+With the swept writes' references placed right after the fine periods, the
+old codes' pass 2 read 0.37 ps shorter and the excursion read 0.56 step.
+The unread first period at the old codes is kept. The earlier bench's
+0.007 step at tt was itself a reference artefact, since its old reference
+read 129.20 ps against 129.80 ps for a write made after the pass had ended.
+
+2.46 Unit boundaries from one long pass
+---------------------------------------
+The line bench now builds every unit boundary's delay from the turn and
+merge node times of one pass at the greatest code, anchored on the measured
+passes at codes 32 and 64. Those delays read 0.65 to 1.1 ps (odd units) and
+1.7 to 2.2 ps (even units) below passes timed directly at the same codes,
+while the steps of two units agree within 0.3 ps. The cause of the constant
+offset is not found, and the rows take the steps.
+
+2.47 Glitch bench start and case timing
+---------------------------------------
+The RC average of the bypass path now starts at the input duty with an
+initial condition. With CLK_IN low before its first edge, the average moved
+63 mV at 80 % duty, so CLK_IN now runs at its duty from time zero. A gap in
+the input 5 periods after the switch to the corrected clock left no
+corrected phase at 80 %, because corr_en rose 3.4 periods after byp_req
+fell, so the gap now comes after 6 periods. A 650 ps calibration period cut
+off pass 2 at the greatest code at ss with every net at 0.3 fF, so it is
+800 ps.
 
 3. Logic
 ========
@@ -632,6 +795,42 @@ start-up near 2.35 and 2.4 GHz at tt. The far count is now read for leading
 points 7 to 21 and the mid count elsewhere, and the check is made only where
 both counts have settled. The recirculation path measured 7 half units, not
 3, and the encoder's lap now uses 7.
+
+3.5 Acknowledge cleared for one cycle only
+------------------------------------------
+Clearing the byp_ack synchroniser at the standby request was not enough
+with a handshake of three logic cycles, since the launches stopped on the
+old acknowledge: sequencer_tb showed five launches stopped before byp_ack,
+and a logic bench variant with no wait stopped the launches 4 cycles after
+the request with byp_ack still reading the last switch-over. The
+synchroniser is now held clear two more cycles (ACKNOWLEDGE_WAIT), so the
+launches stop 5 logic cycles after the sequencer sees the request, which
+covers handshakes of up to 3 logic cycles.
+
+3.6 Lock rule hides a biased search at tt
+-----------------------------------------
+With the settle cycle removed from a copy of the logic and the first period
+after each write 1.47 ps fast, the searches ended at codes 113 and 115
+against 112 and 114 without the bias, and the four-reversal lock still
+landed within one code, since tracking before lock corrects the rise code.
+The logic bench's first-period bias case therefore also checks the codes at
+the search's end, within one code of the unbiased case, which that variant
+misses and the design meets.
+
+3.7 Reset test stopped at the TDC
+---------------------------------
+The reset test's TDC samples were empty, so it reached only the TDC and the
+fault state, and a dropped reset of the settle flag went unseen because its
+X never reached an output. The test now gets a valid sample and runs to
+lock, and a static check in tests/test_logic.py finds any register in a flop
+block without a reset.
+
+3.8 Two sequencer faults found by reading
+-----------------------------------------
+A pause of the launches ahead of the phase search's exit to tracking would
+have biased the first tracking decision, and a return to TDC_CLEAR with the
+standby wait's timer at 2 would never have finished its count. Both were
+mended before any run met them.
 
 4. Loop bench run time
 ======================

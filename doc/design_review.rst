@@ -62,7 +62,7 @@ test does not exist yet, the table says so and names the later work.
      - Standby stops the launches before the multiplexer leaves the corrected clock, so CLK_OUT sticks high.
      - serious
      - Standby moves the port to bypass and waits for byp_ack before it stops the launches.
-     - tests/logic/sequencer_tb.sv (standby order), the logic bench's standby_relock case, and the glitch bench's runt_standby at 20 % and 80 % duty and every corner, which fails its run unless byp_ack rises before launch_en falls. A stale byp_ack left in the sequencer's synchroniser can still stop the launches early when standby follows the port's switch to the corrected clock within about two logic cycles. No bench case covers that order, and it is listed in signoff/pending (standby_stale_acknowledge).
+     - tests/logic/sequencer_tb.sv (standby order), the logic bench's standby_relock case, and the glitch bench's runt_standby at 20 % and 80 % duty and every corner, which fails its run unless byp_ack rises before launch_en falls. Standby now clears the acknowledge synchroniser at the request and waits a handshake round trip (W5), and the glitch bench enters standby one period after the switch to the corrected clock at both duties.
    * - R9
      - After a long input gap the TSPC divider's dynamic nodes leak and the logic gets a runt clock.
      - serious
@@ -123,7 +123,7 @@ table gives each case that held, with the same columns.
      - A bypass path that lengthens the high time by any amount fails the shortest-phase row at 20 % or at 80 % duty.
      - moderate
      - The second bypass stage takes a 0.5 ns RC average of CLK_IN, whose level switches in pull-up legs at low duty and pull-down legs at high duty, so the shorter phase is lengthened at both duties.
-     - The glitch bench's runt_bypass at 20 % and 80 % duty and every corner, and its printed lengthening. The lengthening is 1.64 to 1.89 ps at tt, 2.38 to 2.42 ps at ss and 0.99 to 1.47 ps at ff with the toggle flop stopped, so the 1 to 2 ps window is met at tt only, listed in signoff/pending (bypass_lengthening).
+     - The glitch bench's runt_bypass at 20 % and 80 % duty and every corner, and its printed lengthening. With the port stage of W7 the lengthening is 1.55 to 1.76 ps at tt, 2.45 to 2.55 ps at ss and 1.01 to 1.57 ps at ff with the toggle flop stopped (development runs), so the 1 to 2 ps window is met at tt and ff but not at ss, listed in signoff/pending (bypass_lengthening).
 
 3. Findings of the review of the first loop
 ===========================================
@@ -150,7 +150,7 @@ with the same columns.
      - Presets chosen at tt left the ss and ff loops searching out of reach.
      - serious
      - The loop bench takes its presets from the model's lock codes at its own corner, measured by the same bench.
-     - The loop bench's settling run and the rows lock, duty, phase_offset and period_jitter at tt, ss and ff.
+     - The loop bench's rows lock, duty, phase_offset and period_jitter at tt, ss and ff.
    * - L3
      - The bbpd bench read a 2 ps early decision as late at ss and 80 % duty.
      - serious
@@ -212,3 +212,128 @@ gives each finding with the same columns.
      - moderate
      - A cap of 200 CPU-minutes on the whole sign-off with a cap for each bench.
      - The CPU time of each bench and of the whole sign-off, recorded in the README.
+
+5. Findings of the review of the corners landing
+================================================
+
+The landing that brought the model, the two-run loop and the logic, glitch
+and mismatch benches was read with its netlists, logic, benches, pending list
+and design failures, and the launch bench was rerun at ff at four time steps.
+The table gives each finding with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - The full transistor loop at ss ended its phase search about 8 codes below the tracking lock, because the first periods after a paused write run fast, and the tracker's walk to the true lock reached the loss-of-lock count.
+     - serious
+     - A search decides only on settled periods, one decision every two logic cycles. A cold start declares lock after four tracking reversals, as a standby exit does, and loss of lock is counted only in lock.
+     - The logic bench's first_period_bias case, whose searches end and lock within one code of the unbiased case, tests/test_model.py, which replays the RTL against the model, the model bench's lock_time, and `make loop_full` at tt and ss, whose searches ended within one code of the tracking lock and held lock (datasheet, section 4.3). The run at ff is not recorded yet and is listed in signoff/pending (loop_full_ff).
+   * - W2
+     - The two-run loop lost lock at ff because its tables, settling run and transistor run fell back to different time steps and port modes.
+     - serious
+     - One maximum time step a corner for every deck that builds or uses a table, with no fallback, and tables taken in the port mode of the run they feed.
+     - The loop bench's lock, duty, phase_offset and period_jitter at tt, ss and ff, with every deck at the corner's one step, 2.5 ps at tt and ss and 1.25 ps at ff (galdutylock design failures and fixes, 2.38).
+   * - W3
+     - Model and transistors parted by about 1 ps at the detector's flip point (42.9 % and 43.0 % against 20 %).
+     - serious
+     - The detector offset is taken in the table decks through the loop's own receivers, loads, port mode and step.
+     - model_agreement at tt, ss and ff, and the loop bench's detector_offset_gap_ps and lock_code_gap (datasheet, section 4.3).
+   * - W4
+     - The sign-off took 274 CPU-minutes in a clean clone, about two hours on a two-core machine.
+     - serious
+     - The settling run leaves the sign-off, the tables come from few decks, and each cap is set from the bench's simulated time at the corner's measured rate.
+     - The clean-clone CPU time of `.ci/run` in the README. It is still over 150 CPU-minutes and listed in signoff/pending (ci_cpu_time and each bench's own item).
+   * - W5
+     - A stale byp_ack could stop the launches under the corrected clock, two leading edges in the TDC ring decoded as invalid, and a seed just below code 0 set out-of-range.
+     - serious
+     - Standby clears its acknowledge synchroniser at the request and waits a handshake round trip, the encoder reads a one-sample gap as one edge, and the seed clamps at code 0.
+     - The logic bench's standby_after_switch, standby_before_lock, tdc_two_edges and seed_below_zero cases, tests/logic/sequencer_tb.sv and tests/logic/tdc_encode_tb.sv, and the glitch bench's standby entry one period after the switch to the corrected clock at 20 % and 80 % duty and every corner.
+   * - W6
+     - With every local net at 0.3 fF pass 2 was lost at the shortest codes at ss, and with the coarse line's loads doubled the smallest fine step fell below zero at a unit boundary.
+     - serious
+     - The toggle flop's master opens while evt is low or just after it and reads the tag's complement from a larger tag latch, so pass 2 is no longer lost (galdutylock design failures and fixes, 1.24). One-fin holds keep the interpolator's disabled legs at the rails, which halves pass 2's dependence on pass 1's code (1.25).
+     - The wire-load study's line and glitch benches (datasheet, section 4.12). With the coarse line's loads doubled the boundary step reads 0.18 ps at tt and 0.085 ps at ss, and pass 2 is no longer lost with every net at 0.3 fF. With every net at 0.3 fF at ss the code-0 pass (147.2 ps), the largest fine step (2.73 ps) and the smallest (-0.21 ps) still miss, listed in signoff/pending (wire_load_study).
+   * - W7
+     - In bypass the port stage coupled the toggle flop's state into CLK_OUT, moving its falling edge by 5.9 ps at tt.
+     - moderate
+     - The port and replica stages are two gated NAND legs into a NAND multiplexer, so the flop's state never reaches the bypass leg (galdutylock design failures and fixes, 1.23).
+     - tests/test_netlists.py, which fails on a port stage that shares the bypass and flop legs, and the glitch bench's case with the flop toggling under bypass at 20 % and 80 % duty and every corner, whose lengthening lies within 0.16 ps of the stopped flop's.
+   * - W8
+     - The two-run form took 28 to 38.5 CPU-minutes a corner, more than the single run it stood for.
+     - serious
+     - The loop bench is the single run, the whole transistor deck started in tracking from the model's lock codes with a phase error, beside the model. The settling run, its calibration and its event-model line are gone.
+     - The loop bench's rows at tt, ss and ff and its CPU time in the README, and `make loop_full` at tt and ss (datasheet, section 4.3).
+
+6. Findings of the review of the revision
+=========================================
+
+The revised plan was read again by reading and arithmetic. The table gives
+each finding with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - X1
+     - Tracking before lock had no exit, so a change from 3.2 to 1.6 GHz before the fourth reversal walked the rise code for 1,868 input cycles and locked at 25 % high time.
+     - serious
+     - Before lock, sixteen equal decisions or a code held at an end of the line rerun the TDC and reseed with the held codes dropped, and lock is declared only with the rise code within 16 codes of the fall code.
+     - The logic bench's tracking_frequency_change case (3.2 to 1.6 GHz before lock) and its standby_held_window and standby_held_window_end cases, and tests/test_model.py.
+   * - X2
+     - The second period after a write cannot be read in the same logic cycle, since the retimed detector output still holds the first period's race.
+     - serious
+     - A search decides every two logic cycles.
+     - tests/logic/search_tb.sv, the model bench's lock_time at every corner, and `make loop_full` at tt and ss.
+   * - X3
+     - A standby request made while the port was in bypass never completed, since no fresh acknowledge edge arrived.
+     - serious
+     - The acknowledge synchroniser is cleared at the request, byp_ack is taken once it reads high a handshake round trip later, and a request that drops during the wait returns the sequencer to where it was.
+     - The logic bench's standby_before_lock case, a request in each of the seven states before lock and three requests that drop during the wait, and tests/logic/sequencer_tb.sv.
+   * - X4
+     - One step for every deck would have forced 1 ps on the tables, since the settling run's event line needed it.
+     - serious
+     - The settling run left the sign-off, so no deck needs the event line's step.
+     - The loop bench, whose tables and transistor run share the corner's one step, at tt, ss and ff.
+   * - X5
+     - The revision's caps lay below the benches' floors of simulated time.
+     - serious
+     - Each cap is set from the bench's simulated time at the corner's measured rate, and time is cut by simulating fewer nanoseconds.
+     - The clean-clone CPU time in the README, still over the cap and listed in signoff/pending (ci_cpu_time).
+
+7. Findings of the review of the single run
+===========================================
+
+The change to the single closed-loop run was read once more by reading and
+arithmetic. The table gives each finding with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Y1
+     - A run started in lock lost lock when the model's codes lay off the transistors', since loss of lock counted from the first decision.
+     - serious
+     - The run starts in tracking before lock, reaches lock by four tracking reversals, switches the port at lock and runs 16 input cycles on the corrected clock, with a cap that fails the bench.
+     - The loop bench's lock at tt, ss and ff from the preset-tracking start with the rise code 10 steps off, which reaches lock by four tracking reversals and holds it for 16 input cycles on the corrected clock.
+   * - Y2
+     - The compared correction spanned both port modes while the model used corrected-clock tables.
+     - serious
+     - The model takes each cycle's tables in that cycle's port mode, bypass before lock and corrected clock after.
+     - model_agreement at tt, ss and ff.
