@@ -43,14 +43,14 @@ and its transistor count, counted by `python3 -m galdutylock.netlist`.
      - 24 lattice units with one forward and two merge chains, 26 TDC samplers
      - 634
    * - dcc_fine_line
-     - Interpolator of 32 equal tristate driver pairs between ca and cb
-     - 322
+     - Interpolator of 32 equal tristate driver pairs between ca and cb, with holds that keep each disabled leg's stack at the rails
+     - 450
    * - dcc_pass_select
      - 2:1 transmission-gate select of all 56 code bits by pass, far and mid-line pass counters with capture
      - 356
    * - dcc_outflop
-     - Tag latch, toggle flop, AND-OR port stage and driver, identical replica stage into 20 fF
-     - 64
+     - Tag latch, toggle flop with a slave window, port stage of two gated NAND legs into a NAND multiplexer and driver, identical replica stage into 20 fF
+     - 82
    * - dcc_bbpd
      - Matched input buffers, NAND arbiter, capture while both inputs are high, retiming on clk_logic
      - 108
@@ -59,7 +59,7 @@ and its transistor count, counted by `python3 -m galdutylock.netlist`.
      - 36
    * - dcc_core
      - All of the above
-     - 1,810
+     - 1,956
 
 The pass path (receivers, pulse generator, line, interpolator, toggle flop and
 output stages) is SLVT. Every local net carries the wire load {cwire*kc}, and
@@ -115,19 +115,37 @@ sets the flop to 1, so every search step starts from the same state.
 
 After reset the port is in bypass. The logic arms the TDC, seeds the fall code
 from the measured period and runs the duty search with both passes at the fall
-code, so that two passes fill one period whatever the insertion delay. It then
-runs the phase search on the rise code. Lock is declared after four reversals
-at a step of 1, and the port moves to the corrected clock. In lock the rise
-code tracks by single steps, and the fall code follows the rise code's drift
-averaged over 16 decisions, moving only when its target is a whole step or
-more away, so a dithering rise code never moves it. Loss of lock (eight equal
-decisions in a row) and standby exit rerun the TDC, and the held codes are
-kept only if the seed lies within 42 codes of the fall code. That window is
-the TDC's worst decode error at any corner plus one unit, so a relock at the
-same frequency never reseeds and a change between 1.6 and 3.2 GHz always
-does. On a match after standby the tracker is loaded with the held codes and
-lock is declared after four tracking reversals, 15 logic cycles from standby
-exit in the model, with no search.
+code, so that two passes fill one period whatever the insertion delay. A seed
+up to 42 codes below code 0 clamps at 0. It then seeds the rise code from the
+fall code and runs the phase search. Each search halves its step on every
+reversal and ends at a step of 1 after four reversals. The tracker then takes
+over with the port still in bypass, and lock is declared after four tracking
+reversals with the rise code within 16 codes of the fall code. The port then
+moves to the corrected clock. A search that ends a few codes off is corrected
+by the tracker before lock, and loss of lock is counted only in lock.
+
+In lock the rise code tracks by single steps, and the fall code follows the
+rise code's drift averaged over 16 decisions, moving only when its target is
+a whole step or more away, so a dithering rise code never moves it. Before
+lock, sixteen equal decisions in a row or a rise code held at an end of the
+line rerun the TDC and reseed both codes, so a frequency change during
+tracking is never walked code by code. Loss of lock (eight equal decisions in
+a row) and standby exit rerun the TDC, and the held codes are kept only if
+the seed lies within 42 codes of the fall code. That window is the TDC's worst
+decode error at any corner plus one unit, so a relock at the same frequency
+never reseeds and a change between 1.6 and 3.2 GHz always does. On a match
+after standby the tracker is loaded with the held codes and lock is declared
+after four tracking reversals, with no search.
+
+Standby first moves the port to bypass. The sequencer clears its byp_ack
+synchroniser at the request and holds it clear for two more logic cycles, so
+an acknowledge left high from an earlier switch-over is never taken, and it
+stops the launches and holds the codes once byp_ack reads high after that.
+The launches therefore stop 5 logic cycles after the sequencer sees the
+request, which covers a handshake of up to 3 logic cycles. A request that
+drops during the wait returns the sequencer to the state it left. The TDC
+encoder reads a one-sample gap between leading edges as one edge, because
+unit 22's tap and unit 23's forward node cross within 0.5 ps.
 
 3.2 Search timing
 -----------------
@@ -142,19 +160,23 @@ at E(4n).
    * - Time
      - Event
    * - E(4n) rising clk_logic
-     - The logic reads pd_early, writes the new code with the line empty and
-       sets launch_en.
+     - The logic writes the new code with the line empty and sets launch_en.
    * - E(4n + 1)
-     - The first launch after the pause runs both passes at the new code.
-   * - E(4n + 2)
-     - The detector races the output's rising edge against this input edge,
-       captures the result while both inputs are high, and retimes it 112 to
-       221 ps after the ck_ref edge (ff to ss).
-   * - E(4n + 2) falling clk_logic
-     - launch_en drops, so E(4n + 3) and E(4n + 4) launch nothing and the line
-       empties before the next write.
+     - The first launch after the pause runs both passes at the new code. It
+       runs faster than a settled period (1.47 ps at ss against 0.66 ps for
+       the next), so its race is not used.
+   * - E(4n + 2) to E(4n + 4)
+     - The detector races each output rising edge against the next input
+       edge, captures the result while both inputs are high, and retimes it
+       112 to 221 ps after the ck_ref edge (ff to ss).
+   * - E(4n + 4) rising clk_logic
+     - Settle cycle. The logic ignores pd_early, which still holds the first
+       period's race, and keeps the launches running.
+   * - E(4n + 8) rising clk_logic
+     - The logic reads pd_early from a settled period and pauses the
+       launches, so the line empties before the next write.
 
-One search decision therefore takes one logic cycle. In tracking, launch_en
+One search decision therefore takes two logic cycles. In tracking, launch_en
 stays high and codes change by one step at clk_logic rising edges, which the
 reflected code makes safe at any instant.
 
@@ -164,10 +186,13 @@ reflected code makes safe at any instant.
 Every figure below is from the schematic unless it says model. Each table
 names the bench that made it. The benches run through `signoff sim
 signoff/dcc.toml BENCH --corner CORNER` (or `make BENCH CORNER=...`). The
-pass path is that of commit b26fb30, the detector that of e5a91de, and the
-TDC one-shot and the q_rep receiver those of 31ca984, and each table says
-which of these its runs had. The line, model and loop tables are from the
-whole sign-off run of 7b12899, with 32 codes a unit.
+detector is that of commit e5a91de and the TDC one-shot and the q_rep
+receiver those of 31ca984. The line, model, loop, glitch, mismatch and logic
+tables are from the whole sign-off run of `.ci/run` in a clean clone of
+commit 192fc63, which holds the port stage and toggle flop of design
+failures 1.23 and 1.24 and the interpolator holds of 1.25. Every deck of a
+corner runs at one maximum time step, 2.5 ps at tt and ss and 1.25 ps at ff,
+with no fallback to a smaller step.
 
 4.1 Delay line
 --------------
@@ -175,9 +200,10 @@ whole sign-off run of 7b12899, with 32 codes a unit.
 The line bench runs one pass from CLK_IN, driven by the kit's BUFx4, through
 the input buffer, pulse generator, coarse and fine line, pass select and
 output flop to q_rep, with the codes from an XSPICE digital source. It lays
-out every run from a first run at the corner. The table below gives its
-figures from the whole sign-off run of `.ci/run` in a clean clone of commit
-7b12899.
+out every run from a first run at the corner, which also times every unit's
+turn and merge nodes in one pass at the greatest code, and each unit
+boundary's step is built from those node times. The table below gives its
+figures from the sign-off run of 192fc63.
 
 .. list-table::
    :header-rows: 1
@@ -188,46 +214,59 @@ figures from the whole sign-off run of `.ci/run` in a clean clone of commit
      - ff
      - Limit
    * - One pass at code 0 (ps)
-     - 96.27
-     - 127.08
-     - 77.10
+     - 97.25
+     - 128.62
+     - 77.25
      - 140.6 at most
    * - One pass at code 735 (ps)
-     - 458.46
-     - 621.70
-     - 361.08
+     - 460.23
+     - 623.46
+     - 358.62
      - 343.8 at least
    * - Two passes at the greatest codes (ps)
-     - 920.6
-     - 1249.4
-     - 724.6
+     - 923.2
+     - 1252.3
+     - 718.8
      - 687.5 at least
    * - Largest fine step (ps)
-     - 0.97
+     - 0.93
      - 1.17
-     - 0.95
+     - 0.79
      - 2.5 at most
    * - Smallest fine step (ps)
-     - 0.29
-     - 0.39
-     - 0.08
+     - 0.27
+     - 0.43
+     - 0.11
      - 0 at least
-   * - Write during a pass, largest excursion (steps)
-     - 0
-     - 0.16
+   * - Smallest unit-boundary step (ps)
      - 0.31
+     - 0.43
+     - 0.11
+     -
+   * - Write during a pass, largest excursion (steps)
+     - 0.44
+     - 0.46
+     - 0.62
      - 1 at most
+   * - Simulated time (ns)
+     - 15.0
+     - 18.9
+     - 12.5
+     -
    * - CPU time (minutes)
-     - 11.8
-     - 13.3
-     - 13.5
-     - 6 planned
+     - 8.2
+     - 9.1
+     - 11.4
+     - 7 planned, 14 at ff
 
-With 32 codes a unit every step is positive. The smallest step is 0.29 ps
-at tt, and at ss (0.39 ps) and ff (0.08 ps) it is a unit-boundary step. The
-largest steps lie in the first third of a unit, where the interpolator
-bows. The passes run at a 2.5 ps maximum time step,
-which reads them about 0.7 % long against a 1 ps step.
+Every step is positive. The largest steps lie in the first third of a unit,
+where the interpolator bows. With ngspice's default charge tolerance every
+pass runs at the maximum step through each edge and reads long against a
+0.25 ps step, by up to 2.8 ps at tt in the launch bench, and every deck of a
+corner carries the same error (galdutylock design failures and fixes, 2.38).
+The unit boundaries built from node times read 0.65 to 2.2 ps below passes
+timed directly at the same codes, while the steps agree within 0.3 ps
+(2.46).
 
 4.2 Phase-domain model
 ----------------------
@@ -237,7 +276,7 @@ code on both paths at 20 % and 80 % duty, the TDC ring times and the
 detector's offset through the input buffer's receivers) and runs the
 model, which holds the logic's search, tracking, lock, sequencer and TDC
 encoder step for step. The table below gives its figures from the sign-off
-run of 7b12899.
+run of 192fc63.
 
 .. list-table::
    :header-rows: 1
@@ -253,14 +292,14 @@ run of 7b12899.
      - 0 of 45
      - 0
    * - Lock from reset, worst case (input cycles)
-     - 140
-     - 140
-     - 140
+     - 260
+     - 260
+     - 260
      - 600 at most
    * - Relock from standby at the same frequency (input cycles)
-     - 60
-     - 60
-     - 60
+     - 52
+     - 52
+     - 52
      - 80 at most
    * - Cases that fail to lock, 10 to 90 % duty at 1.6 GHz
      - 0 of 9
@@ -268,10 +307,10 @@ run of 7b12899.
      - 0 of 9
      - 0, stretch
    * - CPU time (minutes)
-     - 10.0
-     - 10.5
-     - 16.3
-     - 6 planned
+     - 8.0
+     - 7.3
+     - 11.9
+     - 4 planned, 8 at ff
 
 Each range case runs twice, with the TDC reading high and low by its worst
 decode error, and a case counts as a miss if it sets out-of-range, does not
@@ -279,32 +318,34 @@ lock, loses lock after lock, or ends outside 48.5 to 51.5 % duty or 5 ps of
 static phase offset. Within a unit the model adds the interpolator's bow to
 the straight line between the unit's boundaries, one bow for even and one for
 odd units, each timed at every fourth fine code of unit 0 or 1 and taken
-straight between. The delay is straight in duty between 20 % and 80 %. Since
-commit 3d32cd8 the tables time only the unit boundaries within 64 codes of
-the passes of the 1.6 and 3.2 GHz half periods, the span that the sweeps
-reach, and a case whose launched codes leave that span counts as a miss. In
-development runs of 3d32cd8 this took the model bench from 10.5 to 8.0
-CPU-minutes at tt, with 7.3 at ss and 10.8 at ff, and the figures stayed the
-same but for a lock time of 144 cycles at ff. The model has no noise,
-metastability or mid-pass writes.
+straight between. The delay is straight in duty between 20 % and 80 %. The
+tables time only the unit boundaries within 64 codes of the passes of the
+1.6 and 3.2 GHz half periods, the span that the sweeps reach, and a case
+whose launched codes leave that span counts as a miss. The lock time grew
+from 140 to 260 input cycles, because a search now decides every second
+logic cycle on settled periods and lock waits for four tracking reversals
+(section 3). The block tables take almost all of the CPU time. The model has
+no noise, metastability or mid-pass writes.
 
 4.3 Closed loop
 ---------------
 
-The loop bench runs at 3.2 GHz and 20 % input duty in two runs. The settling
-run has the coarse line, fine line and pass select as one event model fitted
-to the corner's tables, every other block as transistors and the logic in
-Icarus. A short calibration run at the model's lock codes, in tracking mode
-with the port on the corrected clock, sets the transistor blocks' part of
-each pass. The settling run then runs both searches from presets 4 steps
-below the model's lock codes and goes on for 12 logic cycles past the
-model's lock time, and its settled codes are the fall code and the median
-rise code of its last four logic cycles. The transistor run is the whole
-core on transistors, started in lock at the settled codes with the rise
-code 6 steps off, above them unless a unit boundary lies on that side, and
-the model runs from the same start. Decks with the event line take a 1 ps
-time step and the transistor run the tables' 2.5 ps. The table below gives its
-figures from the sign-off run of 7b12899.
+The loop bench is the specification's single closed-loop run, at 3.2 GHz and
+20 % input duty. Its block tables hold, besides the model bench's, a lock
+deck, the whole core at the model's lock codes for four periods in bypass
+and four on the corrected clock, which gives each port mode's shift from the
+bypass rows, followed by 16 races with the input period stepped, read at
+the detector's capture flop, which give the detector's flip point. The
+transistor run is the whole core on transistors with the logic in Icarus
+through d_cosim, started by the preset-tracking start in tracking before
+lock at the model's lock codes with the rise code 10 steps high. The logic
+reaches lock by four tracking reversals with the rise code within 16 codes
+of the fall code, moves the port to the corrected clock, and the run goes on
+for 16 input cycles on the corrected clock. Its length is the model's lock
+time plus four logic cycles and the window, and a run that has not locked
+by then reads locked 0 and fails the lock row. The model runs from the same start and takes each
+cycle's passes in that cycle's port mode, bypass before lock and corrected
+after. The table below gives its figures from the sign-off run of 192fc63.
 
 .. list-table::
    :header-rows: 1
@@ -315,78 +356,88 @@ figures from the sign-off run of 7b12899.
      - ff
      - Limit
    * - Model's lock codes, fall and rise (model)
-     - 113, 115
-     - 40, 41
+     - 112, 112
+     - 39, 40
      - 202, 201
      -
-   * - Settling run locks and holds
-     - 1
-     - 1
-     - 1
-     - 1
-   * - Settling run's lock time (ns) and codes
-     - 29.23, 115, 114
-     - 29.25, 38, 36
-     - 27.97, 203, 202
+   * - Start of the transistor run, fall and rise
+     - 112, 122
+     - 39, 50
+     - 202, 211
      -
-   * - Settling run's settled codes
-     - 115, 111
-     - 38, 41
-     - 203, 198
+   * - Lock declared (ns), logic cycles from the start
+     - 21.73, 15
+     - 20.50, 14
+     - 22.97, 16
      -
-   * - Transistor run holds lock
+   * - Transistor run holds lock through the window
      - 1
      - 1
-     - 0
+     - 1
      - 1
    * - Output duty (%)
-     - 50.09
-     - 49.64
-     - none
+     - 49.93
+     - 50.56
+     - 50.06
      - 48.5 to 51.5
    * - Static phase offset, magnitude (ps)
-     - 0.55
-     - 1.57
-     - none
+     - 0.28
+     - 1.47
+     - 0.28
      - 5 at most
    * - Period jitter in lock, peak to peak (ps)
-     - 1.42
-     - 1.69
-     - none
+     - 1.60
+     - 1.66
+     - 0.74
      - 6 at most
    * - Analog power in lock (µW)
-     - 511.2
-     - 445.3
-     - none
+     - 533.3
+     - 463.5
+     - 674.2
      - 1000 at most, tt
    * - Model against transistors on the correction (%)
-     - 42.9
-     - 43.0
-     - none
+     - 12.8
+     - 12.3
+     - 4.5
      - 20 at most
-   * - CPU time (minutes)
-     - 27.5
-     - 26.7
-     - 37.7
-     - 25 planned
+   * - Initial phase error (ps)
+     - 4.42
+     - 7.55
+     - 3.82
+     -
+   * - Centre of the rise code's dither, transistors and model
+     - 111.4, 112.4
+     - 40.4, 40.4
+     - 199.4, 200.4
+     -
+   * - Detector flip point in the run, and its gap to the tables' offset (ps)
+     - -0.12, 0.30
+     - -0.47, 0.43
+     - 0.28, 0.18
+     - gap 0.5 at most
+   * - Simulated time of the transistor run (ns)
+     - 31.6
+     - 31.6
+     - 32.85
+     -
+   * - CPU time, tables and transistor run (minutes)
+     - 9.1, 15.7
+     - 8.7, 14.4
+     - 14.5, 27.4
+     - 4 and 8 planned, twice at ff
 
-At tt the model follows the transistors' correction within 0.3 ps for six
-cycles and then turns back two codes early, since the detector offset of the
-block tables lies about 1 ps above the loop's own flip point, and that
-1.2 ps gap over the 2.8 ps initial error gives the 42.9 %. At ff the
-transistor run started at rise code 204 and stepped down with no reversal to
-197, and the eighth equal decision dropped lock, although the full
-transistor loop below held lock at ff at codes 204 and 201 to 202. Both stay
-open in `signoff/pending`. The CPU time splits into the block tables (6.4 to
-11.8 minutes, with only the unit boundaries near lock timed), the
-calibration run (0.9), the settling run (11.7 to 13.0) and the transistor
-run (6.4 to 13.3).
+step_error_pct is the largest difference between the model's and the
+transistors' output phase error along the tracker's correction, over the
+initial error, taken from cycle 1 (cycle 0 holds the first launches after
+rest) over the cycles in which both runs still step on the same codes. The
+loop's bypass passes still read 0.3 to 0.45 ps longer than the lock deck's
+at tt, so the model runs about 0.35 ps below the transistors along the
+correction (galdutylock design failures and fixes, 2.40).
 
 The whole transistor loop through both searches (`make loop_full`, from
-presets 4 steps below the model's lock codes) was run once at each corner on
-the circuits and logic of this section, with the presets taken from block
-tables measured in bypass (development runs). The table below gives its
-figures.
+presets 4 steps below the model's lock codes, read by no row) was run once
+at each corner on the circuits and logic of this section, at the corner's
+one step (development runs). The table below gives its figures.
 
 .. list-table::
    :header-rows: 1
@@ -395,44 +446,47 @@ figures.
      - tt
      - ss
      - ff
+   * - Presets, fall and rise
+     - 108, 108
+     - 35, 36
+     - not run
    * - Lock declared (ns)
-     - 27.98
-     - 30.50
-     - 27.97
+     - 64.23
+     - 61.75
+     - not run
    * - Codes at lock, fall and rise
-     - 114, 113
-     - 37, 36
-     - 204, 204
+     - 112, 112
+     - 40, 40
+     - not run
    * - Lock held to the end of the run
      - 1
-     - 0
      - 1
+     - not run
    * - Output duty (%)
-     - 49.90
-     - none
-     - 49.83
+     - 49.93
+     - 50.81
+     - not run
    * - Static phase offset, magnitude (ps)
-     - 0.58
-     - none
-     - 0.06
+     - 0.29
+     - 1.47
+     - not run
    * - Period jitter in lock, peak to peak (ps)
-     - 1.38
-     - none
-     - 0.77
+     - 1.48
+     - 1.62
+     - not run
    * - Analog power in lock (µW)
-     - 509.6
-     - none
-     - 643.0
-   * - CPU time (minutes)
-     - 21.6
-     - 20.9
-     - 54.6
+     - 533.2
+     - 465.4
+     - not run
+   * - CPU time, tables and run (minutes)
+     - 7.6, 33.3
+     - 7.3, 31.3
+     - not run
 
-At ss the searches ended at rise codes 36 and 37, and the tracker then
-climbed to 43 until the eighth equal decision dropped lock at 40.5 ns. The
-tracking lock at that fall code lies near rise code 45, and section 1.20 of
-the design failures gives the open cause. The CPU times are from runs that
-shared the machine with ten others.
+The searches ended within one code of the tracking lock at tt and ss, where
+the earlier loop at ss ended 8 codes below it and lost lock (design failure
+1.20). The run at ff, about 77 simulated ns at the 1.25 ps step, is not
+recorded yet and is listed in `signoff/pending`.
 
 4.4 Phase detector
 ------------------
@@ -640,8 +694,8 @@ pass counts of the input period, and byp_ack one logic cycle after byp_req.
 Every case checks on both clock edges that no output of dcc_logic holds an
 unknown or floating bit. A failed check is counted and the case goes on,
 and every case is bounded by a count of logic cycles. The table below gives
-the cases of `make logic_bench` on commit 3d32cd8 (model), with lock and
-relock times in input cycles.
+the cases of a development run of the logic bench on commit b4b01ab (model),
+with lock and relock times in input cycles.
 
 .. list-table::
    :header-rows: 1
@@ -651,43 +705,67 @@ relock times in input cycles.
      - Result
    * - reset
      - Reset values on every edge, asynchronous reset in lock
-     - Pass, lock in 124
+     - Pass, lock in 228
    * - cold_1g6, cold_2g4, cold_3g2
      - Lock from reset at 1.6, 2.4 and 3.2 GHz at the model's codes, duty and phase within the limits
-     - Pass, lock in 120, 124 and 120 at the model's codes
+     - Pass, lock in 220, 228 and 220 at the model's codes
    * - duty_20, duty_80
      - Lock at 20 % (3.2 GHz) and 80 % (1.6 GHz) input duty
      - Pass, duty 49.29 % and 49.96 %
    * - too_fast, too_fast_seed, too_slow
-     - An input faster than two passes at code 0, one whose TDC seed lies below code 0, and one slower than two passes at the greatest code set out-of-range and keep the port in bypass
-     - Pass, out-of-range after 13, 10 and 21 logic cycles
+     - An input faster than two passes at code 0, one whose TDC seed lies more than 42 codes below code 0, and one slower than two passes at the greatest code set out-of-range and keep the port in bypass
+     - Pass, out-of-range after 16, 14 and 32 logic cycles
    * - standby_relock
      - Bypass before the launches stop, codes held, relock within 80 input cycles with no search
      - Pass, relock in 56
    * - frequency_change
      - Standby at 1.6 GHz, exit at 3.2 GHz, a reseed and no lock at half rate
-     - Pass, reseeded and locked at 112 and 114
+     - Pass, reseeded and locked at 112 and 113
    * - phase_jump
      - A lasting step of the input period of 12 ps drops lock, and the loop relocks
-     - Pass, lock dropped after 9 logic cycles, relock in 132
+     - Pass, lock dropped after 8 logic cycles, relock in 244
    * - input_loss
      - clk_logic stops for 50 ns and the logic stays locked or relocks, never out of range
      - Pass, stays locked
    * - reset_mid_search
      - Reset during the duty search restarts from the TDC
-     - Pass, lock in 124
+     - Pass, lock in 228
    * - registers
-     - Every register written and read back, and each shown to act
+     - Every register written and read back, and each shown to act, the preset-tracking start among them
      - Pass
+   * - first_period_bias
+     - The first period after each paused write runs 1.47 ps fast, and the searches end and lock within one code of the unbiased case
+     - Pass, searches end at 112 and 114 as without the bias
+   * - tracking_frequency_change
+     - A change from 3.2 to 1.6 GHz during tracking before lock reruns the TDC
+     - Pass, reseeded 18 logic cycles after the change, lock at 428 and 428
+   * - standby_held_window, standby_held_window_end
+     - A standby exit at another frequency whose seed lies inside the held-code window, reseeded before lock, and one that pushes the rise code to code 0
+     - Pass, locked at 195 and 194, and out-of-range after two TDC runs
+   * - standby_before_lock
+     - Standby requested in each of the seven states before lock, and three requests that drop during the wait
+     - Pass, standby 6 logic cycles after each request, lock after each exit
+   * - tdc_two_edges
+     - Two leading edges one sample apart in the TDC ring read as one
+     - Pass, seed as for the gapless ring
+   * - seed_below_zero
+     - A seed just below code 0 clamps at 0 and locks, and one 43 codes below sets out-of-range
+     - Pass, lock in 348 at logic cycle 87, as the model
+   * - standby_after_switch
+     - Standby requested with the port's acknowledge still high from the switch to the corrected clock, three logic cycles slow
+     - Pass, launches stopped with byp_ack returned, 6 logic cycles after the request
 
-The bench reported 0 failed checks in 15 cases and took 9.4 CPU-seconds. The
+The bench reported 0 failed checks in 23 cases and took 9.9 CPU-seconds. The
 plant's detector takes the phase error against the nearest input edge,
 where the model's takes it unwrapped, so that a half-rate lock is visible.
 In input_loss the plant holds its inputs through the gap and adds one early
 decision after it, so the case shows the logic held in lock and does not
-exercise a relock. The planted fault in `tests/faults/` compares the
-held-code window in 32nds of a code, and the bench catches it (2 failed
-checks in standby_relock).
+exercise a relock. standby_held_window_end runs its inputs at 205 and 185 ps,
+outside the specification's range, since only there do the tt tables lock
+near code 0. The planted fault in `tests/faults/` compares the held-code
+window in 32nds of a code, and the bench catches it (6 failed checks in
+standby_relock, standby_held_window and standby_held_window_end, development
+run).
 
 4.10 Output phases at switch-over
 ---------------------------------
@@ -695,19 +773,23 @@ checks in standby_relock).
 The glitch bench holds the input buffer, pulse generator, a short line of
 nine coarse units and four interpolator pairs built from the lines' own
 cells, the output flop with the port's 20 fF, and the divider, with CLK_IN
-from the kit's BUFx4 at 3.2 GHz and the input duty din. The logic's mode
-bits come through 10 ps dac bridges and the kit x1 driver's resistance, and
-a small digital stand-in for the logic passes byp_ack through two flops on
-the real clk_logic before it drops launch_en. A first short run times the
-short line at the corner, and the main run takes the largest code whose two
-passes end before the next input edge, so the corrected clock has its usual
-form. One run for each duty holds a switch-over from bypass to the corrected
-clock and back, a loss of input for three periods while the port is on the
-corrected clock, and a standby entry. Each figure is the shortest CLK_OUT
-high or low time around its event over the least allowed, which is 40 % of
-the period, or the input's shorter phase where byp_en is high at any instant
-of that output phase. The table below gives the figures of development runs
-on the circuits of commit a6dbc28.
+from the kit's BUFx4 at 3.2 GHz and the input duty din, running at that duty
+from time zero with the bypass path's RC average started at its level. The
+logic's mode bits come through 10 ps dac bridges and the kit x1 driver's
+resistance, and a small digital stand-in for the logic passes byp_ack
+through two flops on the real clk_logic. At a standby request it clears its
+acknowledge synchroniser, as the logic does, and drops launch_en only once
+byp_ack has returned. A first short run times the short line at the corner.
+One run for each duty then starts in bypass with the flop toggling at the
+shortest code, pauses the launches and writes the fill code, the largest
+code whose two passes end before the next input edge, switches to the
+corrected clock, loses its input for three periods, switches to bypass and
+back to the corrected clock, and requests standby one period after that
+switch ends. Each figure is the shortest CLK_OUT high or low time around its
+event over the least allowed, which is 40 % of the period, or the input's
+shorter phase where byp_en is high at any instant of that output phase. The
+switch-over figure takes in both bypass spans with the flop toggling. The
+table below gives the figures of the sign-off run of 192fc63.
 
 .. list-table::
    :header-rows: 1
@@ -718,42 +800,44 @@ on the circuits of commit a6dbc28.
      - Standby entry
      - CPU time (minutes)
    * - tt, 20 %
-     - 1.029
-     - 1.217
-     - 1.031
-     - 2.7
-   * - tt, 80 %
-     - 1.079
-     - 1.211
-     - 1.026
-     - 2.7
-   * - ss, 20 %
-     - 1.033
-     - 1.226
-     - 1.035
-     - 2.8
-   * - ss, 80 %
-     - 1.098
-     - 1.243
-     - 1.043
-     - 2.8
-   * - ff, 20 %
-     - 1.021
-     - 1.239
      - 1.022
-     - 4.6
-   * - ff, 80 %
-     - 1.057
-     - 1.230
+     - 1.225
+     - 1.025
+     - 2.8
+   * - tt, 80 %
+     - 1.029
+     - 1.224
+     - 1.028
+     - 2.8
+   * - ss, 20 %
+     - 1.035
+     - 1.215
+     - 1.036
+     - 2.3
+   * - ss, 80 %
+     - 1.044
+     - 1.216
+     - 1.044
+     - 2.1
+   * - ff, 20 %
      - 1.015
-     - 6.1
+     - 1.236
+     - 1.016
+     - 4.8
+   * - ff, 80 %
+     - 1.025
+     - 1.236
+     - 1.024
+     - 4.9
 
 Every ratio is at least 1, the limit. The bypass path's second stage takes a
 0.5 ns RC average of CLK_IN, which switches in pull-up legs at low duty and
 pull-down legs at high duty, so the input's shorter phase is lengthened at
-both duties. The table below gives that lengthening at CLK_OUT in the same
-runs, with the toggle flop stopped after standby and with it toggling as near
-lock.
+both duties. The port and replica stages gate the toggle flop's state off
+the bypass leg (galdutylock design failures and fixes, 1.23). The table
+below gives the lengthening at CLK_OUT in the same runs, with the flop
+toggling at the shortest code and at the fill code, and stopped after
+standby.
 
 .. list-table::
    :header-rows: 1
@@ -762,48 +846,58 @@ lock.
      - tt
      - ss
      - ff
+   * - 20 % duty, flop toggling at the shortest code
+     - 1.52
+     - 2.62
+     - 1.08
+   * - 20 % duty, flop toggling at the fill code
+     - 1.67
+     - 2.57
+     - 1.07
    * - 20 % duty, flop stopped
-     - 1.89
-     - 2.42
-     - 1.47
-   * - 80 % duty, flop stopped
-     - 1.64
-     - 2.38
-     - 0.99
-   * - 20 % duty, flop toggling
-     - 2.04
+     - 1.55
+     - 2.55
+     - 1.01
+   * - 80 % duty, flop toggling at the shortest code
+     - 1.72
      - 2.40
-     - 1.46
-   * - 80 % duty, flop toggling
-     - 4.72
-     - 5.35
-     - 3.53
+     - 1.53
+   * - 80 % duty, flop toggling at the fill code
+     - 1.76
+     - 2.47
+     - 1.53
+   * - 80 % duty, flop stopped
+     - 1.76
+     - 2.45
+     - 1.57
 
-The planned window of 1 to 2 ps holds at tt only, since the skew scales with
-the corner's delay. With the flop toggling, the port stage's AND-OR gate
-couples the flop's state into the bypass edges, which lengthens the 80 % low
-time by a further 3 ps. Both are listed in `signoff/pending`. The average
-settles within 2.6 ns of the input starting or changing duty, and the bench
-waits four time constants and fails a run whose average moves by more than
-20 mV in a read bypass window. The planted fault takes the average one
-inversion early, so the skew lengthens the longer phase, and the bench
-reads a switch-over ratio of 0.962 at tt and 20 % duty.
+The flop's state moves the lengthening by at most 0.13 ps. The planned
+window of 1 to 2 ps holds at tt and ff but not at ss, since the skew scales
+with the corner's delay, and this is listed in `signoff/pending`. The bench
+fails a run whose average moves by more than 20 mV in a read bypass window
+where that would change its verdict. The planted fault takes the average
+one inversion early, so the skew lengthens the longer phase, and the bench
+reads a switch-over ratio of 0.957 at tt and 20 % duty (development run on a
+patched copy of 192fc63's tree).
 
 4.11 Duty under mismatch
 ------------------------
 
 The mismatch bench draws a threshold offset of 15 mV sigma for every
 transistor of the input buffer, pulse generator, coarse and fine line, pass
-select and output flop from each of 20 fixed seeds, and sets it as the
-BSIM-CMG instance parameter delvtrand in a flattened netlist. Each sample
-runs its own duty calibration at 3.2 GHz and 20 % input duty: it times two
-passes at codes 10 either side of the nominal crossing, finds the fall code at
-which two passes fill the period, and takes the whole code nearest it, as the
-duty search ends within a step. The duty is pass 1 at that code over the
-period, since in lock the rise code puts the output's rising edge on the next
-input edge. The table below gives the figures of development runs on the
-input buffer as it stood while its bypass path was built, before commit
-a6dbc28. The figures move by up to 0.2 % with any edit of the blocks, since
+select and output flop (1,812 transistors) from each of 20 fixed seeds, and
+sets it as the BSIM-CMG instance parameter delvtrand in a flattened netlist.
+The nominal circuit is timed at two codes either side of its crossing at
+3.2 GHz and 20 % input duty, which gives the slopes of both passes against
+code. Each sample then runs one unread lead period and one read period at
+the nominal code, and its own crossing, the fall code at which two passes
+fill the period, comes from its own two passes and the nominal slopes. A
+crossing more than 6 codes from the nominal one is rerun at its own code, at
+most twice. The sample takes the whole code nearest its crossing, as the
+duty search ends within a step, and its duty is pass 1 at that code over the
+period, since in lock the rise code puts the output's rising edge on the
+next input edge. The table below gives the figures of the sign-off run of
+192fc63. The figures move by up to 0.2 % with any edit of the blocks, since
 the draws follow the netlist's order.
 
 .. list-table::
@@ -815,36 +909,41 @@ the draws follow the netlist's order.
      - ff
      - Limit
    * - Lowest and highest duty (%)
-     - 49.31, 49.80
-     - 49.08, 50.11
-     - 49.44, 49.91
+     - 49.31, 49.78
+     - 49.78, 50.44
+     - 49.54, 49.89
      - 47.5 to 52.5
    * - Mean and sigma (%)
-     - 49.50, 0.15
-     - 49.64, 0.27
-     - 49.62, 0.13
+     - 49.51, 0.13
+     - 50.13, 0.18
+     - 49.73, 0.10
      -
    * - Calibrated fall codes
-     - 111 to 116
-     - 31 to 40
-     - 194 to 204
+     - 108 to 112
+     - 36 to 42
+     - 196 to 204
      -
-   * - Samples
-     - 20
-     - 20
-     - 20
+   * - Samples, and reruns at their own code
+     - 20, 1
+     - 20, 0
+     - 20, 0
      - 20 at least
+   * - Simulated time (ns)
+     - 18.4
+     - 18.4
+     - 17.2
+     -
    * - CPU time (minutes)
-     - 9.9
-     - 9.4
-     - 13.6
-     - 12 planned
+     - 10.1
+     - 8.9
+     - 15.3
+     - 7 planned, 14 at ff
 
-The sigma of 0.13 to 0.27 % agrees with the plan's 0.25 %. The nominal duty
-lies 0.4 % below 50 %, because the launch pass runs about 3 ps shorter than
-the relaunch pass when CLK_IN is low as pass 1 ends. The bench takes the
-duty search's ideal end point and has no detector, so its nominal duty lies
-below the loop bench's.
+The sigma of 0.10 to 0.18 % lies under the plan's 0.25 %. The bench takes
+the duty search's ideal end point and has no detector, so its nominal duty
+differs from the loop bench's. Every sample reads its period after an unread
+lead period, because the first period after a start from a saved state runs
+pass 2 about 6 ps slow at ss (galdutylock design failures and fixes, 2.44).
 
 4.12 Margins with doubled wire loads
 ------------------------------------
@@ -1246,6 +1345,71 @@ ss in the line and glitch benches, and the model bench at tt found two evt
 edges and at ss a lost pass 2. Every other row holds its limit with doubled
 wire loads. The failures are listed in `signoff/pending` and in galdutylock
 design failures and fixes, section 1.22, and are not mended.
+
+The port stage, toggle flop and interpolator holds of design failures 1.23
+to 1.25 were made to mend the misses above, and the line and glitch benches
+were run again on them with doubled wire loads, in development runs at each
+corner's one time step, before the sign-off run of 192fc63 and on the same
+blocks. The table below gives the line bench's figures of those runs, in ps,
+with the rows' limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - One pass at code 0
+     - One pass at code 735
+     - Largest fine step
+     - Smallest fine step
+     - Smallest unit-boundary step
+   * - Limit
+     - 140.6 at most
+     - 343.8 at least
+     - 2.5 at most
+     - 0 at least
+     -
+   * - tt, coarse line at 0.3 fF
+     - 100.37
+     - 523.1
+     - 1.051
+     - 0.182
+     - 0.182
+   * - ss, coarse line at 0.3 fF
+     - 133.30
+     - 732.0
+     - 1.475
+     - -0.027
+     - 0.085
+   * - tt, every net at 0.3 fF
+     - 108.83
+     - 532.1
+     - 1.216
+     - 0.333
+     - 0.382
+   * - ss, every net at 0.3 fF
+     - 147.24
+     - 746.6
+     - 2.727
+     - -0.210
+     - -0.210
+   * - ff, every net at 0.3 fF
+     - 84.50
+     - 399.9
+     - 0.876
+     - 0.123
+     - 0.123
+
+Pass 2 is no longer lost in any of these runs. With the coarse line's loads
+doubled the unit-boundary step stays positive, and the -0.027 ps at ss is
+the first read fine period, which has not settled from the start at zero.
+With every net at 0.3 fF at ss the code-0 pass, the largest fine step and
+the boundary step miss their rows, and the glitch bench gives no figure
+there, because two passes at the shortest code no longer fit a 3.2 GHz
+period. With every net at 0.3 fF the glitch bench reads switch-over 1.022
+and 1.033, loss of input 1.217 and 1.218 and standby 1.023 and 1.033 at tt
+(20 % and 80 % duty), and 1.014 and 1.026, 1.222 and 1.222, and 1.015 and
+1.026 at ff. These misses are listed in `signoff/pending` (wire_load_study),
+with the loop bench and the mismatch bench runs that were not made.
 
 5. Not built yet
 ================

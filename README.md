@@ -41,103 +41,82 @@ The figure below shows the blocks of the core and the nets between them.
 
 Every figure below is from the schematic on the kit's predictive models
 unless it says model. The table below gives the rows of the specification
-that the line, model and loop benches print, at each corner, from the whole
-sign-off run of `.ci/run` in a clean clone of commit 7b12899 with an empty
-HOME.
+at each corner, from the whole sign-off run of `.ci/run` in a clean clone of
+commit 192fc63 with an empty HOME (the CI run named below).
 
-| Figure | tt | ss | ff | Limit | Run |
+| Figure | tt | ss | ff | Limit | Bench |
 | --- | --- | --- | --- | --- | --- |
-| One pass at code 0, CLK_IN to q_rep | 96.3 ps | 127.1 ps | 77.1 ps | 140.6 ps at most | line bench |
-| One pass at code 735 | 458.5 ps | 621.7 ps | 361.1 ps | 343.8 ps at least | line bench |
-| Two passes at the greatest codes | 920.6 ps | 1249.4 ps | 724.6 ps | 687.5 ps at least | line bench |
-| Largest fine step | 0.97 ps | 1.17 ps | 0.95 ps | 2.5 ps at most | line bench |
-| Smallest fine step | 0.29 ps | 0.39 ps | 0.08 ps | 0 at least | line bench |
-| Write during a pass, excursion | 0 step | 0.16 step | 0.31 step | 1 step at most | line bench |
-| Cases that fail to lock, 1.6 to 3.2 GHz, 20 to 80 % | 0 of 45 | 0 of 45 | 0 of 45 | 0 | model bench, model |
-| Lock from reset, worst case | 140 cycles | 140 cycles | 140 cycles | 600 at most | model bench, model |
-| Relock from standby | 60 cycles | 60 cycles | 60 cycles | 80 at most | model bench, model |
-| Cases that fail to lock, 10 to 90 % at 1.6 GHz | 0 of 9 | 0 of 9 | 0 of 9 | 0, stretch | model bench, model |
-| Settling run locks through both searches | 1 | 1 | 1 | 1 | loop bench, settling run |
-| Settling run's settled codes (fall, rise) | 115, 111 | 38, 41 | 203, 198 | | loop bench, settling run |
-| Transistor run holds lock | 1 | 1 | 0, unmet | 1 | loop bench, transistor run |
-| Output duty | 50.09 % | 49.64 % | none | 48.5 to 51.5 % | loop bench, transistor run |
-| Static phase offset, magnitude | 0.55 ps | 1.57 ps | none | 5 ps at most | loop bench, transistor run |
-| Period jitter, deterministic, peak to peak | 1.42 ps | 1.69 ps | none | 6 ps at most | loop bench, transistor run |
-| Analog power in lock | 511.2 µW | | | 1000 µW at most, tt | loop bench, transistor run |
-| Model against transistors on the tracker's correction | 42.9 %, unmet | 43.0 %, unmet | none | 20 % at most | loop bench, model and transistor run |
+| One pass at code 0, CLK_IN to q_rep | 97.2 ps | 128.6 ps | 77.3 ps | 140.6 ps at most | line |
+| One pass at code 735 | 460.2 ps | 623.5 ps | 358.6 ps | 343.8 ps at least | line |
+| Two passes at the greatest codes | 923.2 ps | 1252.3 ps | 718.8 ps | 687.5 ps at least | line |
+| Largest fine step | 0.93 ps | 1.17 ps | 0.79 ps | 2.5 ps at most | line |
+| Smallest fine step | 0.27 ps | 0.43 ps | 0.11 ps | 0 at least | line |
+| Write during a pass, excursion | 0.44 step | 0.46 step | 0.62 step | 1 step at most | line |
+| Cases that fail to lock, 1.6 to 3.2 GHz, 20 to 80 % | 0 of 45 | 0 of 45 | 0 of 45 | 0 | model, model |
+| Lock from reset, worst case | 260 cycles | 260 cycles | 260 cycles | 600 at most | model, model |
+| Relock from standby | 52 cycles | 52 cycles | 52 cycles | 80 at most | model, model |
+| Cases that fail to lock, 10 to 90 % at 1.6 GHz | 0 of 9 | 0 of 9 | 0 of 9 | 0, stretch | model, model |
+| Transistor loop reaches and holds lock | 1 | 1 | 1 | 1 | loop |
+| Output duty | 49.93 % | 50.56 % | 50.06 % | 48.5 to 51.5 % | loop |
+| Static phase offset, magnitude | 0.28 ps | 1.47 ps | 0.28 ps | 5 ps at most | loop |
+| Period jitter, deterministic, peak to peak | 1.60 ps | 1.66 ps | 0.74 ps | 6 ps at most | loop |
+| Analog power in lock | 533.3 µW | | | 1000 µW at most, tt | loop |
+| Model against transistors on the tracker's correction | 12.8 % | 12.3 % | 4.5 % | 20 % at most | loop, model and transistors |
+| Shortest output phase at switch-over, 20 % and 80 % duty, over the least allowed | 1.022, 1.029 | 1.035, 1.044 | 1.015, 1.025 | 1 at least | glitch |
+| Same at loss of input | 1.225, 1.224 | 1.215, 1.216 | 1.236, 1.236 | 1 at least | glitch |
+| Same at standby entry | 1.025, 1.028 | 1.036, 1.044 | 1.016, 1.024 | 1 at least | glitch |
+| Lowest and highest duty over 20 mismatch samples | 49.31, 49.78 % | 49.78, 50.44 % | 49.54, 49.89 % | 47.5 to 52.5 % | mismatch |
+| Logic bench failed checks and cases (model) | 0 of 23 | | | 0, and 8 cases at least | logic |
 
-The table below gives the rows that the glitch, mismatch and logic benches
-print, from their development runs named in sections 4.9 to 4.11 of the
-datasheet (glitch bench on the circuits of a6dbc28, mismatch bench on an
-input buffer whose bypass chain was then being built, logic bench on
-3d32cd8).
+The loop bench is the specification's single closed-loop run at 3.2 GHz and
+20 % input duty. It measures the block tables at its corner, finds the
+model's lock codes on them, and starts the whole core on transistors, with
+the logic in Icarus through d_cosim, in tracking before lock at those codes
+with the rise code 10 steps high. The logic reaches lock by its own rule of
+four tracking reversals, moves the port to the corrected clock, and the run
+goes on for 16 input cycles on the corrected clock, which give the duty,
+offset, jitter and power. A run that has not locked by then fails the bench.
+The model runs from the same start and takes each cycle's passes in that
+cycle's port mode. Every deck of a corner runs at one maximum time step,
+2.5 ps at tt and ss and 1.25 ps at ff, with no fallback. The loop's lock
+codes and the model's lie within one code of each other, and the model's
+detector offset lies within 0.30, 0.43 and 0.18 ps of the transistors' flip
+point at tt, ss and ff.
 
-| Figure | tt | ss | ff | Limit | Run |
-| --- | --- | --- | --- | --- | --- |
-| Shortest output phase at switch-over, 20 % and 80 % duty, over the least allowed | 1.029, 1.079 | 1.033, 1.098 | 1.021, 1.057 | 1 at least | glitch bench |
-| Same at loss of input | 1.217, 1.211 | 1.226, 1.243 | 1.239, 1.230 | 1 at least | glitch bench |
-| Same at standby entry | 1.031, 1.026 | 1.035, 1.043 | 1.022, 1.015 | 1 at least | glitch bench |
-| Lowest and highest duty over 20 mismatch samples | 49.31, 49.80 % | 49.08, 50.11 % | 49.44, 49.91 % | 47.5 to 52.5 % | mismatch bench |
-| Logic bench failed checks and cases (model) | 0 of 15 | | | 0, and 8 cases at least | logic bench |
-
-The line has 32 codes a unit, so no two codes give the same delay, and the
-code register makes a unit-boundary step in two logic cycles while launches
-run. The settling run has the coarse line, fine line and pass select as an
-event model fitted to the corner's block tables, and every other block as
-transistors with the logic through d_cosim. It runs both searches from 4
-steps below the model's lock codes and goes on until its codes settle. The
-transistor run is the whole core on transistors, started in lock 6 steps
-above the settled rise code, and the model runs from the same start. At tt
-and ss the transistors correct and hold lock. At ff the transistors' rise
-code stepped down with no reversal and the eighth equal decision dropped
-lock, although the whole transistor loop through both searches (`make
-loop_full`) held lock at ff. The model follows the transistors' correction
-within 0.3 ps at tt until it turns back two codes early, since the block
-tables' detector offset lies about 1 ps above the loop's own flip point.
-These rows stay in `signoff/pending`.
-
-The figure below shows the tt transistor run, its codes and its output phase
-error per logic cycle beside the model's.
+The figure below shows the tt run, its codes and its output phase error per
+logic cycle beside the model's.
 
 ![Lock transient at tt](doc/figures/lock_transient_tt.png)
 
-The table below gives the CPU time of each bench a corner, one ngspice
-thread, against the plan's caps, as the benches print them in the sign-off
-run above, where nine bench runs shared 8 cores.
+The whole transistor loop through both searches (`make loop_full`, read by
+no row) held lock at tt and ss, with its searches ending within one code of
+the tracking lock. Its run at ff is not recorded yet and is listed in
+`signoff/pending`. Its figures are in section 4.3 of the datasheet.
 
-| Bench | tt | ss | ff | Cap |
+The table below gives the CPU time of each bench a corner, one ngspice
+thread, as the benches print them in the sign-off run above, against the
+plan's caps (twice these at ff).
+
+| Bench | tt | ss | ff | Cap at tt and ss |
 | --- | --- | --- | --- | --- |
-| line | 11.8 min | 13.3 min | 13.5 min | 6 min |
-| model | 10.0 min | 10.5 min | 16.3 min | 6 min |
-| loop | 27.5 min | 26.7 min | 37.7 min | 25 min |
+| loop (tables, transistor run) | 24.7 min (9.1, 15.7) | 23.1 min (8.7, 14.4) | 41.9 min (14.5, 27.4) | 12 min (4, 8) |
+| model (tables, sweeps) | 8.0 min | 7.3 min | 11.9 min | 4 min |
+| line | 8.2 min | 9.1 min | 11.4 min | 7 min |
+| mismatch | 10.1 min | 8.9 min | 15.3 min | 7 min |
+| glitch, both duties | 5.7 min | 4.4 min | 9.7 min | 4 min |
+| logic | 0.1 min | | | 2 min once |
 
 The whole `.ci/run` of that clean clone, build, tests and sign-off with its
-planted fault, took 58.6 minutes on 8 cores and 202.6 CPU-minutes (user and
-system time by `/usr/bin/time`), over the 200 CPU-minutes allowed. Its last
-twenty minutes shared the machine with the next clean-clone run, and the
-planted fault alone reran the model bench at three corners for about 31
-CPU-minutes. Its last line was
-SIGNOFF FAIL, since the transistor run's loss of lock at ff was not yet in
-`signoff/pending`. The next clean-clone run, of commit 3092a5e, which adds
-those rows and changes nothing else, ended SIGNOFF OPEN with the fault
-caught and exited 0, in 55.7 minutes and 180.7 CPU-minutes, under the 200
-allowed.
+three planted faults, ended SIGNOFF OPEN and exited 0 in 53.1 minutes on 8
+cores and 212.1 CPU-minutes (user and system time by `/usr/bin/time`),
+with one more ngspice run of `make loop_full` sharing the machine. Its spec
+stage took 2,655 s and its fault stage 467 s. That is under the 274
+CPU-minutes of the run before the single loop run, but over the 150 allowed,
+and on a two-core machine it would take about 110 minutes of CI's 120. The
+loop bench alone is 89.7 CPU-minutes of it. Every bench but the logic bench
+is over its cap, and each is listed in `signoff/pending`.
 
-The glitch, mismatch and logic benches and two more planted faults came
-after that run. The clean-clone run of commit a6dbc28, which added them,
-ended in SIGNOFF ERROR, because the line bench at ff passed its 30-minute
-wall-clock time-out on a machine that was also running the wire-load study.
-Every other item that its spec stage failed was already in
-`signoff/pending`, and the run was stopped before its faults were judged.
-Commit 83b336c gives the line, model and mismatch benches 45 minutes and
-the glitch bench 30. In its clean-clone run the sign-off's spec stage ended
-OPEN after 2642 s, with every failed item in `signoff/pending`, and its
-fault stage had not ended when this was written, so that run's verdict and
-CPU time are not recorded here. Adding the development runs' CPU times, the whole
-sign-off comes to about 240 CPU-minutes, over the 200 allowed, and this is
-listed in `signoff/pending`.
-
-The core holds 1,810 transistors (`python3 -m galdutylock.netlist`). The
+The core holds 1,956 transistors (`python3 -m galdutylock.netlist`). The
 block benches' figures are in section 4 of the galdutylock duty-cycle
 corrector datasheet in `doc/`. The findings of the plan's reviews, with the
 test or run that covers each, are in the galdutylock design review record,
