@@ -449,44 +449,44 @@ one step (development runs). The table below gives its figures.
    * - Presets, fall and rise
      - 108, 108
      - 35, 36
-     - not run
+     - 198, 197
    * - Lock declared (ns)
      - 64.23
      - 61.75
-     - not run
+     - 66.72
    * - Codes at lock, fall and rise
      - 112, 112
      - 40, 40
-     - not run
+     - 201, 201
    * - Lock held to the end of the run
      - 1
      - 1
-     - not run
+     - 1
    * - Output duty (%)
      - 49.93
      - 50.81
-     - not run
+     - 49.96
    * - Static phase offset, magnitude (ps)
      - 0.29
      - 1.47
-     - not run
+     - 0.24
    * - Period jitter in lock, peak to peak (ps)
      - 1.48
      - 1.62
-     - not run
+     - 0.74
    * - Analog power in lock (µW)
      - 533.2
      - 465.4
-     - not run
+     - 671.2
    * - CPU time, tables and run (minutes)
      - 7.6, 33.3
      - 7.3, 31.3
-     - not run
+     - 14.5, 58.6
 
-The searches ended within one code of the tracking lock at tt and ss, where
-the earlier loop at ss ended 8 codes below it and lost lock (design failure
-1.20). The run at ff, about 77 simulated ns at the 1.25 ps step, is not
-recorded yet and is listed in `signoff/pending`.
+The searches ended within one code of the tracking lock at every corner,
+where the earlier loop at ss ended 8 codes below it and lost lock (design
+failure 1.20). The ff run simulated about 77 ns at the 1.25 ps step and
+shared the machine with the sign-off run of 192fc63.
 
 4.4 Phase detector
 ------------------

@@ -234,7 +234,7 @@ The table gives each finding with the same columns.
      - The full transistor loop at ss ended its phase search about 8 codes below the tracking lock, because the first periods after a paused write run fast, and the tracker's walk to the true lock reached the loss-of-lock count.
      - serious
      - A search decides only on settled periods, one decision every two logic cycles. A cold start declares lock after four tracking reversals, as a standby exit does, and loss of lock is counted only in lock.
-     - The logic bench's first_period_bias case, whose searches end and lock within one code of the unbiased case, tests/test_model.py, which replays the RTL against the model, the model bench's lock_time, and `make loop_full` at tt and ss, whose searches ended within one code of the tracking lock and held lock (datasheet, section 4.3). The run at ff is not recorded yet and is listed in signoff/pending (loop_full_ff).
+     - The logic bench's first_period_bias case, whose searches end and lock within one code of the unbiased case, tests/test_model.py, which replays the RTL against the model, the model bench's lock_time, and `make loop_full` at tt, ss and ff, whose searches ended within one code of the tracking lock and held lock (datasheet, section 4.3).
    * - W2
      - The two-run loop lost lock at ff because its tables, settling run and transistor run fell back to different time steps and port modes.
      - serious
@@ -269,7 +269,7 @@ The table gives each finding with the same columns.
      - The two-run form took 28 to 38.5 CPU-minutes a corner, more than the single run it stood for.
      - serious
      - The loop bench is the single run, the whole transistor deck started in tracking from the model's lock codes with a phase error, beside the model. The settling run, its calibration and its event-model line are gone.
-     - The loop bench's rows at tt, ss and ff and its CPU time in the README, and `make loop_full` at tt and ss (datasheet, section 4.3).
+     - The loop bench's rows at tt, ss and ff and its CPU time in the README, and `make loop_full` at tt, ss and ff (datasheet, section 4.3).
 
 6. Findings of the review of the revision
 =========================================
@@ -295,7 +295,7 @@ each finding with the same columns.
      - The second period after a write cannot be read in the same logic cycle, since the retimed detector output still holds the first period's race.
      - serious
      - A search decides every two logic cycles.
-     - tests/logic/search_tb.sv, the model bench's lock_time at every corner, and `make loop_full` at tt and ss.
+     - tests/logic/search_tb.sv, the model bench's lock_time at every corner, and `make loop_full` at tt, ss and ff.
    * - X3
      - A standby request made while the port was in bypass never completed, since no fresh acknowledge edge arrived.
      - serious

@@ -52,10 +52,10 @@ commit 192fc63 with an empty HOME (the CI run named below).
 | Largest fine step | 0.93 ps | 1.17 ps | 0.79 ps | 2.5 ps at most | line |
 | Smallest fine step | 0.27 ps | 0.43 ps | 0.11 ps | 0 at least | line |
 | Write during a pass, excursion | 0.44 step | 0.46 step | 0.62 step | 1 step at most | line |
-| Cases that fail to lock, 1.6 to 3.2 GHz, 20 to 80 % | 0 of 45 | 0 of 45 | 0 of 45 | 0 | model, model |
-| Lock from reset, worst case | 260 cycles | 260 cycles | 260 cycles | 600 at most | model, model |
-| Relock from standby | 52 cycles | 52 cycles | 52 cycles | 80 at most | model, model |
-| Cases that fail to lock, 10 to 90 % at 1.6 GHz | 0 of 9 | 0 of 9 | 0 of 9 | 0, stretch | model, model |
+| Cases that fail to lock, 1.6 to 3.2 GHz, 20 to 80 % | 0 of 45 | 0 of 45 | 0 of 45 | 0 | model bench, model |
+| Lock from reset, worst case | 260 cycles | 260 cycles | 260 cycles | 600 at most | model bench, model |
+| Relock from standby | 52 cycles | 52 cycles | 52 cycles | 80 at most | model bench, model |
+| Cases that fail to lock, 10 to 90 % at 1.6 GHz | 0 of 9 | 0 of 9 | 0 of 9 | 0, stretch | model bench, model |
 | Transistor loop reaches and holds lock | 1 | 1 | 1 | 1 | loop |
 | Output duty | 49.93 % | 50.56 % | 50.06 % | 48.5 to 51.5 % | loop |
 | Static phase offset, magnitude | 0.28 ps | 1.47 ps | 0.28 ps | 5 ps at most | loop |
@@ -75,7 +75,8 @@ the logic in Icarus through d_cosim, in tracking before lock at those codes
 with the rise code 10 steps high. The logic reaches lock by its own rule of
 four tracking reversals, moves the port to the corrected clock, and the run
 goes on for 16 input cycles on the corrected clock, which give the duty,
-offset, jitter and power. A run that has not locked by then fails the bench.
+offset, jitter and power. A run that has not locked by then reads locked 0
+and fails the lock row.
 The model runs from the same start and takes each cycle's passes in that
 cycle's port mode. Every deck of a corner runs at one maximum time step,
 2.5 ps at tt and ss and 1.25 ps at ff, with no fallback. The loop's lock
@@ -89,9 +90,9 @@ logic cycle beside the model's.
 ![Lock transient at tt](doc/figures/lock_transient_tt.png)
 
 The whole transistor loop through both searches (`make loop_full`, read by
-no row) held lock at tt and ss, with its searches ending within one code of
-the tracking lock. Its run at ff is not recorded yet and is listed in
-`signoff/pending`. Its figures are in section 4.3 of the datasheet.
+no row) held lock at tt, ss and ff, with its searches ending within one
+code of the tracking lock, in development runs on the circuits and logic of
+192fc63. Its figures are in section 4.3 of the datasheet.
 
 The table below gives the CPU time of each bench a corner, one ngspice
 thread, as the benches print them in the sign-off run above, against the
@@ -114,7 +115,8 @@ stage took 2,655 s and its fault stage 467 s. That is under the 274
 CPU-minutes of the run before the single loop run, but over the 150 allowed,
 and on a two-core machine it would take about 110 minutes of CI's 120. The
 loop bench alone is 89.7 CPU-minutes of it. Every bench but the logic bench
-is over its cap, and each is listed in `signoff/pending`.
+is over its cap at one corner or more, and each is listed in
+`signoff/pending`.
 
 The core holds 1,956 transistors (`python3 -m galdutylock.netlist`). The
 block benches' figures are in section 4 of the galdutylock duty-cycle
