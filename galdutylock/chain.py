@@ -304,6 +304,15 @@ def reach(timing, elapsed):
     return (elapsed - PULSE_REACH * timing.launch_zero) / timing.forward - 1.0
 
 
+def first_code_write(timing, fall, rise):
+    """Instant of the first code write after a start from zero, ps: once the
+    start-up pulse has passed the codes' highest turn."""
+    highest = max(turn_units(fall) + turn_units(rise))
+    return max(FIRST_EDGE_PS - 40.0,
+               timing.forward * (highest + 2) + PULSE_REACH * timing.launch_zero
+               + STARTUP_MARGIN_PS)
+
+
 def startup_writes(first_edge):
     """Reset, then launches enabled while CLK_IN is low before its first edge.
 
@@ -342,9 +351,7 @@ def layout(periods, timing, high=None, settled=False):
     # The start from zero launches a pulse at time zero; the first codes wait
     # until it has passed their highest turn.
     else:
-        highest = max(turn_units(periods[0].fall) + turn_units(periods[0].rise))
-        first_write = max(FIRST_EDGE_PS - 40.0,
-                          timing.forward * (highest + 2) + PULSE_REACH * zero + STARTUP_MARGIN_PS)
+        first_write = first_code_write(timing, periods[0].fall, periods[0].rise)
         writes.append((first_write, code_inputs(periods[0].fall, periods[0].rise)))
         clock = max(FIRST_EDGE_PS + timing.driver, first_write + settle)
         writes += startup_writes(clock - timing.driver)

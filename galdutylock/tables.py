@@ -681,11 +681,9 @@ def lock_stimulus(timing, codes, period_ps, duty):
     periods, then races at stepped periods. Race k's period is period_ps
     less its offset, so a longer skew comes from a shorter period."""
     fall, rise = codes
-    zero = timing.launch_zero
-    highest = max(chain.turn_units(fall) + chain.turn_units(rise))
-    first_write = max(chain.FIRST_EDGE_PS - 40.0, timing.forward * (highest + 2)
-                      + chain.PULSE_REACH * zero + chain.STARTUP_MARGIN_PS)
-    first = max(chain.FIRST_EDGE_PS, first_write + chain.SETTLE * zero - timing.driver)
+    first_write = chain.first_code_write(timing, fall, rise)
+    settle = chain.SETTLE * timing.launch_zero
+    first = max(chain.FIRST_EDGE_PS, first_write + settle - timing.driver)
     steady = LOCK_BYPASS_PERIODS + LOCK_LEAD_PERIODS
     periods = [period_ps] * steady + [period_ps - offset for offset in race_offsets()]
     rising = [first]
