@@ -143,10 +143,6 @@ def corner_step(corner):
     return CORNER_STEPS_PS[name]
 
 
-# Maximum time steps, tried in turn. At 2.5 ps a run now and then stops with
-# "timestep too small" at a clock edge; the same deck then runs at 2 ps.
-STEPS_PS = (2.5, 2.0, 1.0)
-
 # d_source queues each event 100 ps early, so an event before 100 ps is lost.
 FIRST_WRITE_PS = 150.0
 
@@ -484,13 +480,15 @@ def read_passes(waves, count):
 # ----------------------------------------------------------------------------
 
 
-def deck(corner, stimulus, probes, name, core=None, extra="", step=STEPS_PS[0], commands=()):
-    """Deck text and d_source vectors for a run called name.
+def deck(corner, stimulus, probes, name, core=None, extra="", step=None, commands=()):
+    """Deck text and d_source vectors for a run called name, at the maximum
+    step given or else the corner's one step.
 
     probes are node expressions written to NAME_waves.txt in the order given.
     commands are control lines run after the waveforms are written.
     """
     core = core or read_core()
+    step = corner_step(corner) if step is None else step
     stimulus.check()
     driven = " ".join(f"{n}_d" for n in core.inputs)
     stepped = " ".join(f"{n}_s" for n in core.inputs)
@@ -540,13 +538,14 @@ def deck(corner, stimulus, probes, name, core=None, extra="", step=STEPS_PS[0], 
     return "\n".join(lines), vector_file(core, stimulus)
 
 
-def simulate(corner, stimulus, probes, name, extra="", core=None, commands=(), steps=STEPS_PS):
+def simulate(corner, stimulus, probes, name, extra="", core=None, commands=(), steps=None):
     """Run one chain deck in the corner's folder and return its waveforms.
 
     core replaces the core read from spice/dcc_core.sp (for example one with
     flattened blocks), commands are added to the deck's control lines, and
-    steps are the maximum steps to try.
+    steps are the maximum steps to try, by default the corner's one step.
     """
+    steps = (corner_step(corner),) if steps is None else steps
     def build(step):
         text, vectors = deck(corner, stimulus, probes, name, core=core, extra=extra, step=step,
                              commands=commands)
@@ -560,7 +559,7 @@ def simulate(corner, stimulus, probes, name, extra="", core=None, commands=(), s
                  corner.vdd / 2), log
 
 
-def run_stepped(build, folder, name, steps=STEPS_PS):
+def run_stepped(build, folder, name, steps):
     """Run the deck that build(step) makes, at a smaller maximum step after a
     run that stopped with "timestep too small"."""
     for step in steps:
