@@ -338,11 +338,11 @@ bypass rows, followed by 16 races with the input period stepped, read at
 the detector's capture flop, which give the detector's flip point. The
 transistor run is the whole core on transistors with the logic in Icarus
 through d_cosim, started by the preset-tracking start in tracking before
-lock at the model's lock codes with the rise code 10 steps high. The logic
+lock at the model's lock codes with the rise code 8 steps high. The logic
 reaches lock by four tracking reversals with the rise code within 16 codes
 of the fall code, moves the port to the corrected clock, and the run goes on
 for 16 input cycles on the corrected clock. Its length is the model's lock
-time plus four logic cycles and the window, and a run that has not locked
+time plus three logic cycles and the window, and a run that has not locked
 by then reads locked 0 and fails the lock row. The model runs from the same start and takes each
 cycle's passes in that cycle's port mode, bypass before lock and corrected
 after. The table below gives its figures from the sign-off run of 192fc63.

@@ -850,3 +850,40 @@ only the four vectors that the figures read saved 3.5 % (63.2 s) and was not
 kept either. The step stays at 1 ps. The remaining levers are fewer
 transistors in the loop or fewer search decisions, and the item stays in
 `signoff/pending` until one of them brings the run under 25 minutes.
+
+4.2 Charge tolerance at ff
+--------------------------
+At ff the decks run at a 1.25 ps step, which doubles the corner's CPU. A
+charge tolerance of 1e-15 C with a 2.5 ps step ran the tables' ends deck in
+50.7 CPU-s against 68.7 s for the 1.25 ps run with the default tolerance,
+and read its passes 3.0 ps longer at code 735 and 0.4 ps longer at code 0.
+The code deck at the same settings then stopped with "timestep too small"
+at 1.30 ns, in the kit's BUFx4 clock driver (node xdriver.n_m0_g), so the
+setting does not hold for every deck. At 1e-16 C the ends deck took 103 s,
+more than the 1.25 ps run, and at 1e-17 C it had not ended after 200 s. At
+1e-15 C a 5 ps step stopped at tt and at ff, and a 4 ps step at tt took
+36.7 s against 38.7 s at 2.5 ps with the default tolerance, which is no
+saving. ff keeps its 1.25 ps step and the default tolerance. Scratch runs of
+the ends and code decks in a development run folder, schematic.
+
+4.3 Block tables measured twice
+-------------------------------
+The model and loop benches each measured the same bypass rows and TDC ring
+at every corner, about 4.4 CPU-minutes at tt for the model bench alone. The
+rows and ring are now one shared draft a corner, measured over the model's
+sweep window by whichever bench reaches it first and read by the other from
+build/tables, under a file lock and a key of every input that shapes them.
+The model bench then measures only its detector offsets, 0.84 CPU-minutes
+at ss in all, and the loop bench its lock deck.
+
+4.4 Transistor run longer than its lock
+---------------------------------------
+The transistor run started with the rise code 10 steps off and lasted to
+the model's lock plus 3 logic cycles, the port's switch and the window,
+31.6 ns at tt and ss. The transistors locked 0 or 1 logic cycle after the
+model, so 2 of those cycles ran past need. The run now starts 8 steps off
+with a margin of 2 cycles and lasts 27.85 ns at tt and ss and 29.1 ns at
+ff. The transistors then locked 1, 0 and 1 cycles after the model at tt, ss
+and ff, and the model's agreement read 13.4, 13.4 and 4.6 % against 12.8,
+12.3 and 4.5 % before, since the same differences in ps now stand over a
+smaller initial error (development runs of the loop bench, schematic).

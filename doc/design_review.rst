@@ -331,7 +331,7 @@ arithmetic. The table gives each finding with the same columns.
      - A run started in lock lost lock when the model's codes lay off the transistors', since loss of lock counted from the first decision.
      - serious
      - The run starts in tracking before lock, reaches lock by four tracking reversals, switches the port at lock and runs 16 input cycles on the corrected clock, with a cap that fails the bench.
-     - The loop bench's lock at tt, ss and ff from the preset-tracking start with the rise code 10 steps off, which reaches lock by four tracking reversals and holds it for 16 input cycles on the corrected clock.
+     - The loop bench's lock at tt, ss and ff from the preset-tracking start with the rise code 8 steps off, which reaches lock by four tracking reversals and holds it for 16 input cycles on the corrected clock.
    * - Y2
      - The compared correction spanned both port modes while the model used corrected-clock tables.
      - serious

@@ -251,7 +251,7 @@ def deck(corner, stimulus, name, duty, core=None):
               "* run need not wait four time constants; the bench checks its drift.",
               f".ic v(xinbuf.average)={duty * corner.vdd:.4f}",
               "",
-              ".option klu method=trap abstol=1e-10 vntol=1e-5",
+              chain.simulator_options(corner),
               ".control",
               "set num_threads=1",
               "set wr_singlescale",

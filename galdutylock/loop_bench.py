@@ -6,8 +6,10 @@
     python3 -m galdutylock.loop_bench model|loop|full
 
 Run through signoff, which sets the corner's SIGNOFF_* variables. Every mode
-measures the block tables itself and saves them as tables.json in the run
-folder.
+saves its block tables as tables.json in the run folder. The bypass rows and
+the ring are the corner's shared draft, which the first of the model and
+loop benches to reach it measures and the other reads; each then measures
+its own detector decks.
 """
 import resource
 import shutil
@@ -29,15 +31,13 @@ EDGE_PS          = 10.0       # source edges into the kit buffer
 INPUT_PER_LOGIC  = 4          # input cycles a logic cycle
 RESET_PS         = 350.0      # reset held from time 0
 WINDOW_CYCLES    = 16         # input cycles of the in-lock window
-RISE_OFFSET      = 10         # transistor run's rise code against the model's lock
+RISE_OFFSET      = 8          # transistor run's rise code against the model's lock
 LOCK_CAP         = 24         # logic cycles from the tracking start to lock, at most
-LOCK_MARGIN      = 3          # logic cycles allowed past the model's lock
+LOCK_MARGIN      = 2          # logic cycles allowed past the model's lock
 PORT_CYCLES      = 1          # logic cycles for the port's switch after lock
 PRESET_BELOW     = 4          # full run's presets, fine steps below lock
 SEARCH_MARGIN    = 4          # logic cycles past the model's lock, full run
 CODE_GRID_PS     = 20         # sampling of the code outputs
-
-TRANSISTOR_OPTIONS = "method=trap klu abstol=1e-10 vntol=1e-5"
 
 LOGIC = ROOT / "build" / "logic" / "dcc_logic.vvp"
 CORE = ROOT / "spice" / "dcc_core.sp"
@@ -337,7 +337,7 @@ def loop_deck(title, corner, plusargs, stop_ps, step_ps):
         "Cload clk_out 0 {20f*kc}",
         ""] + logic_model(plusargs) + [
         "",
-        ".option " + TRANSISTOR_OPTIONS,
+        chain.simulator_options(corner),
         "* The latches give no operating point, so the run starts from zero with",
         "* reset and hold setting every state. The code outputs are kept on a",
         "* 20 ps grid by linearize, so the print step is 20 ps, and the last",
@@ -416,11 +416,13 @@ class CpuLog:
 # Tables and the model
 # ============================================================================
 
-def measure_tables(corner, cpu, around_ps=None, reach=None):
+def model_tables(corner, cpu):
+    """Block tables of the model bench, and whether the shared draft was
+    measured here (1) or read from the loop bench's run (0)."""
     with cpu("tables"):
-        measured = block_tables.measure(corner, around_ps, reach)
-    (corner.folder / "tables.json").write_text(measured.to_json())
-    return measured
+        tables, measured = block_tables.measure_for_model(corner)
+    (corner.folder / "tables.json").write_text(tables.to_json())
+    return tables, {"draft_measured": int(measured)}
 
 
 def loop_tables(corner, cpu):
@@ -431,12 +433,12 @@ def loop_tables(corner, cpu):
         return fall, rise
 
     with cpu("tables"):
-        tables, deck, _ = block_tables.measure_for_loop(corner, PERIOD_PS, lock_codes)
+        tables, deck, measured = block_tables.measure_for_loop(corner, PERIOD_PS, lock_codes)
     (corner.folder / "tables.json").write_text(tables.to_json())
     rows = ["# skew_ps early"] + [f"{skew:.4f} {early}" for skew, early in zip(deck.skews_ps,
                                                                              deck.early)]
     (corner.folder / "races.txt").write_text("\n".join(rows) + "\n")
-    figures = {"detector_offset_ps": deck.flip_ps,
+    figures = {"draft_measured": int(measured), "detector_offset_ps": deck.flip_ps,
                "lock_deck_fall": tables.lock_codes[0], "lock_deck_rise": tables.lock_codes[1]}
     for port, paths in deck.shift_ps.items():
         figures.update({f"{port}_shift_{path}_ps": shift for path, shift in paths.items()})
@@ -636,7 +638,8 @@ def full_run(corner, tables, lock, cpu):
 # ============================================================================
 
 def mode_model(corner, cpu, result):
-    tables = measure_tables(corner, cpu, block_tables.SWEEP_PASSES_PS, block_tables.SWEEP_REACH)
+    tables, figures = model_tables(corner, cpu)
+    result.update(figures)
     with cpu("sweeps"):
         result.update(model.sweep_figures(tables))
 

@@ -3,13 +3,18 @@
 # ============================================================================
 """Pass delays against code, TDC ring times and detector offset at one corner.
 
-The model bench calls measure(corner) and the loop bench measure_for_loop,
-which adds the lock deck on the corrected clock. Every deck runs at the
+The model bench calls measure_for_model and the loop bench measure_for_loop,
+both on one shared draft of the bypass rows and ring a corner; the model
+bench adds the detector's offsets and the loop bench the lock deck on the
+corrected clock. Every deck runs at the
 corner's one maximum step. Run as a module, it measures at the signoff
 corner, writes tables.json into SIGNOFF_DIR and prints a few figures.
 """
+import fcntl
+import hashlib
 import json
 import math
+import os
 import resource
 import sys
 from dataclasses import asdict, dataclass, fields, replace
@@ -18,7 +23,7 @@ import numpy as np
 
 from galdutylock import chain
 from galdutylock.measure import MeasureError
-from galdutylock.spice import SpiceError, corner_from_environment, figures, includes
+from galdutylock.spice import ROOT, SpiceError, corner_from_environment, figures, includes
 
 DUTIES = {"20": 0.2, "80": 0.8}
 LOCK_DUTY = 0.2
@@ -571,7 +576,7 @@ def detector_deck(corner, cases, step):
                               "byp_en", "corr_en", "byp_ack", "divided", "tdc_clock")]
     stop = start + PERIOD_PS + LAG_PS + RETIMED_PS
     race_edge = start + PERIOD_PS - 2 * SKEW_SPAN_PS - LAG_PS
-    lines += [".option klu method=trap abstol=1e-10 vntol=1e-5", ".control",
+    lines += [chain.simulator_options(corner), ".control",
               "set num_threads=1", f"tran 1p {stop:.1f}p 0 {step}p uic",
               f"let half = {corner.vdd / 2}"]
     for index in range(len(cases)):
@@ -822,30 +827,107 @@ def measure_with_checks(corner, around_ps=None, reach=None):
     return tables, checks
 
 
-def measure_for_loop(corner, period_ps, lock_codes):
-    """Block tables of the loop bench, the lock deck and the split's checks.
+# ----------------------------------------------------------------------------
+# Shared draft
+# ----------------------------------------------------------------------------
+# The model and loop benches run side by side at each corner and need the
+# same bypass rows and TDC ring. The first to ask measures them over the
+# model's sweep window and saves them under build/tables, keyed by every
+# input that shapes them: the corner, its header and cells, the core and
+# this package's sources. The other waits on the file's lock and reads them,
+# so no deck runs twice. A failed measurement leaves no file.
 
-    The bypass rows and the ring come first. lock_codes(draft) gives the
-    lock codes on draft, the same tables with a detector offset of zero,
-    and the lock deck at those codes then gives each port mode's shift
-    from the rows there and the detector offset at the lock deck's duty. No
-    80 % offset is measured.
-    """
-    codes, launch, relaunch, window, timing, checks = measure_passes(corner, period_ps / 2)
+SHARED = ROOT / "build" / "tables"
+
+
+def draft_key(corner):
+    """Hash of every input that shapes the draft at corner."""
+    digest = hashlib.sha256()
+    for value in (corner.name, corner.vdd, corner.temp, corner.kr, corner.kc, corner.cwire):
+        digest.update(repr(value).encode() + b"\0")
+    # signoff heads each bench's copy of the cells with the bench's name
+    for path in (corner.header, corner.netlist, chain.CORE):
+        lines = [line for line in path.read_text().splitlines()
+                 if not line.lstrip().startswith("*")]
+        digest.update("\n".join(lines).encode() + b"\0")
+    for path in sorted((ROOT / "galdutylock").glob("*.py")):
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()[:20]
+
+
+def measure_draft(corner):
+    """Bypass rows over the model's sweep window, the ring and the checks."""
+    codes, launch, relaunch, window, timing, checks = measure_passes(corner, SWEEP_PASSES_PS,
+                                                                     SWEEP_REACH)
     forward, lap, strobe, width = measure_ring(corner, timing)
-    draft = BlockTables(corner=corner.name, codes=[int(c) for c in codes],
-                        launch_ps=launch, relaunch_ps=relaunch,
-                        forward_ps=[float(v) for v in forward], lap_ps=float(lap),
-                        strobe_ps=float(strobe), pulse_width_ps=width,
-                        detector_offset_ps=0.0, detector_offset_worst_ps=0.0,
-                        detector_offset_20_ps=0.0, detector_offset_80_ps=None,
-                        measured_codes=window)
+    return {"codes": [int(c) for c in codes], "launch": launch, "relaunch": relaunch,
+            "window": [int(c) for c in window], "timing": asdict(timing),
+            "checks": {name: float(value) for name, value in checks.items()},
+            "ring": {"forward": [float(v) for v in forward], "lap": float(lap),
+                     "strobe": float(strobe), "width": float(width)}}
+
+
+def shared_draft(corner, folder=None):
+    """The draft at corner, measured here or read from the bench that measured
+    it first; returns the draft and whether it was measured here."""
+    folder = SHARED if folder is None else folder
+    folder.mkdir(parents=True, exist_ok=True)
+    key = f"{corner.name}_{draft_key(corner)}"
+    path = folder / f"{key}.json"
+    with open(folder / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.is_file():
+            try:
+                return json.loads(path.read_text()), False
+            except ValueError as error:
+                raise TableError(f"{path} is not JSON: {error}") from None
+        draft = measure_draft(corner)
+        written = path.with_suffix(".part")
+        written.write_text(json.dumps(draft))
+        os.replace(written, path)
+        return draft, True
+
+
+def tables_from_draft(corner, draft, offset20=0.0, offset80=None):
+    """BlockTables from a draft and the detector offsets at 20 % and 80 %."""
+    offsets = [offset20] + ([] if offset80 is None else [offset80])
+    ring = draft["ring"]
+    return BlockTables(corner=corner.name, codes=draft["codes"],
+                       launch_ps=draft["launch"], relaunch_ps=draft["relaunch"],
+                       forward_ps=ring["forward"], lap_ps=ring["lap"],
+                       strobe_ps=ring["strobe"], pulse_width_ps=ring["width"],
+                       detector_offset_ps=float(np.mean(offsets)),
+                       detector_offset_worst_ps=max(offsets, key=abs),
+                       detector_offset_20_ps=offset20, detector_offset_80_ps=offset80,
+                       measured_codes=draft["window"])
+
+
+def measure_for_model(corner):
+    """Block tables of the model bench: the shared draft and the detector's
+    offsets at 20 % and 80 % duty. Returns the tables and whether the draft
+    was measured here."""
+    draft, measured = shared_draft(corner)
+    offset20, offset80 = measure_detector(corner)
+    return tables_from_draft(corner, draft, offset20, offset80), measured
+
+
+def measure_for_loop(corner, period_ps, lock_codes):
+    """Block tables of the loop bench, the lock deck, and whether the shared
+    draft was measured here.
+
+    The shared draft comes first. lock_codes(draft) gives the lock codes on
+    the draft tables, with a detector offset of zero, and the lock deck at
+    those codes then gives each port mode's shift from the rows there and
+    the detector offset at the lock deck's duty. No 80 % offset is measured.
+    """
+    shared, measured = shared_draft(corner)
+    draft = tables_from_draft(corner, shared)
     lock = [int(code) for code in lock_codes(draft)]
-    deck = measure_lock(corner, timing, draft, lock, period_ps)
+    deck = measure_lock(corner, chain.Timing(**shared["timing"]), draft, lock, period_ps)
     tables = replace(draft, detector_offset_ps=deck.flip_ps, detector_offset_worst_ps=deck.flip_ps,
                      detector_offset_20_ps=deck.flip_ps, lock_shift_ps=deck.shift_ps,
                      lock_codes=lock)
-    return tables, deck, checks
+    return tables, deck, measured
 
 
 def main():

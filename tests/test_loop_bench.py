@@ -323,12 +323,14 @@ def test_loop_deck_sets_the_cosim_delay(monkeypatch, tmp_path):
     logic = tmp_path / "dcc_logic.vvp"
     logic.write_text("")
     monkeypatch.setattr(loop_bench, "LOGIC", logic)
-    corner = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
+    corner = SimpleNamespace(name="ff", header=tmp_path / "header.spice",
+                             netlist=tmp_path / "cells.spice")
     deck = loop_bench.loop_deck("title", corner, {"preset_enable": 1, "preset_offset": -6},
                                 1000.0, 1.25)
     assert untimed(deck + (ROOT / "benches" / "loop_harness.sp").read_text()) == []
     assert '"+preset_enable=1" "+preset_offset=-6"' in deck
     assert re.search(r"^tran 20p 1000p 0 1.25p uic$", deck, re.MULTILINE)
+    assert re.search(r"^\.option klu method=trap abstol=1e-10 vntol=1e-5$", deck, re.MULTILINE)
 
 
 def test_missing_delay_is_caught():
@@ -340,10 +342,10 @@ def test_missing_delay_is_caught():
 # Transistor run's start
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("rise, offset", [(113, 10), (123, -10), (118, -10), (127, -10),
-                                          (128, 10), (700, -10), (693, 10), (730, -10)])
+@pytest.mark.parametrize("rise, offset", [(113, 8), (123, -8), (120, -8), (127, -8),
+                                          (128, 8), (700, -8), (693, 8), (730, -8)])
 def test_rise_offset_keeps_the_correction_inside_a_unit(rise, offset):
-    assert loop_bench.RISE_OFFSET == 10
+    assert loop_bench.RISE_OFFSET == 8
     assert loop_bench.rise_offset(rise) == offset
 
 

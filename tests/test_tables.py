@@ -507,3 +507,65 @@ def test_bypass_reads_need_the_port_in_bypass():
     assert skew == pytest.approx([-1.0, 1.0])
     with pytest.raises(MeasureError):
         tables.period_reads(clock, falling, rising, out, [2, 3], False, 312.5)
+
+
+# ----------------------------------------------------------------------------
+# Shared draft
+# ----------------------------------------------------------------------------
+
+
+def draft_corner(tmp_path, name="tt", header="* tt\n.temp 25\n"):
+    from galdutylock.spice import Corner
+    (tmp_path / f"header_{name}.spice").write_text(header)
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    return Corner(name, 0.7, 25.0, 1.0, 1.0, 1.5e-16, tmp_path / f"header_{name}.spice",
+                  tmp_path / "cells.spice", tmp_path)
+
+
+def test_shared_draft_measured_once(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(tables, "measure_draft", lambda corner: calls.append(corner.name) or
+                        {"corner": corner.name})
+    corner = draft_corner(tmp_path)
+    first = tables.shared_draft(corner, tmp_path / "shared")
+    second = tables.shared_draft(corner, tmp_path / "shared")
+    assert first == ({"corner": "tt"}, True)
+    assert second == ({"corner": "tt"}, False)
+    assert calls == ["tt"]
+
+
+def test_shared_draft_keyed_by_header(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "measure_draft", lambda corner: {"header": corner.header.name})
+    tables.shared_draft(draft_corner(tmp_path), tmp_path / "shared")
+    _, measured = tables.shared_draft(draft_corner(tmp_path, header="* tt\n.temp 26\n"),
+                                      tmp_path / "shared")
+    assert measured
+
+
+def test_shared_draft_failure_leaves_no_file(tmp_path, monkeypatch):
+    def broken(corner):
+        raise MeasureError("no pass")
+
+    monkeypatch.setattr(tables, "measure_draft", broken)
+    with pytest.raises(MeasureError):
+        tables.shared_draft(draft_corner(tmp_path), tmp_path / "shared")
+    assert not list((tmp_path / "shared").glob("*.json"))
+
+
+def test_shared_draft_garbled_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "measure_draft", lambda corner: {})
+    corner = draft_corner(tmp_path)
+    tables.shared_draft(corner, tmp_path / "shared")
+    for written in (tmp_path / "shared").glob("*.json"):
+        written.write_text("{garbled")
+    with pytest.raises(TableError, match="not JSON"):
+        tables.shared_draft(corner, tmp_path / "shared")
+
+
+def test_shared_draft_key_ignores_comments(tmp_path):
+    corner = draft_corner(tmp_path)
+    key = tables.draft_key(corner)
+    corner.netlist.write_text("* The cells of bench loop\n* cells\n")
+    assert tables.draft_key(corner) == key
+    corner.netlist.write_text("* cells\nR1 a b 1k\n")
+    assert tables.draft_key(corner) != key

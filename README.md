@@ -72,7 +72,7 @@ The loop bench is the specification's single closed-loop run at 3.2 GHz and
 20 % input duty. It measures the block tables at its corner, finds the
 model's lock codes on them, and starts the whole core on transistors, with
 the logic in Icarus through d_cosim, in tracking before lock at those codes
-with the rise code 10 steps high. The logic reaches lock by its own rule of
+with the rise code 8 steps high. The logic reaches lock by its own rule of
 four tracking reversals, moves the port to the corrected clock, and the run
 goes on for 16 input cycles on the corrected clock, which give the duty,
 offset, jitter and power. A run that has not locked by then reads locked 0
