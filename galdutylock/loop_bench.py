@@ -417,12 +417,13 @@ class CpuLog:
 # ============================================================================
 
 def model_tables(corner, cpu):
-    """Block tables of the model bench, and whether the shared draft was
-    measured here (1) or read from the loop bench's run (0)."""
+    """Block tables of the model bench, and the shared draft's figures:
+    draft_measured is 1 where this run measured the draft and 0 where it
+    read the loop bench's."""
     with cpu("tables"):
-        tables, measured = block_tables.measure_for_model(corner)
+        tables, figures = block_tables.measure_for_model(corner)
     (corner.folder / "tables.json").write_text(tables.to_json())
-    return tables, {"draft_measured": int(measured)}
+    return tables, figures
 
 
 def loop_tables(corner, cpu):
@@ -433,13 +434,13 @@ def loop_tables(corner, cpu):
         return fall, rise
 
     with cpu("tables"):
-        tables, deck, measured = block_tables.measure_for_loop(corner, PERIOD_PS, lock_codes)
+        tables, deck, figures = block_tables.measure_for_loop(corner, PERIOD_PS, lock_codes)
     (corner.folder / "tables.json").write_text(tables.to_json())
     rows = ["# skew_ps early"] + [f"{skew:.4f} {early}" for skew, early in zip(deck.skews_ps,
                                                                              deck.early)]
     (corner.folder / "races.txt").write_text("\n".join(rows) + "\n")
-    figures = {"draft_measured": int(measured), "detector_offset_ps": deck.flip_ps,
-               "lock_deck_fall": tables.lock_codes[0], "lock_deck_rise": tables.lock_codes[1]}
+    figures.update({"detector_offset_ps": deck.flip_ps,
+                    "lock_deck_fall": tables.lock_codes[0], "lock_deck_rise": tables.lock_codes[1]})
     for port, paths in deck.shift_ps.items():
         figures.update({f"{port}_shift_{path}_ps": shift for path, shift in paths.items()})
     return tables, figures

@@ -458,6 +458,16 @@ def read_at_code(corner, timing, core, name, code, conditions, commands=()):
     return float(launch[-1]), float(relaunch[-1]), waves, stimulus.stop_ps
 
 
+def nominal_bracket(centre):
+    """The two codes timed about centre, moved inside the line where centre
+    lies within NOMINAL_HALF_SPAN of an end."""
+    span = 2 * NOMINAL_HALF_SPAN
+    if not 0 <= centre <= chain.CODE_MAX:
+        raise MeasureError(f"nominal: code {centre} leaves the line's range")
+    low = min(max(centre - NOMINAL_HALF_SPAN, 0), chain.CODE_MAX - span)
+    return low, low + span
+
+
 def calibrate_nominal(corner, timing, core, centre, conditions):
     """Two codes timed either side of centre, one period each after a lead
     period at the lower one, then calibrated; a crossing outside them moves
@@ -465,9 +475,7 @@ def calibrate_nominal(corner, timing, core, centre, conditions):
     name, and the simulated time."""
     simulated = 0.0
     for attempt in range(RERUNS + 1):
-        codes = (centre - NOMINAL_HALF_SPAN, centre + NOMINAL_HALF_SPAN)
-        if codes[0] < 0 or codes[1] > chain.CODE_MAX:
-            raise MeasureError(f"nominal: codes {codes} leave the line's range")
+        codes = nominal_bracket(centre)
         periods = [chain.Period(code, code) for code in (codes[0],) + codes]
         stimulus = chain.layout(periods, timing, high=INPUT_DUTY * PERIOD_PS, settled=True)
         stimulus.stop_ps += LATE_PS

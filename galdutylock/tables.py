@@ -203,11 +203,17 @@ class BlockTables:
 PROBES = ["clk_in", "q_rep", "pulse", "evt"]
 
 
-def pass_parts(clock_rising, q_falling, q_rising, pulse_rising, evt_rising, count):
+def pass_parts(clock_rising, q_falling, q_rising, pulse_rising, evt_rising, count,
+               strays=None):
     """Start, line and end parts of both passes of each period.
 
     Returns six arrays (start, line and end of pass 1, then of pass 2). Each
-    pass must hold exactly one rising edge of the line input and of evt.
+    pass must hold exactly one rising edge of the line input and, after it,
+    exactly one of evt. An evt edge ahead of the line input is the last
+    pass's tail, not this pass's event: with the coarse line's wire loads
+    doubled at ss, evt gave a 5 ps runt 18 ps after pass 2's event at code
+    32, which the toggle flop ignored. Each such edge is skipped, and its
+    (period, pass) appended to strays where a list is given.
     """
     first, second = chain.pass_delays(clock_rising, q_falling, q_rising, count)
     clock_rising = np.asarray(clock_rising, dtype=float)
@@ -220,9 +226,14 @@ def pass_parts(clock_rising, q_falling, q_rising, pulse_rising, evt_rising, coun
         for offset, (begin, finish) in enumerate(((start, middle), (middle, end))):
             launches = pulse_rising[(pulse_rising > begin) & (pulse_rising < finish)]
             events = evt_rising[(evt_rising > begin) & (evt_rising < finish)]
-            if len(launches) != 1 or len(events) != 1 or events[0] <= launches[0]:
+            if len(launches) == 1:
+                early = events[events <= launches[0]]
+                events = events[events > launches[0]]
+                if strays is not None:
+                    strays += [(index, offset + 1)] * len(early)
+            if len(launches) != 1 or len(events) != 1:
                 raise MeasureError(f"period {index} pass {offset + 1} holds {len(launches)} "
-                                   f"line input and {len(events)} evt rising edges in order, "
+                                   f"line input and {len(events)} evt rising edges after it, "
                                    "one of each expected")
             parts[3 * offset].append(launches[0] - begin)
             parts[3 * offset + 1].append(events[0] - launches[0])
@@ -391,13 +402,14 @@ def measure_passes(corner, around_ps=None, reach=None):
     stimulus = chain.ends_stimulus()
     waves, _ = chain.simulate(corner, stimulus, PROBES, "tables_ends", steps=one_step(corner))
     timing, _, _ = chain.ends_timing(stimulus, waves)
-    ends = parts_of(waves, 2)
+    strays = []
+    ends = parts_of(waves, 2, strays)
 
     window = (0, chain.CODE_MAX) if around_ps is None else window_codes(timing, around_ps, reach)
     periods, steady = code_periods(timing, window)
     waves, _ = chain.simulate(corner, chain.layout(periods, timing), PROBES, "tables_codes",
                               steps=one_step(corner))
-    parts = parts_of(waves, len(periods))
+    parts = parts_of(waves, len(periods), strays)
 
     # fine bows, after the lead periods
     lead, count = chain.LEAD_PERIODS, len(fine_periods())
@@ -432,14 +444,15 @@ def measure_passes(corner, around_ps=None, reach=None):
     checks = {"steady_code": steady,
               "line_path_difference_ps": max(abs(b - a) for a, b in both.values()),
               "bow_even_ps": float(np.max(np.abs(bows["even"]))),
-              "bow_odd_ps": float(np.max(np.abs(bows["odd"])))}
+              "bow_odd_ps": float(np.max(np.abs(bows["odd"]))),
+              "stray_events": len(strays)}
     return list(range(chain.CODE_MAX + 1)), launch, relaunch, list(window), timing, checks
 
 
-def parts_of(waves, count):
+def parts_of(waves, count, strays=None):
     return pass_parts(waves.edges("clk_in", 1), waves.edges("q_rep", -1),
                       waves.edges("q_rep", 1), waves.edges("pulse", 1),
-                      waves.edges("evt", 1), count)
+                      waves.edges("evt", 1), count, strays)
 
 
 # ----------------------------------------------------------------------------
@@ -835,7 +848,8 @@ def measure_with_checks(corner, around_ps=None, reach=None):
 # model's sweep window and saves them under build/tables, keyed by every
 # input that shapes them: the corner, its header and cells, the core and
 # this package's sources. The other waits on the file's lock and reads them,
-# so no deck runs twice. A failed measurement leaves no file.
+# so no deck runs twice. A failed measurement leaves its error in the file,
+# and the other bench fails with it rather than run the same decks again.
 
 SHARED = ROOT / "build" / "tables"
 
@@ -876,13 +890,22 @@ def shared_draft(corner, folder=None):
     path = folder / f"{key}.json"
     with open(folder / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
+        written = path.with_suffix(".part")
         if path.is_file():
             try:
-                return json.loads(path.read_text()), False
+                draft = json.loads(path.read_text())
             except ValueError as error:
                 raise TableError(f"{path} is not JSON: {error}") from None
-        draft = measure_draft(corner)
-        written = path.with_suffix(".part")
+            if isinstance(draft, dict) and "error" in draft:
+                raise TableError(f"the shared draft failed where it was measured: "
+                                 f"{draft['error']}")
+            return draft, False
+        try:
+            draft = measure_draft(corner)
+        except (SpiceError, MeasureError, TableError, ValueError) as error:
+            written.write_text(json.dumps({"error": str(error)}))
+            os.replace(written, path)
+            raise
         written.write_text(json.dumps(draft))
         os.replace(written, path)
         return draft, True
@@ -902,18 +925,24 @@ def tables_from_draft(corner, draft, offset20=0.0, offset80=None):
                        measured_codes=draft["window"])
 
 
+def draft_figures(draft, measured):
+    """Whether the draft was measured here, and its stray evt edges."""
+    return {"draft_measured": int(measured),
+            "draft_stray_events": int(draft["checks"]["stray_events"])}
+
+
 def measure_for_model(corner):
     """Block tables of the model bench: the shared draft and the detector's
-    offsets at 20 % and 80 % duty. Returns the tables and whether the draft
-    was measured here."""
+    offsets at 20 % and 80 % duty. Returns the tables and the draft's
+    figures."""
     draft, measured = shared_draft(corner)
     offset20, offset80 = measure_detector(corner)
-    return tables_from_draft(corner, draft, offset20, offset80), measured
+    return tables_from_draft(corner, draft, offset20, offset80), draft_figures(draft, measured)
 
 
 def measure_for_loop(corner, period_ps, lock_codes):
-    """Block tables of the loop bench, the lock deck, and whether the shared
-    draft was measured here.
+    """Block tables of the loop bench, the lock deck, and the shared draft's
+    figures.
 
     The shared draft comes first. lock_codes(draft) gives the lock codes on
     the draft tables, with a detector offset of zero, and the lock deck at
@@ -927,7 +956,7 @@ def measure_for_loop(corner, period_ps, lock_codes):
     tables = replace(draft, detector_offset_ps=deck.flip_ps, detector_offset_worst_ps=deck.flip_ps,
                      detector_offset_20_ps=deck.flip_ps, lock_shift_ps=deck.shift_ps,
                      lock_codes=lock)
-    return tables, deck, measured
+    return tables, deck, draft_figures(shared, measured)
 
 
 def main():

@@ -492,3 +492,14 @@ def test_nominal_skips_the_lead_period(tmp_path, monkeypatch):
     assert sample.crossing == pytest.approx(111.0, abs=0.05)
     assert slopes.launch == pytest.approx(0.5, abs=0.01)
     assert slopes.total == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("centre, codes", [(111, (99, 123)), (10, (0, 24)), (0, (0, 24)),
+                                           (730, (711, 735))])
+def test_nominal_bracket_stays_on_the_line(centre, codes):
+    assert mismatch_bench.nominal_bracket(centre) == codes
+
+
+def test_nominal_bracket_off_the_line_fails():
+    with pytest.raises(MeasureError):
+        mismatch_bench.nominal_bracket(-3)

@@ -145,6 +145,17 @@ def test_pass_parts_known_answer():
         assert found == pytest.approx(answer)
 
 
+def test_pass_parts_skip_an_event_ahead_of_the_launch():
+    clock = [1000.0, 2000.0]
+    pulse = [1020.0, 1140.0, 2021.0, 2151.0]
+    evt = [1090.0, 1230.0, 2005.0, 2100.0, 2250.0]
+    q_fall, q_rise = [1120.0, 2130.0], [1265.0, 2290.0]
+    strays = []
+    parts = tables.pass_parts(clock, q_fall, q_rise, pulse, evt, 2, strays)
+    assert parts[1] == pytest.approx([70, 79])
+    assert strays == [(1, 1)]
+
+
 @pytest.mark.parametrize("pulse, evt", [
     ([1020.0, 1140.0], [1090.0]),
     ([1020.0, 1140.0], [1090.0, 1230.0, 1240.0]),
@@ -542,14 +553,19 @@ def test_shared_draft_keyed_by_header(tmp_path, monkeypatch):
     assert measured
 
 
-def test_shared_draft_failure_leaves_no_file(tmp_path, monkeypatch):
+def test_shared_draft_failure_fails_the_other_bench(tmp_path, monkeypatch):
+    calls = []
+
     def broken(corner):
+        calls.append(corner.name)
         raise MeasureError("no pass")
 
     monkeypatch.setattr(tables, "measure_draft", broken)
     with pytest.raises(MeasureError):
         tables.shared_draft(draft_corner(tmp_path), tmp_path / "shared")
-    assert not list((tmp_path / "shared").glob("*.json"))
+    with pytest.raises(TableError, match="no pass"):
+        tables.shared_draft(draft_corner(tmp_path), tmp_path / "shared")
+    assert calls == ["tt"]
 
 
 def test_shared_draft_garbled_file_fails(tmp_path, monkeypatch):
