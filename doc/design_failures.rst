@@ -291,6 +291,18 @@ transistors, 1,956 in the core), which cut the cross term to 0.43 ps, and
 the boundary step with the coarse loads doubled reads 0.18 ps at tt and
 0.085 ps at ss (line bench, development runs).
 
+1.26 Runt on evt with the coarse line's loads doubled
+-----------------------------------------------------
+With the coarse line's wire loads doubled at ss, the block tables' code deck
+stopped because pass 1 of its first fine period held two rising evt edges.
+The first was a runt of about 5 ps, 18 ps after pass 2's event at code 32
+of the period before, and ahead of pass 1's launch. The toggle flop ignored
+it, and q_rep held its level until pass 1's own event. The tables now skip
+an evt edge that comes ahead of a pass's launch and print the count as
+draft_stray_events, and a second event after the launch still fails the
+deck. The runt itself is not mended. Wire-load study runs at ss with the
+coarse line's loads doubled, schematic.
+
 2. Benches and tools
 ====================
 

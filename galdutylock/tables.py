@@ -693,17 +693,19 @@ def race_offsets():
     return list(np.linspace(RACE_SPAN_PS[0], RACE_SPAN_PS[1], RACE_COUNT))
 
 
-def lock_stimulus(timing, codes, period_ps, duty):
+def lock_stimulus(timing, codes, period_ps, duty, offsets=None):
     """Reset, the lock codes once the start-up pulse has passed their turns,
     launches, bypass periods, the port's switch to the corrected clock, lead
     periods, then races at stepped periods. Race k's period is period_ps
-    less its offset, so a longer skew comes from a shorter period."""
+    less its offset (race_offsets() where none are given), so a longer skew
+    comes from a shorter period."""
     fall, rise = codes
     first_write = chain.first_code_write(timing, fall, rise)
     settle = chain.SETTLE * timing.launch_zero
     first = max(chain.FIRST_EDGE_PS, first_write + settle - timing.driver)
     steady = LOCK_BYPASS_PERIODS + LOCK_LEAD_PERIODS
-    periods = [period_ps] * steady + [period_ps - offset for offset in race_offsets()]
+    offsets = race_offsets() if offsets is None else offsets
+    periods = [period_ps] * steady + [period_ps - offset for offset in offsets]
     rising = [first]
     for period in periods:
         rising.append(rising[-1] + period)
@@ -789,10 +791,44 @@ def flip_point(skews, early):
     return (latest_early + earliest_late) / 2
 
 
+def centred_offsets(offsets, skews):
+    """Race offsets moved so that their skews centre on zero, from the
+    skews that offsets gave."""
+    offsets, skews = np.asarray(offsets, dtype=float), np.asarray(skews, dtype=float)
+    if offsets.shape != skews.shape or not np.all(np.isfinite(skews)):
+        raise MeasureError("race skews and offsets do not pair up")
+    middle = float(np.mean(skews - offsets)) + float(np.mean(offsets))
+    return list(offsets - middle)
+
+
 def measure_lock(corner, timing, draft, codes, period_ps, duty=LOCK_DUTY):
-    """The lock deck at codes (fall, rise), against the rows of draft."""
-    stimulus = lock_stimulus(timing, codes, period_ps, duty)
-    waves, _ = chain.simulate(corner, stimulus, LOCK_PROBES, "tables_lock", steps=one_step(corner))
+    """The lock deck at codes (fall, rise), against the rows of draft.
+
+    The races span the skews that the bypass rows predict at the lock codes.
+    Where every race reads the same way, the port's shift at these loads lies
+    outside that span (with doubled wire loads, every race read late over
+    0.22 to 7.49 ps at ss), and a second lock deck runs its races centred on
+    the skews that the first one read.
+    """
+    deck = lock_deck(corner, timing, draft, codes, period_ps, duty, race_offsets(),
+                     "tables_lock")
+    if one_sided(deck.early):
+        offsets = centred_offsets(race_offsets(), deck.skews_ps)
+        deck = lock_deck(corner, timing, draft, codes, period_ps, duty, offsets,
+                         "tables_lock_centred")
+    return replace(deck, flip_ps=flip_point(deck.skews_ps, deck.early))
+
+
+def one_sided(early):
+    """True where fewer than two races read early or fewer than two late."""
+    early = np.asarray(early, dtype=int)
+    return bool(np.sum(early) < 2 or np.sum(1 - early) < 2)
+
+
+def lock_deck(corner, timing, draft, codes, period_ps, duty, offsets, name):
+    """One lock deck with the races at offsets, its flip point not yet read."""
+    stimulus = lock_stimulus(timing, codes, period_ps, duty, offsets)
+    waves, _ = chain.simulate(corner, stimulus, LOCK_PROBES, name, steps=one_step(corner))
     time, level = waves.columns["time"], waves.columns[CAPTURED]
     edges = (waves.edges("clk_in", 1), waves.edges("q_rep", -1), waves.edges("q_rep", 1),
              waves.edges("clk_out", -1))
@@ -806,7 +842,7 @@ def measure_lock(corner, timing, draft, codes, period_ps, duty=LOCK_DUTY):
                         "relaunch": float(np.mean(bypass[1])) - rows["relaunch"]},
              "corrected": {"launch": float(np.mean(launch)) - rows["launch"],
                            "relaunch": float(np.mean(relaunch)) - rows["relaunch"]}}
-    return LockDeck(shift, flip_point(skew, early), [float(s) for s in skew], early)
+    return LockDeck(shift, None, [float(s) for s in skew], early)
 
 
 # ----------------------------------------------------------------------------

@@ -585,3 +585,18 @@ def test_shared_draft_key_ignores_comments(tmp_path):
     assert tables.draft_key(corner) == key
     corner.netlist.write_text("* cells\nR1 a b 1k\n")
     assert tables.draft_key(corner) != key
+
+
+def test_centred_offsets_put_the_skews_about_zero():
+    offsets = tables.race_offsets()
+    skews = [offset + 3.72 for offset in offsets]
+    centred = tables.centred_offsets(offsets, skews)
+    moved = [c + 3.72 for c in centred]
+    assert np.mean(moved) == pytest.approx(0.0, abs=1e-9)
+    assert np.diff(centred) == pytest.approx(np.diff(offsets))
+
+
+@pytest.mark.parametrize("early, sided", [([1] * 16, True), ([0] * 16, True),
+                                          ([1] + [0] * 15, True), ([1, 1] + [0] * 14, False)])
+def test_one_sided_reads(early, sided):
+    assert tables.one_sided(early) is sided
