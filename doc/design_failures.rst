@@ -764,6 +764,20 @@ fell, so the gap now comes after 6 periods. A 650 ps calibration period cut
 off pass 2 at the greatest code at ss with every net at 0.3 fF, so it is
 800 ps.
 
+2.48 Lock deck races outside their span
+---------------------------------------
+The lock deck's 16 races span -3.5 to +4.0 ps of period change about the
+skew that the bypass rows predict at the lock codes. With the coarse line's
+wire loads doubled at ss every race read late, over skews of 0.22 to
+7.49 ps, and with every wire load doubled at tt 1 read early and 15 late
+over -1.85 to 4.76 ps, so the flip point was not bracketed and the loop
+bench gave no figure. Where fewer than two races read either way, a second
+lock deck now runs its races centred on the skews that the first one read.
+It bracketed the flip in both runs, and both loops then locked and met
+every row (wire-load study, development runs of 4d9fdde's benches). At
+0.15 fF the first deck brackets the flip at every corner, so the sign-off
+runs one lock deck a corner.
+
 3. Logic
 ========
 
