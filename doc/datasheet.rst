@@ -189,7 +189,7 @@ signoff/dcc.toml BENCH --corner CORNER` (or `make BENCH CORNER=...`). The
 detector is that of commit e5a91de and the TDC one-shot and the q_rep
 receiver those of 31ca984. The line, model, loop, glitch, mismatch and logic
 tables are from the whole sign-off run of `.ci/run` in a clean clone of
-commit 192fc63, which holds the port stage and toggle flop of design
+commit 03b922b, which holds the port stage and toggle flop of design
 failures 1.23 and 1.24 and the interpolator holds of 1.25. Every deck of a
 corner runs at one maximum time step, 2.5 ps at tt and ss and 1.25 ps at ff,
 with no fallback to a smaller step.
@@ -203,7 +203,7 @@ output flop to q_rep, with the codes from an XSPICE digital source. It lays
 out every run from a first run at the corner, which also times every unit's
 turn and merge nodes in one pass at the greatest code, and each unit
 boundary's step is built from those node times. The table below gives its
-figures from the sign-off run of 192fc63.
+figures from the sign-off run of 03b922b.
 
 .. list-table::
    :header-rows: 1
@@ -254,9 +254,9 @@ figures from the sign-off run of 192fc63.
      - 12.5
      -
    * - CPU time (minutes)
-     - 8.2
-     - 9.1
-     - 11.4
+     - 5.0
+     - 5.3
+     - 6.7
      - 7 planned, 14 at ff
 
 Every step is positive. The largest steps lie in the first third of a unit,
@@ -271,12 +271,12 @@ timed directly at the same codes, while the steps agree within 0.3 ps
 4.2 Phase-domain model
 ----------------------
 
-The model bench measures the block tables at its corner (pass delay against
+The model bench takes the block tables at its corner (pass delay against
 code on both paths at 20 % and 80 % duty, the TDC ring times and the
 detector's offset through the input buffer's receivers) and runs the
 model, which holds the logic's search, tracking, lock, sequencer and TDC
 encoder step for step. The table below gives its figures from the sign-off
-run of 192fc63.
+run of 03b922b.
 
 .. list-table::
    :header-rows: 1
@@ -307,9 +307,9 @@ run of 192fc63.
      - 0 of 9
      - 0, stretch
    * - CPU time (minutes)
-     - 8.0
-     - 7.3
-     - 11.9
+     - 1.0
+     - 0.9
+     - 1.4
      - 4 planned, 8 at ff
 
 Each range case runs twice, with the TDC reading high and low by its worst
@@ -324,15 +324,19 @@ tables time only the unit boundaries within 64 codes of the passes of the
 whose launched codes leave that span counts as a miss. The lock time grew
 from 140 to 260 input cycles, because a search now decides every second
 logic cycle on settled periods and lock waits for four tracking reversals
-(section 3). The block tables take almost all of the CPU time. The model has
+(section 3). The bypass rows and TDC ring are one shared draft a corner,
+measured by whichever of the model and loop benches reaches it first and
+read by the other (design failures and fixes, 4.3). In the sign-off run the
+loop bench measured it at every corner, so the model bench's CPU time is
+its detector decks and sweeps. The model has
 no noise, metastability or mid-pass writes.
 
 4.3 Closed loop
 ---------------
 
 The loop bench is the specification's single closed-loop run, at 3.2 GHz and
-20 % input duty. Its block tables hold, besides the model bench's, a lock
-deck, the whole core at the model's lock codes for four periods in bypass
+20 % input duty. Its block tables hold, besides the draft shared with the
+model bench, a lock deck, the whole core at the model's lock codes for four periods in bypass
 and four on the corrected clock, which gives each port mode's shift from the
 bypass rows, followed by 16 races with the input period stepped, read at
 the detector's capture flop, which give the detector's flip point. The
@@ -345,7 +349,7 @@ for 16 input cycles on the corrected clock. Its length is the model's lock
 time plus three logic cycles and the window, and a run that has not locked
 by then reads locked 0 and fails the lock row. The model runs from the same start and takes each
 cycle's passes in that cycle's port mode, bypass before lock and corrected
-after. The table below gives its figures from the sign-off run of 192fc63.
+after. The table below gives its figures from the sign-off run of 03b922b.
 
 .. list-table::
    :header-rows: 1
@@ -361,14 +365,14 @@ after. The table below gives its figures from the sign-off run of 192fc63.
      - 202, 201
      -
    * - Start of the transistor run, fall and rise
-     - 112, 122
-     - 39, 50
-     - 202, 211
+     - 112, 120
+     - 39, 48
+     - 202, 209
      -
    * - Lock declared (ns), logic cycles from the start
-     - 21.73, 15
-     - 20.50, 14
-     - 22.97, 16
+     - 19.23, 13
+     - 18.00, 12
+     - 20.47, 14
      -
    * - Transistor run holds lock through the window
      - 1
@@ -376,34 +380,34 @@ after. The table below gives its figures from the sign-off run of 192fc63.
      - 1
      - 1
    * - Output duty (%)
-     - 49.93
-     - 50.56
-     - 50.06
+     - 49.88
+     - 50.52
+     - 50.01
      - 48.5 to 51.5
    * - Static phase offset, magnitude (ps)
-     - 0.28
-     - 1.47
-     - 0.28
+     - 0.17
+     - 1.32
+     - 0.47
      - 5 at most
    * - Period jitter in lock, peak to peak (ps)
-     - 1.60
-     - 1.66
-     - 0.74
+     - 1.48
+     - 1.74
+     - 0.75
      - 6 at most
    * - Analog power in lock (µW)
-     - 533.3
-     - 463.5
-     - 674.2
+     - 533.9
+     - 464.7
+     - 673.6
      - 1000 at most, tt
    * - Model against transistors on the correction (%)
-     - 12.8
-     - 12.3
-     - 4.5
+     - 13.4
+     - 13.4
+     - 4.6
      - 20 at most
    * - Initial phase error (ps)
-     - 4.42
-     - 7.55
-     - 3.82
+     - 3.58
+     - 5.88
+     - 3.13
      -
    * - Centre of the rise code's dither, transistors and model
      - 111.4, 112.4
@@ -416,14 +420,14 @@ after. The table below gives its figures from the sign-off run of 192fc63.
      - 0.28, 0.18
      - gap 0.5 at most
    * - Simulated time of the transistor run (ns)
-     - 31.6
-     - 31.6
-     - 32.85
+     - 27.85
+     - 27.85
+     - 29.1
      -
    * - CPU time, tables and transistor run (minutes)
-     - 9.1, 15.7
-     - 8.7, 14.4
-     - 14.5, 27.4
+     - 6.3, 8.6
+     - 5.8, 7.8
+     - 11.0, 16.7
      - 4 and 8 planned, twice at ff
 
 step_error_pct is the largest difference between the model's and the
@@ -755,7 +759,7 @@ with lock and relock times in input cycles.
      - Standby requested with the port's acknowledge still high from the switch to the corrected clock, three logic cycles slow
      - Pass, launches stopped with byp_ack returned, 6 logic cycles after the request
 
-The bench reported 0 failed checks in 23 cases and took 9.9 CPU-seconds. The
+The bench reported 0 failed checks in 23 cases and took 5.6 CPU-seconds. The
 plant's detector takes the phase error against the nearest input edge,
 where the model's takes it unwrapped, so that a half-rate lock is visible.
 In input_loss the plant holds its inputs through the gap and adds one early
@@ -789,7 +793,7 @@ switch ends. Each figure is the shortest CLK_OUT high or low time around its
 event over the least allowed, which is 40 % of the period, or the input's
 shorter phase where byp_en is high at any instant of that output phase. The
 switch-over figure takes in both bypass spans with the flop toggling. The
-table below gives the figures of the sign-off run of 192fc63.
+table below gives the figures of the sign-off run of 03b922b.
 
 .. list-table::
    :header-rows: 1
@@ -803,32 +807,32 @@ table below gives the figures of the sign-off run of 192fc63.
      - 1.022
      - 1.225
      - 1.025
-     - 2.8
+     - 1.6
    * - tt, 80 %
      - 1.029
      - 1.224
      - 1.028
-     - 2.8
+     - 1.6
    * - ss, 20 %
      - 1.035
      - 1.215
      - 1.036
-     - 2.3
+     - 1.5
    * - ss, 80 %
      - 1.044
      - 1.216
      - 1.044
-     - 2.1
+     - 1.5
    * - ff, 20 %
      - 1.015
      - 1.236
      - 1.016
-     - 4.8
+     - 2.7
    * - ff, 80 %
      - 1.025
      - 1.236
      - 1.024
-     - 4.9
+     - 2.7
 
 Every ratio is at least 1, the limit. The bypass path's second stage takes a
 0.5 ns RC average of CLK_IN, which switches in pull-up legs at low duty and
@@ -897,7 +901,7 @@ most twice. The sample takes the whole code nearest its crossing, as the
 duty search ends within a step, and its duty is pass 1 at that code over the
 period, since in lock the rise code puts the output's rising edge on the
 next input edge. The table below gives the figures of the sign-off run of
-192fc63. The figures move by up to 0.2 % with any edit of the blocks, since
+03b922b. The figures move by up to 0.2 % with any edit of the blocks, since
 the draws follow the netlist's order.
 
 .. list-table::
@@ -934,9 +938,9 @@ the draws follow the netlist's order.
      - 17.2
      -
    * - CPU time (minutes)
-     - 10.1
-     - 8.9
-     - 15.3
+     - 5.9
+     - 5.4
+     - 9.4
      - 7 planned, 14 at ff
 
 The sigma of 0.10 to 0.18 % lies under the plan's 0.25 %. The bench takes
@@ -948,24 +952,20 @@ pass 2 about 6 ps slow at ss (galdutylock design failures and fixes, 2.44).
 4.12 Margins with doubled wire loads
 ------------------------------------
 
-Nothing analog is drawn on ASAP7, so the study below stands in for layout.
-`make wire_loads` runs the line, glitch, mismatch, model and loop benches at
-tt, ss and ff, first with the coarse line's wire loads doubled (a copy of
-its netlist with 2·cwire on each of its 118 local nets), then with every
-wire load doubled (cwire of 0.3 fF on every local net). The line and model
-runs had the circuits of commit 3d32cd8 with the input buffer's bypass
-chain as it stood while case S4 was built, which is off the pass path. The
-glitch and mismatch runs had the circuits of commit a6dbc28. The loop bench
-was not run with doubled wire loads, and the mismatch bench with every wire
-load doubled ran at tt only, for want of CPU time. The table below gives each
-row's margin inside its limit, in the row's unit, at 0.15 fF and with each
-doubling, the coarse line first. The 0.15 fF column takes the line rows from
-the sign-off run of 7b12899 (section 4.1, whose pass path the bypass change
-does not touch), the model rows from the development runs of 3d32cd8
-(section 4.2), and the glitch and mismatch rows from the development runs of
-sections 4.10 and 4.11. A negative margin is a missed row, and "no figure"
-is a run that gave none. The table is printed by `python3
-tools/wire_load_study.py table` from those figures.
+Nothing analog is drawn on ASAP7, so the design has no layout and no layout
+fault, and the study below stands in for layout. `make wire_loads` runs the
+line, glitch, mismatch, model and loop benches at tt, ss and ff, first with
+the coarse line's wire loads doubled (a copy of its netlist with 2·cwire on
+each of its 118 local nets), then with every wire load doubled (cwire of
+0.3 fF on every local net). All 30 runs had the circuits of the sign-off run
+named in section 4, unchanged since commit b5eda55, with the benches of
+commits 59abcc1 to 4d9fdde. The table below
+gives each row's margin inside its limit, in the row's unit, at 0.15 fF
+and with each doubling, the coarse line first. The 0.15 fF column is the
+sign-off run of 03b922b, and the doubled columns are the study's development
+runs. A negative margin is a missed row, and "no figure" is a run that gave
+none. `python3 tools/wire_load_study.py table` prints the table from those
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -976,144 +976,228 @@ tools/wire_load_study.py table` from those figures.
      - 0.15 fF
      - Coarse line at 0.3 fF
      - Every net at 0.3 fF
+   * - lock_tt
+     - tt
+     - at least 1
+     - 0
+     - 0
+     - 0
+   * - lock
+     - ff
+     - at least 1
+     - 0
+     - 0
+     - 0
+   * - lock
+     - ss
+     - at least 1
+     - 0
+     - 0
+     - no figure
+   * - lock
+     - tt
+     - at least 1
+     - 0
+     - 0
+     - 0
+   * - duty
+     - ff
+     - 48.5 to 51.5 %
+     - 1.492
+     - 1.37
+     - 1.481
+   * - duty
+     - ss
+     - 48.5 to 51.5 %
+     - 0.9793
+     - 1.039
+     - no figure
+   * - duty
+     - tt
+     - 48.5 to 51.5 %
+     - 1.382
+     - 1.405
+     - 0.9361
+   * - phase_offset
+     - ff
+     - at most 5 ps
+     - 4.526
+     - 4.84
+     - 4.505
+   * - phase_offset
+     - ss
+     - at most 5 ps
+     - 3.679
+     - 4.315
+     - no figure
+   * - phase_offset
+     - tt
+     - at most 5 ps
+     - 4.831
+     - 4.462
+     - 3.974
+   * - period_jitter
+     - ff
+     - at most 6 ps
+     - 5.253
+     - 4.766
+     - 5.01
+   * - period_jitter
+     - ss
+     - at most 6 ps
+     - 4.261
+     - 3.974
+     - no figure
+   * - period_jitter
+     - tt
+     - at most 6 ps
+     - 4.523
+     - 5.002
+     - 4.618
+   * - power
+     - tt
+     - at most 1000 uW
+     - 466.1
+     - 448.9
+     - 398.8
    * - half_period_min
      - ff
      - at most 140.6 ps
-     - 63.5
-     - 61.51
+     - 63.35
+     - 61.3
      - 56.1
    * - half_period_min
      - ss
      - at most 140.6 ps
-     - 13.52
-     - 8.061
-     - no figure
+     - 11.98
+     - 7.299
+     - -6.64
    * - half_period_min
      - tt
      - at most 140.6 ps
-     - 44.33
-     - 41.15
-     - 33.07
+     - 43.35
+     - 40.23
+     - 31.77
    * - half_period_max
      - ff
      - at least 343.8 ps
-     - 17.28
-     - 52.8
-     - 57.85
+     - 14.82
+     - 50.71
+     - 56.11
    * - half_period_max
      - ss
      - at least 343.8 ps
-     - 277.9
-     - 386.4
-     - no figure
+     - 279.7
+     - 388.2
+     - 402.8
    * - half_period_max
      - tt
      - at least 343.8 ps
-     - 114.7
-     - 177.7
-     - 186.4
+     - 116.4
+     - 179.3
+     - 188.3
    * - rise_delay_max
      - ff
      - at least 687.5 ps
-     - 37.1
-     - 108.1
-     - 119.3
+     - 31.25
+     - 103
+     - 114.5
    * - rise_delay_max
      - ss
      - at least 687.5 ps
-     - 561.9
-     - 779
-     - no figure
+     - 564.8
+     - 781.9
+     - 813.3
    * - rise_delay_max
      - tt
      - at least 687.5 ps
-     - 233.1
-     - 359
-     - 377.7
+     - 235.7
+     - 361.5
+     - 380.5
    * - fine_step
      - ff
      - at most 2.5 ps
-     - 1.55
-     - 1.607
-     - 1.493
+     - 1.71
+     - 1.694
+     - 1.624
    * - fine_step
      - ss
      - at most 2.5 ps
-     - 1.33
-     - 0.9592
-     - no figure
+     - 1.329
+     - 1.025
+     - -0.2271
    * - fine_step
      - tt
      - at most 2.5 ps
-     - 1.53
-     - 1.403
-     - 1.186
+     - 1.567
+     - 1.449
+     - 1.284
    * - monotonic
      - ff
      - at least 0 ps
-     - 0.08
-     - 0.2138
-     - 0.08153
+     - 0.1073
+     - 0.221
+     - 0.1228
    * - monotonic
      - ss
      - at least 0 ps
-     - 0.39
-     - -0.3942
-     - no figure
+     - 0.4253
+     - -0.02725
+     - -0.21
    * - monotonic
      - tt
      - at least 0 ps
-     - 0.29
-     - -0.05326
-     - 0.2457
+     - 0.2696
+     - 0.1824
+     - 0.3334
    * - duty_mismatch_low
      - ff
      - at least 47.5 %
-     - 1.936
-     - 1.918
-     - no figure
+     - 2.035
+     - 2.009
+     - 1.89
    * - duty_mismatch_low
      - ss
      - at least 47.5 %
-     - 1.577
-     - 2.519
-     - no figure
+     - 2.282
+     - 2.277
+     - 3.49
    * - duty_mismatch_low
      - tt
      - at least 47.5 %
-     - 1.813
-     - 1.745
-     - 1.617
+     - 1.812
+     - 1.743
+     - 1.599
    * - duty_mismatch_high
      - ff
      - at most 52.5 %
-     - 2.591
-     - 2.529
-     - no figure
+     - 2.606
+     - 2.573
+     - 2.677
    * - duty_mismatch_high
      - ss
      - at most 52.5 %
-     - 2.389
-     - 1.645
-     - no figure
+     - 2.06
+     - 2.013
+     - 0.5542
    * - duty_mismatch_high
      - tt
      - at most 52.5 %
-     - 2.703
-     - 2.636
-     - 2.7
+     - 2.715
+     - 2.662
+     - 2.752
    * - mismatch_samples
      - ff
      - at least 20
      - 0
      - 0
-     - no figure
+     - 0
    * - mismatch_samples
      - ss
      - at least 20
      - 0
      - 0
-     - no figure
+     - 0
    * - mismatch_samples
      - tt
      - at least 20
@@ -1123,111 +1207,111 @@ tools/wire_load_study.py table` from those figures.
    * - runt_bypass
      - ff din=0.2
      - at least 1
-     - 0.02073
-     - 0.02117
-     - 0.0204
+     - 0.01465
+     - 0.01453
+     - 0.01381
    * - runt_bypass
      - ff din=0.8
      - at least 1
-     - 0.05718
-     - 0.05682
-     - 0.06034
+     - 0.02471
+     - 0.02479
+     - 0.02604
    * - runt_bypass
      - ss din=0.2
      - at least 1
-     - 0.03309
-     - 0.03287
+     - 0.03527
+     - 0.03529
      - no figure
    * - runt_bypass
      - ss din=0.8
      - at least 1
-     - 0.09829
-     - 0.1005
+     - 0.04426
+     - 0.04413
      - no figure
    * - runt_bypass
      - tt din=0.2
      - at least 1
-     - 0.02933
-     - 0.02847
-     - 0.02909
+     - 0.02199
+     - 0.02125
+     - 0.02171
    * - runt_bypass
      - tt din=0.8
      - at least 1
-     - 0.07916
-     - 0.07889
-     - 0.08713
+     - 0.02881
+     - 0.02893
+     - 0.03283
    * - runt_loss
      - ff din=0.2
      - at least 1
-     - 0.2388
-     - 0.2199
-     - 0.2285
+     - 0.2359
+     - 0.2428
+     - 0.2223
    * - runt_loss
      - ff din=0.8
      - at least 1
-     - 0.2295
-     - 0.2153
-     - 0.2239
+     - 0.236
+     - 0.2425
+     - 0.2223
    * - runt_loss
      - ss din=0.2
      - at least 1
+     - 0.215
      - 0.2257
-     - 0.2346
      - no figure
    * - runt_loss
      - ss din=0.8
      - at least 1
-     - 0.2427
-     - 0.2322
+     - 0.2156
+     - 0.2254
      - no figure
    * - runt_loss
      - tt din=0.2
      - at least 1
-     - 0.217
-     - 0.2304
-     - 0.2264
+     - 0.2247
+     - 0.2367
+     - 0.2173
    * - runt_loss
      - tt din=0.8
      - at least 1
-     - 0.2111
-     - 0.2238
-     - 0.2307
+     - 0.2241
+     - 0.2364
+     - 0.2181
    * - runt_standby
      - ff din=0.2
      - at least 1
-     - 0.0223
-     - 0.02358
-     - 0.02155
+     - 0.01636
+     - 0.01627
+     - 0.01533
    * - runt_standby
      - ff din=0.8
      - at least 1
-     - 0.01475
-     - 0.01279
-     - 0.01646
+     - 0.02405
+     - 0.02408
+     - 0.02585
    * - runt_standby
      - ss din=0.2
      - at least 1
-     - 0.03483
-     - 0.03459
+     - 0.03639
+     - 0.03642
      - no figure
    * - runt_standby
      - ss din=0.8
      - at least 1
-     - 0.04252
-     - 0.04249
+     - 0.04378
+     - 0.04366
      - no figure
    * - runt_standby
      - tt din=0.2
      - at least 1
-     - 0.03047
-     - 0.02997
-     - 0.02899
+     - 0.02531
+     - 0.02396
+     - 0.0226
    * - runt_standby
      - tt din=0.8
      - at least 1
-     - 0.02598
-     - 0.02612
-     - 0.02758
+     - 0.02801
+     - 0.02813
+     - 0.03266
    * - lock_range
      - ff
      - at most 0
@@ -1239,13 +1323,13 @@ tools/wire_load_study.py table` from those figures.
      - at most 0
      - 0
      - 0
-     - no figure
+     - -13
    * - lock_range
      - tt
      - at most 0
      - 0
-     - no figure
-     - no figure
+     - 0
+     - 0
    * - lock_range_cases
      - ff
      - at least 35
@@ -1257,49 +1341,67 @@ tools/wire_load_study.py table` from those figures.
      - at least 35
      - 10
      - 10
-     - no figure
+     - 10
    * - lock_range_cases
      - tt
      - at least 35
      - 10
-     - no figure
-     - no figure
+     - 10
+     - 10
    * - lock_time
      - ff
      - at most 600 cycles
-     - 456
-     - 460
-     - 456
+     - 340
+     - 340
+     - 340
    * - lock_time
      - ss
      - at most 600 cycles
-     - 460
-     - 460
-     - no figure
+     - 340
+     - 348
+     - 340
    * - lock_time
      - tt
      - at most 600 cycles
-     - 460
-     - no figure
-     - no figure
+     - 340
+     - 348
+     - 340
    * - relock_time
      - ff
      - at most 80 cycles
-     - 20
-     - 20
+     - 28
+     - 28
      - 28
    * - relock_time
      - ss
      - at most 80 cycles
-     - 20
      - 28
-     - no figure
+     - 28
+     - 28
    * - relock_time
      - tt
      - at most 80 cycles
-     - 20
+     - 28
+     - 28
+     - 28
+   * - model_agreement
+     - ff
+     - at most 20 %
+     - 15.42
+     - 16.9
+     - 1.735
+   * - model_agreement
+     - ss
+     - at most 20 %
+     - 6.614
+     - 6.937
      - no figure
-     - no figure
+   * - model_agreement
+     - tt
+     - at most 20 %
+     - 6.648
+     - 10.6
+     - 10.86
    * - wide_duty
      - ff
      - at most 0
@@ -1311,112 +1413,73 @@ tools/wire_load_study.py table` from those figures.
      - at most 0
      - 0
      - 0
-     - no figure
+     - 0
    * - wide_duty
      - tt
      - at most 0
      - 0
-     - no figure
-     - no figure
+     - 0
+     - 0
    * - write_disturbance
      - ff
      - at most 1
-     - 0.69
-     - 0.666
-     - 0.7684
+     - 0.3755
+     - 0.5499
+     - 0.295
    * - write_disturbance
      - ss
      - at most 1
-     - 0.84
-     - 0.9287
-     - no figure
+     - 0.535
+     - 0.7666
+     - 0.2695
    * - write_disturbance
      - tt
      - at most 1
-     - 1
-     - 0.8134
-     - 0.8692
+     - 0.5639
+     - 0.4677
+     - 0.2912
+   * - lock_range_typical
+     - tt
+     - at most 0
+     - 0
+     - 0
+     - 0
+   * - runt_bypass_typical
+     - tt din=0.2
+     - at least 1
+     - 0.02199
+     - 0.02125
+     - 0.02171
 
-Doubling the coarse line's wire loads makes the unit-boundary step negative
-at tt and ss, so the row monotonic is missed there, and the block tables at
-tt found two rising evt edges in one fine period, so the model bench gave no
-figure. With every wire load doubled, pass 2 is lost at the shortest codes at
-ss in the line and glitch benches, and the model bench at tt found two evt
-edges and at ss a lost pass 2. Every other row holds its limit with doubled
-wire loads. The failures are listed in `signoff/pending` and in galdutylock
-design failures and fixes, section 1.22, and are not mended.
+With the coarse line's loads doubled, every row holds at tt and ff. At ss
+the smallest fine step reads -0.027 ps in the line bench's first read
+period, which has not settled from the start at zero, against 0.085 ps at
+the unit boundary. The loop bench locks there with a duty of 49.54 %, an
+offset of 0.69 ps and a jitter of 2.03 ps. Its lock deck's first 16 races,
+spanned for 0.15 fF about the skew that the bypass rows predict at the lock
+codes, all read late, over skews of 0.22 to 7.49 ps, so a second lock deck
+ran its races centred on the skews that the first one read, as the bench
+does wherever fewer than two races read either way. The block tables at ss
+also met a 5 ps runt on evt ahead of a pass's launch, which the toggle flop
+ignored (galdutylock design failures and fixes, section 1.26).
 
-The port stage, toggle flop and interpolator holds of design failures 1.23
-to 1.25 were made to mend the misses above, and the line and glitch benches
-were run again on them with doubled wire loads, in development runs at each
-corner's one time step, before the sign-off run of 192fc63 and on the same
-blocks. The table below gives the line bench's figures of those runs, in ps,
-with the rows' limits.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - One pass at code 0
-     - One pass at code 735
-     - Largest fine step
-     - Smallest fine step
-     - Smallest unit-boundary step
-   * - Limit
-     - 140.6 at most
-     - 343.8 at least
-     - 2.5 at most
-     - 0 at least
-     -
-   * - tt, coarse line at 0.3 fF
-     - 100.37
-     - 523.1
-     - 1.051
-     - 0.182
-     - 0.182
-   * - ss, coarse line at 0.3 fF
-     - 133.30
-     - 732.0
-     - 1.475
-     - -0.027
-     - 0.085
-   * - tt, every net at 0.3 fF
-     - 108.83
-     - 532.1
-     - 1.216
-     - 0.333
-     - 0.382
-   * - ss, every net at 0.3 fF
-     - 147.24
-     - 746.6
-     - 2.727
-     - -0.210
-     - -0.210
-   * - ff, every net at 0.3 fF
-     - 84.50
-     - 399.9
-     - 0.876
-     - 0.123
-     - 0.123
-
-Pass 2 is no longer lost in any of these runs. With the coarse line's loads
-doubled the unit-boundary step stays positive, and the -0.027 ps at ss is
-the first read fine period, which has not settled from the start at zero.
-With every net at 0.3 fF at ss the code-0 pass, the largest fine step and
-the boundary step miss their rows, and the glitch bench gives no figure
-there, because two passes at the shortest code no longer fit a 3.2 GHz
-period. With every net at 0.3 fF the glitch bench reads switch-over 1.022
-and 1.033, loss of input 1.217 and 1.218 and standby 1.023 and 1.033 at tt
-(20 % and 80 % duty), and 1.014 and 1.026, 1.222 and 1.222, and 1.015 and
-1.026 at ff. These misses are listed in `signoff/pending` (wire_load_study),
-with the loop bench and the mismatch bench runs that were not made.
+With every wire load doubled, tt and ff hold every row. The loop bench locks
+at tt with a duty of 50.56 %, an offset of 1.03 ps and a jitter of 1.38 ps,
+after a centred second lock deck, and at ff with 49.98 %, 0.50 ps and
+0.99 ps. At ss the pass at code 0 takes 147.2 ps against 140.6 ps allowed,
+the largest fine step is 2.73 ps and the smallest -0.21 ps, 13 of the model
+bench's 45 lock-range cases fail to lock, the glitch bench gives no figure
+because two passes at its shortest code no longer fit a 3.2 GHz period, and
+the loop bench's lock deck finds no q_rep falling edge in its first bypass
+period, so it gives no figure either. The mismatch bench holds at every
+corner, with duties of 50.99 to 51.95 % at ss. These misses are not mended,
+and each is listed in `signoff/pending` (wire_load_study).
 
 5. Not built yet
 ================
 
 The noise bench, the logic's OpenROAD flow and the corner crossings are
-later work, and the wire-load study has no loop bench runs yet. Each is
-listed with its reason in `signoff/pending`, which CI prints, with the rows
+later work. Each is listed with its reason in `signoff/pending`, which CI prints, with the rows
 that are still unmet and the benches over their CPU caps. Nothing analog is
 drawn on ASAP7, so the design has no layout, no extracted netlist and no
 layout fault. The wire-load study of section 4.12 stands in for layout.

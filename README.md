@@ -42,7 +42,7 @@ The figure below shows the blocks of the core and the nets between them.
 Every figure below is from the schematic on the kit's predictive models
 unless it says model. The table below gives the rows of the specification
 at each corner, from the whole sign-off run of `.ci/run` in a clean clone of
-commit 192fc63 with an empty HOME (the CI run named below).
+commit 03b922b with an empty HOME (the CI run named below).
 
 | Figure | tt | ss | ff | Limit | Bench |
 | --- | --- | --- | --- | --- | --- |
@@ -57,11 +57,11 @@ commit 192fc63 with an empty HOME (the CI run named below).
 | Relock from standby | 52 cycles | 52 cycles | 52 cycles | 80 at most | model bench, model |
 | Cases that fail to lock, 10 to 90 % at 1.6 GHz | 0 of 9 | 0 of 9 | 0 of 9 | 0, stretch | model bench, model |
 | Transistor loop reaches and holds lock | 1 | 1 | 1 | 1 | loop |
-| Output duty | 49.93 % | 50.56 % | 50.06 % | 48.5 to 51.5 % | loop |
-| Static phase offset, magnitude | 0.28 ps | 1.47 ps | 0.28 ps | 5 ps at most | loop |
-| Period jitter, deterministic, peak to peak | 1.60 ps | 1.66 ps | 0.74 ps | 6 ps at most | loop |
-| Analog power in lock | 533.3 µW | | | 1000 µW at most, tt | loop |
-| Model against transistors on the tracker's correction | 12.8 % | 12.3 % | 4.5 % | 20 % at most | loop, model and transistors |
+| Output duty | 49.88 % | 50.52 % | 50.01 % | 48.5 to 51.5 % | loop |
+| Static phase offset, magnitude | 0.17 ps | 1.32 ps | 0.47 ps | 5 ps at most | loop |
+| Period jitter, deterministic, peak to peak | 1.48 ps | 1.74 ps | 0.75 ps | 6 ps at most | loop |
+| Analog power in lock | 533.9 µW | | | 1000 µW at most, tt | loop |
+| Model against transistors on the tracker's correction | 13.4 % | 13.4 % | 4.6 % | 20 % at most | loop, model and transistors |
 | Shortest output phase at switch-over, 20 % and 80 % duty, over the least allowed | 1.022, 1.029 | 1.035, 1.044 | 1.015, 1.025 | 1 at least | glitch |
 | Same at loss of input | 1.225, 1.224 | 1.215, 1.216 | 1.236, 1.236 | 1 at least | glitch |
 | Same at standby entry | 1.025, 1.028 | 1.036, 1.044 | 1.016, 1.024 | 1 at least | glitch |
@@ -69,7 +69,8 @@ commit 192fc63 with an empty HOME (the CI run named below).
 | Logic bench failed checks and cases (model) | 0 of 23 | | | 0, and 8 cases at least | logic |
 
 The loop bench is the specification's single closed-loop run at 3.2 GHz and
-20 % input duty. It measures the block tables at its corner, finds the
+20 % input duty. It takes the block tables at its corner, the bypass rows
+and TDC ring shared with the model bench and a lock deck of its own, finds the
 model's lock codes on them, and starts the whole core on transistors, with
 the logic in Icarus through d_cosim, in tracking before lock at those codes
 with the rise code 8 steps high. The logic reaches lock by its own rule of
@@ -96,27 +97,34 @@ code of the tracking lock, in development runs on the circuits and logic of
 
 The table below gives the CPU time of each bench a corner, one ngspice
 thread, as the benches print them in the sign-off run above, against the
-plan's caps (twice these at ff).
+plan's caps (twice these at ff). At each corner the loop bench measured the
+bypass rows and TDC ring that it shares with the model bench, and the model
+bench read them.
 
 | Bench | tt | ss | ff | Cap at tt and ss |
 | --- | --- | --- | --- | --- |
-| loop (tables, transistor run) | 24.7 min (9.1, 15.7) | 23.1 min (8.7, 14.4) | 41.9 min (14.5, 27.4) | 12 min (4, 8) |
-| model (tables, sweeps) | 8.0 min | 7.3 min | 11.9 min | 4 min |
-| line | 8.2 min | 9.1 min | 11.4 min | 7 min |
-| mismatch | 10.1 min | 8.9 min | 15.3 min | 7 min |
-| glitch, both duties | 5.7 min | 4.4 min | 9.7 min | 4 min |
+| loop (tables, transistor run) | 14.9 min (6.3, 8.6) | 13.6 min (5.8, 7.8) | 27.7 min (11.0, 16.7) | 12 min (4, 8) |
+| model (tables, sweeps) | 1.0 min | 0.9 min | 1.4 min | 4 min |
+| line | 5.0 min | 5.3 min | 6.7 min | 7 min |
+| mismatch | 5.9 min | 5.4 min | 9.4 min | 7 min |
+| glitch, both duties | 3.3 min | 3.0 min | 5.4 min | 4 min |
 | logic | 0.1 min | | | 2 min once |
 
-The whole `.ci/run` of that clean clone, build, tests and sign-off with its
-three planted faults, ended SIGNOFF OPEN and exited 0 in 53.1 minutes on 8
-cores and 212.1 CPU-minutes (user and system time by `/usr/bin/time`),
-with one more ngspice run of `make loop_full` sharing the machine. Its spec
-stage took 2,655 s and its fault stage 467 s. That is under the 274
-CPU-minutes of the run before the single loop run, but over the 150 allowed,
-and on a two-core machine it would take about 110 minutes of CI's 120. The
-loop bench alone is 89.7 CPU-minutes of it. Every bench but the logic bench
-is over its cap at one corner or more, and each is listed in
-`signoff/pending`.
+The planted faults took 2.1 (glitch), 6.0 (model) and 0.1 (logic)
+CPU-minutes. The whole `.ci/run` of that clean clone, build, tests and
+sign-off with its three planted faults, ended SIGNOFF OPEN and exited 0 in
+36.8 minutes on 8 cores and 118.4 CPU-minutes (user and system time by
+`/usr/bin/time`). Two development OpenROAD runs shared the machine for part
+of it. Its spec stage took 1,795 s and its fault stage 361 s. That is within
+the 150 CPU-minutes allowed, about an hour on a two-core machine against
+CI's 120 minutes, but over the 35 minutes on 8 cores, because the loop bench
+at ff is one chain of its tables, lock deck and transistor run (27.7
+CPU-minutes). The loop bench is over its cap at every corner, and it and the
+wall time are listed in `signoff/pending`. The clean-clone run of 192fc63
+before these cuts took 212.1 CPU-minutes. The CPU time of the same decks
+varies between runs on this machine: the loop bench's tables and transistor
+run at tt took 9.1 and 15.7 CPU-minutes in that run and 5.2 and 8.6 in a
+fresh-clone run of the same decks on b5eda55.
 
 The core holds 1,956 transistors (`python3 -m galdutylock.netlist`). The
 block benches' figures are in section 4 of the galdutylock duty-cycle
@@ -126,8 +134,9 @@ and the design failures met on the way are in galdutylock design failures
 and fixes, both in `doc/`. Not built yet are the noise bench, the logic's
 OpenROAD flow and the corner crossings, each listed with its reason in
 `signoff/pending`. Nothing analog is drawn on ASAP7, so the design has no
-layout and no layout fault. The wire-load study stands in for layout, and
-its loop bench runs are not made yet.
+layout and no layout fault. The wire-load study of section 4.12 of the
+datasheet stands in for layout, and its misses at ss with every wire load
+doubled are listed in `signoff/pending`.
 
 ## 3. Tools
 
