@@ -133,7 +133,8 @@ EDGE_PS = 10.0
 # describe different lines. At ff the kit's BUFx4 clock driver stops with
 # "timestep too small" at every step from 1.5 ps up.
 CORNER_STEPS_PS = {"tt": 2.5, "ss": 2.5, "ff": 1.25}
-SIMULATOR_OPTIONS = "klu method=trap abstol=1e-10 vntol=1e-5"
+# .option line of every transistor deck, the same at every corner
+OPTION_LINE = ".option klu method=trap abstol=1e-10 vntol=1e-5"
 
 
 def corner_step(corner):
@@ -142,11 +143,6 @@ def corner_step(corner):
     if name not in CORNER_STEPS_PS:
         raise SpiceError(f"no time step is set for corner {name!r}")
     return CORNER_STEPS_PS[name]
-
-
-def simulator_options(corner):
-    """The .option line of every transistor deck, the same at every corner."""
-    return ".option " + SIMULATOR_OPTIONS
 
 
 # d_source queues each event 100 ps early, so an event before 100 ps is lost.
@@ -531,7 +527,7 @@ def deck(corner, stimulus, probes, name, core=None, extra="", step=None, command
     if extra:
         lines += ["", extra]
     lines += ["",
-              simulator_options(corner),
+              OPTION_LINE,
               ".control",
               "set num_threads=1",
               "set wr_singlescale",

@@ -251,7 +251,7 @@ def deck(corner, stimulus, name, duty, core=None):
               "* run need not wait four time constants; the bench checks its drift.",
               f".ic v(xinbuf.average)={duty * corner.vdd:.4f}",
               "",
-              chain.simulator_options(corner),
+              chain.OPTION_LINE,
               ".control",
               "set num_threads=1",
               "set wr_singlescale",

@@ -337,7 +337,7 @@ def loop_deck(title, corner, plusargs, stop_ps, step_ps):
         "Cload clk_out 0 {20f*kc}",
         ""] + logic_model(plusargs) + [
         "",
-        chain.simulator_options(corner),
+        chain.OPTION_LINE,
         "* The latches give no operating point, so the run starts from zero with",
         "* reset and hold setting every state. The code outputs are kept on a",
         "* 20 ps grid by linearize, so the print step is 20 ps, and the last",

@@ -589,7 +589,7 @@ def detector_deck(corner, cases, step):
                               "byp_en", "corr_en", "byp_ack", "divided", "tdc_clock")]
     stop = start + PERIOD_PS + LAG_PS + RETIMED_PS
     race_edge = start + PERIOD_PS - 2 * SKEW_SPAN_PS - LAG_PS
-    lines += [chain.simulator_options(corner), ".control",
+    lines += [chain.OPTION_LINE, ".control",
               "set num_threads=1", f"tran 1p {stop:.1f}p 0 {step}p uic",
               f"let half = {corner.vdd / 2}"]
     for index in range(len(cases)):
@@ -850,30 +850,16 @@ def lock_deck(corner, timing, draft, codes, period_ps, duty, offsets, name):
 # ----------------------------------------------------------------------------
 
 
-def measure(corner, around_ps=None, reach=None):
-    """Block tables at one corner; raises if any table cannot be measured.
+def measure_with_checks(corner, around_ps=None, reach=None):
+    """Block tables and the figures that check their split of the passes.
 
     With around_ps, a half period or a pair of them, only the unit
-    boundaries near those passes are timed, and the tables' measured_codes
-    say which.
+    boundaries within reach codes of those passes are timed; None times
+    every boundary.
     """
-    return measure_with_checks(corner, around_ps, reach)[0]
-
-
-def measure_with_checks(corner, around_ps=None, reach=None):
-    """Block tables and the figures that check their split of the passes."""
-    codes, launch, relaunch, window, timing, checks = measure_passes(corner, around_ps, reach)
-    forward, lap, strobe, width = measure_ring(corner, timing)
+    draft = measure_draft(corner, around_ps, reach)
     offset20, offset80 = measure_detector(corner)
-    tables = BlockTables(corner=corner.name, codes=[int(c) for c in codes],
-                         launch_ps=launch, relaunch_ps=relaunch,
-                         forward_ps=[float(v) for v in forward], lap_ps=float(lap),
-                         strobe_ps=float(strobe), pulse_width_ps=width,
-                         detector_offset_ps=(offset20 + offset80) / 2,
-                         detector_offset_worst_ps=max((offset20, offset80), key=abs),
-                         detector_offset_20_ps=offset20, detector_offset_80_ps=offset80,
-                         measured_codes=window)
-    return tables, checks
+    return tables_from_draft(corner, draft, offset20, offset80), draft["checks"]
 
 
 # ----------------------------------------------------------------------------
@@ -905,10 +891,10 @@ def draft_key(corner):
     return digest.hexdigest()[:20]
 
 
-def measure_draft(corner):
-    """Bypass rows over the model's sweep window, the ring and the checks."""
-    codes, launch, relaunch, window, timing, checks = measure_passes(corner, SWEEP_PASSES_PS,
-                                                                     SWEEP_REACH)
+def measure_draft(corner, around_ps=SWEEP_PASSES_PS, reach=SWEEP_REACH):
+    """Bypass rows, by default over the model's sweep window, the ring and
+    the checks."""
+    codes, launch, relaunch, window, timing, checks = measure_passes(corner, around_ps, reach)
     forward, lap, strobe, width = measure_ring(corner, timing)
     return {"codes": [int(c) for c in codes], "launch": launch, "relaunch": relaunch,
             "window": [int(c) for c in window], "timing": asdict(timing),
