@@ -124,7 +124,10 @@ wall time are listed in `signoff/pending`. The clean-clone run of 192fc63
 before these cuts took 212.1 CPU-minutes. The CPU time of the same decks
 varies between runs on this machine: the loop bench's tables and transistor
 run at tt took 9.1 and 15.7 CPU-minutes in that run and 5.2 and 8.6 in a
-fresh-clone run of the same decks on b5eda55.
+fresh-clone run of the same decks on b5eda55. A later clean-clone `.ci/run`
+of 596603d, whose decks are the same as 03b922b's, gave the same figures in
+128.2 CPU-minutes and 35.3 minutes on 8 cores with nothing else running,
+with the loop bench at 16.9, 15.2 and 29.8 CPU-minutes at tt, ss and ff.
 
 The core holds 1,956 transistors (`python3 -m galdutylock.netlist`). The
 block benches' figures are in section 4 of the galdutylock duty-cycle
