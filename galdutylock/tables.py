@@ -439,13 +439,20 @@ def second_half(periods, index):
     return periods[index:index + 1] * chain.LEAD_PERIODS + periods[index:]
 
 
-def code_parts(corner, timing, periods, strays, pool):
-    """Parts of every period, from two decks run side by side.
+def code_parts(corner, timing, periods, strays, pool, split):
+    """Parts of every period, from one deck or, with split, from two decks
+    run side by side.
 
-    The deck is split in two so that the bench's chain of decks, which sets
-    the whole sign-off's wall time at ff, waits on half of it. Each half
-    starts from zero, and the second half's lead periods are dropped.
+    The loop bench splits the deck in two, since its chain of decks sets the
+    whole sign-off's wall time at ff and then waits on half of it. Each half
+    starts from zero, and the second half's lead periods are dropped. The
+    split costs the second half's start, about 1 ns of simulated time, so
+    the model bench, whose chain is shorter, runs one deck.
     """
+    if not split:
+        whole = chain.simulate(corner, chain.layout(periods, timing), PROBES, "tables_codes",
+                               steps=one_step(corner))[0]
+        return parts_of(whole, len(periods), strays)
     index = split_index(periods, timing)
     halves = [periods[:index], second_half(periods, index)]
     runs = [pool.submit(chain.simulate, corner, chain.layout(half, timing), PROBES,
@@ -457,7 +464,7 @@ def code_parts(corner, timing, periods, strays, pool):
     return [np.concatenate((a, b[lead:])) for a, b in zip(first, second)]
 
 
-def passes_from(corner, timing, ends, strays, around_ps, reach, pool):
+def passes_from(corner, timing, ends, strays, around_ps, reach, pool, split):
     """launch_ps and relaunch_ps rows, the codes, the span of timed
     boundaries, and checks of the split, after the ends deck, with the codes
     decks run on pool.
@@ -468,7 +475,7 @@ def passes_from(corner, timing, ends, strays, around_ps, reach, pool):
     """
     window = (0, chain.CODE_MAX) if around_ps is None else window_codes(timing, around_ps, reach)
     periods, steady = code_periods(timing, window)
-    parts = code_parts(corner, timing, periods, strays, pool)
+    parts = code_parts(corner, timing, periods, strays, pool, split)
 
     # fine bows, after the lead periods
     lead, count = chain.LEAD_PERIODS, len(fine_periods())
@@ -724,8 +731,8 @@ def measure_detector(corner):
 
 LOCK_BYPASS_PERIODS = 4       # at the lock codes in bypass, the first not read
 LOCK_LEAD_PERIODS   = 4       # from the port's request: handshake, then settling
-RACE_COUNT          = 16
-RACE_SPAN_PS        = (-3.5, 4.0)  # period changes about the lock codes' own skew
+RACE_COUNT          = 11
+RACE_SPAN_PS        = (-2.5, 2.5)  # period changes about the lock codes' own skew
 CAPTURE_READ        = 0.6     # periods after the raced edge
 RACE_OVERLAP_PS     = 0.5     # early and late reads that may interleave
 PORT_MATCH_PS       = 5.0     # CLK_OUT against q_rep falling on the corrected clock
@@ -744,10 +751,11 @@ class LockDeck:
 def race_offsets():
     """Period changes of the races, ps, from the shortest skew to the longest.
 
-    The lock deck's codes meet the flip point on the bypass rows alone, and
-    the passes at lock read 1.2 to 2.3 ps shorter than those rows in bypass
-    and about 1.2 ps longer on the corrected clock than in bypass, so the
-    span reaches further towards longer skews.
+    The lock deck's codes meet the flip point on the bypass rows alone. In
+    the clean-clone run of d4b6bc8 the flip lay at period changes of 0.77,
+    0.60 and -0.76 ps at tt, ss and ff, so a span of 2.5 ps either side
+    leaves at least three reads of each kind; a span missed on one side
+    brings the centred second deck of measure_lock.
     """
     return list(np.linspace(RACE_SPAN_PS[0], RACE_SPAN_PS[1], RACE_COUNT))
 
@@ -939,14 +947,14 @@ def beside_detector(corner, measure):
 # only those near its own half period, where its run stays.
 
 
-def measure_draft(corner, around_ps=SWEEP_PASSES_PS, reach=SWEEP_REACH):
+def measure_draft(corner, around_ps=SWEEP_PASSES_PS, reach=SWEEP_REACH, split=False):
     """Bypass rows, by default over the model's sweep window, the ring and
-    the checks."""
+    the checks; with split, the codes deck runs as two halves."""
     timing, ends, strays = measure_ends(corner)
     with ThreadPoolExecutor(max_workers=3) as pool:
         ring = pool.submit(measure_ring, corner, timing)
         codes, launch, relaunch, window, timing, checks = passes_from(
-            corner, timing, ends, strays, around_ps, reach, pool)
+            corner, timing, ends, strays, around_ps, reach, pool, split)
         forward, lap, strobe, width = ring.result()
     return {"codes": [int(c) for c in codes], "launch": launch, "relaunch": relaunch,
             "window": [int(c) for c in window], "timing": asdict(timing),
@@ -995,7 +1003,7 @@ def measure_for_loop(corner, period_ps, duty, lock_codes):
     detector offset at that duty, detector_offset_ps. No offset at 20 % or
     80 % is measured apart from it.
     """
-    measured = measure_draft(corner, period_ps / 2, WINDOW_REACH)
+    measured = measure_draft(corner, period_ps / 2, WINDOW_REACH, split=True)
     draft = tables_from_draft(corner, measured, 0.0, 0.0)
     lock = [int(code) for code in lock_codes(draft)]
     deck = measure_lock(corner, chain.Timing(**measured["timing"]), draft, lock, period_ps, duty)

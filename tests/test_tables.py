@@ -593,8 +593,8 @@ def counted_decks(monkeypatch):
     """Stands in for every table deck and counts the drafts measured."""
     drafts = []
 
-    def draft(corner, around_ps=tables.SWEEP_PASSES_PS, reach=tables.SWEEP_REACH):
-        drafts.append((corner.folder, around_ps, reach))
+    def draft(corner, around_ps=tables.SWEEP_PASSES_PS, reach=tables.SWEEP_REACH, split=False):
+        drafts.append((corner.folder, around_ps, reach, split))
         return stub_draft((0, chain.CODE_MAX) if reach == tables.SWEEP_REACH else (64, 192))
 
     shift = {port: {"launch": 0.0, "relaunch": 0.0} for port in tables.PORTS}
@@ -611,8 +611,8 @@ def test_each_run_of_each_bench_measures_its_own_draft(tmp_path, counted_decks):
     for _ in range(2):
         model, _ = tables.measure_for_model(corner)
         loop, _, figures = tables.measure_for_loop(corner, 312.5, 0.2, lambda draft: (120, 121))
-    assert counted_decks == [(tmp_path, tables.SWEEP_PASSES_PS, tables.SWEEP_REACH),
-                             (tmp_path, 156.25, tables.WINDOW_REACH)] * 2
+    assert counted_decks == [(tmp_path, tables.SWEEP_PASSES_PS, tables.SWEEP_REACH, False),
+                             (tmp_path, 156.25, tables.WINDOW_REACH, True)] * 2
     assert model.detector_offset_80_ps == 0.9 and model.measured_codes == [0, chain.CODE_MAX]
     assert loop.detector_offset_ps == 0.3 and loop.lock_codes == [120, 121]
     assert loop.lock_duty == 0.2
