@@ -731,8 +731,8 @@ def measure_detector(corner):
 
 LOCK_BYPASS_PERIODS = 4       # at the lock codes in bypass, the first not read
 LOCK_LEAD_PERIODS   = 4       # from the port's request: handshake, then settling
-RACE_COUNT          = 11
-RACE_SPAN_PS        = (-2.5, 2.5)  # period changes about the lock codes' own skew
+RACE_COUNT          = 12
+RACE_SPAN_PS        = (-3.5, 2.0)  # period changes about the lock codes' own skew
 CAPTURE_READ        = 0.6     # periods after the raced edge
 RACE_OVERLAP_PS     = 0.5     # early and late reads that may interleave
 PORT_MATCH_PS       = 5.0     # CLK_OUT against q_rep falling on the corrected clock
@@ -753,9 +753,11 @@ def race_offsets():
 
     The lock deck's codes meet the flip point on the bypass rows alone. In
     the clean-clone run of d4b6bc8 the flip lay at period changes of 0.77,
-    0.60 and -0.76 ps at tt, ss and ff, so a span of 2.5 ps either side
-    leaves at least three reads of each kind; a span missed on one side
-    brings the centred second deck of measure_lock.
+    0.60 and -0.76 ps at tt, ss and ff, so the span ends 1.2 ps beyond the
+    latest of them and leaves at least three late reads. The races start
+    where they always have, since a read near the flip depends on the races
+    before it (galdutylock design failures and fixes, 4.7). A span missed on
+    one side brings the centred second deck of measure_lock.
     """
     return list(np.linspace(RACE_SPAN_PS[0], RACE_SPAN_PS[1], RACE_COUNT))
 
