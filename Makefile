@@ -14,7 +14,7 @@ WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 .PHONY: all venv logic netlists lock line mismatch model glitch loop_full bbpd tdc div4 launch line_quick \
         loop_behavioural logic_bench flow loop_half_step wire_loads crossings driver-resistance plots \
         loop_range loop_range_tt loop_range_ss loop_range_ff \
-        noise noise_plot test check clean
+        noise noise_plot view test check clean
 
 all: logic netlists
 
@@ -118,6 +118,11 @@ plots: LABEL ?= sign-off run of $(or $(shell git -C $(RUN) describe --always --d
 plots: venv
 	PYTHONPATH=. $(PYTHON) tools/plot_tuning.py $(RUN) doc/figures/tuning_curve.png "$(LABEL)"
 	PYTHONPATH=. $(PYTHON) tools/plot_loop.py --signoff $(RUN) doc/figures "$(LABEL)"
+
+# behavioural view's table include, from the tt block tables
+VIEW_TABLES := tests/cases/model_tables_tt.json
+view: venv
+	$(PYTHON) tools/view_tables.py $(VIEW_TABLES) view/dcc_view_tables_tt.svh
 
 # project tests
 test: logic venv
