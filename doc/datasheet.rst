@@ -2541,3 +2541,240 @@ have left it. The release check, `signoff run signoff/dcc.toml --release`,
 ran once on the clean clone of 26f640d, before this run, and ended SIGNOFF PASS, with 32 of 32 spec items
 passed and 3 of 3 planted faults caught, in 33.3 minutes and 164.4
 CPU-minutes for the sign-off alone with nothing else on the machine.
+
+7. Behavioural view
+===================
+
+`view/dcc_view.sv` is a behavioural SystemVerilog view of the whole
+corrector for SoC simulation. Its top level, dcc_view, holds the control
+logic of `rtl/` unchanged (dcc_logic) and, in place of the transistor core,
+dcc_view_core, which turns the logic's codes into pass delays from the block
+tables of one corner. The view runs at a timescale of 1 ps with a precision
+of 1 fs and real delays, since the detector's decisions turn on fractions of
+a picosecond. It is compiled with the files of `rtl/` and with `view/` on
+the include path, for example `iverilog -g2012 -I view view/dcc_view.sv
+rtl/*.sv`. It is kept out of `rtl/`, which the flow bench synthesises whole.
+
+7.1 Ports
+---------
+
+The ports of dcc_view are those of the loop bench's harness with the
+logic's register port and clk_logic added and the supply and ground ports
+left out. The table below gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 10 56
+
+   * - Port
+     - Direction
+     - Width
+     - Meaning
+   * - clk_in
+     - input
+     - 1
+     - CLK_IN. Its rising edge launches pass 1.
+   * - rst
+     - input
+     - 1
+     - Active high and asynchronous. Resets the logic and sets the port to bypass. It must span one rising edge of clk_logic, which five CLK_IN cycles hold.
+   * - reg_address, reg_data, reg_write
+     - input
+     - 3, 10, 1
+     - Register port of the logic, taken at rising edges of clk_logic (sections 2.5 and 2.6).
+   * - clk_out
+     - output
+     - 1
+     - CLK_OUT, CLK_IN in bypass and the corrected clock in lock.
+   * - clk_logic
+     - output
+     - 1
+     - CLK_IN divided by four, the logic's clock, brought out for the register port.
+   * - lock, out_of_range
+     - output
+     - 1 each
+     - As the logic's ports of the same name (section 2.5).
+
+After reset the INSERTION register must be written, as in the IP. The
+table include gives the value for its tables as TABLES_INSERTION, which is
+208 for the tt tables.
+
+7.2 Behaviour
+-------------
+
+The view follows the equations of the phase-domain model (section 4.2) on
+events. The table below gives each part of the core and what the view does
+in its place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Part
+     - Behaviour
+   * - Pass 1
+     - A CLK_IN rising edge with launch_en high at that edge and tdc_mode low launches pass 1, and q_rep falls after the launch delay at the fall code. A CLK_IN rising edge that launches nothing sets q_rep high.
+   * - Pass 2
+     - The falling edge of q_rep relaunches pass 2, and q_rep rises after the relaunch delay at the rise code, or at the fall code while duty_mode is high.
+   * - Pass delays
+     - Each pass takes the code of the line bits at its start, and its delay straight in duty between the 20 % and 80 % rows at the input duty of the period before. The state that the code register passes through at a unit crossing reads as the boundary code.
+   * - Detector
+     - pd_early is 1 where q_rep rose before the next CLK_IN rising edge plus the detector offset, which is straight in duty between its values at 20 % and 80 %. Both inputs of the race are delayed by 20 ps, so that an offset of either sign can be taken. The result is retimed on the falling edge of clk_logic. The race after a period that launched nothing is not taken, so pd_early holds, as in the model.
+   * - Divider
+     - clk_logic is a twisted ring of two flops on the rising edges of CLK_IN, with no reset, from a power-up state that gives a rising edge of clk_logic at the first CLK_IN edge.
+   * - Port
+     - The bypass handshake of dcc_inbuf. byp_en moves through two flops on falling edges of CLK_IN and corr_en through two on falling edges of q_rep. byp_ack is byp_en. CLK_OUT is CLK_IN while byp_en is high and q_rep while corr_en is high.
+   * - TDC
+     - The one-shot launches at the first CLK_IN rising edge after tdc_arm rises and strobes at the next. The samples and pass counts are the model's from the ring times, and the pass counts clear while tdc_arm is low.
+
+The table below gives the two delays that the view takes from outside the
+block tables, from the div4 bench (the middle of its earliest and latest
+clk_logic edge, section 4.6) and the bbpd bench (section 4.4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay after the CLK_IN rising edge (ps)
+     - tt
+     - ss
+     - ff
+   * - clk_logic edge
+     - 26.6
+     - 36.8
+     - 20.65
+   * - Retiming of pd_early
+     - 151
+     - 221
+     - 112
+
+The view has no jitter or noise, no supply or temperature, and the tables
+of one corner. It leaves out the shift of the passes on the corrected clock,
+since the tables hold the bypass rows alone, as well as the faster first
+launch after a pause (section 3.2), a code that changes during a pass, and
+the detector's loss of a q_rep late by 60 ps or more (section 4.4). CLK_OUT
+takes CLK_IN or q_rep with no delay, so the bypass path's lengthening of
+the shorter phase (section 4.10) is absent.
+
+7.3 Tables
+----------
+
+`make view` regenerates the include `view/dcc_view_tables_tt.svh` with
+`tools/view_tables.py` from the tt block tables in `tests/cases/`, which
+the logic bench also takes. The include holds the pass delays of both paths
+at 20 % and 80 % duty at every code, the ring times, lap, strobe and pulse
+width, the detector offsets at 20 % and 80 %, the delays of the table
+above and TABLES_INSERTION, which the model's insertion_code gives for the
+tables. The generator refuses tables that fail the model's checks, tables
+of a lock deck, whose offset and shifts hold at one duty only, and tables
+without both detector offsets. The include of another corner is selected by
+defining DCC_VIEW_TABLES as its file name. Only the tt include is committed
+and tested, and the test checks that it is the generator's output.
+
+7.4 Test against the model
+--------------------------
+
+`tests/test_view.py` compiles the view, `rtl/` and the testbench in
+`tests/view/` in Icarus with `iverilog -g2012 -Wall`, allowing no warning.
+The testbench holds rst for 8 CLK_IN cycles, writes INSERTION at the first
+clk_logic edge after reset and counts logic cycles from that edge to lock
+or out-of-range, at most 1000, the model's run limit. After lock it waits
+for the corrected clock, skips two CLK_OUT periods and times the next 64,
+each with the code of its pass 2. The model runs each case from reset on
+the same tables with the same insertion. A case passes when the view locks
+where the model locks and sets out-of-range where the model does, with
+lock codes within 1 code and the lock or out-of-range cycle within 4
+logic cycles of the model's. In lock the mean duty of CLK_OUT over the 64
+periods must lie within 0.01 % of model.output_duty at the view's own codes
+and within 0.2 % (about one code at 3.2 GHz) of the model's mean duty over
+the 16 logic cycles from the start of that window. A compile error, a failed
+run or a missing result line fails the case, and no case is listed as a
+miss.
+
+The table below gives the figures of the test at commit 9c2d213 (view and
+model), with lock cycles counted in logic cycles. The period at 1.0 GHz is
+longer than two passes at the greatest code, and the period at 5.2 GHz is
+shorter than two passes at code 0 (921.8 and 194.7 ps at 50 % duty on these
+tables).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Lock cycle, view (model)
+     - Fall and rise codes, view (model)
+     - CLK_OUT duty (%)
+     - output_duty at the view's codes (%)
+     - Model's window duty (%)
+   * - 1.6 GHz, 20 %
+     - 59 (59)
+     - 429, 429 (429, 429)
+     - 49.7290
+     - 49.7291
+     - 49.7291
+   * - 1.6 GHz, 50 %
+     - 55 (55)
+     - 428, 428 (428, 428)
+     - 49.8423
+     - 49.8423
+     - 49.8423
+   * - 1.6 GHz, 80 %
+     - 53 (53)
+     - 428, 427 (428, 427)
+     - 49.9581
+     - 49.9581
+     - 49.9581
+   * - 2.4 GHz, 20 %
+     - 59 (59)
+     - 224, 225 (224, 225)
+     - 49.4814
+     - 49.4815
+     - 49.4815
+   * - 2.4 GHz, 50 %
+     - 57 (57)
+     - 223, 224 (223, 224)
+     - 49.6233
+     - 49.6232
+     - 49.6232
+   * - 2.4 GHz, 80 %
+     - 53 (53)
+     - 221, 222 (221, 222)
+     - 49.7775
+     - 49.7774
+     - 49.7774
+   * - 3.2 GHz, 20 %
+     - 57 (57)
+     - 113, 114 (113, 114)
+     - 49.2898
+     - 49.2897
+     - 49.2897
+   * - 3.2 GHz, 50 %
+     - 55 (55)
+     - 112, 113 (112, 113)
+     - 49.4853
+     - 49.4852
+     - 49.4852
+   * - 3.2 GHz, 80 %
+     - 53 (53)
+     - 111, 112 (111, 112)
+     - 49.6808
+     - 49.6808
+     - 49.6808
+   * - 1.0 GHz, 50 %
+     - No lock, out-of-range at 10 (10)
+     -
+     -
+     -
+     -
+   * - 5.2 GHz, 50 %
+     - No lock, out-of-range at 14 (14)
+     -
+     -
+     -
+     -
+
+In every case the state, codes and pd_early of the view equalled the
+model's at every logic cycle up to lock or out-of-range. The whole test, 14
+tests with the check of the include and of the generator's refusals, took
+4.7 CPU-seconds (user and system time by `/usr/bin/time`). The test runs no
+standby, loss of lock, register write other than INSERTION, or corner other
+than tt.

@@ -160,8 +160,8 @@ galdutylock design failures and fixes, both in `doc/`. Nothing analog is
 drawn on ASAP7, so the design has no layout and no layout fault. The
 wire-load study of section 4.12 of the datasheet stands in for layout, and
 its misses at ss with every wire load doubled are listed in
-`signoff/pending`. The behavioural SystemVerilog view of the whole
-corrector for SoC simulation is not built.
+`signoff/pending`. The behavioural view for SoC simulation is
+`view/dcc_view.sv` (datasheet section 7).
 
 ## 3. Tools
 
