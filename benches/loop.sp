@@ -4,7 +4,7 @@ galdutylock closed loop at 3.2 GHz and 20 % input duty
 * ============================================================================
 * Every block is transistors; the logic runs in Icarus through d_cosim.
 * Both codes start from presets away from lock, then the duty search, the
-* phase search and tracking run. Figures come from galdutylock/loop_figures.py
+* phase search and tracking run. Figures come from benches/loop_figures.py
 * over the last 32 input cycles.
 
 .include $ROOT/spice/dcc_core.sp

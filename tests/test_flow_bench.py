@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from galdutylock import flow_bench
-from galdutylock.flow_bench import FlowError
+from benches import flow_bench
+from benches.flow_bench import FlowError
 
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benches import glitch_bench as glitch
 from galdutylock import chain
-from galdutylock import glitch_bench as glitch
 from galdutylock.measure import MeasureError
 from galdutylock.spice import Corner
 

@@ -8,7 +8,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from galdutylock import chain, line_bench
+from benches import line_bench
+from galdutylock import chain
 from galdutylock.measure import MeasureError
 from galdutylock.spice import SpiceError
 

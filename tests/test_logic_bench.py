@@ -9,8 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from galdutylock import chain, logic_bench, model
-from galdutylock.logic_bench import BenchError, CodeError
+from benches import logic_bench
+from benches.logic_bench import BenchError, CodeError
+from galdutylock import chain, model
 
 ROOT = Path(__file__).resolve().parent.parent
 LINEAR = ROOT / "tests" / "cases" / "model_tables_linear.json"
@@ -285,7 +286,7 @@ def test_garbled_results_raise(text):
 # ----------------------------------------------------------------------------
 
 def test_case_module_runs_the_listed_cases_in_order():
-    source = (ROOT / "galdutylock" / "logic_cases.py").read_text()
+    source = (ROOT / "benches" / "logic_cases.py").read_text()
     tests = re.findall(r"@cocotb\.test\(\)\s*\nasync def (\w+)\(dut\)", source)
     assert tuple(tests) == logic_bench.CASES
     assert len(tests) >= 8

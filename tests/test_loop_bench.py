@@ -9,9 +9,10 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from galdutylock import chain, loop_bench, measure, model, spice
+from benches import loop_bench
+from benches.loop_bench import ROOT
+from galdutylock import chain, measure, model, spice
 from galdutylock.tables import BlockTables, TableError
-from galdutylock.loop_bench import ROOT
 
 VDD = 0.7
 PERIOD = 312.5e-12

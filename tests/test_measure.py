@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from galdutylock import loop_figures, measure
+from benches import loop_figures
+from galdutylock import measure
 
 VDD = 0.7
 STEP = 0.1e-12

@@ -4,9 +4,10 @@
 import numpy as np
 import pytest
 
-from galdutylock import chain, mismatch_bench, netlist
+from benches import mismatch_bench
+from benches.mismatch_bench import BracketError
+from galdutylock import chain, netlist
 from galdutylock.measure import MeasureError
-from galdutylock.mismatch_bench import BracketError
 from galdutylock.spice import Corner, SpiceError
 
 

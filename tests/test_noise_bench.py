@@ -6,9 +6,9 @@ import pathlib
 import numpy as np
 import pytest
 
-from galdutylock import noise_bench
+from benches import noise_bench
+from benches.noise_bench import Crossing, Kick, Weight
 from galdutylock.measure import MeasureError
-from galdutylock.noise_bench import Crossing, Kick, Weight
 from galdutylock.spice import SpiceError
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "noise"

@@ -4,8 +4,8 @@
 
 import pytest
 
-from galdutylock import tdc_figures
-from galdutylock.tdc_figures import Decode, Sample, TdcError
+from benches import tdc_figures
+from benches.tdc_figures import Decode, Sample, TdcError
 
 
 def bits(*ones):

@@ -19,7 +19,8 @@ from pathlib import Path
 
 import numpy as np
 
-from galdutylock import loop_bench, measure
+from benches import loop_bench
+from galdutylock import measure
 
 CORNERS = ("tt", "ss", "ff")
 CYCLE_COLUMNS = ("cycle", "start_ns", "fall", "rise", "replica_error_ps", "port_error_ps",

@@ -23,7 +23,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from galdutylock import noise_bench  # noqa: E402
+from benches import noise_bench  # noqa: E402
 from galdutylock.spice import figures as read_figures  # noqa: E402
 
 CORNER_ORDER = ("tt", "ss", "ff")

@@ -1,7 +1,7 @@
 # ============================================================================
 # logic_cases.py              cocotb cases of dcc_logic around the model
 # ============================================================================
-"""Self-checking cases of the control logic, run by galdutylock.logic_bench.
+"""Self-checking cases of the control logic, run by benches.logic_bench.
 
 Each case drives clk_logic, reads the line bits that the logic writes,
 decodes them to codes and closes the loop through the model's line,
@@ -16,9 +16,9 @@ from dataclasses import dataclass
 import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
+from benches.logic_bench import (OUTPUTS, RESULTS_VARIABLE, BenchError, CodeError, Plant,
+                                 decode_code, load_tables, ring_to_tq, unknown_bits)
 from galdutylock import chain, model
-from galdutylock.logic_bench import (OUTPUTS, RESULTS_VARIABLE, BenchError, CodeError, Plant,
-                                     decode_code, load_tables, ring_to_tq, unknown_bits)
 
 TABLES = load_tables()
 PARAMETERS = model.Parameters.from_rtl()

@@ -1,7 +1,7 @@
 # ============================================================================
 # logic_bench.py              RTL against the model, cocotb on Icarus
 # ============================================================================
-"""Runs the cases of galdutylock.logic_cases on dcc_logic in Icarus through
+"""Runs the cases of benches.logic_cases on dcc_logic in Icarus through
 cocotb and prints the failed checks and the cases run.
 
 The plant around the RTL is the phase-domain model on the block tables kept
@@ -24,7 +24,7 @@ from galdutylock.tables import BlockTables, TableError
 TABLES = Path("tests/cases/model_tables_tt.json")
 RTL = Path("rtl")
 TOP = "dcc_logic"
-TEST_MODULE = "galdutylock.logic_cases"
+TEST_MODULE = "benches.logic_cases"
 RESULTS_VARIABLE = "LOGIC_BENCH_RESULTS"
 
 # cases in the order they run

@@ -3,7 +3,7 @@
 # ============================================================================
 """Block tables, the model's sweeps and the closed-loop runs at one corner.
 
-    python3 -m galdutylock.loop_bench model|loop|full
+    python3 -m benches.loop_bench model|loop|full
 
 Run through signoff, which sets the corner's SIGNOFF_* variables. Every mode
 measures its own block tables in its own run folder, saves them as
@@ -828,7 +828,7 @@ MODES = {"model": mode_model, "loop": mode_loop, "full": mode_full}
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in MODES:
-        print(f"usage: python3 -m galdutylock.loop_bench {'|'.join(MODES)}", file=sys.stderr)
+        print(f"usage: python3 -m benches.loop_bench {'|'.join(MODES)}", file=sys.stderr)
         return 2
     cpu = CpuLog()
     result = {}
