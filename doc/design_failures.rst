@@ -783,6 +783,10 @@ followed within 3.8 %, but read with the rows alone it parted by 81 %, and
 the model bench's sweeps lock that case at 50.15 % duty against 49.56 % on
 transistors. No fix was tried (relaunch_mid_duty in `signoff/pending`).
 
+The model's parting of 30 % at ss away from 3.2 GHz, which finding Z3 of the
+galdutylock design review record gives, was not reproduced, and this
+slowing, which only the lock deck holds, is its likely cause.
+
 2.56 Logic path lowercased by d_cosim
 -------------------------------------
 ngspice lowercases d_cosim's sim_args, so in a checkout whose path held a
