@@ -1107,7 +1107,11 @@ tt and ss and early at ff. At ff the model's detector offset then lay 0.73 ps
 from the transistor run's flip point against 0.5 ps allowed, and the lock
 codes 1.9 codes apart, where the 16 races gave 0.22 ps and 0.9 codes. The
 lock deck now keeps the first 12 of the 16 races, from -3.5 to +2.0 ps, whose
-reads up to 1.2 ps past the flip are those of the 16 (commit a0375dd).
+reads up to 1.2 ps past the flip are those of the 16 (commit a0375dd). Its
+loop bench runs at tt, ss and ff read every race as the first 12 of the
+clean-clone run of d4b6bc8, and every figure the same, with offset gaps of
+0.35, 0.46 and 0.22 ps and lock code gaps of 0.9, 0.1 and 0.9 (development
+runs of a0375dd).
 
 The model bench's codes deck runs as one deck, not two halves, which saves
 the second half's start of about 1.1 ns of simulated time a corner. Its rows
