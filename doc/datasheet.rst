@@ -386,8 +386,8 @@ worst clock-to-output was 0.280 ns, from launch_en's falling-edge flop.
 
 The table below gives the short block benches (schematic), launch and
 line_quick from development runs of dfc6223, bbpd from development runs on
-e5a91de and div4 from development runs on 599e087, whose detector, divider
-and decks are those of this sheet.
+the detector and deck of e5a91de and div4 from development runs on the
+divider and deck of 599e087, which are those of this sheet.
 
 ============================================================================  ============  ============  ============
 Figure                                                                        tt            ss            ff
@@ -410,10 +410,9 @@ div4, ck_ref rising to clk_logic edge, earliest and latest (ps)               23
 9.1 Sign-off benches
 --------------------
 
-Every bench times its stimuli from the corner's own delays. The table below
-gives each bench that a row reads, run by `signoff sim signoff/dcc.toml BENCH
---corner CORNER`, with its driver in `benches/`. The README gives their CPU
-time.
+The table below gives each bench that a row reads, run by `signoff sim
+signoff/dcc.toml BENCH --corner CORNER` with stimuli timed from the corner's
+own delays, and its driver in `benches/`. The README gives their CPU time.
 
 ========  =================  =========================================================================  =========================================================================================
 Bench     Driver             What it runs                                                               Rows
@@ -616,7 +615,8 @@ writes during a pass. The view has one corner's tables and no supply or
 temperature, leaves out the passes' shift on the corrected clock, the fast
 first launch after a pause, the detector's loss of a late q_rep and the
 bypass lengthening, and its test runs no standby, loss of lock or corner
-other than tt.
+other than tt. The logic bench holds its inputs through the loss of
+clk_logic, so it exercises no relock there.
 
 The flow runs no LVS, since its make lvs fails as installed, no IR drop
 analysis and no antenna repair, for which the kit has no diode cell. At ff
