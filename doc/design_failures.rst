@@ -1332,49 +1332,50 @@ ended SIGNOFF PASS with 32 of 32 spec items passed and 3 of 3 planted faults
 caught, in 33.3 minutes and 164.4 CPU-minutes for the sign-off alone. It has
 not been run on d4b6bc8.
 
-5.2 Runs behind the datasheet's figures
----------------------------------------
-The table below names the run behind each section of the galdutylock
-datasheet. Every run is on the schematic.
+5.2 Runs behind earlier datasheet figures
+-----------------------------------------
+The galdutylock datasheet now names the run of each figure it gives. The
+table below names the runs behind the figures of its earlier issue, some of
+which it no longer gives. Every run is on the schematic.
 
 .. list-table::
    :header-rows: 1
 
-   * - Datasheet section
+   * - Figures
      - Run
-   * - 4.1 line, 4.2 model, 4.10 glitch, 4.11 mismatch
+   * - Line, model, glitch and mismatch benches
      - Clean-clone sign-off run of 03b922b, whose figures those of 596603d and 26f640d repeat.
-   * - 4.1 tuning curve, 4.3 loop table and lock transients, 4.14 flow, 5 CPU time
+   * - Tuning curve, loop table and lock transients, flow, CPU time
      - Clean-clone sign-off run of d4b6bc8.
-   * - 4.3, full transistor loop
+   * - Full transistor loop (section 5.3)
      - Development runs on 192fc63 with a 1 ps logic delay, before the logic's next-state select of 3.10, which keeps the same cycle behaviour.
-   * - 4.3.1, loop at 1.6 GHz and 80 %
+   * - Loop at 1.6 GHz and 80 %
      - Development runs of 332cd66, started 8 steps off with a 276 ps logic delay. Earlier runs of 9b76754, on the model bench's sweep window and a 1 ps logic delay, read 2.2, 1.4 and 14.0 % agreement.
-   * - 4.3.1, sign-off point with the lock deck at the bench's duty
+   * - Sign-off point with the lock deck at the bench's duty
      - Development runs at tt on 9b76754, at ss on 460c624 and at ff on eec58b7, which gave the figures of 26f640d.
-   * - 4.3.1, loop at 2.4 GHz and 50 % at ss
+   * - Loop at 2.4 GHz and 50 % at ss
      - Development run of 9b76754.
-   * - 4.3.2, loop at half the step
+   * - Loop at half the step
      - Development runs of 30484bd, started 8 steps off with a 276 ps logic delay, on the circuits and logic of the sign-off.
-   * - 4.4 phase detector
+   * - Phase detector
      - Runs on the detector of e5a91de. The offset through the receivers is from scratch runs with the q_rep receiver of 31ca984.
-   * - 4.5 TDC
+   * - TDC (section 5.4)
      - Development runs on the TDC one-shot of 31ca984.
-   * - 4.6 divider
+   * - Divider
      - Development runs of the div4 bench on the circuits of the datasheet.
-   * - 4.7 launch path, 4.8 line quick check
+   * - Launch path and line quick check, since rerun
      - Runs on the pass path of b26fb30, before the q_rep receiver of 31ca984.
-   * - 4.9 logic bench
+   * - Logic bench
      - Development run on b4b01ab. The planted fault failed 6 checks in that run and in the fault stages of 596603d and 26f640d.
-   * - 4.10 planted bypass fault
+   * - Planted bypass fault
      - Development run on a patched copy of 192fc63's tree and the fault stages of 596603d and 26f640d.
-   * - 4.12 wire-load study
+   * - Wire-load study
      - Development runs on circuits unchanged since b5eda55 with the benches of 59abcc1 to 4d9fdde, beside the sign-off run of 03b922b.
-   * - 4.13 random jitter
+   * - Random jitter
      - Development runs on the circuits of the datasheet, which the sign-off run of 26f640d repeated, and the plot from 26f640d.
-   * - 4.15 corner crossings
+   * - Corner crossings
      - One run of each pair on the circuits of the datasheet.
-   * - 7.4 behavioural view
+   * - Behavioural view
      - The test at 9c2d213.
 
 6. Attempts on the open items
@@ -1408,7 +1409,7 @@ open work, not out of reach.
      - 2.55, where the cause is found and no fix was tried
      - No
    * - range_agreement_row
-     - None beyond the runs of the galdutylock datasheet, section 4.3.1
+     - None beyond the runs of make loop_range in the galdutylock datasheet, section 8.2
      - No
    * - bypass_lengthening
      - 1.21 (two inverter pairs, the RC average of CLK_IN, about 50 sizings of the third stage)

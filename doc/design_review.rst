@@ -264,7 +264,7 @@ The table gives each finding with the same columns.
      - With every local net at 0.3 fF pass 2 was lost at the shortest codes at ss, and with the coarse line's loads doubled the smallest fine step fell below zero at a unit boundary.
      - serious
      - The toggle flop's master reads the tag's complement from a larger tag latch, and one-fin holds keep the interpolator's disabled legs at the rails (galdutylock design failures and fixes, 1.24 and 1.25).
-     - make wire_loads (galdutylock datasheet, section 4.12). Its misses with every net at 0.3 fF at ss are listed (wire_load_study in signoff/pending).
+     - make wire_loads (galdutylock datasheet, section 9.3). Its misses with every net at 0.3 fF at ss are listed (wire_load_study in signoff/pending).
    * - W7
      - In bypass the port stage coupled the toggle flop's state into CLK_OUT, moving its falling edge by 5.9 ps at tt.
      - moderate
@@ -390,4 +390,4 @@ same columns.
      - The loop figures moved with the time step, and 2.5 ps is 125 steps a cycle at 3.2 GHz, under the 200 that jitter calls for.
      - moderate
      - Each loop figure's shift at half the step is recorded, and the jitter row carries that shift as its error, since a window at 200 steps a cycle would take the transistor run 1.6 times as long.
-     - make loop_half_step (galdutylock datasheet, section 4.3.2), and test_step_divider_divides_every_corner_step in tests/test_loop_bench.py.
+     - make loop_half_step (galdutylock datasheet, section 8.2), and test_step_divider_divides_every_corner_step in tests/test_loop_bench.py.

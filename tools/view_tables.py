@@ -26,7 +26,7 @@ RACE_DELAY_PS = 20.0
 
 # ck_ref rising to clk_logic, the middle of the div4 bench's earliest and
 # latest, and ck_ref to the retiming of pd_early (galdutylock duty-cycle
-# corrector datasheet, sections 4.6 and 4.4)
+# corrector datasheet, section 8.5)
 CORNER_TIMING_PS = {
     "tt": (26.6,  151.0),
     "ss": (36.8,  221.0),
