@@ -336,6 +336,29 @@ runs of 30484bd, schematic and model) the duty moved by at most 0.21 %, the
 offset by 0.14 ps and the jitter by 0.08 ps, which the jitter row carries as
 its error, and the agreement at tt rose from 10.1 to 16.6 %.
 
+The whole transistor loop through both searches (`make loop_full`, read by
+no row) starts from presets 4 steps below the model's lock codes with the
+routed clock-to-output on the logic's outputs. The table below gives its
+runs at each corner's one step (development runs of c9859bd, schematic),
+with the model's lock codes on the same bench's tables beside them.
+
+==========================================  ============  ============  ============
+Figure (full transistor loop)               tt            ss            ff
+==========================================  ============  ============  ============
+Presets, fall and rise                      108, 108      35, 36        198, 197
+Lock declared (ns)                          64.51         62.03         67.00
+Codes at lock, fall and rise                112, 112      40, 40        201, 201
+Model's lock codes, fall and rise           112, 112      39, 40        202, 201
+Output duty (%)                             49.71         50.29         49.74
+Static phase offset, magnitude (ps)         0.37          0.15          0.86
+Period jitter in lock, peak to peak (ps)    0.83          1.01          0.33
+Analog power in lock (µW)                   533.1         465.7         670.8
+CPU time, tables and run (minutes)          6.1, 26.9     5.8, 23.3     10.2, 46.1
+==========================================  ============  ============  ============
+
+The searches ended within one code of the tracking lock at every corner,
+and each run held lock to its end.
+
 8.3 Delay line, output phases and jitter
 ----------------------------------------
 
@@ -436,7 +459,7 @@ that CORNER selects (tt by default) unless it says otherwise.
 ==============  =======================================================================================================================================
 Target          What it runs
 ==============  =======================================================================================================================================
-loop_full       The whole transistor loop through both searches from presets below the model's lock codes, not run on the current logic (section 11.1).
+loop_full       The whole transistor loop through both searches from presets below the model's lock codes (section 8.2).
 loop_range      The loop bench at 1.6 GHz and 80 % input duty at tt, ss and ff (section 8.2).
 loop_half_step  The loop bench at half the corner's time step (section 8.2).
 wire_loads      The line, glitch, mismatch, model and loop benches at tt, ss and ff with doubled wire loads (section 9.3).
@@ -607,10 +630,8 @@ leaves out flicker noise below 1 MHz, supply and substrate noise, the
 logic's writes and the loop's dither.
 
 The transistor loop rows are judged at 3.2 GHz and 20 % input duty alone.
-`make loop_full` has not been run on the current logic, whose next states
-were restructured for timing with the same cycle behaviour, and the tdc
-bench's runs, made before the input buffer's last change, were not repeated,
-so its figures are not given. The model has no noise, metastability or
+The tdc bench's runs, made before the input buffer's last change, were not
+repeated, so its figures are not given. The model has no noise, metastability or
 writes during a pass. The view has one corner's tables and no supply or
 temperature, leaves out the passes' shift on the corrected clock, the fast
 first launch after a pause, the detector's loss of a late q_rep and the
@@ -622,9 +643,10 @@ The flow runs no LVS, since its make lvs fails as installed, no IR drop
 analysis and no antenna repair, for which the kit has no diode cell. At ff
 the divider's first_charge node sits at 0.669 V while ck_ref is held low
 (div4 development run on 599e087, schematic), a static current not examined.
-No run has checked that launch_en, which reaches the core about one 3.2 GHz
-period after its clk_logic edge, keeps out of the launch gate's hold window
-during the searches. No release check has been run on d4b6bc8.
+No timing check places launch_en, which reaches the core about one 3.2 GHz
+period after its clk_logic edge, against the launch gate's hold window
+during the searches, though the full loops of section 8.2 ran through them
+with the routed delay. No release check has been run on d4b6bc8.
 
 11.2 Open findings
 ------------------
@@ -639,11 +661,12 @@ wire_load_study        At ss with every wire load doubled, and in the smallest f
 port_switch_period     At 1.6 GHz, 80 % duty and ss the switch to the corrected clock drops one period, cause unknown (loop bench development run of 4cf3c57, schematic, 2.54).
 relaunch_mid_duty      At 2.4 GHz, 50 % duty and ss the relaunch runs 4.3 ps slower than the model bench's rows (loop bench development run of 9b76754, schematic, 2.55).
 range_agreement_row    The loop at 1.6 GHz and 80 % is read by no row for its CPU time, and its flip point gap at ff, 0.69 ps in the runs of 332cd66, exceeds 0.5 ps.
-loop_cpu_time          The loop bench is over its planned CPU caps (4.1 to 4.6).
+loop_cpu_time          The loop bench is over its planned CPU caps (4.1 to 4.7).
 bench_cpu_time         The model bench is over its planned CPU cap, since it measures its own tables.
 bypass_lengthening     The bypass path lengthens the shorter phase by more than the planned 1 to 2 ps at ss (1.21).
 detector_late_capture  A q_rep late by 60 ps or more at 20 % duty is not captured, which the searches avoid (scratch run at tt, schematic, 1.16).
 line_stage_budget      The line alone at code 0 takes 50.96 ps at tt against its 47 ps stage budget (section 8.5).
 fine_step_budget       The largest fine step at ss exceeds the plan's 0.95 ps for the duty and jitter budgets (1.13, 2.30).
 time_step_error        With the default charge tolerance a pass reads up to 2.8 ps long at tt against a 0.25 ps step, alike in every deck of a corner (launch bench development runs, 2.38).
+launch_enable_window   No timing check places launch_en against the launch gate's hold window during the searches (1.9).
 =====================  =====================================================================================================================================================================

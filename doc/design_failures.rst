@@ -1378,6 +1378,46 @@ which it no longer gives. Every run is on the schematic.
    * - Behavioural view
      - The test at 9c2d213.
 
+5.3 Full transistor loop on 192fc63
+-----------------------------------
+Before the logic's next-state select of 3.10, `make loop_full` ran once at
+each corner on 192fc63 with a 1 ps logic delay, from presets 4 steps below
+the model's lock codes. The table below gives those runs, which the runs of
+c9859bd in the galdutylock datasheet, section 8.2, replace. The ff run
+simulated about 77 ns at the 1.25 ps step and shared the machine with the
+sign-off run of 192fc63.
+
+==========================================  ============  ============  ============
+Figure                                      tt            ss            ff
+==========================================  ============  ============  ============
+Presets, fall and rise                      108, 108      35, 36        198, 197
+Lock declared (ns)                          64.23         61.75         66.72
+Codes at lock, fall and rise                112, 112      40, 40        201, 201
+Output duty (%)                             49.93         50.81         49.96
+Static phase offset, magnitude (ps)         0.29          1.47          0.24
+Period jitter in lock, peak to peak (ps)    1.48          1.62          0.74
+Analog power in lock (µW)                   533.2         465.4         671.2
+CPU time, tables and run (minutes)          7.6, 33.3     7.3, 31.3     14.5, 58.6
+==========================================  ============  ============  ============
+
+5.4 TDC over the period range on 31ca984
+----------------------------------------
+The tdc bench ran on the TDC one-shot of 31ca984, before the input buffer's
+last change, and has not been repeated. The table below gives those
+development runs, which are the record behind the held-code window of 42
+codes.
+
+==============================================  ============  ============  ============
+Figure                                          tt            ss            ff
+==============================================  ============  ============  ============
+Periods decoded, none invalid                   22            17            22
+Forward unit (ps)                               7.91          10.76         6.18
+Raw decode error (units)                        6.89          7.51          6.68
+Error with its offset removed (units)           1.174         1.185         1.169
+Held-code window needed (codes)                 41.54         41.63         41.50
+CPU time (minutes)                              17.8          12.7          17.8
+==============================================  ============  ============  ============
+
 6. Attempts on the open items
 =============================
 
