@@ -239,7 +239,7 @@ The table gives each finding with the same columns.
      - The full transistor loop at ss ended its phase search about 8 codes below the tracking lock, because the first periods after a paused write run fast, and the tracker's walk to the true lock reached the loss-of-lock count.
      - serious
      - A search decides only on settled periods, a cold start declares lock after four tracking reversals, and loss of lock is counted only in lock (galdutylock design failures and fixes, 1.20).
-     - The logic bench's first_period_bias case, test_codes_match_rtl_cycle_by_cycle in tests/test_model.py, and the model bench's row lock_time. make loop_full, which no row reads, last ran on 192fc63, before the logic's next-state select.
+     - The logic bench's first_period_bias case, test_codes_match_rtl_cycle_by_cycle in tests/test_model.py, and the model bench's row lock_time. make loop_full, which no row reads, ended its searches within one code of the tracking lock at tt, ss and ff (development runs of c9859bd, galdutylock datasheet, section 8.2).
    * - W2
      - The two-run loop lost lock at ff because its tables, settling run and transistor run fell back to different time steps and port modes.
      - serious
