@@ -1335,7 +1335,7 @@ not been run on d4b6bc8.
 5.2 Runs behind earlier datasheet figures
 -----------------------------------------
 The galdutylock datasheet now names the run of each figure it gives. The
-table below names the runs behind the figures of its earlier issue, some of
+table below names the runs behind the figures of its earlier edition, some of
 which it no longer gives. Every run is on the schematic.
 
 .. list-table::
