@@ -246,7 +246,7 @@ failures and fixes, 1.9), which section 11.1 takes up.
 
 The table below gives every row of the specification's locked limits and the
 project's own rows, with the figures of the clean-clone sign-off run of
-d4b6bc8 on the circuits and logic of this sheet, which ended SIGNOFF PASS.
+ac5b6fd on the circuits and logic of this sheet, which ended SIGNOFF PASS.
 The source is the schematic (ngspice with estimated wire loads), the model
 on the same bench's tables, the RTL against the model, or the routed logic.
 A blank is a corner that the row does not read, and a pair is at 20 % and 80
@@ -286,12 +286,14 @@ logic_hold           Worst hold slack, slow and fast, 5 % derate (ns)           
 logic_period         Clock period the logic is closed at (ns)                      at most 1.25          1.25                                      routed logic
 logic_derate         On-chip variation derate of the timing (%)                    at least 5            5                                         routed logic
 logic_route          Violations left by the detailed router                        at most 0             0                                         routed logic
+detector_offset_gap  Model's detector offset from the transistors' flip (ps)       at most 0.5           0.35          0.46          0.22          model and schematic
+lock_code_gap        Model's lock from the transistors', rise code                 at most 1             0.9           0.1           0.9           model and schematic
 write_disturbance    Pass written one step mid-pass, excursion (steps)             at most 1             0.44          0.46          0.62          schematic
 runt_bypass_typical  Shortest phase at bypass switch-over, tt and 20 % duty        at least 1            1.022                                     schematic
 lock_range_typical   Cases of the lock range not locked, tt alone                  at most 0             0                                         model
 ===================  ============================================================  ====================  ============  ============  ============  ===================
 
-The last three rows are the project's own, the last two for the planted
+The last five rows are the project's own, the last two for the planted
 faults, which the same run caught (0.957 with the bypass average inverted,
 45 of 45 cases with a one-fin ck_ref receiver, 6 failed checks with the
 held-code window in 32nds). The flow times the slow and fast library corners
@@ -315,17 +317,17 @@ figures below show both runs, with the compared cycles shaded.
    :width: 100%
 
    Lock transient at tt, 3.2 GHz and 20 % input duty (schematic and model,
-   loop bench, clean-clone sign-off run of d4b6bc8, `tools/plot_loop.py`).
+   loop bench, clean-clone sign-off run of ac5b6fd, `tools/plot_loop.py`).
 
 .. figure:: figures/lock_transient_ss.png
    :width: 100%
 
-   Lock transient at ss, as above (schematic and model, sign-off run of d4b6bc8).
+   Lock transient at ss, as above (schematic and model, sign-off run of ac5b6fd).
 
 .. figure:: figures/lock_transient_ff.png
    :width: 100%
 
-   Lock transient at ff, as above (schematic and model, sign-off run of d4b6bc8).
+   Lock transient at ff, as above (schematic and model, sign-off run of ac5b6fd).
 
 At 1.6 GHz and 80 % duty (`make loop_range`, development runs of 332cd66 on
 the circuits and logic of this sheet, schematic and model) every corner
@@ -371,11 +373,11 @@ model bench's tables, timed at every unit boundary in its window (thick).
 
    Pass delay against code at 20 % input duty, both passes, at tt, ss and
    ff (schematic, block tables of the model bench, clean-clone sign-off run
-   of d4b6bc8, `tools/plot_tuning.py`).
+   of ac5b6fd, `tools/plot_tuning.py`).
 
 The glitch bench's ratios are the shortest CLK_OUT phase around each event
 over 40 % of the period, or over the input's shorter phase in bypass. In the
-sign-off run of d4b6bc8 (schematic) the bypass path lengthened the shorter
+sign-off run of ac5b6fd (schematic) the bypass path lengthened the shorter
 phase by 1.52 to 1.76 ps at tt, 2.40 to 2.62 ps at ss and 1.01 to 1.57 ps at
 ff, at both duties with the toggle flop running or stopped, and the mismatch
 samples' sigma was 0.13, 0.18 and 0.10 %. The draws follow the netlist's
@@ -390,7 +392,7 @@ gives most of it.
    :width: 100%
 
    Random jitter by source at tt, ss and ff, an estimate (schematic, noise
-   bench, clean-clone sign-off run of d4b6bc8, `tools/plot_noise.py`).
+   bench, clean-clone sign-off run of ac5b6fd, `tools/plot_noise.py`).
 
 8.4 Control logic
 -----------------
@@ -399,7 +401,7 @@ The logic bench runs the RTL in Icarus around the model on the tt tables in
 `tests/cases/`, with no unknown output allowed, through resets, cold starts,
 inputs outside the line's range, standby, frequency changes, a phase step, a
 loss of clk_logic, every register and the held-code window. In the sign-off
-run of d4b6bc8 (RTL against model) each cold start locked at the model's
+run of ac5b6fd (RTL against model) each cold start locked at the model's
 codes and time, in 212 to 228 input cycles. In the same run the flow
 synthesised the logic to 8,086 cells and 958 µm², and the routed logic's
 worst clock-to-output was 0.280 ns, from launch_en's falling-edge flop.
@@ -435,20 +437,21 @@ div4, ck_ref rising to clk_logic edge, earliest and latest (ps)               23
 
 The table below gives each bench that a row reads, run by `signoff sim
 signoff/dcc.toml BENCH --corner CORNER` with stimuli timed from the corner's
-own delays, and its driver in `benches/`. The README gives their CPU time.
+own delays, and its driver in `benches/`. Their CPU time is in galdutylock
+design failures and fixes, 4.8 and 4.10.
 
-========  =================  =========================================================================  =========================================================================================
+========  =================  =========================================================================  ==============================================================================================================
 Bench     Driver             What it runs                                                               Rows
-========  =================  =========================================================================  =========================================================================================
+========  =================  =========================================================================  ==============================================================================================================
 line      line_bench.py      One pass through the pass path at chosen codes, mid-pass writes            half_period_min, half_period_max, rise_delay_max, fine_step, monotonic, write_disturbance
 glitch    glitch_bench.py    Switch-over, loss of input and standby at 20 % and 80 % duty               runt_bypass, runt_loss, runt_standby, runt_bypass_typical
 mismatch  mismatch_bench.py  Fixed seeds of delvtrand on the pass path, each with its own calibration   duty_mismatch_low, duty_mismatch_high, mismatch_samples
 model     loop_bench.py      Block tables over the sweep window, then the model's sweeps                lock_range, lock_range_cases, lock_time, relock_time, wide_duty, lock_range_typical
-loop      loop_bench.py      Its own tables, the transistor run and the model from its start            lock_tt, lock, duty, phase_offset, period_jitter, power, model_agreement
+loop      loop_bench.py      Its own tables, the transistor run and the model from its start            lock_tt, lock, duty, phase_offset, period_jitter, power, model_agreement, detector_offset_gap, lock_code_gap
 noise     noise_bench.py     .noise at each stage's crossing bias, weighed by charge kicks              random_jitter
 logic     logic_bench.py     The cases of `benches/logic_cases.py` in Icarus around the model           logic_bench, logic_cases
 flow      flow_bench.py      Stock OpenROAD flow on `rtl/`, timed at the slow and fast library corners  logic_setup, logic_hold, logic_period, logic_derate, logic_route
-========  =================  =========================================================================  =========================================================================================
+========  =================  =========================================================================  ==============================================================================================================
 
 9.2 Make targets outside the sign-off
 -------------------------------------
@@ -661,8 +664,9 @@ wire_load_study        At ss with every wire load doubled, and in the smallest f
 port_switch_period     At 1.6 GHz, 80 % duty and ss the switch to the corrected clock drops one period, cause unknown (loop bench development run of 4cf3c57, schematic, 2.54).
 relaunch_mid_duty      At 2.4 GHz, 50 % duty and ss the relaunch runs 4.3 ps slower than the model bench's rows (loop bench development run of 9b76754, schematic, 2.55).
 range_agreement_row    The loop at 1.6 GHz and 80 % is read by no row for its CPU time, and its flip point gap at ff, 0.69 ps in the runs of 332cd66, exceeds 0.5 ps.
-loop_cpu_time          The loop bench is over its planned CPU caps (4.1 to 4.7).
-bench_cpu_time         The model bench is over its planned CPU cap, since it measures its own tables.
+loop_cpu_time          The loop bench is over its planned CPU caps (4.1 to 4.7, 4.10).
+bench_cpu_time         The model bench is over its planned CPU cap, since it measures its own tables, and on a slower host other benches too (4.10).
+ci_cpu_time            The clean-clone .ci/run of ac5b6fd took 188.5 CPU-minutes against 170 on a host about 25 % slower than that of d4b6bc8 (4.10).
 bypass_lengthening     The bypass path lengthens the shorter phase by more than the planned 1 to 2 ps at ss (1.21).
 detector_late_capture  A q_rep late by 60 ps or more at 20 % duty is not captured, which the searches avoid (scratch run at tt, schematic, 1.16).
 line_stage_budget      The line alone at code 0 takes 50.96 ps at tt against its 47 ps stage budget (section 8.5).

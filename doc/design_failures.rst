@@ -1278,6 +1278,113 @@ crossings took 48.1 CPU-minutes for the four short benches' 24 runs and
 (development run of b4b01ab), and the behavioural view's test 4.7
 CPU-seconds (9c2d213).
 
+4.10 CPU time of the sign-off of ac5b6fd
+----------------------------------------
+The clean-clone `.ci/run` of ac5b6fd, with the model bench's codes deck as
+one deck and the lock deck's 12 races of 4.7, ended SIGNOFF PASS with 34 of
+34 spec items and 3 of 3 planted faults, and every figure equal to those of
+d4b6bc8. It took 188.5 CPU-minutes against the 170 allowed and 34.1 minutes
+on 8 cores, with a spec stage of 1,735 s and a fault stage of 297 s, with
+nothing else on the machine. The table below gives its benches, from
+`python3 tools/cpu_table.py RUN TIME_LOG` as in 4.8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CPU-minutes
+     - tt
+     - ss
+     - ff
+     - Total
+     - Cap a corner, tt and ss
+   * - loop (tables, transistor run)
+     - 17.6 (7.3, 10.3)
+     - 15.2 (6.7, 8.5)
+     - 30.0 (12.0, 18.0)
+     - 62.8
+     - 12 (4, 8)
+   * - model (tables, sweeps)
+     - 6.4 (6.3, 0.2)
+     - 6.1 (5.9, 0.1)
+     - 10.0 (9.8, 0.2)
+     - 22.5
+     - 4
+   * - line
+     - 6.5
+     - 7.3
+     - 9.8
+     - 23.6
+     - 7
+   * - mismatch
+     - 8.6
+     - 7.5
+     - 11.8
+     - 27.9
+     - 7
+   * - glitch, both duties
+     - 4.5
+     - 3.4
+     - 7.7
+     - 15.5
+     - 4
+   * - noise
+     - 3.0
+     - 2.8
+     - 4.2
+     - 10.1
+     - 3
+   * - logic
+     - 0.1
+     -
+     -
+     - 0.1
+     - 2 once
+   * - flow
+     - 15.0
+     -
+     -
+     - 15.0
+     - 12 once
+   * - Sign-off, every bench
+     - 61.7
+     - 42.3
+     - 73.5
+     - 177.4
+     -
+   * - Planted fault bypass_average_inverted (glitch)
+     - 2.5
+     -
+     -
+     - 2.5
+     -
+   * - Planted fault ck_ref_receiver_one_fin (model)
+     - 6.5
+     -
+     -
+     - 6.5
+     -
+   * - Planted fault held_window_in_32nds (logic)
+     - 0.1
+     -
+     -
+     - 0.1
+     -
+   * - Whole ``.ci/run``, 34.1 minutes elapsed
+     -
+     -
+     -
+     - 188.5
+     -
+
+Every bench took about 25 % more CPU than in the run of d4b6bc8, the line
+bench's decks too, which are the same in both runs. The machine is a virtual
+machine on a shared host, and the tables' ends deck of the model bench at
+tt, run alone three times within minutes of each other after this run, took
+60.8, 52.2 and 46.9 CPU-seconds, against 47.1 s beside seven other decks
+before it. The cuts of 4.7 take 1.25 ns of simulated time from each lock
+deck and 1.1 ns from each model bench's codes deck, about 6 % and 8 % of
+those benches' tables, which the host's spread hides in this run.
+
 5. Run lineage
 ==============
 
@@ -1325,6 +1432,11 @@ gives each run's time and verdict.
      - 26.1
      - PASS
      - Each bench's own tables, the routed clock-to-output in the loop, and the flow settings of 3.12.
+   * - ac5b6fd
+     - 188.5
+     - 34.1
+     - PASS
+     - The codes deck as one deck in the model bench, 12 races, the offset and lock code gap rows, and the drivers under benches. The figures of d4b6bc8 held, on a slower host (4.10).
 
 The release check, `signoff run signoff/dcc.toml --release`, ran once on the
 clean clone of 26f640d after its run, with nothing else on the machine, and
@@ -1465,4 +1577,10 @@ open work, not out of reach.
      - No
    * - line_stage_budget
      - 1.27, where no fix of the line stage alone was tried
+     - No
+   * - ci_cpu_time
+     - 4.1 to 4.7, the cuts of the loop and model benches, and 4.10, the host's spread
+     - Yes
+   * - launch_enable_window
+     - 1.9, the latch's window, and the full loops of the galdutylock datasheet, section 8.2
      - No

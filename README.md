@@ -41,8 +41,11 @@ The figure below shows the blocks of the core and the nets between them.
 
 Every figure below is from the schematic on the kit's predictive models
 unless it says model. The table below gives the rows of the specification
-at each corner, from the whole sign-off run of `.ci/run` in a clean clone of
-commit d4b6bc8 with an empty HOME, which ended SIGNOFF PASS.
+at each corner and the project's own rows on the loop, from the whole
+sign-off run of `.ci/run` in a clean clone of commit ac5b6fd with an empty
+HOME. It ended SIGNOFF PASS with 34 of 34 rows met, 3 of 3 planted faults
+caught and 649 tests passed, in 34.1 minutes and 188.5 CPU-minutes on 8
+cores of a shared host (galdutylock design failures and fixes, 4.10).
 
 | Figure | tt | ss | ff | Limit | Bench |
 | --- | --- | --- | --- | --- | --- |
@@ -62,6 +65,8 @@ commit d4b6bc8 with an empty HOME, which ended SIGNOFF PASS.
 | Period jitter, deterministic, peak to peak | 1.50 ps | 1.80 ps | 0.34 ps | 6 ps at most | loop |
 | Analog power in lock | 534.0 µW | | | 1000 µW at most, tt | loop |
 | Model against transistors on the tracker's correction | 12.2 % | 14.6 % | 4.2 % | 20 % at most | loop, model and transistors |
+| Model's detector offset from the transistor run's flip point | 0.35 ps | 0.46 ps | 0.22 ps | 0.5 ps at most, project | loop, model and transistors |
+| Model's lock from the transistor run's, rise code | 0.9 | 0.1 | 0.9 | 1 code at most, project | loop, model and transistors |
 | Random jitter added at 3.2 GHz, rms, an estimate | 0.46 ps | 0.71 ps | 0.26 ps | 1.2 ps at most, stretch | noise |
 | Shortest output phase at switch-over, 20 % and 80 % duty, over the least allowed | 1.022, 1.029 | 1.035, 1.044 | 1.015, 1.025 | 1 at least | glitch |
 | Same at loss of input | 1.225, 1.224 | 1.215, 1.216 | 1.236, 1.236 | 1 at least | glitch |
