@@ -43,7 +43,7 @@ Every figure below is from the schematic on the kit's predictive models
 unless it says model. The table below gives the rows of the specification
 at each corner and the project's own rows on the loop, from the whole
 sign-off run of `.ci/run` in a clean clone of commit ac5b6fd with an empty
-HOME. It ended SIGNOFF PASS with 34 of 34 rows met, 3 of 3 planted faults
+HOME. It ended SIGNOFF PASS with 34 of 34 spec items passed, 3 of 3 planted faults
 caught and 649 tests passed, in 34.1 minutes and 188.5 CPU-minutes on 8
 cores of a shared host (galdutylock design failures and fixes, 4.10).
 
