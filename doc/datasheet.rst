@@ -649,7 +649,7 @@ the divider's first_charge node sits at 0.669 V while ck_ref is held low
 No timing check places launch_en, which reaches the core about one 3.2 GHz
 period after its clk_logic edge, against the launch gate's hold window
 during the searches, though the full loops of section 8.2 ran through them
-with the routed delay. No release check has been run on d4b6bc8.
+with the routed delay. The release check ended SIGNOFF PASS on the clean clone of ac5b6fd.
 
 11.2 Open findings
 ------------------

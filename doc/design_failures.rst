@@ -1438,11 +1438,15 @@ gives each run's time and verdict.
      - PASS
      - The codes deck as one deck in the model bench, 12 races, the offset and lock code gap rows, and the drivers under benches. The figures of d4b6bc8 held, on a slower host (4.10).
 
-The release check, `signoff run signoff/dcc.toml --release`, ran once on the
+The release check, `signoff run signoff/dcc.toml --release`, ran on the
 clean clone of 26f640d after its run, with nothing else on the machine, and
 ended SIGNOFF PASS with 32 of 32 spec items passed and 3 of 3 planted faults
 caught, in 33.3 minutes and 164.4 CPU-minutes for the sign-off alone. It has
-not been run on d4b6bc8.
+not been run on d4b6bc8. On the clean clone of ac5b6fd after its run it
+ended SIGNOFF PASS with 34 of 34 spec items passed and 3 of 3 planted faults
+caught, in 29.5 minutes and 168.5 CPU-minutes for the sign-off alone, with
+only a few seconds of plotting beside it, against 186.5 for the benches and
+planted faults of that clone's `.ci/run` (4.10).
 
 5.2 Runs behind earlier datasheet figures
 -----------------------------------------

@@ -105,8 +105,9 @@ from PyPI.
 ## 5. Open items
 
 No row of the specification is open. The release check, `signoff run
-signoff/dcc.toml --release`, ended SIGNOFF PASS on a clean clone of
-26f640d and has not been run since. `signoff/pending` lists the project's
+signoff/dcc.toml --release`, ended SIGNOFF PASS on the clean clone of
+ac5b6fd after its `.ci/run`, with 34 of 34 spec items passed and 3 of 3
+planted faults caught. `signoff/pending` lists the project's
 own open items, which are bench CPU time over the plan's caps, findings of
 the loop away from 3.2 GHz, margins with doubled wire loads and design
 findings beyond the rows, each with its best figure and the record of its
