@@ -17,8 +17,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.logic_bench import BenchError, load_tables  # noqa: E402
 from galdutylock import chain, model  # noqa: E402
-from galdutylock.tables import BlockTables, TableError  # noqa: E402
 
 # The view races q_rep and CLK_IN each behind this common delay, the
 # reference also behind the detector offset, so an offset must lie within it.
@@ -39,14 +39,12 @@ class ViewTableError(Exception):
 
 
 def read_tables(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ViewTableError(f"{path} is missing")
-    text = "\n".join(line for line in path.read_text().splitlines() if not line.startswith("#"))
+    """Block tables of a case file, as the logic bench reads them, checked
+    as the model checks them."""
     try:
-        tables = BlockTables.from_json(text)
+        tables = load_tables(path)
         model.check_tables(tables)
-    except (TableError, model.ModelError) as error:
+    except (BenchError, model.ModelError) as error:
         raise ViewTableError(f"{path}: {error}") from None
     return tables
 
