@@ -673,4 +673,5 @@ line_stage_budget      The line alone at code 0 takes 50.96 ps at tt against its
 fine_step_budget       The largest fine step at ss exceeds the plan's 0.95 ps for the duty and jitter budgets (1.13, 2.30).
 time_step_error        With the default charge tolerance a pass reads up to 2.8 ps long at tt against a 0.25 ps step, alike in every deck of a corner (launch bench development runs, 2.38).
 launch_enable_window   No timing check places launch_en against the launch gate's hold window during the searches (1.9).
+race_history           A lock deck race near the flip point reads by the races before it, by up to 0.5 ps, cause not found (4.7).
 =====================  =====================================================================================================================================================================

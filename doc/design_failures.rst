@@ -1588,3 +1588,6 @@ open work, not out of reach.
    * - launch_enable_window
      - 1.9, the latch's window, and the full loops of the galdutylock datasheet, section 8.2
      - No
+   * - race_history
+     - 2.42, the flip point's scatter between runs, and 4.7, the reads of 11 races, where no fix was tried
+     - No

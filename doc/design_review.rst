@@ -52,7 +52,7 @@ are in galdutylock design failures and fixes.
      - A flip-flop detector settles at its setup time, 5 to 16 ps early.
      - serious
      - An arbiter of cross-coupled NAND gates with matched input buffers.
-     - make bbpd at tt, ss and ff. The loop bench prints the gap between the detector's flip point in the run and its tables' offset (detector_offset_gap_ps), which no row reads.
+     - make bbpd at tt, ss and ff. The loop bench's row detector_offset_gap reads the gap between the detector's flip point in the run and its tables' offset at tt, ss and ff.
    * - R6
      - The full code sweep and a 2,700-transistor loop exceed the CI time.
      - serious
@@ -62,7 +62,7 @@ are in galdutylock design failures and fixes.
      - The TDC misreads the period when the strobe lands in the recirculation path or just after a counter is clocked.
      - serious
      - Two pass counters (far end and mid-line) read by the pulse's position, flops on the recirculation path, counters cleared on arming, one-shot strobe.
-     - make tdc, which runs the logic's encoder on its samples (galdutylock/tdc_figures.py), tests/logic/tdc_encode_tb.sv, and test_codes_match_rtl_cycle_by_cycle in tests/test_model.py.
+     - make tdc, which runs the logic's encoder on its samples (benches/tdc_figures.py), tests/logic/tdc_encode_tb.sv, and test_codes_match_rtl_cycle_by_cycle in tests/test_model.py.
    * - R8
      - Standby stops the launches before the multiplexer leaves the corrected clock, so CLK_OUT sticks high.
      - serious
@@ -216,7 +216,7 @@ gives each finding with the same columns.
      - The benches' caps added to 262 CPU-minutes, over CI's 120 minutes on two cores.
      - moderate
      - A cap on the whole sign-off with a cap for each bench.
-     - The clean-clone run of d4b6bc8 (galdutylock design failures and fixes, 4.8). No row checks the whole run's time, and the loop and model benches are over their own caps (loop_cpu_time, bench_cpu_time).
+     - The clean-clone runs of d4b6bc8 and ac5b6fd (galdutylock design failures and fixes, 4.8 and 4.10). No row checks the whole run's time. The run of ac5b6fd took 188.5 CPU-minutes against 170 on a slower host (ci_cpu_time), and the loop and model benches are over their own caps (loop_cpu_time, bench_cpu_time).
 
 5. Findings of the review of the corners landing
 ================================================
@@ -249,12 +249,12 @@ The table gives each finding with the same columns.
      - Model and transistors parted by about 1 ps at the detector's flip point (42.9 % and 43.0 % against 20 %).
      - serious
      - The detector's flip point is taken in the lock deck through the loop's own receivers, loads, port mode and step (galdutylock design failures and fixes, 2.58 and 4.7).
-     - The loop bench's row model_agreement. The bench prints detector_offset_gap_ps and lock_code_gap, which no row reads.
+     - The loop bench's rows model_agreement, detector_offset_gap and lock_code_gap.
    * - W4
      - The sign-off took 274 CPU-minutes in a clean clone, about two hours on a two-core machine.
      - serious
      - The settling run is gone, replaced by the single run of W8. The tables come from few decks, and each cap is set from the bench's simulated time at the corner's measured rate.
-     - The clean-clone run of d4b6bc8 (galdutylock design failures and fixes, 4.8). No row checks the whole run's time, and the loop and model benches are over their own caps (loop_cpu_time, bench_cpu_time).
+     - The clean-clone runs of d4b6bc8 and ac5b6fd (galdutylock design failures and fixes, 4.8 and 4.10). No row checks the whole run's time. The run of ac5b6fd took 188.5 CPU-minutes against 170 on a slower host (ci_cpu_time), and the loop and model benches are over their own caps (loop_cpu_time, bench_cpu_time).
    * - W5
      - A stale byp_ack could stop the launches under the corrected clock, two leading edges in the TDC ring decoded as invalid, and a seed just below code 0 set out-of-range.
      - serious
