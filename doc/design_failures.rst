@@ -1278,8 +1278,8 @@ crossings took 48.1 CPU-minutes for the four short benches' 24 runs and
 (development run of b4b01ab), and the behavioural view's test 4.7
 CPU-seconds (9c2d213).
 
-4.10 CPU time of the sign-off of ac5b6fd
-----------------------------------------
+4.10 CPU time of the sign-offs of ac5b6fd and 19122ae
+------------------------------------------------------
 The clean-clone `.ci/run` of ac5b6fd, with the model bench's codes deck as
 one deck and the lock deck's 12 races of 4.7, ended SIGNOFF PASS with 34 of
 34 spec items and 3 of 3 planted faults, and every figure equal to those of
@@ -1385,6 +1385,105 @@ before it. The cuts of 4.7 take 1.25 ns of simulated time from each lock
 deck and 1.1 ns from each model bench's codes deck, about 6 % and 8 % of
 those benches' tables, which the host's spread hides in this run.
 
+The clean-clone `.ci/run` of 19122ae, whose decks are those of ac5b6fd,
+ended SIGNOFF PASS with the same figures in 156.7 CPU-minutes and 27.7
+minutes, with a spec stage of 1,424 s and a fault stage of 223 s. The table
+below gives its benches, from the same tool.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CPU-minutes
+     - tt
+     - ss
+     - ff
+     - Total
+     - Cap a corner, tt and ss
+   * - loop (tables, transistor run)
+     - 14.5 (5.8, 8.8)
+     - 13.1 (5.6, 7.5)
+     - 24.4 (9.7, 14.7)
+     - 52.1
+     - 12 (4, 8)
+   * - model (tables, sweeps)
+     - 5.3 (5.2, 0.1)
+     - 4.7 (4.6, 0.1)
+     - 8.4 (8.3, 0.1)
+     - 18.4
+     - 4
+   * - line
+     - 5.7
+     - 6.2
+     - 7.8
+     - 19.7
+     - 7
+   * - mismatch
+     - 6.8
+     - 6.2
+     - 10.1
+     - 23.1
+     - 7
+   * - glitch, both duties
+     - 3.8
+     - 3.2
+     - 6.0
+     - 13.0
+     - 4
+   * - noise
+     - 2.7
+     - 2.4
+     - 4.0
+     - 9.1
+     - 3
+   * - logic
+     - 0.1
+     -
+     -
+     - 0.1
+     - 2 once
+   * - flow
+     - 12.7
+     -
+     -
+     - 12.7
+     - 12 once
+   * - Sign-off, every bench
+     - 51.7
+     - 35.9
+     - 60.7
+     - 148.2
+     -
+   * - Planted fault bypass_average_inverted (glitch)
+     - 1.6
+     -
+     -
+     - 1.6
+     -
+   * - Planted fault ck_ref_receiver_one_fin (model)
+     - 5.0
+     -
+     -
+     - 5.0
+     -
+   * - Planted fault held_window_in_32nds (logic)
+     - 0.1
+     -
+     -
+     - 0.1
+     -
+   * - Whole ``.ci/run``, 27.7 minutes elapsed
+     -
+     -
+     -
+     - 156.7
+     -
+
+The loop bench took 14.5, 13.1 and 24.4 CPU-minutes at tt, ss and ff, the
+model bench 5.3, 4.7 and 8.4 and the flow bench 12.7, each over its cap
+(loop_cpu_time and bench_cpu_time in `signoff/pending`). Every other bench
+was within its cap, and the whole run within 170 CPU-minutes and 30
+minutes.
+
 5. Run lineage
 ==============
 
@@ -1437,6 +1536,11 @@ gives each run's time and verdict.
      - 34.1
      - PASS
      - The codes deck as one deck in the model bench, 12 races, the offset and lock code gap rows, and the drivers under benches. The figures of d4b6bc8 held, on a slower host (4.10).
+   * - 19122ae
+     - 156.7
+     - 27.7
+     - PASS
+     - The decks of ac5b6fd, with the same figures (4.10).
 
 The release check, `signoff run signoff/dcc.toml --release`, ran on the
 clean clone of 26f640d after its run, with nothing else on the machine, and
@@ -1582,9 +1686,6 @@ open work, not out of reach.
    * - line_stage_budget
      - 1.27, where no fix of the line stage alone was tried
      - No
-   * - ci_cpu_time
-     - 4.1 to 4.7, the cuts of the loop and model benches, and 4.10, the host's spread
-     - Yes
    * - launch_enable_window
      - 1.9, the latch's window, and the full loops of the galdutylock datasheet, section 8.2
      - No

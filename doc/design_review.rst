@@ -216,7 +216,7 @@ gives each finding with the same columns.
      - The benches' caps added to 262 CPU-minutes, over CI's 120 minutes on two cores.
      - moderate
      - A cap on the whole sign-off with a cap for each bench.
-     - The clean-clone runs of d4b6bc8 and ac5b6fd (galdutylock design failures and fixes, 4.8 and 4.10). No row checks the whole run's time. The run of ac5b6fd took 188.5 CPU-minutes against 170 on a slower host (ci_cpu_time), and the loop and model benches are over their own caps (loop_cpu_time, bench_cpu_time).
+     - The clean-clone runs of d4b6bc8, ac5b6fd and 19122ae (galdutylock design failures and fixes, 4.8 and 4.10), which no row checks. The run of 19122ae took 156.7 CPU-minutes, and that of ac5b6fd 188.5 against 170 on a slower host. The loop and model benches are over their own caps (loop_cpu_time, bench_cpu_time).
 
 5. Findings of the review of the corners landing
 ================================================
@@ -254,7 +254,7 @@ The table gives each finding with the same columns.
      - The sign-off took 274 CPU-minutes in a clean clone, about two hours on a two-core machine.
      - serious
      - The settling run is gone, replaced by the single run of W8. The tables come from few decks, and each cap is set from the bench's simulated time at the corner's measured rate.
-     - The clean-clone runs of d4b6bc8 and ac5b6fd (galdutylock design failures and fixes, 4.8 and 4.10). No row checks the whole run's time. The run of ac5b6fd took 188.5 CPU-minutes against 170 on a slower host (ci_cpu_time), and the loop and model benches are over their own caps (loop_cpu_time, bench_cpu_time).
+     - The clean-clone runs of d4b6bc8, ac5b6fd and 19122ae (galdutylock design failures and fixes, 4.8 and 4.10), which no row checks. The run of 19122ae took 156.7 CPU-minutes, and that of ac5b6fd 188.5 against 170 on a slower host. The loop and model benches are over their own caps (loop_cpu_time, bench_cpu_time).
    * - W5
      - A stale byp_ack could stop the launches under the corrected clock, two leading edges in the TDC ring decoded as invalid, and a seed just below code 0 set out-of-range.
      - serious

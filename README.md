@@ -42,10 +42,10 @@ The figure below shows the blocks of the core and the nets between them.
 Every figure below is from the schematic on the kit's predictive models
 unless it says model. The table below gives the rows of the specification
 at each corner and the project's own rows on the loop, from the whole
-sign-off run of `.ci/run` in a clean clone of commit ac5b6fd with an empty
-HOME. It ended SIGNOFF PASS with 34 of 34 spec items passed, 3 of 3 planted faults
-caught and 649 tests passed, in 34.1 minutes and 188.5 CPU-minutes on 8
-cores of a shared host (galdutylock design failures and fixes, 4.10).
+sign-off run of `.ci/run` in a clean clone of commit 19122ae with an empty
+HOME. It ended SIGNOFF PASS with 34 of 34 spec items passed, 3 of 3
+planted faults caught and 649 tests passed, in 27.7 minutes and 156.7
+CPU-minutes on 8 cores (galdutylock design failures and fixes, 4.10).
 
 | Figure | tt | ss | ff | Limit | Bench |
 | --- | --- | --- | --- | --- | --- |
