@@ -11,7 +11,7 @@ PYTHON  := $(VENV)/bin/python
 # signoff runs the command benches' python3 from the PATH
 WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all venv logic netlists lock line mismatch model glitch loop_full bbpd tdc div4 launch line_quick \
+.PHONY: all venv logic netlists lock line mismatch model glitch loop_full bbpd tdc div4 launch line_quick tdc_rerun \
         loop_behavioural logic_bench flow loop_half_step wire_loads crossings driver-resistance plots \
         loop_range loop_range_tt loop_range_ss loop_range_ff \
         noise noise_plot view test check clean
@@ -66,7 +66,7 @@ glitch: logic venv
 	$(WITH_VENV) signoff sim $(CONFIG) glitch --corner $(CORNER) --at din=0.2,0.8
 
 # block benches at one corner
-bbpd tdc div4 launch line_quick: logic venv
+bbpd tdc div4 launch line_quick tdc_rerun: logic venv
 	$(WITH_VENV) signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # line, glitch, mismatch, model and loop benches with doubled wire loads

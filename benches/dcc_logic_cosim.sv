@@ -38,6 +38,9 @@
 // Plusargs set the registers, since the deck has no register bus:
 // +preset_enable=N +preset_fall=N +preset_rise=N +start_step=N +insertion=N
 // +preset_track=N +preset_offset=N (N from -64 to 63)
+//
+// +lose_lock_ps=T runs a scripted loss of lock before the deck's clock
+// takes over at time T (see below).
 
 `timescale 1ps/1ps
 
@@ -79,7 +82,22 @@ module dcc_logic_cosim (
     power_on = 1'b0;
   end
 
-  assign core_reset = started & (control_bits[2] | power_on);
+  // scripted clock and inputs, the deck's outside a scripted loss of lock
+  logic script     = 1'b0;
+  logic script_clk = 1'b0;
+  logic script_pd  = 1'b0;
+  logic script_ack = 1'b0;
+  logic core_clk;
+  logic core_pd_early;
+  logic core_byp_ack;
+
+  assign core_clk      = script ? script_clk : control_bits[3];
+  assign core_pd_early = script ? script_pd  : control_bits[1];
+  assign core_byp_ack  = script ? script_ack : control_bits[0];
+
+  // The deck's rst is ignored while the script runs, so that the logic
+  // reaches its loss of lock while the core is still held in reset.
+  assign core_reset = started & ((control_bits[2] & ~script) | power_on);
 
   logic [11:0] fall_ta;
   logic [11:0] fall_tb;
@@ -96,10 +114,10 @@ module dcc_logic_cosim (
   logic        out_of_range;
 
   dcc_logic core (
-    .clk          (control_bits[3]),
+    .clk          (core_clk),
     .rst          (core_reset),
-    .pd_early     (control_bits[1]),
-    .byp_ack      (control_bits[0]),
+    .pd_early     (core_pd_early),
+    .byp_ack      (core_byp_ack),
     .tq           (tq),
     .pass_far     (pass_far),
     .pass_mid     (pass_mid),
@@ -192,6 +210,52 @@ module dcc_logic_cosim (
     end
   end
 
+  // ---------------------------------------------------------------------------
+  // Scripted loss of lock
+  // ---------------------------------------------------------------------------
+  // With +lose_lock_ps=T and the tracking presets, the logic runs on a 2 ps
+  // clock of its own from the power-on reset: byp_ack high and alternating
+  // decisions until it declares lock, then byp_ack low and equal decisions
+  // until it drops lock. It then holds WAIT_BYPASS with the launches on and
+  // its clock stopped, and at the first falling edge of the deck's clk_logic
+  // after T the deck's clk_logic, pd_early and byp_ack take over. The loss
+  // of lock follows the logic's own rules; only its decisions are scripted.
+  localparam int SCRIPT_LIMIT = 64;
+
+  int handover_ps;
+  int script_cycles;
+
+  task automatic script_cycle(input logic decision);
+    script_pd  = decision;
+    #1 script_clk = 1'b1;
+    #1 script_clk = 1'b0;
+    script_cycles++;
+  endtask
+
+  initial begin
+    if ($value$plusargs("lose_lock_ps=%d", handover_ps)) begin
+      script     = 1'b1;
+      script_ack = 1'b1;
+      #2;
+      while (!lock && script_cycles < SCRIPT_LIMIT)
+        script_cycle(~script_pd);
+      script_ack = 1'b0;
+      while (lock && script_cycles < SCRIPT_LIMIT)
+        script_cycle(1'b0);
+      if (script_cycles >= SCRIPT_LIMIT || !launch_en || !byp_req) begin
+        $display("dcc_logic: scripted loss of lock failed after %0d cycles", script_cycles);
+        $finish;
+      end
+      $display("dcc_logic: lock lost after %0d scripted cycles, fall code %0d, rise code %0d at %0t ps",
+               script_cycles, core.fall_code, core.rise_code, $time);
+      if (handover_ps > $time)
+        #(handover_ps - $time);
+      @(negedge control_bits[3]);
+      script = 1'b0;
+      $display("dcc_logic: deck clock takes over at %0t ps", $time);
+    end
+  end
+
   // code record for the run log
   always @(posedge duty_mode)
     $display("dcc_logic: duty search from fall code %0d at %0t ps", core.fall_code, $time);
@@ -199,7 +263,11 @@ module dcc_logic_cosim (
     if ($time > 0) $display("dcc_logic: phase search from rise code %0d, fall code %0d at %0t ps",
              core.rise_code, core.fall_code, $time);
   always @(posedge lock)
-    $display("dcc_logic: lock with fall code %0d, rise code %0d at %0t ps",
+    if (!script) $display("dcc_logic: lock with fall code %0d, rise code %0d at %0t ps",
              core.fall_code, core.rise_code, $time);
+  always @(posedge tdc_mode)
+    $display("dcc_logic: ring closed at %0t ps", $time);
+  always @(posedge tdc_arm)
+    $display("dcc_logic: TDC armed at %0t ps", $time);
 
 endmodule

@@ -52,6 +52,7 @@ CASES = (
     "tdc_two_edges",
     "seed_below_zero",
     "standby_after_switch",
+    "rerun_after_loss",
 )
 
 # outputs of dcc_logic, every one checked on every clock edge
@@ -60,6 +61,13 @@ OUTPUTS = ("fall_ta", "fall_tb", "fall_w", "rise_ta", "rise_tb", "rise_w", "duty
 
 TURNS = 12
 WEIGHTS = 32
+
+# A ring closed on a pass still in the line reads long. The tdc_rerun bench
+# read 198 half units against 88 on an empty line at tt, 3.2 GHz and 20 %
+# input duty, with the ring closed as launch_en fell (development run on the
+# logic of 660e256). The plant adds that gap at every period, which no bench
+# has measured elsewhere.
+PASS_LEFT_HALF_UNITS = 110
 
 
 class BenchError(Exception):
@@ -199,9 +207,25 @@ class Plant:
     def output_duty(self, rise):
         return model.output_duty(self.tables, self.period_ps, self.duty, rise)
 
-    def tdc(self):
-        """tq word and pass counts that the strobe takes at this period."""
-        ring, far, mid = model.tdc_samples(self.tables, self.period_ps)
+    def line_clear(self, cycles, fall, rise, duty_mode):
+        """Whether the line is empty a number of logic cycles after launch_en fell.
+
+        The launch gate passes launch_en while CLK_IN is low, so the last
+        launch comes up to one period after launch_en falls, and its two
+        passes follow.
+        """
+        second = fall if duty_mode else rise
+        busy_ps = (self.period_ps + self.tables.pass_ps(fall, "launch", self.duty)
+                   + self.tables.pass_ps(second, "relaunch", self.duty))
+        return cycles * model.INPUT_PER_LOGIC * self.period_ps >= busy_ps
+
+    def tdc(self, pass_left=False):
+        """tq word and pass counts that the strobe takes at this period, read
+        PASS_LEFT_HALF_UNITS long where the ring closed on a pass."""
+        period = self.period_ps
+        if pass_left:
+            period += PASS_LEFT_HALF_UNITS * model.tdc_half_unit_ps(self.tables)
+        ring, far, mid = model.tdc_samples(self.tables, period)
         return ring_to_tq(ring), far, mid
 
 

@@ -16,8 +16,9 @@ from dataclasses import dataclass
 import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from benches.logic_bench import (OUTPUTS, RESULTS_VARIABLE, BenchError, CodeError, Plant,
-                                 decode_code, load_tables, ring_to_tq, unknown_bits)
+from benches.logic_bench import (OUTPUTS, PASS_LEFT_HALF_UNITS, RESULTS_VARIABLE, BenchError,
+                                 CodeError, Plant, decode_code, load_tables, ring_to_tq,
+                                 unknown_bits)
 from galdutylock import chain, model
 
 TABLES = load_tables()
@@ -153,6 +154,9 @@ class Bench:
         self.tdc_word = None
         self.previous_pausing = 0
         self.biased = 0
+        self.launch_stop = None
+        self.pass_left = False
+        self.rings_on_pass = 0
 
     def check(self, name, passed, detail=""):
         self.checks.append([name, bool(passed), detail])
@@ -212,10 +216,29 @@ class Bench:
         return sample
 
     def tdc(self):
-        if self.tdc_period != self.plant.period_ps:
-            self.tdc_period = self.plant.period_ps
-            self.tdc_word = self.plant.tdc()
+        if self.tdc_period != (self.plant.period_ps, self.pass_left):
+            self.tdc_period = (self.plant.period_ps, self.pass_left)
+            self.tdc_word = self.plant.tdc(self.pass_left)
         return self.tdc_word
+
+    def watch_ring(self, previous, sample):
+        """Note where launch_en falls and whether tdc_mode closes the ring on a pass."""
+        if previous is None or previous.garbled or sample.garbled:
+            return
+        if previous.launch_en and not sample.launch_en:
+            self.launch_stop = sample.cycle
+        if sample.tdc_mode and not previous.tdc_mode:
+            if sample.launch_en:
+                self.pass_left = True
+            elif self.launch_stop is None or previous.fall is None or previous.rise is None:
+                self.pass_left = False
+            else:
+                self.pass_left = not self.plant.line_clear(sample.cycle - self.launch_stop,
+                                                           previous.fall, previous.rise,
+                                                           previous.duty_mode)
+            self.rings_on_pass += self.pass_left
+        elif not sample.tdc_mode:
+            self.pass_left = False
 
     def drive(self):
         dut = self.dut
@@ -270,6 +293,8 @@ class Bench:
         self.writes = []
         self.reset_samples = []
         self.previous_pausing = 0
+        self.launch_stop = None
+        self.pass_left = False
         for _ in range(cycles):
             await RisingEdge(self.dut.clk)
             await ReadOnly()
@@ -289,6 +314,7 @@ class Bench:
         sample = self.read()
         sample.paused_write = self.previous_pausing
         self.previous_pausing = sample.pausing
+        self.watch_ring(self.last, sample)
         self.last = sample
         if sample.garbled:
             self.garbled += 1
@@ -1135,4 +1161,43 @@ async def standby_after_switch(dut):
     bench.check("launches_stop_in_bypass", stopped and returned,
                 f"launches stopped {len(samples)} logic cycles after the request, byp_ack "
                 f"{acknowledge}" if stopped else f"launches run on, {describe(samples[-1])}")
+    bench.finish()
+
+
+@cocotb.test()
+async def rerun_after_loss(dut):
+    """Lock at 3.2 GHz and 20 % duty, then a step to 3.1 GHz drops lock. The
+    TDC's rerun must close its ring on an empty line, so that its seed lies
+    near the held fall code and the duty search restarts from it."""
+    bench = Bench(dut, "rerun_after_loss", budget=3 * LOCK_LIMIT + 16 + 24 + WINDOW,
+                  frequency_ghz=3.2, duty=0.2)
+    await bench.start()
+    if not await bench.until_lock("lock_time"):
+        bench.finish()
+        return
+    await bench.run(16)
+    held = bench.last.fall
+
+    bench.set_period(1000.0 / 3.1)
+    dropped = await bench.run_until(lambda s: not s.lock, 24)
+    bench.check("lock_lost", dropped is not None and bench.last.byp_req,
+                f"lock dropped {dropped} logic cycles after the step to 3.1 GHz" if dropped
+                else "lock held 24 logic cycles after the step to 3.1 GHz")
+    samples = await until_settled(bench)
+    armed = next((s.cycle for s in samples if s.tdc_arm), None)
+    search = next((s for s in samples if s.duty_mode), None)
+    bench.check("ring_closed_empty", armed is not None and bench.rings_on_pass == 0,
+                f"the ring closed on a pass {bench.rings_on_pass} times, read "
+                f"{PASS_LEFT_HALF_UNITS} half units long" if bench.rings_on_pass else
+                f"TDC armed at cycle {armed}")
+    bench.check("held_codes_kept", search is not None and search.fall == held,
+                f"duty search from fall code {search.fall if search else None}, held {held}")
+    locked = samples[-1].lock and not samples[-1].out_of_range
+    inputs = model.INPUT_PER_LOGIC * len(samples)
+    bench.check("relock_time", locked and len(samples) <= LOCK_LIMIT,
+                f"{inputs} input cycles from the loss of lock" if locked else
+                f"no lock, {describe(samples[-1])}")
+    if locked:
+        bench.check_codes("relock_codes", model_lock(bench))
+        await bench.lock_window()
     bench.finish()

@@ -296,3 +296,26 @@ def test_run_without_icarus_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(BenchError, match="iverilog"):
         logic_bench.run_cases(tmp_path)
+
+
+def test_plant_line_clear_by_the_last_launch_and_its_two_passes():
+    tables = logic_bench.load_tables(LINEAR)
+    plant = logic_bench.Plant(tables, 1000.0 / 3.2, 0.5)
+    # 312.5 + 153.125 + 153.425 ps at code 100, 1250 ps a logic cycle
+    assert not plant.line_clear(0, 100, 100, 0)
+    assert plant.line_clear(1, 100, 100, 0)
+    # 312.5 + 490.47 + 490.77 ps at code 735
+    assert not plant.line_clear(1, 735, 735, 0)
+    assert plant.line_clear(2, 735, 735, 0)
+    # pass 2 runs at the fall code in the duty search
+    assert not plant.line_clear(1, 735, 100, 1)
+    assert plant.line_clear(1, 735, 100, 0)
+
+
+def test_plant_tdc_word_with_a_pass_left():
+    tables = logic_bench.load_tables(LINEAR)
+    plant = logic_bench.Plant(tables, 1000.0 / 3.2, 0.5)
+    long_period = 1000.0 / 3.2 + logic_bench.PASS_LEFT_HALF_UNITS * 4.25
+    ring, far, mid = model.tdc_samples(tables, long_period)
+    assert plant.tdc(pass_left=True) == (logic_bench.ring_to_tq(ring), far, mid)
+    assert plant.tdc(pass_left=True) != plant.tdc()

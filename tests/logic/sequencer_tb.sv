@@ -119,6 +119,28 @@ module sequencer_tb;
     end
   end
 
+  // ring closed only on a drained line
+  // The ring may close DRAIN_CYCLES edges after the launches stop, and the
+  // line is empty at reset.
+  int   launch_free_edges = 8;
+  logic ring_closed = 1'b0;
+
+  always @(posedge clk) begin
+    #2;
+    if (!rst && tdc_mode && !ring_closed && launch_free_edges < 2) begin
+      $display("FAIL %0t: ring closed %0d edges after the launches stopped", $time,
+               launch_free_edges);
+      failures++;
+    end
+    ring_closed = tdc_mode;
+    if (rst)
+      launch_free_edges = 8;
+    else if (launch_en)
+      launch_free_edges = 0;
+    else if (launch_free_edges < 8)
+      launch_free_edges++;
+  end
+
   // loss of lock at exactly eight equal decisions
   int   equal_run = 0;
   logic last_decision;
