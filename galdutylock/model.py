@@ -74,6 +74,7 @@ class Parameters:
     seed_scale:        int
     recirc_half_units: int
     hold_window:       int
+    drain_cycles:      int
     clear_cycles:      int
     arm_cycles:        int
     acknowledge_wait:  int
@@ -93,6 +94,7 @@ class Parameters:
             seed_scale=rtl_parameter("SEED_SCALE", "dcc_sequencer"),
             recirc_half_units=rtl_parameter("RECIRC_HALF_UNITS", "dcc_tdc_encode"),
             hold_window=rtl_parameter("HOLD_WINDOW", "dcc_sequencer"),
+            drain_cycles=rtl_parameter("DRAIN_CYCLES", "dcc_sequencer"),
             clear_cycles=rtl_parameter("CLEAR_CYCLES", "dcc_sequencer"),
             arm_cycles=rtl_parameter("ARM_CYCLES", "dcc_sequencer"),
             acknowledge_wait=rtl_parameter("ACKNOWLEDGE_WAIT", "dcc_sequencer"),
@@ -462,6 +464,7 @@ class Logic:
         self.reversals = 0
         self.launch_level = 0
         self.settle = 0
+        self.drain = self.p.drain_cycles - 1
         self.pausing = 0
         self.paused_write = 0          # the last edge wrote with launches paused
         self.fall_code = 0
@@ -523,6 +526,9 @@ class Logic:
         rise_at_end = (self.rise_code == 0 and not pd_early) or \
             (self.rise_code == p.code_max and pd_early)
 
+        # the ring closes on an empty line, drain_cycles after the launches stop
+        drained = not self.launch_level and self.drain == ((p.drain_cycles - 1) & 3)
+
         # next state
         state_next = state
         resume_next = self.resume
@@ -579,10 +585,11 @@ class Logic:
                     state_next = TDC_CLEAR
 
         elif state == TDC_CLEAR:
-            timer_next = (self.timer + 1) & 7
-            if self.timer == ((p.clear_cycles - 1) & 7):
-                timer_next = 0
-                state_next = TDC_ARM
+            if self.tdc_mode:
+                timer_next = (self.timer + 1) & 7
+                if self.timer == ((p.clear_cycles - 1) & 7):
+                    timer_next = 0
+                    state_next = TDC_ARM
 
         elif state == TDC_ARM:
             timer_next = (self.timer + 1) & 7
@@ -750,7 +757,8 @@ class Logic:
             fall_source, self.fall_code)
         rise_next = {LOAD: rise_load, SEARCH: search_next, TRACKING: track_rise_next}.get(
             rise_source, self.rise_code)
-        turns_off_next = state_next in (TDC_CLEAR, TDC_ARM, TDC_EVALUATE)
+        turns_off_next = (state_next == TDC_CLEAR and drained) or \
+            state_next in (TDC_ARM, TDC_EVALUATE)
 
         # launches pause ahead of every search write, none ahead of a phase
         # search's exit to tracking
@@ -772,6 +780,7 @@ class Logic:
         self.held_rise = held_rise_next
         self.held_locked = held_locked_next
         self.reversals = reversals_next
+        self.drain = 0 if self.launch_level else self.drain if drained else (self.drain + 1) & 3
         self.launch_level = launch_level_next
         self.settle = settle_next
         self.pausing = pausing_next

@@ -13,6 +13,7 @@ module dcc_sequencer #(
   parameter int CODE_MAX          = 735,
   parameter int SEED_SCALE        = 130,
   parameter int HOLD_WINDOW       = 42,
+  parameter int DRAIN_CYCLES      = 2,
   parameter int CLEAR_CYCLES      = 2,
   parameter int ARM_CYCLES        = 4,
   parameter int ACKNOWLEDGE_WAIT  = 2,
@@ -81,6 +82,8 @@ module dcc_sequencer #(
   logic [2:0]  reversals;
   logic        launch_level;
   logic        settle;
+  logic [1:0]  drain;
+  logic        drained;
   logic [8:0]  period_captured;
   logic        period_captured_valid;
 
@@ -89,6 +92,17 @@ module dcc_sequencer #(
   logic [1:0] ack_sync;
   logic       ack;
   assign ack = ack_sync[1];
+
+  // ---------------------------------------------------------------------------
+  // Line drain
+  // ---------------------------------------------------------------------------
+  // Hazard: tdc_mode closes the TDC's ring, which would keep a pass still in
+  // flight circulating beside the TDC's own pulse. A launch can follow
+  // launch_en's fall by one input period, and its two passes take up to
+  // 1.25 ns at ss at the greatest codes, so the ring closes DRAIN_CYCLES
+  // logic cycles after the launches stop, 2.5 ns or more. drained is high
+  // where the ring may close at the next edge, at once after a reset.
+  assign drained = !launch_level && (drain == 2'(DRAIN_CYCLES - 1));
 
   // ---------------------------------------------------------------------------
   // Seed from the TDC
@@ -343,11 +357,15 @@ module dcc_sequencer #(
           end
         end
 
+        // The ring closes once the line has drained, and the counters then
+        // clear for CLEAR_CYCLES with it closed.
         TDC_CLEAR: begin
-          timer_next = timer + 3'd1;
-          if (timer == 3'(CLEAR_CYCLES - 1)) begin
-            timer_next = '0;
-            state_next = TDC_ARM;
+          if (tdc_mode) begin
+            timer_next = timer + 3'd1;
+            if (timer == 3'(CLEAR_CYCLES - 1)) begin
+              timer_next = '0;
+              state_next = TDC_ARM;
+            end
           end
         end
 
@@ -564,7 +582,7 @@ module dcc_sequencer #(
       endcase
     end
 
-    assign turns_off_next = (state_next == TDC_CLEAR) || (state_next == TDC_ARM) ||
+    assign turns_off_next = (state_next == TDC_CLEAR && drained) || (state_next == TDC_ARM) ||
                             (state_next == TDC_EVALUATE);
 
     // launches pause ahead of every search write
@@ -619,6 +637,7 @@ module dcc_sequencer #(
       reversals             <= '0;
       launch_level          <= 1'b0;
       settle                <= 1'b0;
+      drain                 <= 2'(DRAIN_CYCLES - 1);
       pausing               <= 1'b0;
       fall_code             <= '0;
       rise_code             <= '0;
@@ -641,6 +660,7 @@ module dcc_sequencer #(
       reversals    <= reversals_options[pd_early];
       launch_level <= launch_level_options[pd_early];
       settle       <= settle_options[pd_early];
+      drain        <= launch_level ? 2'd0 : drained ? drain : drain + 2'd1;
       pausing      <= pausing_options[pd_early];
       fall_code    <= fall_options[pd_early];
       rise_code    <= rise_options[pd_early];
