@@ -394,6 +394,18 @@ class Bench:
         self.check(label, locked and inputs <= input_limit, detail)
         return cycles if locked else None
 
+    async def relock(self, samples, label, since, codes_label):
+        """Samples that end in lock within LOCK_LIMIT, then the model's codes
+        and the lock window."""
+        locked = samples[-1].lock and not samples[-1].out_of_range
+        inputs = model.INPUT_PER_LOGIC * len(samples)
+        self.check(label, locked and len(samples) <= LOCK_LIMIT,
+                   f"{inputs} input cycles from {since}" if locked else
+                   f"no lock, {describe(samples[-1])}")
+        if locked:
+            self.check_codes(codes_label, model_lock(self))
+            await self.lock_window()
+
     def check_codes(self, label, expected, source="the model's"):
         sample = self.last
         fall, rise = expected
@@ -619,14 +631,7 @@ async def frequency_change(dut):
                 and search.fall == seed,
                 f"TDC armed at cycle {armed}, first search code "
                 f"{search.fall if search else None} against the seed {seed}")
-    locked = samples[-1].lock and not samples[-1].out_of_range
-    inputs = model.INPUT_PER_LOGIC * len(samples)
-    bench.check("lock_time_3g2", locked and len(samples) <= LOCK_LIMIT,
-                f"{inputs} input cycles from the standby exit" if locked else
-                f"no lock, {describe(samples[-1])}")
-    if locked:
-        bench.check_codes("lock_codes_3g2", model_lock(bench))
-        await bench.lock_window()
+    await bench.relock(samples, "lock_time_3g2", "the standby exit", "lock_codes_3g2")
     bench.finish()
 
 
@@ -705,13 +710,7 @@ async def reset_mid_search(dut):
                 and search.cycle > armed and search.fall == seed,
                 f"TDC armed at cycle {armed}, first search code "
                 f"{search.fall if search else None} against the seed {seed}")
-    locked = samples[-1].lock and not samples[-1].out_of_range
-    inputs = model.INPUT_PER_LOGIC * len(samples)
-    bench.check("lock_time", locked and len(samples) <= LOCK_LIMIT,
-                f"{inputs} input cycles from the reset" if locked else describe(samples[-1]))
-    if locked:
-        bench.check_codes("lock_codes", model_lock(bench))
-        await bench.lock_window()
+    await bench.relock(samples, "lock_time", "the reset", "lock_codes")
     bench.finish()
 
 
@@ -1192,12 +1191,5 @@ async def rerun_after_loss(dut):
                 f"TDC armed at cycle {armed}")
     bench.check("held_codes_kept", search is not None and search.fall == held,
                 f"duty search from fall code {search.fall if search else None}, held {held}")
-    locked = samples[-1].lock and not samples[-1].out_of_range
-    inputs = model.INPUT_PER_LOGIC * len(samples)
-    bench.check("relock_time", locked and len(samples) <= LOCK_LIMIT,
-                f"{inputs} input cycles from the loss of lock" if locked else
-                f"no lock, {describe(samples[-1])}")
-    if locked:
-        bench.check_codes("relock_codes", model_lock(bench))
-        await bench.lock_window()
+    await bench.relock(samples, "relock_time", "the loss of lock", "relock_codes")
     bench.finish()

@@ -52,9 +52,9 @@ PORT_ENABLE = "xloop.xcore.corr_en"
 LOGIC = ROOT / "build" / "logic" / "dcc_logic.vvp"
 LOGIC_COPY = "dcc_logic.vvp"
 
-# Worst clock-to-output of the routed logic at the slow corner, 0.2798 ns,
-# from the flow bench's development run of 03a6002.
-ROUTED_LOGIC_DELAY_S = 279.8e-12
+# Worst clock-to-output of the routed logic at the slow corner, 0.2814 ns,
+# from the flow bench's development run of bcfc60f.
+ROUTED_LOGIC_DELAY_S = 281.4e-12
 
 # vvp's and d_cosim's words when the logic does not load; the run would go
 # on with every logic output low
@@ -410,6 +410,27 @@ def logic_model(plusargs):
             f'+ sim_args=["{LOGIC_COPY}" {words}]']
 
 
+def harness_lines(title, corner, clock, plusargs):
+    """Deck lines ahead of the control: core, harness and logic, CLK_IN,
+    reset and port load, and the options."""
+    return [title, includes(corner), f".include {CORE}", f".include {HARNESS}",
+            "",
+            "* supplies, core apart from the bench",
+            "Vcore vcore 0 {vdd}",
+            "Vbench vbench 0 {vdd}",
+            ""] + clock_lines(clock) + [
+        "",
+        "* reset, high from time 0",
+        f"Vreset rst 0 pwl(0 {{vdd}} {RESET_PS:g}p {{vdd}} {RESET_PS + 10:g}p 0)",
+        "",
+        "* core, logic and port load",
+        "Xloop clk_in rst clk_out lock out_of_range vcore 0 loop_harness",
+        "Cload clk_out 0 {20f*kc}",
+        ""] + logic_model(plusargs) + [
+        "",
+        chain.OPTION_LINE]
+
+
 def loop_deck(title, corner, clock, plusargs, stop_ps, step_ps):
     """Closed-loop deck: core, harness and logic, CLK_IN, reset and port load.
 
@@ -421,22 +442,7 @@ def loop_deck(title, corner, clock, plusargs, stop_ps, step_ps):
     stop_ps = CODE_GRID_PS * np.ceil(stop_ps / CODE_GRID_PS)
     code_nodes = [f"xloop.{node}_s" for node in CODE_NODES]
     internal = [f"xloop.xcore.{node}" if node == "q_rep" else f"xloop.{node}" for node in INTERNAL]
-    lines = [title, includes(corner), f".include {CORE}", f".include {HARNESS}",
-             "",
-             "* supplies, core apart from the bench",
-             "Vcore vcore 0 {vdd}",
-             "Vbench vbench 0 {vdd}",
-             ""] + clock_lines(clock) + [
-        "",
-        "* reset, high from time 0",
-        f"Vreset rst 0 pwl(0 {{vdd}} {RESET_PS:g}p {{vdd}} {RESET_PS + 10:g}p 0)",
-        "",
-        "* core, logic and port load",
-        "Xloop clk_in rst clk_out lock out_of_range vcore 0 loop_harness",
-        "Cload clk_out 0 {20f*kc}",
-        ""] + logic_model(plusargs) + [
-        "",
-        chain.OPTION_LINE,
+    lines = harness_lines(title, corner, clock, plusargs) + [
         "* The latches give no operating point, so the run starts from zero with",
         "* reset and hold setting every state. The code outputs are kept on a",
         "* 20 ps grid by linearize, so the print step is 20 ps, and the last",

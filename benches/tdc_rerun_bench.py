@@ -23,9 +23,9 @@ import numpy as np
 
 from benches import loop_bench, tdc_figures
 from benches.logic_bench import BenchError, load_tables
-from benches.loop_bench import LoopError, clock_lines, logic_model, read_table, run_deck
+from benches.loop_bench import LoopError, harness_lines, read_table, run_deck
 from galdutylock import chain, measure, model
-from galdutylock.spice import SpiceError, corner_from_environment, includes
+from galdutylock.spice import SpiceError, corner_from_environment
 
 RESET_PS        = loop_bench.RESET_PS
 HANDOVER_CYCLES = 2          # logic cycles of launches after reset, ahead of the deck's clock
@@ -90,23 +90,7 @@ def deck(title, corner, clock, plusargs, step_ps):
     stop_ps = RESET_PS + STOP_CYCLES * logic_ps
     after_ps = AFTER_ARM * clock.period_ps
     half = corner.vdd / 2
-    lines = [title, includes(corner), f".include {loop_bench.CORE}",
-             f".include {loop_bench.HARNESS}",
-             "",
-             "* supplies, core apart from the bench",
-             "Vcore vcore 0 {vdd}",
-             "Vbench vbench 0 {vdd}",
-             ""] + clock_lines(clock) + [
-        "",
-        "* reset, high from time 0",
-        f"Vreset rst 0 pwl(0 {{vdd}} {RESET_PS:g}p {{vdd}} {RESET_PS + 10:g}p 0)",
-        "",
-        "* core, logic and port load",
-        "Xloop clk_in rst clk_out lock out_of_range vcore 0 loop_harness",
-        "Cload clk_out 0 {20f*kc}",
-        ""] + logic_model(plusargs) + [
-        "",
-        chain.OPTION_LINE,
+    lines = harness_lines(title, corner, clock, plusargs) + [
         "* The latches give no operating point, so the run starts from zero.",
         ".control",
         "set num_threads=1",

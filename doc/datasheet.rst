@@ -207,8 +207,12 @@ frequency never reseeds and a change between 1.6 and 3.2 GHz always does.
 
 In lock, eight equal decisions in a row are a loss of lock, which returns
 the port to bypass and reruns the TDC, and a matching seed restarts the
-searches from the held codes. A seed more than HOLD_WINDOW codes below code
-0 or above code 735, or a search past an end of the line, sets out_of_range,
+searches from the held codes. The launches run on until the port is back on
+bypass. Before this rerun, as before the rerun in tracking before lock,
+tdc_mode rises two logic cycles after launch_en falls, so that the TDC's
+ring closes on an empty line (section 7), and the TDC takes two logic cycles
+more than at a cold start. A seed more than HOLD_WINDOW codes below code 0
+or above code 735, or a search past an end of the line, sets out_of_range,
 stops the launches and keeps the port in bypass until rst or a standby exit.
 
 7. Timing of the searches and code updates
@@ -228,6 +232,13 @@ E(4n + 4), clk_logic rising   Settle cycle. pd_early still holds the first perio
 E(4n + 6), clk_logic falling  pd_early takes a settled period's race, and launch_en drops so that the line empties.
 E(4n + 8), clk_logic rising   pd_early selects the next code, which is written as at E(4n).
 ============================  =====================================================================================
+
+tdc_mode, which closes the TDC's ring, rises DRAIN_CYCLES (2) clk_logic
+cycles after launch_en falls, 2.5 ns or more. The last launch can follow
+launch_en's fall by one input period, and its two passes take up to 1.25 ns
+at ss (section 8.1), so the line is empty when the ring closes. After reset,
+and after a standby of two logic cycles or more, the launches stopped
+earlier, and tdc_mode rises at the TDC's first logic cycle.
 
 In tracking launch_en stays high and the codes change by one step at
 clk_logic rising edges, during a pass. A step across a unit boundary then
@@ -400,11 +411,36 @@ gives most of it.
 The logic bench runs the RTL in Icarus around the model on the tt tables in
 `tests/cases/`, with no unknown output allowed, through resets, cold starts,
 inputs outside the line's range, standby, frequency changes, a phase step, a
-loss of clk_logic, every register and the held-code window. In the sign-off
+loss of lock, a loss of clk_logic, every register and the held-code window. In the sign-off
 run of ac5b6fd (RTL against model) each cold start locked at the model's
 codes and time, in 212 to 228 input cycles. In the same run the flow
 synthesised the logic to 8,086 cells and 958 µm², and the routed logic's
 worst clock-to-output was 0.280 ns, from launch_en's falling-edge flop.
+
+The plant gives the TDC a reading 110 half units long wherever tdc_mode
+closes the ring before the last launch's two passes have ended, the gap that
+the tdc_rerun bench read on the logic before the line drain (galdutylock
+design failures and fixes, 3.13). The case rerun_after_loss locks at 3.2 GHz
+and 20 % input duty, steps the input to 3.1 GHz and checks that the ring
+closes on an empty line and that the duty search restarts from the held fall
+code.
+
+The tdc_rerun bench runs the whole transistor core with the logic through
+d_cosim twice, from a cold start and from a loss of lock that the cosim
+wrapper scripts at the lock codes, each to the TDC's strobe, and decodes
+both samples with the logic's encoder. The table below gives its development
+runs of bcfc60f (schematic) at 3.2 GHz and 20 % input duty, with the model's
+lock codes at ss and ff given as settings. The sign-off runs it at tt alone.
+
+=================================================  ============  ============  ============
+Figure                                             tt            ss            ff
+=================================================  ============  ============  ============
+Codes at the loss of lock                          113, 114      40, 40        201, 201
+Cold start's reading (half units)                  88            70            111
+Reading after the loss of lock (half units)        88            70            111
+launch_en falling to tdc_mode rising (ps)          2502          2500          2503
+CPU time (minutes)                                 5.4           5.0           9.2
+=================================================  ============  ============  ============
 
 8.5 Block benches
 -----------------
@@ -471,6 +507,7 @@ launch          The launch loop of the input buffer, pulse generator and output 
 line_quick      The coarse line, interpolator and pass select from a pulse source (section 8.5).
 bbpd            The detector over skews in both edge orders at 20 % and 80 % duty (section 8.5).
 tdc             The TDC at each period of the range with the logic's encoder, not given here (section 11.1).
+tdc_rerun       The TDC's reading after a loss of lock against a cold start's, row tdc_rerun_reading at tt (section 8.4).
 div4            The divider across 50 ns gaps in ck_ref (section 8.5).
 view            Regenerates the behavioural view's tt table include (section 10).
 ==============  =======================================================================================================================================
@@ -640,7 +677,9 @@ temperature, leaves out the passes' shift on the corrected clock, the fast
 first launch after a pause, the detector's loss of a late q_rep and the
 bypass lengthening, and its test runs no standby, loss of lock or corner
 other than tt. The logic bench holds its inputs through the loss of
-clk_logic, so it exercises no relock there.
+clk_logic, so it exercises no relock there, and its plant adds the one gap
+measured at tt, 3.2 GHz and 20 % duty to any reading whose ring closed on a
+pass, whatever the period.
 
 The flow runs no LVS, since its make lvs fails as installed, no IR drop
 analysis and no antenna repair, for which the kit has no diode cell. At ff

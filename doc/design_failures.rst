@@ -1014,6 +1014,28 @@ unless it says otherwise.
   CPU-minutes off (11.5 against 11.9, settings of 03a6002) and are not kept
   for so little.
 
+3.13 TDC ring closed on a pass in flight
+-----------------------------------------
+After a loss of lock, and at a reseed in tracking before lock, the sequencer
+dropped launch_en and raised tdc_mode at the same clk_logic edge. At the
+lock codes the line always holds a pass, and tdc_mode closed the ring on
+it, so it circulated beside the TDC's own pulse. tdc_arm cleared the pass
+counters but not the pulse. In the tdc_rerun bench at tt, 3.2 GHz and 20 %
+input duty, with the loss of lock scripted at codes 113 and 114, the rerun
+read 198 half units with the pass counters at 3 and 2, against 88 for the
+cold start's empty line (development run on the logic of 660e256, schematic).
+The seed then lay far from the held fall code, the held codes were dropped,
+and on the logic bench's plant, with that gap on the reading, 12 checks
+failed in five cases, among them a lock at 665 codes, two periods long.
+
+The sequencer now counts logic cycles since the launches stopped and raises
+tdc_mode in TDC_CLEAR only DRAIN_CYCLES (2) cycles after launch_en fell,
+2.5 ns or more against the 1.25 ns that the last launch's two passes take at
+ss at the greatest codes. The clear count then runs with the ring closed as
+before, and a cold start or a standby exit keeps its cycle count. The rerun
+then read 88 half units at tt, 70 at ss with codes 40 and 111 at ff with
+codes 201, as its empty line did at each (development runs of bcfc60f).
+
 4. Run time
 ===========
 

@@ -391,3 +391,24 @@ same columns.
      - moderate
      - Each loop figure's shift at half the step is recorded, and the jitter row carries that shift as its error, since a window at 200 steps a cycle would take the transistor run 1.6 times as long.
      - make loop_half_step (galdutylock datasheet, section 8.2), and test_step_divider_divides_every_corner_step in tests/test_loop_bench.py.
+
+9. Findings after the specification was built
+=============================================
+
+The finding below was shown with a failing case after every row of the
+specification was met. The table gives it with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered today by
+   * - P1
+     - A TDC rerun after loss of lock closed the ring on a pass still in flight.
+     - serious
+     - tdc_mode rises two logic cycles after launch_en falls.
+     - Row tdc_rerun_reading, logic bench case rerun_after_loss, sequencer_tb.
