@@ -140,9 +140,8 @@ out_of_range                             output     1           clk             
 ============
 
 The register block has no read path. rst clears every field except
-start_step, which resets to 8, and the sequencer reads preset_enable and
-preset_track only at its first start after reset. The table below gives the
-map, and writes to addresses 6 and 7 are ignored.
+start_step, which resets to 8. The table below gives the map, and writes to
+addresses 6 and 7 are ignored.
 
 =======  ===========  =====================  ==================================================================================================
 Address  Register     Field, bits            Meaning
@@ -157,6 +156,29 @@ Address  Register     Field, bits            Meaning
 5        OFFSET       preset_offset, 6 to 0  Signed offset of -64 to 63 codes, the sum with preset_rise clamped to 0 to 735.
 =======  ===========  =====================  ==================================================================================================
 
+The sequencer reads preset_enable, preset_track, preset_fall, preset_rise
+and preset_offset once, at the third clk_logic rising edge after rst falls,
+where byp_ack is already high and has crossed the two-flop synchroniser. The
+port takes one write a cycle, and only writes at the first two rising edges
+land in time, so a start from written presets cannot be made through the
+register port. In the shipped RTL in Icarus, with FALL_PRESET, RISE_PRESET,
+OFFSET and CONTROL written one a cycle from the first edge after reset, the
+sequencer left for the TDC at the third edge with preset_enable still 0
+(scratch Icarus run on bcfc60f). These fields serve testbenches, which set
+them inside the logic, and a chip leaves them at 0.
+
+INSERTION must be written with 208 after every reset, on every chip. Its
+reset value 0 does not serve, since the duty search would then start 208
+codes long, a replica more than 100 ps late at 3.2 GHz, where the detector
+captures nothing at 20 % duty (section 11.2, detector_late_capture). 208
+centres the TDC seed on the duty search's end over the range on the
+committed tt block tables in `tests/cases/`, which the logic bench and the
+view use. The model bench's own tables in the clean-clone sign-off run of
+c446309 give 209 at tt, 204 at ss and 213 at ff, and its rows at each corner
+use that corner's value (section 8.1). With 208 at every corner the model on
+the same tables locked all 45 cases of the range at tt, ss and ff, in at
+most 252, 260 and 260 input cycles, and relocked from standby in 52 (model).
+
 6. Operating modes
 ==================
 
@@ -166,8 +188,26 @@ Address  Register     Field, bits            Meaning
 While rst is high CLK_OUT follows CLK_IN through the bypass path, whose 0.5
 ns RC average of CLK_IN switches in pull-up legs at low duty and pull-down
 legs at high duty, so the input's shorter phase is lengthened at both duties
-(section 8.3). The handshake switches CLK_OUT without a runt. The loop reads
-only the output replica, so it calibrates in bypass.
+(section 8.3). The loop reads only the output replica, so it calibrates in
+bypass.
+
+The lengthening holds once the average has settled. With CLK_IN started at
+80 % duty and the average at 0 V, CLK_OUT's shorter phase in bypass was 1.57
+and 0.25 ps shorter than the input's in its first two low phases at tt, 2.51
+and 1.23 ps at ss and 0.94 ps in the first at ff. It was longer than the
+input's from 0.78 ns after CLK_IN started at tt, 1.1 ns at ss and 0.46 ns at
+ff, and within 0.1 ps of its settled lengthening by 2.0, 2.6 and 1.4 ns
+(scratch runs of the glitch bench's deck of the clean-clone sign-off run of
+c446309 with the average started at 0 V, schematic). No runt row reads these
+phases.
+
+The handshake switches CLK_OUT without a runt, but a switch-over holds
+CLK_OUT in one phase for more than a period, so one CLK_OUT period can be
+dropped. In the glitch bench at 3.2 GHz, at tt, ss and ff and at 20 % and 80
+% input duty, the longest CLK_OUT phase around a switch to the corrected
+clock lasted 1.09 to 2.05 periods, around the switch to bypass 1.60 to 1.69
+periods, and around standby entry 1.60 to 1.69 periods, each a low phase
+(clean-clone sign-off run of c446309, schematic).
 
 6.2 Duty and phase search
 -------------------------
@@ -201,6 +241,9 @@ cycles after the request. A standby exit reruns the TDC and keeps the held
 codes where the seed lies within HOLD_WINDOW codes of the held fall code,
 the TDC's worst decode error plus one unit, so a relock at the same
 frequency never reseeds and a change between 1.6 and 3.2 GHz always does.
+
+Standby entry moves the port to bypass through the same handshake, and can
+drop one CLK_OUT period as a switch-over does (section 6.1).
 
 6.5 Loss of lock and out of range
 ---------------------------------
@@ -257,7 +300,7 @@ failures and fixes, 1.9), which section 11.1 takes up.
 
 The table below gives every row of the specification's locked limits and the
 project's own rows, with the figures of the clean-clone sign-off run of
-ac5b6fd on the circuits and logic of this sheet, which ended SIGNOFF PASS.
+c446309 on the circuits and logic of this sheet, which ended SIGNOFF PASS.
 The source is the schematic (ngspice with estimated wire loads), the model
 on the same bench's tables, the RTL against the model, or the routed logic.
 A blank is a corner that the row does not read, and a pair is at 20 % and 80
@@ -268,15 +311,15 @@ Row                  Figure                                                     
 ===================  ============================================================  ====================  ============  ============  ============  ===================
 lock_tt              Lock at 3.2 GHz and 20 % input duty, tt                       at least 1            1                                         schematic
 lock                 Lock at 3.2 GHz and 20 % input duty                           at least 1            1             1             1             schematic
-duty                 Output duty after calibration (%)                             48.5 to 51.5          49.83         50.28         49.99         schematic
-phase_offset         Static phase offset, magnitude (ps)                           at most 5             0.02          0.67          0.52          schematic
-period_jitter        Deterministic period jitter in lock, peak to peak (ps)        at most 6             1.50          1.80          0.34          schematic
-power                Analog power at 3.2 GHz in lock (µW)                          at most 1000, tt      534.0         464.5         674.3         schematic
+duty                 Output duty after calibration (%)                             48.5 to 51.5          49.83         50.28         49.97         schematic
+phase_offset         Static phase offset, magnitude (ps)                           at most 5             0.00          0.68          0.57          schematic
+period_jitter        Deterministic period jitter in lock, peak to peak (ps)        at most 6             1.48          1.80          0.34          schematic
+power                Analog power at 3.2 GHz in lock (µW)                          at most 1000, tt      534.0         464.5         673.5         schematic
 half_period_min      One pass at code 0, CLK_IN to q_rep (ps)                      at most 140.6         97.25         128.62        77.25         schematic
 half_period_max      One pass at code 735 (ps)                                     at least 343.8        460.23        623.46        358.62        schematic
 rise_delay_max       Two passes at the greatest codes (ps)                         at least 687.5        923.2         1252.3        718.8         schematic
-fine_step            Largest step between adjacent codes (ps)                      at most 2.5           0.93          1.17          0.79          schematic
-monotonic            Smallest step between adjacent codes (ps)                     at least 0            0.27          0.43          0.11          schematic
+fine_step            Largest step between adjacent codes of units 0 and 1 (ps)     at most 2.5           0.93          1.17          0.79          schematic
+monotonic            Smallest step between adjacent codes of units 0 and 1 (ps)    at least 0            0.27          0.43          0.11          schematic
 duty_mismatch_low    Lowest duty over the mismatch samples (%)                     at least 47.5         49.31         49.78         49.54         schematic
 duty_mismatch_high   Highest duty over the mismatch samples (%)                    at most 52.5          49.78         50.44         49.89         schematic
 mismatch_samples     Mismatch samples simulated                                    at least 20           20            20            20            schematic
@@ -287,28 +330,38 @@ lock_range           Cases of 1.6 to 3.2 GHz, 20 to 80 % duty not locked        
 lock_range_cases     Cases run over that range                                     at least 35           45            45            45            model
 lock_time            Lock from reset, worst case (input cycles)                    at most 600           260           260           260           model
 relock_time          Relock from standby, same frequency (input cycles)            at most 80            52            52            52            model
-model_agreement      Model against transistors on the correction (%)               at most 20            12.2          14.6          4.2           model and schematic
+model_agreement      Model against transistors on the correction (%)               at most 20            12.2          14.8          4.1           model and schematic
 wide_duty            Cases of 10 to 90 % duty at 1.6 GHz not locked                at most 0, stretch    0 of 9        0 of 9        0 of 9        model
 random_jitter        Added random jitter at 3.2 GHz, rms, estimate (ps)            at most 1.2, stretch  0.46          0.71          0.26          schematic
 logic_bench          Failed checks of the logic bench, reset test included         at most 0             0                                         RTL against model
-logic_cases          Cases run by the logic bench                                  at least 8            23                                        RTL against model
-logic_setup          Worst setup slack, slow and fast, 5 % derate (ns)             at least 0            0.049                                     routed logic
-logic_hold           Worst hold slack, slow and fast, 5 % derate (ns)              at least 0            0.025                                     routed logic
+logic_cases          Cases run by the logic bench                                  at least 8            24                                        RTL against model
+logic_setup          Worst setup slack, slow and fast, 5 % derate (ns)             at least 0            0.0434                                    routed logic
+logic_hold           Worst hold slack, slow and fast, 5 % derate (ns)              at least 0            0.0245                                    routed logic
 logic_period         Clock period the logic is closed at (ns)                      at most 1.25          1.25                                      routed logic
 logic_derate         On-chip variation derate of the timing (%)                    at least 5            5                                         routed logic
 logic_route          Violations left by the detailed router                        at most 0             0                                         routed logic
-detector_offset_gap  Model's detector offset from the transistors' flip (ps)       at most 0.5           0.35          0.46          0.22          model and schematic
+detector_offset_gap  Model's detector offset from the transistors' flip (ps)       at most 0.5           0.38          0.47          0.22          model and schematic
 lock_code_gap        Model's lock from the transistors', rise code                 at most 1             0.9           0.1           0.9           model and schematic
 write_disturbance    Pass written one step mid-pass, excursion (steps)             at most 1             0.44          0.46          0.62          schematic
+tdc_rerun_reading    TDC rerun after loss of lock less cold start (half units)     at most 2             0                                         schematic
 runt_bypass_typical  Shortest phase at bypass switch-over, tt and 20 % duty        at least 1            1.022                                     schematic
 lock_range_typical   Cases of the lock range not locked, tt alone                  at most 0             0                                         model
 ===================  ============================================================  ====================  ============  ============  ============  ===================
 
-The last five rows are the project's own, the last two for the planted
+The model bench's rows lock_range, lock_range_cases, lock_time, relock_time
+and wide_duty use each corner's own INSERTION, 209, 204 and 213 at tt, ss
+and ff, where a chip writes 208 (section 5).
+
+The rows fine_step and monotonic are read between adjacent codes of unit 0
+(codes 0 to 32) on the launch path and of unit 1 (codes 32 to 64) on the
+relaunch path, not over every pair of adjacent codes. The line bench also
+times one step at each unit boundary, which no row reads.
+
+The last six rows are the project's own, the last two for the planted
 faults, which the same run caught (0.957 with the bypass average inverted,
-45 of 45 cases with a one-fin ck_ref receiver, 6 failed checks with the
+45 of 45 cases with a one-fin ck_ref receiver, 7 failed checks with the
 held-code window in 32nds). The flow times the slow and fast library corners
-itself, and its other slacks are 0.210 ns of setup at the fast corner and
+itself, and its other slacks are 0.209 ns of setup at the fast corner and
 0.042 ns of hold at the slow corner.
 
 8.2 Closed loop
@@ -411,11 +464,13 @@ gives most of it.
 The logic bench runs the RTL in Icarus around the model on the tt tables in
 `tests/cases/`, with no unknown output allowed, through resets, cold starts,
 inputs outside the line's range, standby, frequency changes, a phase step, a
-loss of lock, a loss of clk_logic, every register and the held-code window. In the sign-off
-run of ac5b6fd (RTL against model) each cold start locked at the model's
-codes and time, in 212 to 228 input cycles. In the same run the flow
-synthesised the logic to 8,086 cells and 958 µm², and the routed logic's
-worst clock-to-output was 0.280 ns, from launch_en's falling-edge flop.
+loss of lock, a loss of clk_logic, every register and the held-code window.
+In the sign-off run of c446309 (RTL against model) each cold start locked at
+the model's codes and time, in 212 to 228 input cycles, and rerun_after_loss
+relocked in 260 input cycles from the loss of lock with the duty search
+restarted from the held fall code. In the same run the flow synthesised the
+logic to 8,023 cells and 949 µm², and the routed logic's worst clock-to-
+output was 0.281 ns, which the loop bench takes as its logic delay.
 
 The plant gives the TDC a reading 110 half units long wherever tdc_mode
 closes the ring before the last launch's two passes have ended, the gap that
@@ -448,7 +503,9 @@ CPU time (minutes)                                 5.4           5.0           9
 The table below gives the short block benches (schematic), launch and
 line_quick from development runs of dfc6223, bbpd from development runs on
 the detector and deck of e5a91de and div4 from development runs on the
-divider and deck of 599e087, which are those of this sheet.
+divider and deck of 599e087, which are those of this sheet. The line_quick
+steps are taken between adjacent codes 0 to 33, 63 to 65 and 735 to 736 of
+the line alone.
 
 ============================================================================  ============  ============  ============
 Figure                                                                        tt            ss            ff
@@ -458,7 +515,7 @@ launch, launch less relaunch at 20 % and 80 % duty, magnitude (ps)            0.
 launch, pulse width, and CLK_OUT edge 10 to 90 % (ps)                         29.4, 9.6     42.2, 15.9    22.2, 6.1
 launch, ck_ref and qrx receiver skew (ps)                                     1.02          1.19          0.95
 line_quick, line alone at code 0 and at the greatest code (ps)                50.96, 411.2  66.62, 559.9  41.40, 322.0
-line_quick, largest and smallest fine step (ps)                               0.610, 0.220  0.861, 0.173  0.461, 0.153
+line_quick, largest and smallest step (ps)                                    0.610, 0.220  0.861, 0.173  0.461, 0.153
 bbpd, smallest skew read right in all 104 cases, and offset at its pins (ps)  0.10, 0.05    0.32, 0.055   0.06, 0.01
 bbpd, retiming instant after the ck_ref edge (ps)                             151           221           112
 div4, ratio exactly 4 before and after 50 ns gaps held low and high           1             1             1
@@ -619,6 +676,8 @@ at each, the line bench meeting every locked row. The table below gives the
 main figures of the crossings development runs of 599e087 on the circuits
 and decks of this sheet (schematic), beside each plain corner, and `python3
 tools/crossings.py table` writes them all in `build/crossings/table.rst`.
+The line bench's steps cover the codes of the rows fine_step and monotonic
+(section 8.1), and line_quick's those of section 8.5.
 
 ===============================================  ============  ============  ==================  ============  ===================  ==================
 Figure                                           ss            ss, -40 °C    ss, kr and kc 0.85  ff            ff, 125 °C, 0.665 V  ff, kr and kc 1.15
@@ -627,13 +686,13 @@ launch, CLK_IN to pulse (ps)                     22.34         18.90         21.
 launch, shortest CLK_OUT phase (ps)              70.66         67.11         70.54               64.26         66.81                64.25
 launch, switched, hold and restart checks        1, 1, 1       1, 1, 1       1, 1, 1             1, 1, 1       1, 1, 1              1, 1, 1
 line_quick, code 0 and greatest code (ps)        66.62, 559.9  55.60, 442.4  62.80, 528.9        41.40, 322.0  51.68, 432.4         43.44, 336.0
-line_quick, largest and smallest fine step (ps)  0.861, 0.173  0.654, 0.239  0.797, 0.146        0.461, 0.153  0.635, 0.105         0.489, 0.175
+line_quick, largest and smallest step (ps)       0.861, 0.173  0.654, 0.239  0.797, 0.146        0.461, 0.153  0.635, 0.105         0.489, 0.175
 bbpd, wrong decisions and right from (ps)        0, 0.32       0, 0.20       0, 0.32             0, 0.06       0, 0.11              0, 0.06
 bbpd, offset (ps)                                0.055         0.090         0.055               0.010         0.060                0.010
 div4, ratio and latest delay (ps)                1, 41.81      1, 35.24      1, 36.84            1, 22.82      1, 27.79             1, 25.22
 line, one pass at code 0 and at code 735 (ps)    128.6, 623.5  108.0, 497.1  121.8, 589.6        77.25, 358.6  96.89, 478.3         80.66, 374.0
 line, two passes at the greatest codes (ps)      1252.3        997.8         1183.3              718.8         959.1                750.1
-line, largest and smallest fine step (ps)        1.17, 0.425   1.07, 0.280   1.11, 0.392         0.790, 0.107  0.946, 0.075         0.815, 0.168
+line, largest and smallest step (ps)             1.17, 0.425   1.07, 0.280   1.11, 0.392         0.790, 0.107  0.946, 0.075         0.815, 0.168
 line, write during a pass, excursion (steps)     0.465         0.593         0.359               0.625         0.474                0.692
 ===============================================  ============  ============  ==================  ============  ===================  ==================
 
@@ -700,11 +759,12 @@ row, with sections of galdutylock design failures and fixes in brackets.
 Item                   Finding
 =====================  =====================================================================================================================================================================
 wire_load_study        At ss with every wire load doubled, and in the smallest fine step with the coarse line's doubled, rows are missed (section 9.3).
-port_switch_period     At 1.6 GHz, 80 % duty and ss the switch to the corrected clock drops one period, cause unknown (loop bench development run of 4cf3c57, schematic, 2.54).
+port_switch_period     The switch to the corrected clock holds CLK_OUT low about two periods at 80 % duty at tt and ss, against 1.09 to 1.69 elsewhere, cause unknown (section 6.1, 2.54).
 relaunch_mid_duty      At 2.4 GHz, 50 % duty and ss the relaunch runs 4.3 ps slower than the model bench's rows (loop bench development run of 9b76754, schematic, 2.55).
 range_agreement_row    The loop at 1.6 GHz and 80 % is read by no row for its CPU time, and its flip point gap at ff, 0.69 ps in the runs of 332cd66, exceeds 0.5 ps.
-loop_cpu_time          The loop bench is over its planned CPU caps (4.1 to 4.7, 4.10).
-bench_cpu_time         The model bench is over its planned CPU cap, since it measures its own tables, and the flow bench slightly over its own (4.10).
+loop_cpu_time          The loop bench is over its planned CPU caps (4.1 to 4.7, 4.10, 4.11).
+bench_cpu_time         The model bench is over its planned CPU cap, since it measures its own tables, and the flow and noise benches over theirs in the run of c446309 (4.10, 4.11).
+ci_cpu_time            The clean-clone .ci/run of c446309 took 185.3 CPU-minutes, within the 200 allowed and over the plan's 170 (4.11).
 bypass_lengthening     The bypass path lengthens the shorter phase by more than the planned 1 to 2 ps at ss (1.21).
 detector_late_capture  A q_rep late by 60 ps or more at 20 % duty is not captured, which the searches avoid (scratch run at tt, schematic, 1.16).
 line_stage_budget      The line alone at code 0 takes 50.96 ps at tt against its 47 ps stage budget (section 8.5).

@@ -1506,6 +1506,119 @@ model bench 5.3, 4.7 and 8.4 and the flow bench 12.7, each over its cap
 was within its cap, and the whole run within 170 CPU-minutes and 30
 minutes.
 
+4.11 CPU time of the sign-off of c446309
+----------------------------------------
+The clean-clone `.ci/run` of c446309, with the TDC's drain in the logic, the
+loop at the routed clock-to-output of 0.2814 ns and the tdc_rerun bench at
+tt, ended SIGNOFF PASS with 35 of 35 spec items, 3 of 3 planted faults and
+664 tests. It took 185.3 CPU-minutes against the plan's 170 and the 200
+allowed, and 31.6 minutes on 8 cores, with a spec stage of 1,660 s and a
+fault stage of 220 s. The table below gives its benches, from `python3
+tools/cpu_table.py RUN TIME_LOG` as in 4.8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CPU-minutes
+     - tt
+     - ss
+     - ff
+     - Total
+     - Cap a corner, tt and ss
+   * - loop (tables, transistor run)
+     - 15.7 (5.7, 10.0)
+     - 13.9 (5.6, 8.3)
+     - 28.2 (9.8, 18.4)
+     - 57.8
+     - 12 (4, 8)
+   * - model (tables, sweeps)
+     - 6.0 (5.8, 0.1)
+     - 5.9 (5.7, 0.2)
+     - 11.1 (10.9, 0.1)
+     - 22.9
+     - 4
+   * - line
+     - 5.5
+     - 5.9
+     - 7.6
+     - 19.0
+     - 7
+   * - mismatch
+     - 6.7
+     - 6.1
+     - 12.7
+     - 25.6
+     - 7
+   * - glitch, both duties
+     - 3.8
+     - 3.5
+     - 7.0
+     - 14.3
+     - 4
+   * - noise
+     - 3.5
+     - 3.2
+     - 5.2
+     - 11.8
+     - 3
+   * - logic
+     - 0.2
+     -
+     -
+     - 0.2
+     - 2 once
+   * - flow
+     - 18.2
+     -
+     -
+     - 18.2
+     - 12 once
+   * - tdc_rerun
+     - 7.2
+     -
+     -
+     - 7.2
+     -
+   * - Sign-off, every bench
+     - 66.7
+     - 38.4
+     - 71.7
+     - 176.9
+     -
+   * - Planted fault bypass_average_inverted (glitch)
+     - 1.6
+     -
+     -
+     - 1.6
+     -
+   * - Planted fault ck_ref_receiver_one_fin (model)
+     - 5.0
+     -
+     -
+     - 5.0
+     -
+   * - Planted fault held_window_in_32nds (logic)
+     - 0.1
+     -
+     -
+     - 0.1
+     -
+   * - Whole ``.ci/run``, 31.6 minutes elapsed
+     -
+     -
+     -
+     - 185.3
+     -
+
+The new tdc_rerun bench took 7.2 CPU-minutes against 5.4 in its development
+run of bcfc60f. The other benches took from 4 % less (line) to 30 % more
+(noise) than in the run of 19122ae on the same decks, 14 % more in all, and
+the flow bench 18.2 against 12.7. Scratch ngspice runs and model sweeps
+shared the machine for part of this run, and the run of ac5b6fd showed the
+same spread with nothing else running (4.10), so the whole run's excess over
+170 is listed as ci_cpu_time in `signoff/pending`, with no attempt made on
+it.
+
 5. Run lineage
 ==============
 
@@ -1681,6 +1794,9 @@ open work, not out of reach.
    * - bench_cpu_time
      - 4.6, which gives the cause, and 4.7 (codes deck as one deck)
      - No, one
+   * - ci_cpu_time
+     - 4.11, which gives the run and no attempt
+     - No
    * - wire_load_study
      - 1.22, 1.24, 1.25, 1.26 and 2.48, each a margin mended at doubled loads
      - Yes

@@ -412,3 +412,8 @@ specification was met. The table gives it with the same columns.
      - serious
      - tdc_mode rises two logic cycles after launch_en falls.
      - Row tdc_rerun_reading, logic bench case rerun_after_loss, sequencer_tb.
+   * - P2
+     - The datasheet offered presets the port cannot set in time, gave no INSERTION value, over-named the fine-step rows, and omitted switch-over's dropped period and the bypass average's settling.
+     - moderate
+     - Sections 5, 6.1, 6.4 and 8.1 corrected.
+     - The runs of c446309 named there.

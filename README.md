@@ -42,39 +42,40 @@ The figure below shows the blocks of the core and the nets between them.
 Every figure below is from the schematic on the kit's predictive models
 unless it says model. The table below gives the rows of the specification
 at each corner and the project's own rows on the loop, from the whole
-sign-off run of `.ci/run` in a clean clone of commit 19122ae with an empty
-HOME. It ended SIGNOFF PASS with 34 of 34 spec items passed, 3 of 3
-planted faults caught and 649 tests passed, in 27.7 minutes and 156.7
-CPU-minutes on 8 cores (galdutylock design failures and fixes, 4.10).
+sign-off run of `.ci/run` in a clean clone of commit c446309 with an empty
+HOME. It ended SIGNOFF PASS with 35 of 35 spec items passed, 3 of 3
+planted faults caught and 664 tests passed, in 31.6 minutes and 185.3
+CPU-minutes on 8 cores (galdutylock design failures and fixes, 4.11).
 
 | Figure | tt | ss | ff | Limit | Bench |
 | --- | --- | --- | --- | --- | --- |
 | One pass at code 0, CLK_IN to q_rep | 97.2 ps | 128.6 ps | 77.3 ps | 140.6 ps at most | line |
 | One pass at code 735 | 460.2 ps | 623.5 ps | 358.6 ps | 343.8 ps at least | line |
 | Two passes at the greatest codes | 923.2 ps | 1252.3 ps | 718.8 ps | 687.5 ps at least | line |
-| Largest fine step | 0.93 ps | 1.17 ps | 0.79 ps | 2.5 ps at most | line |
-| Smallest fine step | 0.27 ps | 0.43 ps | 0.11 ps | 0 at least | line |
+| Largest step between adjacent codes of units 0 and 1 | 0.93 ps | 1.17 ps | 0.79 ps | 2.5 ps at most | line |
+| Smallest step between adjacent codes of units 0 and 1 | 0.27 ps | 0.43 ps | 0.11 ps | 0 at least | line |
 | Write during a pass, excursion | 0.44 step | 0.46 step | 0.62 step | 1 step at most | line |
 | Cases that fail to lock, 1.6 to 3.2 GHz, 20 to 80 % | 0 of 45 | 0 of 45 | 0 of 45 | 0 | model bench, model |
 | Lock from reset, worst case | 260 cycles | 260 cycles | 260 cycles | 600 at most | model bench, model |
 | Relock from standby | 52 cycles | 52 cycles | 52 cycles | 80 at most | model bench, model |
 | Cases that fail to lock, 10 to 90 % at 1.6 GHz | 0 of 9 | 0 of 9 | 0 of 9 | 0, stretch | model bench, model |
 | Transistor loop reaches and holds lock | 1 | 1 | 1 | 1 | loop |
-| Output duty | 49.83 % | 50.28 % | 49.99 % | 48.5 to 51.5 % | loop |
-| Static phase offset, magnitude | 0.02 ps | 0.67 ps | 0.52 ps | 5 ps at most | loop |
-| Period jitter, deterministic, peak to peak | 1.50 ps | 1.80 ps | 0.34 ps | 6 ps at most | loop |
+| Output duty | 49.83 % | 50.28 % | 49.97 % | 48.5 to 51.5 % | loop |
+| Static phase offset, magnitude | 0.00 ps | 0.68 ps | 0.57 ps | 5 ps at most | loop |
+| Period jitter, deterministic, peak to peak | 1.48 ps | 1.80 ps | 0.34 ps | 6 ps at most | loop |
 | Analog power in lock | 534.0 µW | | | 1000 µW at most, tt | loop |
-| Model against transistors on the tracker's correction | 12.2 % | 14.6 % | 4.2 % | 20 % at most | loop, model and transistors |
-| Model's detector offset from the transistor run's flip point | 0.35 ps | 0.46 ps | 0.22 ps | 0.5 ps at most, project | loop, model and transistors |
+| Model against transistors on the tracker's correction | 12.2 % | 14.8 % | 4.1 % | 20 % at most | loop, model and transistors |
+| Model's detector offset from the transistor run's flip point | 0.38 ps | 0.47 ps | 0.22 ps | 0.5 ps at most, project | loop, model and transistors |
 | Model's lock from the transistor run's, rise code | 0.9 | 0.1 | 0.9 | 1 code at most, project | loop, model and transistors |
 | Random jitter added at 3.2 GHz, rms, an estimate | 0.46 ps | 0.71 ps | 0.26 ps | 1.2 ps at most, stretch | noise |
 | Shortest output phase at switch-over, 20 % and 80 % duty, over the least allowed | 1.022, 1.029 | 1.035, 1.044 | 1.015, 1.025 | 1 at least | glitch |
 | Same at loss of input | 1.225, 1.224 | 1.215, 1.216 | 1.236, 1.236 | 1 at least | glitch |
 | Same at standby entry | 1.025, 1.028 | 1.036, 1.044 | 1.016, 1.024 | 1 at least | glitch |
 | Lowest and highest duty over 20 mismatch samples | 49.31, 49.78 % | 49.78, 50.44 % | 49.54, 49.89 % | 47.5 to 52.5 % | mismatch |
-| Logic bench failed checks and cases (model) | 0 of 23 | | | 0, and 8 cases at least | logic |
-| Routed logic at 1.25 ns, worst setup and hold slack, slow and fast corners, 5 % derate | 0.049, 0.025 ns | | | 0 at least | flow |
+| Logic bench failed checks and cases (model) | 0 of 24 | | | 0, and 8 cases at least | logic |
+| Routed logic at 1.25 ns, worst setup and hold slack, slow and fast corners, 5 % derate | 0.043, 0.025 ns | | | 0 at least | flow |
 | Violations left by the detailed router | 0 | | | 0 | flow |
+| TDC reading after a loss of lock less the cold start's | 0 half units | | | 2 half units at most, project | tdc_rerun |
 
 The galdutylock duty-cycle corrector datasheet in `doc/` gives the ports,
 registers, modes, timing and every figure with its run.
@@ -107,8 +108,9 @@ from PyPI.
 No row of the specification is open. The release check, `signoff run
 signoff/dcc.toml --release`, ended SIGNOFF PASS on the clean clone of
 ac5b6fd after its `.ci/run`, with 34 of 34 spec items passed and 3 of 3
-planted faults caught. `signoff/pending` lists the project's
-own open items, which are bench CPU time over the plan's caps, findings of
-the loop away from 3.2 GHz, margins with doubled wire loads and design
-findings beyond the rows, each with its best figure and the record of its
-attempts in galdutylock design failures and fixes.
+planted faults caught, and was not run on later commits. `signoff/pending`
+lists the project's own open items, which are the whole run's and the
+benches' CPU time over the plan's figures, findings of the loop away from
+3.2 GHz and at the port's switch-over, margins with doubled wire loads and
+design findings beyond the rows, each with its best figure and the record
+of its attempts in galdutylock design failures and fixes.
