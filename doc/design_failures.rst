@@ -1619,6 +1619,15 @@ same spread with nothing else running (4.10), so the whole run's excess over
 170 is listed as ci_cpu_time in `signoff/pending`, with no attempt made on
 it.
 
+The clean-clone `.ci/run` of faa55a8, whose circuits, logic and benches are
+those of c446309, ran with nothing else on the machine and ended SIGNOFF
+PASS with every figure of `spec/values.csv` equal to that run's. It took
+181.1 CPU-minutes and 30.6 minutes, with a spec stage of 1,618 s and a fault
+stage of 202 s. Its benches took, in CPU-minutes at tt, ss and ff, loop
+16.5, 15.0 and 26.8, model 5.7, 5.3 and 8.8, line 6.8, 7.4 and 9.2, mismatch
+7.9, 7.5 and 11.2, glitch 3.9, 3.5 and 6.8, noise 2.9, 2.8 and 4.2, and at
+tt alone flow 15.3, tdc_rerun 5.6 and logic 0.1.
+
 5. Run lineage
 ==============
 
