@@ -19,8 +19,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from benches import loop_bench, tdc_figures
 from benches.logic_bench import BenchError, load_tables
 from benches.loop_bench import LoopError, harness_lines, read_table, run_deck
@@ -118,15 +116,9 @@ def deck(title, corner, clock, plusargs, step_ps):
 
 def last_crossing(time, wave, level, rising, before):
     """Last crossing of level in one direction before the instant, None if none."""
-    above = wave > level
-    edges = np.nonzero(above[1:] != above[:-1])[0]
-    edges = [index for index in edges if above[index + 1] == rising
-             and time[index + 1] <= before]
-    if not edges:
-        return None
-    index = edges[-1]
-    share = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + share * (time[index + 1] - time[index])
+    edges = measure.crossings(time, wave, level, 1 if rising else -1)
+    edges = edges[edges <= before]
+    return float(edges[-1]) if len(edges) else None
 
 
 def read_run(path, vdd, period_ps):
@@ -158,7 +150,8 @@ def read_run(path, vdd, period_ps):
 
 
 def readings(samples, work):
-    """Period in half units and validity of each sample, by the logic's encoder."""
+    """Period in half units of each sample by the logic's encoder; an invalid
+    decode raises."""
     try:
         decodes, _ = tdc_figures.encode(samples, work)
     except tdc_figures.TdcError as error:
