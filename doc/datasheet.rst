@@ -764,7 +764,6 @@ relaunch_mid_duty      At 2.4 GHz, 50 % duty and ss the relaunch runs 4.3 ps slo
 range_agreement_row    The loop at 1.6 GHz and 80 % is read by no row for its CPU time, and its flip point gap at ff, 0.69 ps in the runs of 332cd66, exceeds 0.5 ps.
 loop_cpu_time          The loop bench is over its planned CPU caps (4.1 to 4.7, 4.10, 4.11).
 bench_cpu_time         The model bench is over its planned CPU cap, since it measures its own tables, and the flow and noise benches over theirs in the run of c446309 (4.10, 4.11).
-ci_cpu_time            The clean-clone .ci/run of c446309 took 185.3 CPU-minutes, within the 200 allowed and over the plan's 170 (4.11).
 bypass_lengthening     The bypass path lengthens the shorter phase by more than the planned 1 to 2 ps at ss (1.21).
 detector_late_capture  A q_rep late by 60 ps or more at 20 % duty is not captured, which the searches avoid (scratch run at tt, schematic, 1.16).
 line_stage_budget      The line alone at code 0 takes 50.96 ps at tt against its 47 ps stage budget (section 8.5).

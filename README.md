@@ -45,7 +45,9 @@ at each corner and the project's own rows on the loop, from the whole
 sign-off run of `.ci/run` in a clean clone of commit c446309 with an empty
 HOME. It ended SIGNOFF PASS with 35 of 35 spec items passed, 3 of 3
 planted faults caught and 664 tests passed, in 31.6 minutes and 185.3
-CPU-minutes on 8 cores (galdutylock design failures and fixes, 4.11).
+CPU-minutes on 8 cores. The clean-clone run of b366e2f gave the same
+figures in 27.5 minutes and 159.2 CPU-minutes (galdutylock design failures
+and fixes, 4.11).
 
 | Figure | tt | ss | ff | Limit | Bench |
 | --- | --- | --- | --- | --- | --- |
@@ -109,8 +111,8 @@ No row of the specification is open. The release check, `signoff run
 signoff/dcc.toml --release`, ended SIGNOFF PASS on the clean clone of
 ac5b6fd after its `.ci/run`, with 34 of 34 spec items passed and 3 of 3
 planted faults caught, and was not run on later commits. `signoff/pending`
-lists the project's own open items, which are the whole run's and the
-benches' CPU time over the plan's figures, findings of the loop away from
-3.2 GHz and at the port's switch-over, margins with doubled wire loads and
-design findings beyond the rows, each with its best figure and the record
-of its attempts in galdutylock design failures and fixes.
+lists the project's own open items, which are the benches' CPU time over
+the plan's caps, findings of the loop away from 3.2 GHz and at the port's
+switch-over, margins with doubled wire loads and design findings beyond
+the rows, each with its best figure and the record of its attempts in
+galdutylock design failures and fixes.
